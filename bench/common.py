@@ -1,0 +1,97 @@
+"""Corner set-up, deck pieces and a small run pool shared by the bench scripts."""
+
+import argparse
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf"]
+KIT_CDL = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl")
+KIT_BUFFER = "BUFx2_ASAP7_75t_R"
+
+# Two ngspice runs at once per bench keeps CI near its CPU budget on eight cores.
+WORKERS = 2
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    wire_ff: float
+    folder: Path
+    header: str
+    signoff: bool
+    stand_ins: tuple = ()
+
+    @property
+    def method(self):
+        """trap, but gear where XSPICE stand-ins are in the deck, because trap rings on their event edges."""
+        return "gear" if self.stand_ins else "trap"
+
+
+def setup(bench, argv=None, seed=1):
+    """The corner header and run folder, from the sign-off tool or from the command line."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        return Setup(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                     wire_ff=float(os.environ["SIGNOFF_WIRE_FF"]), folder=folder,
+                     header=spice.deck_header(seed), signoff=True)
+
+    parser = argparse.ArgumentParser(description=f"MIST-QUAD {bench} bench, development run")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--wire-ff", type=float, default=spice.WIRE_FF)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--behavioural", default="", metavar="BLOCKS",
+                        help="comma-separated blocks replaced by their bench-only stand-ins in bench/behavioural")
+    args = parser.parse_args(argv)
+    stand_ins = [block for block in args.behavioural.split(",") if block]
+    unknown = sorted(set(stand_ins) - set(LEAF_BLOCKS))
+    if unknown:
+        parser.error(f"no such block: {', '.join(unknown)}")
+    name = f"{bench}_{args.corner}" + ("" if args.wire_ff == spice.WIRE_FF else f"_w{args.wire_ff:g}")
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "run" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.spiceinit(folder)
+    netlist = [ROOT / ("bench/behavioural" if block in stand_ins else "ip") / f"{block}.sp" for block in LEAF_BLOCKS]
+    return Setup(corner=args.corner, vdd=spice.CORNERS[args.corner]["vdd"], wire_ff=args.wire_ff,
+                 folder=folder, header=spice.local_header(args.corner, args.wire_ff, netlist, seed), signoff=False,
+                 stand_ins=tuple(stand_ins))
+
+
+def include(*paths):
+    return "".join(f'.include "{ROOT / path}"\n' for path in paths)
+
+
+def kit_buffer(folder):
+    """Copy the kit's BUFx2 schematic into the run folder with N device names, and return its include line."""
+    text = KIT_CDL.read_text()
+    found = re.search(rf"^\.SUBCKT {KIT_BUFFER} .*?^\.ENDS", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise spice.SimulationError(f"{KIT_BUFFER} is not in {KIT_CDL}")
+    lines = []
+    for line in found.group(0).splitlines():
+        if line.upper().startswith("MM"):
+            line = "N" + line[1:]
+            line = re.sub(r"\s+w=\S+", "", line)
+        lines.append(line)
+    path = Path(folder) / "kit_buffer.sp"
+    path.write_text("* kit buffer, copied from the PDK's cell schematic at run time\n" + "\n".join(lines) + "\n")
+    return f'.include "{path}"\n'
+
+
+def static_code(name, value):
+    """A static code bit as a DC level at a rail."""
+    return f"v{name} {name} 0 {'{vdd}' if value else 0}\n"
+
+
+def run_pool(jobs, workers=WORKERS):
+    """Run (function, arguments) jobs in a fixed-size pool and return their results in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]

@@ -1,0 +1,181 @@
+"""Closed-loop bench on transistors at N = 16: release from preset codes, settle, hold, then a 20 ps phase step."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import common, measure, spice
+
+T_REF = 4e-9
+FIRST_EDGE = 1e-9
+N = 16
+NSEL = (1, 0)
+SEED = 21
+
+# reference cycles: injection on at INJ, pump and release one cycle later
+INJ_CYCLE = 2
+SETTLE_CYCLES = 36
+HOLD_CYCLES = 16
+STEP_CYCLES = 16
+STEP_PS = 20.0
+
+# presets the logic would leave at each corner, from that corner's ring bench
+PRESETS = {
+    "tt": {"band": 0, "icp": 2},
+    "ss": {"band": 6, "icp": 2},
+    "ff": {"band": 0, "icp": 2},
+}
+
+EDGE = 62.5e-12       # 0 to 100 %, so 50 ps from 10 to 90 %
+MAX_STEP = "1p"
+
+
+def cycle_time(cycle):
+    return FIRST_EDGE + cycle * T_REF
+
+
+def reference_pwl(step_cycle, step):
+    """refin: 250 MHz rail to rail with 50 ps edges, delayed by `step` from `step_cycle` on."""
+    points = ["0 0"]
+    for cycle in range(step_cycle + STEP_CYCLES + 2):
+        start = cycle_time(cycle) + (step if cycle >= step_cycle else 0.0)
+        high = start + T_REF / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}", f"{high:.6e} {{vdd}}", f"{high + EDGE:.6e} 0"]
+    return " ".join(points)
+
+
+def code_pwl(rise_time):
+    return f"pwl(0 0 {rise_time:.6e} 0 {rise_time + 30e-12:.6e} {{vdd}})"
+
+
+def code_fall_pwl(fall_time):
+    return f"pwl(0 {{vdd}} {fall_time:.6e} {{vdd}} {fall_time + 30e-12:.6e} 0)"
+
+
+def deck(setup, folder, preset, stop, step_cycle):
+    band = preset["band"]
+    icp = preset["icp"]
+    inj = cycle_time(INJ_CYCLE) + 0.5e-9
+    release = cycle_time(INJ_CYCLE + 1) + 0.5e-9
+    codes = ""
+    for bit in range(4):
+        codes += common.static_code(f"band{bit}", (band >> bit) & 1)
+    codes += common.static_code("icp1", icp >> 1) + common.static_code("icp0", icp & 1)
+    codes += common.static_code("nsel1", NSEL[0]) + common.static_code("nsel0", NSEL[1])
+    codes += common.static_code("psel", 0)
+    for bit in range(6):
+        codes += common.static_code(f"trim{bit}", 0)
+
+    text = f"* MIST-QUAD loop bench, band {band}, icp {icp}\n"
+    text += setup.header
+    text += common.include("ip/ring.sp", "ip/mist_quad.sp", "bench/nextstage.sp")
+    text += common.kit_buffer(folder)
+    text += ".param sigma_vt=0.01\n"
+    text += f"""
+* supplies
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+
+* reference through 50 ohm
+vref refsrc 0 pwl({reference_pwl(step_cycle, STEP_PS * 1e-12)})
+rref refsrc refin 50
+
+* static codes at the rails
+{codes}
+* sequenced codes through kit buffers
+vring_en ring_en_src 0 {code_pwl(0.5e-9)}
+xring_en ring_en_src vdd vss ring_en BUFx2_ASAP7_75t_R
+vinj_en inj_en_src 0 {code_pwl(inj)}
+xinj_en inj_en_src vdd vss inj_en BUFx2_ASAP7_75t_R
+vcp_en cp_en_src 0 {code_pwl(release)}
+xcp_en cp_en_src vdd vss cp_en BUFx2_ASAP7_75t_R
+vpreset preset_src 0 {code_fall_pwl(release)}
+xpreset preset_src vdd vss preset BUFx2_ASAP7_75t_R
+
+* device under test and its loads
+xdut vdd vss refin ck0 ck90 ck180 ck270 ring_en preset psel cp_en inj_en band3 band2 band1 band0 icp1 icp0 nsel1 nsel0 trim5 trim4 trim3 trim2 trim1 trim0 clk_ref fb_slow bb near mist_quad
+xl0 ck0 vdd vss nextstage
+xl90 ck90 vdd vss nextstage
+xl180 ck180 vdd vss nextstage
+xl270 ck270 vdd vss nextstage
+cclk clk_ref vss {{2e-15*cspread}}
+cfbs fb_slow vss {{1e-15*cspread}}
+cbb bb vss {{1e-15*cspread}}
+cnear near vss {{1e-15*cspread}}
+
+.option method={setup.method}
+.tran {MAX_STEP} {stop:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.txt v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
+.endc
+.end
+"""
+    return text
+
+
+def analyse(setup, wave, step_cycle):
+    vdd = setup.vdd
+    time = wave["time"]
+    ref = measure.crossings(time, wave["v(xdut.ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, wave["v(xdut.fb)"], vdd / 2, "rise")
+    ck0 = measure.crossings(time, wave["v(ck0)"], vdd / 2, "rise")
+
+    first = cycle_time(INJ_CYCLE + 2) - 0.5e-9
+    step_at = cycle_time(step_cycle) - 0.5e-9
+    ref_run = ref[(ref > first)]
+    used, errors = measure.pd_errors_strict(ref_run, fb, T_REF / 4)
+    before = errors[used < step_at][-HOLD_CYCLES:]
+    after = errors[used >= step_at][:STEP_CYCLES]
+    if len(before) < HOLD_CYCLES or len(after) < STEP_CYCLES:
+        raise measure.MeasureError(f"the run holds {len(before)} cycles before the step and {len(after)} after it")
+
+    hold_refs = used[used < step_at][-HOLD_CYCLES:]
+    hold_start, hold_end = hold_refs[0], hold_refs[-1] + T_REF
+    slips = measure.count_slips(ref_run, ck0[ck0 > ref_run[0]], N)
+    inj_refs = used[used < step_at][-(HOLD_CYCLES + 1):]
+    inj_errors, inj_worst = measure.injected_cycle_error(
+        ck0[(ck0 > inj_refs[0] - T_REF) & (ck0 < inj_refs[-1] + T_REF)], inj_refs, N)
+    power = measure.power(time, wave["i(vdd)"], vdd, hold_start, hold_end)
+    return {
+        "errors": errors, "used": used, "before": before, "after": after,
+        "start_err_ps": abs(errors[0]) * 1e12,
+        "lock_pp_ps": measure.peak_to_peak(before) * 1e12,
+        "slips": slips,
+        "inj_err_ps": inj_worst * 1e12,
+        "power_mw": power * 1e3,
+    }
+
+
+def run_loop(setup, preset):
+    step_cycle = INJ_CYCLE + 2 + SETTLE_CYCLES + HOLD_CYCLES
+    stop = cycle_time(step_cycle + STEP_CYCLES + 1)
+    folder = setup.folder / "loop"
+    spice.spiceinit(folder)
+    spice.run_ngspice(deck(setup, folder, preset, stop, step_cycle), folder, "loop")
+    wave = spice.read_wrdata(folder / "loop.txt",
+                             ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb)", "v(near)"])
+    return wave, analyse(setup, wave, step_cycle)
+
+
+def main(argv=None):
+    setup = common.setup("loop", argv, seed=SEED)
+    if setup.corner not in PRESETS:
+        raise SystemExit(f"no preset codes for corner {setup.corner}")
+    preset = PRESETS[setup.corner]
+    wave, result = run_loop(setup, preset)
+    np.savetxt(setup.folder / "pd_errors.txt", np.column_stack([result["used"], result["errors"]]),
+               header="reference edge (s), phase-detector error (s)")
+    spice.emit("band", preset["band"])
+    spice.emit("icp_code", preset["icp"])
+    spice.emit("sims", 1)
+    for name in ("start_err_ps", "lock_pp_ps", "slips", "inj_err_ps", "power_mw"):
+        spice.emit(name, result[name])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

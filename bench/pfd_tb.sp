@@ -1,0 +1,310 @@
+* PFD bench: up/dn charge versus phase error, reset width, near window, bb threshold, enable
+
+* corner
+.param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
+.param sigma_vt=0
+.temp 25
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+
+.include ../ip/pfd.sp
+.csparam vdd={vdd}
+
+* phase error of fb against ref in each reference cycle (ps)
+* Cycles 1 and 2 come before the enable, cycles 3 to 15 are the sweep.
+.param e1=20 e2=-20
+.param e3=-60 e4=-40 e5=-30 e6=-20 e7=-10 e8=-3 e9=0
+.param e10=3 e11=10 e12=20 e13=30 e14=40 e15=60
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_src 0 pwl(0 0 6.2n 0 6.25n {vdd})
+Ren en_src en 50
+
+* reference, rising through half swing at 1 ns + 4 ns * (cycle - 1)
+Vref ref_src 0 pulse(0 {vdd} 0.975n 50p 50p 1.95n 4n)
+Rref ref_src ref 50
+
+* fb, one 100 ps pulse per cycle from a chain of single-shot sources
+Vfb1 fb_src fb_1 pulse(0 {vdd} {1n+e1*1p-10p} 20p 20p 80p 1)
+Vfb2 fb_1 fb_2 pulse(0 {vdd} {5n+e2*1p-10p} 20p 20p 80p 1)
+Vfb3 fb_2 fb_3 pulse(0 {vdd} {9n+e3*1p-10p} 20p 20p 80p 1)
+Vfb4 fb_3 fb_4 pulse(0 {vdd} {13n+e4*1p-10p} 20p 20p 80p 1)
+Vfb5 fb_4 fb_5 pulse(0 {vdd} {17n+e5*1p-10p} 20p 20p 80p 1)
+Vfb6 fb_5 fb_6 pulse(0 {vdd} {21n+e6*1p-10p} 20p 20p 80p 1)
+Vfb7 fb_6 fb_7 pulse(0 {vdd} {25n+e7*1p-10p} 20p 20p 80p 1)
+Vfb8 fb_7 fb_8 pulse(0 {vdd} {29n+e8*1p-10p} 20p 20p 80p 1)
+Vfb9 fb_8 fb_9 pulse(0 {vdd} {33n+e9*1p-10p} 20p 20p 80p 1)
+Vfb10 fb_9 fb_10 pulse(0 {vdd} {37n+e10*1p-10p} 20p 20p 80p 1)
+Vfb11 fb_10 fb_11 pulse(0 {vdd} {41n+e11*1p-10p} 20p 20p 80p 1)
+Vfb12 fb_11 fb_12 pulse(0 {vdd} {45n+e12*1p-10p} 20p 20p 80p 1)
+Vfb13 fb_12 fb_13 pulse(0 {vdd} {49n+e13*1p-10p} 20p 20p 80p 1)
+Vfb14 fb_13 fb_14 pulse(0 {vdd} {53n+e14*1p-10p} 20p 20p 80p 1)
+Vfb15 fb_14 0 pulse(0 {vdd} {57n+e15*1p-10p} 20p 20p 80p 1)
+Rfb fb_src fb 200
+
+Xpfd ref fb en up upb dn dnb bb near vdd 0 pfd
+
+* loads: pump switch gates, and the logic's input gates
+.subckt gate_load in vdd vss fins=3
+Nload_p out in vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={agauss(0,sigma_vt,1)}
+Nload_n out in vss vss nmos_lvt l=20n nfin={fins} delvtrand={agauss(0,sigma_vt,1)}
+Cw_out out vss {wire_ff*cspread*1e-15}
+.ends gate_load
+Xload_up up vdd 0 gate_load fins=3
+Xload_upb upb vdd 0 gate_load fins=3
+Xload_dn dn vdd 0 gate_load fins=3
+Xload_dnb dnb vdd 0 gate_load fins=3
+Xload_bb bb vdd 0 gate_load fins=2
+Xload_near near vdd 0 gate_load fins=2
+
+.option method=trap
+.tran 1p 60.6n 0 1p uic
+
+.control
+let supply = vdd
+let half = supply / 2
+let period = 4n
+
+* sweep, one error value per cycle from cycle 3 on
+run
+let errs = vector(13) * 0
+let k = 0
+foreach value -60 -40 -30 -20 -10 -3 0 3 10 20 30 40 60
+  let errs[k] = $value
+  let k = k + 1
+end
+let updn = vector(13) * 0
+let near_at = vector(13) * 0
+let bb_at = vector(13) * 0
+let failed = 0
+let k = 0
+foreach tag m60 m40 m30 m20 m10 m3 0 p3 p10 p20 p30 p40 p60
+  let t_ref = 1n + (k + 2) * period
+  let t_from = t_ref - 0.2n
+  let t_read = t_ref + 3.5n
+  let width_up = -1
+  let width_dn = -1
+  meas tran width_up trig v(up) val=$&half td=$&t_from rise=1 targ v(up) val=$&half td=$&t_from fall=1
+  meas tran width_dn trig v(dn) val=$&half td=$&t_from rise=1 targ v(dn) val=$&half td=$&t_from fall=1
+  meas tran near_level find v(near) at=$&t_read
+  meas tran bb_level find v(bb) at=$&t_read
+  if width_up lt 0 | width_dn lt 0 | width_up gt 1n | width_dn gt 1n
+    let failed = failed + 1
+  end
+  let updn[k] = (width_up - width_dn) * 1e12
+  let near_at[k] = near_level gt half
+  let bb_at[k] = bb_level gt half
+  let value = updn[k]
+  echo "updn_ps_$tag = $&value"
+  if k eq 6
+    let reset_ps = (width_up + width_dn) / 2 * 1e12
+  end
+  let k = k + 1
+end
+let first_err_ps = updn[0] - errs[0]
+
+* monotonic, gain and worst error
+let monotonic = 1
+let worst_ps = 0
+let k = 0
+while k lt 13
+  if k gt 0
+    if updn[k] le updn[k - 1]
+      let monotonic = 0
+    end
+  end
+  let miss = abs(updn[k] - errs[k])
+  if miss gt worst_ps
+    let worst_ps = miss
+  end
+  let k = k + 1
+end
+let gain_zero = (updn[7] - updn[5]) / 6
+let offset_ps = updn[6]
+echo "updn_monotonic = $&monotonic"
+echo "updn_gain_at_zero = $&gain_zero"
+echo "updn_offset_ps = $&offset_ps"
+echo "updn_worst_err_ps = $&worst_ps"
+echo "reset_ps = $&reset_ps"
+echo "first_err_ps = $&first_err_ps"
+
+* pump drive at zero error: full swing, skew of each complementary pair
+let t_zero = 1n + 8 * period - 0.2n
+let t_end = t_zero + 1n
+meas tran up_peak max v(up) from=$&t_zero to=$&t_end
+meas tran dn_peak max v(dn) from=$&t_zero to=$&t_end
+meas tran upb_low min v(upb) from=$&t_zero to=$&t_end
+meas tran dnb_low min v(dnb) from=$&t_zero to=$&t_end
+let swings = vector(4) * 0
+let swings[0] = up_peak
+let swings[1] = dn_peak
+let swings[2] = supply - upb_low
+let swings[3] = supply - dnb_low
+let swing_pct = 100 * vecmin(swings) / supply
+meas tran up_on when v(up)=$&half rise=1 td=$&t_zero
+meas tran upb_on when v(upb)=$&half fall=1 td=$&t_zero
+meas tran up_off when v(up)=$&half fall=1 td=$&t_zero
+meas tran upb_off when v(upb)=$&half rise=1 td=$&t_zero
+meas tran dn_on when v(dn)=$&half rise=1 td=$&t_zero
+meas tran dnb_on when v(dnb)=$&half fall=1 td=$&t_zero
+meas tran dn_off when v(dn)=$&half fall=1 td=$&t_zero
+meas tran dnb_off when v(dnb)=$&half rise=1 td=$&t_zero
+let skews = vector(4) * 0
+let skews[0] = abs(up_on - upb_on)
+let skews[1] = abs(up_off - upb_off)
+let skews[2] = abs(dn_on - dnb_on)
+let skews[3] = abs(dn_off - dnb_off)
+let skew_ps = 1e12 * vecmax(skews)
+echo "pulse_swing_pct = $&swing_pct"
+echo "pair_skew_ps = $&skew_ps"
+
+* enable: up and dn stay low until the first comparison
+let t_enable = 8.8n
+meas tran idle_up max v(up) from=0.5n to=$&t_enable
+meas tran idle_dn max v(dn) from=0.5n to=$&t_enable
+let idle_mv = 1000 * max(idle_up, idle_dn)
+echo "idle_updn_max_mv = $&idle_mv"
+echo "meas_failures = $&failed"
+
+* brackets for the near edges and the bb threshold from the sweep
+* Targets: 0 near_lo, 1 bb, 2 near_hi. A new plot starts with every run, so the
+* brackets are carried between runs in shell variables.
+let found = vector(3) * 0
+let bracket_lo = vector(3) * 0
+let bracket_hi = vector(3) * 0
+let k = 0
+while k lt 12
+  if found[0] eq 0 & near_at[k] eq 0 & near_at[k + 1] eq 1
+    let bracket_lo[0] = errs[k]
+    let bracket_hi[0] = errs[k + 1]
+    let found[0] = 1
+  end
+  if found[1] eq 0 & bb_at[k] eq 1 & bb_at[k + 1] eq 0
+    let bracket_lo[1] = errs[k]
+    let bracket_hi[1] = errs[k + 1]
+    let found[1] = 1
+  end
+  if found[2] eq 0 & found[0] eq 1 & near_at[k] eq 1 & near_at[k + 1] eq 0
+    let bracket_lo[2] = errs[k]
+    let bracket_hi[2] = errs[k + 1]
+    let found[2] = 1
+  end
+  let k = k + 1
+end
+let found_all = found[0] * found[1] * found[2]
+echo "edges_found = $&found_all"
+let value = bracket_lo[0]
+set lo_0 = "$&value"
+let value = bracket_lo[1]
+set lo_1 = "$&value"
+let value = bracket_lo[2]
+set lo_2 = "$&value"
+let value = bracket_hi[0]
+set hi_0 = "$&value"
+let value = bracket_hi[1]
+set hi_1 = "$&value"
+let value = bracket_hi[2]
+set hi_2 = "$&value"
+
+* refine: each run puts four points inside each bracket (cycles 3 to 14)
+if found_all eq 1
+repeat 3
+  let bracket_lo = vector(3) * 0
+  let bracket_hi = vector(3) * 0
+  let bracket_lo[0] = $lo_0
+  let bracket_lo[1] = $lo_1
+  let bracket_lo[2] = $lo_2
+  let bracket_hi[0] = $hi_0
+  let bracket_hi[1] = $hi_1
+  let bracket_hi[2] = $hi_2
+  let points = vector(12) * 0
+  let j = 0
+  while j lt 12
+    let target = floor(j / 4)
+    let step = (bracket_hi[target] - bracket_lo[target]) / 5
+    let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
+    let cycle = j + 3
+    let point = points[j]
+    alterparam e$&cycle = $&point
+    let j = j + 1
+  end
+  reset
+  run
+
+* levels after each cycle, then the new brackets
+  let bracket_lo = vector(3) * 0
+  let bracket_hi = vector(3) * 0
+  let bracket_lo[0] = $lo_0
+  let bracket_lo[1] = $lo_1
+  let bracket_lo[2] = $lo_2
+  let bracket_hi[0] = $hi_0
+  let bracket_hi[1] = $hi_1
+  let bracket_hi[2] = $hi_2
+  let side = vector(3) * 0
+  let side[1] = 1
+  let side[2] = 1
+  let points = vector(12) * 0
+  let levels = vector(12) * 0
+  let j = 0
+  while j lt 12
+    let target = floor(j / 4)
+    let step = (bracket_hi[target] - bracket_lo[target]) / 5
+    let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
+    let t_read = 1n + (j + 2) * period + 3.5n
+    meas tran near_level find v(near) at=$&t_read
+    meas tran bb_level find v(bb) at=$&t_read
+    if target eq 1
+      let levels[j] = bb_level gt half
+    else
+      let levels[j] = near_level gt half
+    end
+    let j = j + 1
+  end
+  let target = 0
+  while target lt 3
+    let new_lo = bracket_lo[target]
+    let new_hi = bracket_hi[target]
+    let moved = 0
+    let j = 4 * target
+    while j lt 4 * target + 4
+      if moved eq 0
+        if levels[j] eq side[target]
+          let new_lo = points[j]
+        else
+          let new_hi = points[j]
+          let moved = 1
+        end
+      end
+      let j = j + 1
+    end
+    let bracket_lo[target] = new_lo
+    let bracket_hi[target] = new_hi
+    let target = target + 1
+  end
+  let value = bracket_lo[0]
+  set lo_0 = "$&value"
+  let value = bracket_lo[1]
+  set lo_1 = "$&value"
+  let value = bracket_lo[2]
+  set lo_2 = "$&value"
+  let value = bracket_hi[0]
+  set hi_0 = "$&value"
+  let value = bracket_hi[1]
+  set hi_1 = "$&value"
+  let value = bracket_hi[2]
+  set hi_2 = "$&value"
+end
+
+let near_lo_ps = ($lo_0 + $hi_0) / 2
+let bb_offset_ps = ($lo_1 + $hi_1) / 2
+let near_hi_ps = ($lo_2 + $hi_2) / 2
+let near_width_ps = near_hi_ps - near_lo_ps
+let resolution_ps = $hi_0 - $lo_0
+echo "near_lo_ps = $&near_lo_ps"
+echo "near_hi_ps = $&near_hi_ps"
+echo "near_width_ps = $&near_width_ps"
+echo "bb_offset_ps = $&bb_offset_ps"
+echo "edge_resolution_ps = $&resolution_ps"
+end
+.endc
+.end

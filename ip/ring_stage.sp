@@ -1,0 +1,50 @@
+* ring_stage: starved pseudo-differential delay stage with its 2:1 injection mux
+.subckt ring_stage inp inn refp refn sel seln outp outn vctrl band3 band2 band1 band0 en vdd vss vssr ratio=2
+
+* injection mux, p path
+Nmuxfp mp seln inp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ feedback pass, 2 fins keep the mux RC under 3 ps
+Npmuxfp mp sel inp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nmuxrp mp sel refp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ reference pass, same size so both inputs see equal RC
+Npmuxrp mp seln refp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+
+* injection mux, n path
+Nmuxfn mn seln inn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Npmuxfn mn sel inn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nmuxrn mn sel refn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Npmuxrn mn seln refn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+
+* delay inverters
+Npd outp mp vs vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)} $ 40 nm for flicker noise, pull-down is starved
+Nppd outp mp vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+Nnd outn mn vs vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+Npnd outn mn vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+
+* latch, weaker than the delay inverters by ratio
+Npl outp outn vs vss nmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)} $ shares the starved rail so the ratio holds over vctrl
+Nppl outp outn vdd vdd pmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Nnl outn outp vs vss nmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Npnl outn outp vdd vdd pmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}
+
+* enable, common to every finger
+Nen vs en vt vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,sigma_vt,1)} $ wide so it drops under 10 mV at full current
+
+* starving fingers on the ring ground
+Nfl vt vdd vssr vss nmos_rvt l=160n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ floor current, keeps the ring turning near vctrl 0.15 V
+Nsb vt vctrl fb vss nmos_slvt l=40n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ base finger, always on
+Nwb fb vdd vssr vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ dummy switch so the base matches the band fingers
+Ns0 vt vctrl f0 vss nmos_slvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ band weight 1, 80 nm halves the step
+Nw0 f0 band0 vssr vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Ns1 vt vctrl f1 vss nmos_slvt l=80n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ band weight 2, 80 nm halves the step
+Nw1 f1 band1 vssr vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Ns2 vt vctrl f2 vss nmos_slvt l=80n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ band weight 4, 80 nm halves the step
+Nw2 f2 band2 vssr vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)}
+Ns3 vt vctrl f3 vss nmos_slvt l=80n nfin=8 delvtrand={agauss(0,sigma_vt,1)} $ band weight 8, 80 nm halves the step
+Nw3 f3 band3 vssr vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+
+* wire loads
+Cw_mp mp vss {wire_ff*cspread*1e-15}
+Cw_mn mn vss {wire_ff*cspread*1e-15}
+Cw_outp outp vss {wire_ff*cspread*1e-15}
+Cw_outn outn vss {wire_ff*cspread*1e-15}
+Cw_vs vs vss {wire_ff*cspread*1e-15}
+.ends ring_stage
