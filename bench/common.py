@@ -34,7 +34,7 @@ class Setup:
         return "gear" if self.stand_ins else "trap"
 
 
-def setup(bench, argv=None, seed=1):
+def setup(bench, argv=None, seed=1, cells=LEAF_BLOCKS):
     """The corner header and run folder, from the sign-off tool or from the command line."""
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -51,14 +51,14 @@ def setup(bench, argv=None, seed=1):
                         help="comma-separated blocks replaced by their bench-only stand-ins in bench/behavioural")
     args = parser.parse_args(argv)
     stand_ins = [block for block in args.behavioural.split(",") if block]
-    unknown = sorted(set(stand_ins) - set(LEAF_BLOCKS))
+    unknown = sorted(set(stand_ins) - set(cells))
     if unknown:
         parser.error(f"no such block: {', '.join(unknown)}")
     name = f"{bench}_{args.corner}" + ("" if args.wire_ff == spice.WIRE_FF else f"_w{args.wire_ff:g}")
     folder = Path(args.folder) if args.folder else ROOT / "build" / "run" / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
-    netlist = [ROOT / ("bench/behavioural" if block in stand_ins else "ip") / f"{block}.sp" for block in LEAF_BLOCKS]
+    netlist = [ROOT / ("bench/behavioural" if block in stand_ins else "ip") / f"{block}.sp" for block in cells]
     return Setup(corner=args.corner, vdd=spice.CORNERS[args.corner]["vdd"], wire_ff=args.wire_ff,
                  folder=folder, header=spice.local_header(args.corner, args.wire_ff, netlist, seed), signoff=False,
                  stand_ins=tuple(stand_ins))

@@ -1,6 +1,6 @@
 """Closed-loop bench on transistors at N = 16: release from preset codes, settle, hold, then a 20 ps phase step."""
 
-import argparse
+import math
 import sys
 
 import numpy as np
@@ -15,7 +15,7 @@ SEED = 21
 
 # reference cycles: injection on at INJ, pump and release one cycle later
 INJ_CYCLE = 2
-SETTLE_CYCLES = 36
+SETTLE_CYCLES = 24
 HOLD_CYCLES = 16
 STEP_CYCLES = 16
 STEP_PS = 20.0
@@ -27,30 +27,30 @@ PRESETS = {
     "ff": {"band": 0, "icp": 2},
 }
 
-EDGE = 62.5e-12       # 0 to 100 %, so 50 ps from 10 to 90 %
-MAX_STEP = "1p"
+MAX_STEP = "2.5p"
+SUPPLY_RAMP = 0.2e-9
 
 
 def cycle_time(cycle):
     return FIRST_EDGE + cycle * T_REF
 
 
-def reference_pwl(step_cycle, step):
-    """refin: 250 MHz rail to rail with 50 ps edges, delayed by `step` from `step_cycle` on."""
-    points = ["0 0"]
-    for cycle in range(step_cycle + STEP_CYCLES + 2):
-        start = cycle_time(cycle) + (step if cycle >= step_cycle else 0.0)
-        high = start + T_REF / 2
-        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}", f"{high:.6e} {{vdd}}", f"{high + EDGE:.6e} 0"]
-    return " ".join(points)
+def reference_source(step_time, step):
+    """refin: 250 MHz rail to rail, 50 ps edges (10 to 90 %), delayed by `step` after `step_time`.
+
+    The edges are shaped by tanh of a sine, because the corners of a PWL source put breakpoints on
+    the reference edges and ngspice's time step collapses there while the ring switches. The step
+    is taken in the middle of a high phase, where the shape is flat.
+    """
+    sharpness = 2 * math.atanh(0.8) / (2 * math.pi / T_REF * 50e-12)
+    delay = f"({FIRST_EDGE:.6e} + {step:.6e}*(time > {step_time:.6e}))"
+    return f"v={{vdd/2*(1 + tanh({sharpness:.4f}*sin({2 * math.pi / T_REF:.6e}*(time - {delay}))))}}"
 
 
-def code_pwl(rise_time):
-    return f"pwl(0 0 {rise_time:.6e} 0 {rise_time + 30e-12:.6e} {{vdd}})"
-
-
-def code_fall_pwl(fall_time):
-    return f"pwl(0 {{vdd}} {fall_time:.6e} {{vdd}} {fall_time + 30e-12:.6e} 0)"
+def code_source(time_50, rising=True):
+    """A sequenced code: a smooth 30 ps edge with its 50 % point at time_50, for the same reason."""
+    sign = "" if rising else "-"
+    return f"v={{vdd/2*(1 + tanh({sign}(time - {time_50:.6e})/8e-12))}}"
 
 
 def deck(setup, folder, preset, stop, step_cycle):
@@ -73,24 +73,24 @@ def deck(setup, folder, preset, stop, step_cycle):
     text += common.kit_buffer(folder)
     text += ".param sigma_vt=0.01\n"
     text += f"""
-* supplies
-vdd vdd 0 {{vdd}}
+* supplies, ramped from zero so that the run starts from power-up
+vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.6e} {{vdd}})
 vss vss 0 0
 
 * reference through 50 ohm
-vref refsrc 0 pwl({reference_pwl(step_cycle, STEP_PS * 1e-12)})
+bref refsrc 0 {reference_source(cycle_time(step_cycle) - T_REF / 4, STEP_PS * 1e-12)}
 rref refsrc refin 50
 
 * static codes at the rails
 {codes}
 * sequenced codes through kit buffers
-vring_en ring_en_src 0 {code_pwl(0.5e-9)}
+bring_en ring_en_src 0 {code_source(0.5e-9)}
 xring_en ring_en_src vdd vss ring_en BUFx2_ASAP7_75t_R
-vinj_en inj_en_src 0 {code_pwl(inj)}
+binj_en inj_en_src 0 {code_source(inj)}
 xinj_en inj_en_src vdd vss inj_en BUFx2_ASAP7_75t_R
-vcp_en cp_en_src 0 {code_pwl(release)}
+bcp_en cp_en_src 0 {code_source(release)}
 xcp_en cp_en_src vdd vss cp_en BUFx2_ASAP7_75t_R
-vpreset preset_src 0 {code_fall_pwl(release)}
+bpreset preset_src 0 {code_source(release, rising=False)}
 xpreset preset_src vdd vss preset BUFx2_ASAP7_75t_R
 
 * device under test and its loads

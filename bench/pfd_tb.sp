@@ -3,6 +3,7 @@
 * corner
 .param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
 .param sigma_vt=0
+.option seed=1
 .temp 25
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
@@ -21,6 +22,7 @@ Ven en_src 0 pwl(0 0 6.2n 0 6.25n {vdd})
 Ren en_src en 50
 
 * reference, rising through half swing at 1 ns + 4 ns * (cycle - 1)
+* Edges are 0 to 100 % ramps here and in fb.
 Vref ref_src 0 pulse(0 {vdd} 0.975n 50p 50p 1.95n 4n)
 Rref ref_src ref 50
 
@@ -44,7 +46,7 @@ Rfb fb_src fb 200
 
 Xpfd ref fb en up upb dn dnb bb near vdd 0 pfd
 
-* loads: pump switch gates, and the logic's input gates
+* loads: a 3-fin inverter for each pump switch gate, 2-fin for the logic
 .subckt gate_load in vdd vss fins=3
 Nload_p out in vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={agauss(0,sigma_vt,1)}
 Nload_n out in vss vss nmos_lvt l=20n nfin={fins} delvtrand={agauss(0,sigma_vt,1)}
@@ -58,6 +60,8 @@ Xload_bb bb vdd 0 gate_load fins=2
 Xload_near near vdd 0 gate_load fins=2
 
 .option method=trap
+* The operating point does not converge at ss and -40 C, so the run starts from
+* zero. Everything has settled before the first ref edge at 1 ns.
 .tran 1p 60.6n 0 1p uic
 
 .control

@@ -39,7 +39,7 @@ def lock(folder, output, vdd=0.7):
 
 def tuning(folder, output, corner="tt"):
     """Frequency against vctrl for every band, from ring bench decks at a few vctrl points."""
-    setup = common.setup("tuning", ["--corner", corner, "--folder", str(folder)], seed=ring.SEED)
+    setup = common.setup("tuning", ["--corner", corner, "--folder", str(folder)], seed=ring.SEED, cells=ring.CELLS)
     jobs = []
     for band in TUNING_BANDS:
         for vctrl in TUNING_VCTRL:

@@ -10,13 +10,15 @@ BANDS = range(16)
 VCTRL = (0.15, 0.55)
 TARGETS_HZ = (3.0e9, 3.5e9, 4.0e9)
 SEED = 11
+CELLS = ["ring_stage", "outbuf"]
 
 # settled frequency from the last periods, once the ring has started
 SETTLED_PERIODS = 4
-MIN_RISES = 8
+MIN_RISES = 6
 
-# (stop, max step) per vctrl: the low end can run near 1 GHz at the slow corner
-TIMING = {0.15: ("10n", "2.5p"), 0.55: ("4n", "2.5p")}
+# (stop, max step) per vctrl. The low end runs near 1.4 GHz at the slow corner. ASAP7 runs stop with
+# "timestep too small" above a 2.5 ps step.
+TIMING = {0.15: ("5n", "2.5p"), 0.55: ("2.5n", "2.5p")}
 
 
 def deck(setup, folder, band, vctrl):
@@ -50,12 +52,14 @@ xb2n s2n t2n vdd vss outbuf
 xb4p s4p t4p vdd vss outbuf
 xb4n s4n t4n vdd vss outbuf
 
-* loads
+* loads, with a next stage on each divider tap in place of the divider's clock inputs
 xl0 ck0 vdd vss nextstage
 xl90 ck90 vdd vss nextstage
 xl180 ck180 vdd vss nextstage
 xl270 ck270 vdd vss nextstage
-xdiv t4n t2n t2p vss vdd vss vss sel seln fb fb_slow vdd vss divider
+xl2p t2p vdd vss nextstage
+xl2n t2n vdd vss nextstage
+xl4n t4n vdd vss nextstage
 
 .option method=trap
 .tran %s %s
@@ -87,7 +91,7 @@ def measure_band(setup, band, vctrl):
 
 
 def main(argv=None):
-    setup = common.setup("ring", argv, seed=SEED)
+    setup = common.setup("ring", argv, seed=SEED, cells=CELLS)
     jobs = [(measure_band, (setup, band, vctrl)) for band in BANDS for vctrl in VCTRL]
     results = common.run_pool(jobs)
     f_lo = [results[2 * band][0] for band in BANDS]

@@ -52,7 +52,7 @@ Ndnb_drv_n dnb dn_pass vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_v
 * reset when both are set or while disabled
 * The loop is self-timed. rstn is released as soon as the flops clear and dips to
 * about 0.2 V only, which is enough because the armed nodes reach the rail first.
-Nrst_up rstn up_set rst_x vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ long channel sets the 35 ps overlap
+Nrst_up rstn up_set rst_x vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ long channel sets the overlap, 38 ps at tt
 Nrst_dn rst_x dn_set vss vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Nrst_en rstn en_syncn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ static hold
 Nrst_pu rst_y up_set vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ release, drives four gates

@@ -1,9 +1,10 @@
 * refbuf, behavioural stand-in for the first closed loop (bench only)
 .subckt refbuf refin ref refp refn clk_ref vdd vss
-abridge [refin] [dref] tologic
-.model tologic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
-ainv dref drefn inverter
-.model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-aout [dref dref drefn dref] [refp ref refn clk_ref] toanalog
-.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
+bp refp 0 v={vdd/2*(1 + tanh(40*(v(refin) - vdd/2)))}
+bn refn 0 v={vdd/2*(1 - tanh(40*(v(refin) - vdd/2)))}
+bc clk_ref 0 v={vdd/2*(1 + tanh(40*(v(refin) - vdd/2)))}
+* ref lags refp by one output buffer, as fb does behind its tap buffer
+rd refp refd 10k
+cd refd 0 1.5f
+br ref 0 v={vdd/2*(1 + tanh(40*(v(refd) - vdd/2)))}
 .ends refbuf
