@@ -14,8 +14,10 @@ LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf"]
 KIT_CDL = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl")
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
-# Two ngspice runs at once per bench keeps CI near its CPU budget on eight cores.
-WORKERS = 2
+# The sign-off tool already runs one bench point per core, so a bench runs its decks one at a time there.
+# Development runs use a small pool.
+SIGNOFF_WORKERS = 1
+LOCAL_WORKERS = 4
 
 
 @dataclass
@@ -90,8 +92,10 @@ def static_code(name, value):
     return f"v{name} {name} 0 {'{vdd}' if value else 0}\n"
 
 
-def run_pool(jobs, workers=WORKERS):
+def run_pool(jobs, workers=None):
     """Run (function, arguments) jobs in a fixed-size pool and return their results in order."""
+    if workers is None:
+        workers = SIGNOFF_WORKERS if os.environ.get("SIGNOFF_HEADER") else LOCAL_WORKERS
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]

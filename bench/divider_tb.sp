@@ -6,6 +6,7 @@ divider block bench, N = 16 at 4 GHz with a restart on ref
 .temp 25
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 
+* ring period, 250p for N = 16 (333.333p for nsel 00, 285.714p for nsel 01)
 .param period=250p ref_period=4n ref_delay=1.04n edge=20p
 .include ../ip/divider.sp
 .option method=trap
@@ -78,6 +79,7 @@ Nfb_load_n fb_load fb 0 0 nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 Nslow_load_p slow_load fb_slow vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Nslow_load_n slow_load fb_slow 0 0 nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 
+* uic, because the delay-line ring has no operating point
 .tran 1p 50n 0 1p uic
 
 .control
@@ -87,15 +89,15 @@ if t_end < 49.9e-9
   echo "error: transient stopped at $&t_end"
   quit 1
 end
-let half = v(vdd)[0]/2
-let low = 0.4*half
-let high = 1.6*half
+let mid = v(vdd)[0]/2
+let low = 0.4*mid
+let high = 1.6*mid
 
 * ring and reference periods, and N from them
-meas tran t_ck_a when v(ck)=$&half rise=2
-meas tran t_ck_b when v(ck)=$&half rise=22
-meas tran t_ref_a when v(ref)=$&half rise=1
-meas tran t_ref_b when v(ref)=$&half rise=2
+meas tran t_ck_a when v(ck)=$&mid rise=2
+meas tran t_ck_b when v(ck)=$&mid rise=22
+meas tran t_ref_a when v(ref)=$&mid rise=1
+meas tran t_ref_b when v(ref)=$&mid rise=2
 let t_ring = (t_ck_b - t_ck_a)/20
 let t_ref = t_ref_b - t_ref_a
 let ratio = floor(t_ref/t_ring + 0.5)
@@ -105,36 +107,36 @@ meas tran sel_idle_max max v(sel) from=1n to=10n
 meas tran fb_idle_max max v(fb) from=1n to=10n
 
 * restart: forced window from the ref falling edge before r0
-meas tran t_force when v(sel)=$&half rise=1 td=1n
-meas tran t_force_end when v(sel)=$&half fall=1 td=1n
+meas tran t_force when v(sel)=$&mid rise=1 td=1n
+meas tran t_force_end when v(sel)=$&mid fall=1 td=1n
 let before_force = t_force - 2e-9
-meas tran t_ref_fall when v(ref)=$&half fall=1 td=$&before_force
-meas tran t_r0 when v(ref)=$&half rise=1 td=$&t_force
+meas tran t_ref_fall when v(ref)=$&mid fall=1 td=$&before_force
+meas tran t_r0 when v(ref)=$&mid rise=1 td=$&t_force
 let after_r0 = t_r0 + 1e-9
-meas tran t_r1 when v(ref)=$&half rise=1 td=$&after_r0
+meas tran t_r1 when v(ref)=$&mid rise=1 td=$&after_r0
 meas tran fb_force_max max v(fb) from=$&t_force to=$&t_force_end
-meas tran t_release when v(xdivider.force)=$&half fall=1 td=$&t_r0
-meas tran t_first_close when v(ck_close)=$&half rise=1 td=$&t_r0
+meas tran t_release when v(xdivider.force)=$&mid fall=1 td=$&t_r0
+meas tran t_first_close when v(ck_close)=$&mid rise=1 td=$&t_r0
 
 * normal windows, the first and the sixth
-meas tran t_open1 when v(sel)=$&half rise=2 td=1n
-meas tran t_close1 when v(sel)=$&half fall=2 td=1n
-meas tran t_open2 when v(sel)=$&half rise=3 td=1n
-meas tran t_open3 when v(sel)=$&half rise=4 td=1n
-meas tran t_open4 when v(sel)=$&half rise=5 td=1n
-meas tran t_open5 when v(sel)=$&half rise=6 td=1n
-meas tran t_open6 when v(sel)=$&half rise=7 td=1n
-meas tran t_close6 when v(sel)=$&half fall=7 td=1n
-meas tran t_open7 when v(sel)=$&half rise=8 td=1n
+meas tran t_open1 when v(sel)=$&mid rise=2 td=1n
+meas tran t_close1 when v(sel)=$&mid fall=2 td=1n
+meas tran t_open2 when v(sel)=$&mid rise=3 td=1n
+meas tran t_open3 when v(sel)=$&mid rise=4 td=1n
+meas tran t_open4 when v(sel)=$&mid rise=5 td=1n
+meas tran t_open5 when v(sel)=$&mid rise=6 td=1n
+meas tran t_open6 when v(sel)=$&mid rise=7 td=1n
+meas tran t_close6 when v(sel)=$&mid fall=7 td=1n
+meas tran t_open7 when v(sel)=$&mid rise=8 td=1n
 let before_open1 = t_open1 - 100e-12
 let before_open6 = t_open6 - 100e-12
-meas tran t_ck1 when v(ck)=$&half rise=1 td=$&before_open1
-meas tran t_ck6 when v(ck)=$&half rise=1 td=$&before_open6
-meas tran t_ck_open6 when v(ck_open)=$&half rise=1 td=$&before_open6
-meas tran t_ck_close6 when v(ck_close)=$&half rise=1 td=$&t_ck6
-meas tran t_seln_fall6 when v(seln)=$&half fall=1 td=$&before_open6
-meas tran t_seln_rise6 when v(seln)=$&half rise=1 td=$&t_ck6
-meas tran t_fb6 when v(fb)=$&half rise=1 td=$&before_open6
+meas tran t_ck1 when v(ck)=$&mid rise=1 td=$&before_open1
+meas tran t_ck6 when v(ck)=$&mid rise=1 td=$&before_open6
+meas tran t_ck_open6 when v(ck_open)=$&mid rise=1 td=$&before_open6
+meas tran t_ck_close6 when v(ck_close)=$&mid rise=1 td=$&t_ck6
+meas tran t_seln_fall6 when v(seln)=$&mid fall=1 td=$&before_open6
+meas tran t_seln_rise6 when v(seln)=$&mid rise=1 td=$&t_ck6
+meas tran t_fb6 when v(fb)=$&mid rise=1 td=$&before_open6
 meas tran sel_rise trig v(sel) val=$&low rise=7 td=1n targ v(sel) val=$&high rise=7 td=1n
 meas tran sel_fall trig v(sel) val=$&high fall=7 td=1n targ v(sel) val=$&low fall=7 td=1n
 meas tran seln_fall trig v(seln) val=$&high fall=7 td=1n targ v(seln) val=$&low fall=7 td=1n
@@ -153,13 +155,15 @@ let spacing_err = maximum(abs(spacing - ratio))
 let count_ok = (spacing_err lt 0.1) and (abs(restart_cycles - ratio) lt 0.5)
 
 * fb_slow, ring / (8 N), from one half period
-meas tran t_slow1 when v(fb_slow)=$&half cross=1 td=$&t_r1
-meas tran t_slow2 when v(fb_slow)=$&half cross=2 td=$&t_r1
+meas tran t_slow1 when v(fb_slow)=$&mid cross=1 td=$&t_r1
+meas tran t_slow2 when v(fb_slow)=$&mid cross=2 td=$&t_r1
 let slow_cycles = 2*(t_slow2 - t_slow1)/t_ring
+let slow_ok = abs(slow_cycles - 8*ratio) lt 0.5
 
-* supply over four reference cycles in lock
+* supply over four reference cycles in lock, and free-running before inj_en
 let t_idd_end = t_r1 + 4*t_ref
 meas tran idd_avg avg i(Vmeter) from=$&t_r1 to=$&t_idd_end
+meas tran idd_free_avg avg i(Vmeter) from=2n to=10n
 
 let ring_period_ps = t_ring*1e12
 let open_ps = (t_open6 - t_ck6)*1e12
@@ -183,7 +187,8 @@ let seln_fall_ps = seln_fall*1e12
 let sel_idle_mv = sel_idle_max*1e3
 let fb_idle_mv = fb_idle_max*1e3
 let idd_ua = idd_avg*1e6
-let power_uw = idd_ua*2*half
+let idd_free_ua = idd_free_avg*1e6
+let power_uw = idd_ua*2*mid
 echo "ring_period_ps = $&ring_period_ps"
 echo "n_ratio = $&ratio"
 echo "open_ps = $&open_ps"
@@ -210,7 +215,9 @@ echo "fb_force_mv = $&fb_force_mv"
 echo "sel_idle_mv = $&sel_idle_mv"
 echo "fb_idle_mv = $&fb_idle_mv"
 echo "slow_cycles = $&slow_cycles"
+echo "slow_ok = $&slow_ok"
 echo "idd_ua = $&idd_ua"
+echo "idd_free_ua = $&idd_free_ua"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -20,14 +20,13 @@ HOLD_CYCLES = 16
 STEP_CYCLES = 16
 STEP_PS = 20.0
 
-# presets the logic would leave at each corner, from that corner's ring bench
+# Presets the logic would leave, from the typical ring bench. The other corners and the doubled wire
+# loads get theirs with the band search.
 PRESETS = {
     "tt": {"band": 0, "icp": 2},
-    "ss": {"band": 6, "icp": 2},
-    "ff": {"band": 0, "icp": 2},
 }
 
-MAX_STEP = "2.5p"
+MAX_STEP = "1p"
 SUPPLY_RAMP = 0.2e-9
 
 
@@ -163,8 +162,10 @@ def run_loop(setup, preset):
 
 def main(argv=None):
     setup = common.setup("loop", argv, seed=SEED)
-    if setup.corner not in PRESETS:
-        raise SystemExit(f"no preset codes for corner {setup.corner}")
+    if setup.corner not in PRESETS or setup.wire_ff != spice.WIRE_FF:
+        print(f"loop bench: no preset codes for corner {setup.corner} with {setup.wire_ff} fF of wire load; "
+              "they come with the band search", file=sys.stderr)
+        return 1
     preset = PRESETS[setup.corner]
     wave, result = run_loop(setup, preset)
     np.savetxt(setup.folder / "pd_errors.txt", np.column_stack([result["used"], result["errors"]]),

@@ -30,15 +30,17 @@ def deck(setup, folder, band, vctrl):
     text += common.kit_buffer(folder)
     text += ".param sigma_vt=0.01\n"
     text += """
-* supplies and ring ground
-vdd vdd 0 {vdd}
+* supplies ramped from zero, and the ring ground
+vdd vdd 0 pwl(0 0 200p {vdd})
 vss vss 0 0
 rgnd vssr vss {1*rspread}
-vctrl vctrl vssr %g
+cw_vssr vssr vss {wire_ff*cspread*1e-15}
+vctrl vctrl_source vssr %g
+rctrl vctrl_source vctrl 100
 
 * codes
 %s
-ven en_src 0 pwl(0 0 100p 0 150p {vdd})
+ven en_src 0 pwl(0 0 300p 0 350p {vdd})
 xen en_src vdd vss en BUFx2_ASAP7_75t_R
 
 * ring with the mux idle, every node buffered
@@ -86,7 +88,7 @@ def measure_band(setup, band, vctrl):
     last = measure.periods(rises[-SETTLED_PERIODS - 1:])
     if np.ptp(last) > 0.02 * np.mean(last):
         raise measure.MeasureError(f"band {band} at {vctrl} V has not settled: periods {last}")
-    start = measure.start_time(time, ck0, setup.vdd / 2, 150e-12, float(np.mean(last)), 0.0, setup.vdd)
+    start = measure.start_time(time, ck0, setup.vdd / 2, 350e-12, float(np.mean(last)), 0.0, setup.vdd)
     return 1.0 / float(np.mean(last)), start
 
 

@@ -121,3 +121,54 @@ Second reading
      - If near falls during calibration, the code held at lock is restored and frozen and cal_fail is raised
        before loss of lock is judged.
      - Not built yet (logic bench at the fast corner with both stuck values of bb).
+
+Review of the changes
+---------------------
+
+The changes of the first closed loop (MIST-QUAD architecture as built) were reviewed by one reviewer who had
+only the specification, the plan and the list of changes, and who ran no simulation. The figures are the
+reviewer's hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The bands move the frequency by only 20 %, so the band search can't place each N near the middle of
+       vctrl. With the floor finger carrying most of the current at the low end, the local Kvco/f at the lock
+       point differs by about 2x between N = 12 and N = 16 at the fast corner, and one pump code can't hold
+       Kvco Icp within 0.64 to 1.47 of nominal for every N.
+     - major
+     - Open. Give each band finger its own floor so the bands span about 2x again, or set icp per N from a gain
+       count near each lock point.
+     - Ring bench prints Kvco per band. Rows bw_low and bw_high (model) are not built yet.
+   * - C2
+     - Only the pull-down is starved, so the odd stages that feed all four outputs carry a duty error of about
+       k (tf - tr)/T. The unstarved rise delay spreads about 1.5x over the corners, which estimates -3.1 % at
+       ss and +2.5 % at ff before mismatch.
+     - major
+     - Open. An output stage switching at the crossings of the p and n nodes, or outputs from the even stages.
+     - Row duty (quad bench), not built yet.
+   * - C3
+     - The select path (tap buffer, gate, mux select) may exceed T/8 at the slow corner, so the window opens
+       only 5 to 17 ps before the replaced edge.
+     - major
+     - Open. Measure the retiming at ss. If it exceeds T/8, take the window from the s1 taps.
+     - Divider block bench prints both window edges against the replaced edge (direct phases, not through the
+       tap buffers). The retiming through the tap buffers is not measured yet.
+   * - C4
+     - The floor finger's gate is at vdd, so supply noise pushes the frequency (about 1.6 /V at ff, 3 GHz).
+     - minor
+     - Open. Bias the floor from a reference on vssr, or state the pushing in the datasheet.
+     - Not built yet (datasheet).
+   * - C5
+     - A late reference now holds the window open, so the clamp is one-sided. A model with a clamp at both
+       window edges gets cold start and relock wrong.
+     - minor
+     - The model must hold the ring until a late reference arrives (as case R3).
+     - Not built yet (model).

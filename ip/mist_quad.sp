@@ -5,6 +5,7 @@ xrefbuf refin ref refp refn clk_ref vdd vss refbuf
 * oscillator
 xring refp refn sel seln vctrl band3 band2 band1 band0 ring_en s1p s1n s2p s2n s3p s3n s4p s4n vdd vss vssr ring
 rgnd vssr vss {1*rspread} $ ground-routing estimate of the ring's own ground
+Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 
 * every ring node sees one buffer
 xb1p s1p ck0 vdd vss outbuf

@@ -1,0 +1,44 @@
+* Reference buffer
+.subckt refbuf refin ref refp refn clk_ref vdd vss
+
+* input stage
+Ninput_p refin_n refin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ sharpens the 50 ps input edge
+Ninput_n refin_n refin vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ drives four stages
+
+* refn through two inverters
+Nrefn_first_p refn_mid refin_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nrefn_first_n refn_mid refin_n vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ second n fin lines up the falling crossing
+Nrefn_drive_p refn refn_mid vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ ring node slew into 4 fins and a mux gate
+Nrefn_drive_n refn refn_mid vss vss nmos_lvt l=60n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ longer n side evens rise and fall
+
+* refp through a pass gate and one inverter
+* The always-on pass gate stands in for the second inverter of the refn path, so both outputs
+* leave after two stages and cross within a picosecond or two.
+Nrefp_pass_n refp_mid vdd refin_n vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ longer n side lines up the rising crossing
+Nrefp_pass_p refp_mid vss refin_n vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ delay close to one inverter
+Nrefp_drive_p refp refp_mid vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ same as the refn driver
+Nrefp_drive_n refp refp_mid vss vss nmos_lvt l=60n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+
+* ref one stage behind refp, like fb behind the ring node
+Nref_first_p ref_a refin_n vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ long L sets the 15 ps lag
+Nref_first_n ref_a refin_n vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_second_p ref_b ref_a vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_second_n ref_b ref_a vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_drive_p ref ref_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives about 6 fins
+Nref_drive_n ref ref_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+
+* clk_ref
+Nclock_p clk_ref refin_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ drives about 2 fins
+Nclock_n clk_ref refin_n vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+
+* wire loads
+Cw_refin_n refin_n vss {wire_ff*cspread*1e-15}
+Cw_refn_mid refn_mid vss {wire_ff*cspread*1e-15}
+Cw_refn refn vss {wire_ff*cspread*1e-15}
+Cw_refp_mid refp_mid vss {wire_ff*cspread*1e-15}
+Cw_refp refp vss {wire_ff*cspread*1e-15}
+Cw_ref_a ref_a vss {wire_ff*cspread*1e-15}
+Cw_ref_b ref_b vss {wire_ff*cspread*1e-15}
+Cw_ref ref vss {wire_ff*cspread*1e-15}
+Cw_clk_ref clk_ref vss {wire_ff*cspread*1e-15}
+.ends refbuf

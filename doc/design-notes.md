@@ -1,0 +1,64 @@
+# Design notes
+
+Each note is a failure met while designing, with its cause and the fix. Figures name the run that made them.
+All figures here are from schematic runs (pre-layout, kit FinFETs, ideal R and C) unless a note says otherwise.
+
+## Ring
+
+### The first ring ran far too fast and its bands stepped by 37 %
+
+With 4-fin delay inverters, a 2-fin base finger and band fingers of 1, 2, 4 and 8 fins at 40 nm, the ring ran
+at 2.8 GHz in band 0 and 7.2 GHz in band 15 at vctrl 0.35 V (tt, development ring deck). Frequency against
+finger width was strongly sublinear above 4 fins, and the first band step was 37 %. We doubled the delay and
+latch inverters to 8 fins, set the base finger to 4 fins and drew the band fingers at 80 nm, which halves
+their step.
+
+### The ring nearly stopped at vctrl 0.15 V
+
+With every starving finger gated by vctrl, the slvt fingers at 0.15 V are deep in weak inversion. The ring
+ran at about 130 MHz at tt and under 20 MHz at ss and -40 C, with ring nodes falling only to 0.27 V, so the low
+end of each band was neither usable nor measurable in a short bench. We added a floor finger (nmos_rvt,
+160 nm, gate at vdd) that holds the ring at 1.4 GHz (ss), 1.9 GHz (tt) and 2.6 GHz (ff) in band 0 at 0.15 V.
+A first floor finger of nmos_lvt at 80 nm set 3.0 GHz at tt on its own and was too strong.
+
+The floor finger and the unstarved pull-up now dominate both ends of the range, so the bands spread little
+(ring bench, tt: band 0 covers 1.84 to 5.67 GHz, band 15 covers 1.96 to 6.86 GHz). Coverage and overlap are met
+with wide margins, but the bands do little, and this is to be reworked with the corners.
+
+### ASAP7 runs stop with "timestep too small" above a 2.5 ps step
+
+Ring decks with a 4 or 5 ps maximum step stopped with "Timestep too small" at fixed times, whatever the
+mismatch seed. Gear integration failed earlier than trap. Every bench uses a maximum step of 2.5 ps or less.
+
+## Benches
+
+### Two seed options: ngspice keeps the first
+
+The sign-off header carries `.option seed=1`. A second `.option seed` in the bench's deck is ignored, so every
+named mismatch seed would have drawn seed 1. A reset with `setseed` in the control section did not help either.
+The benches now read the header and write their own seed in its place (`spice.deck_header(seed)`), and a unit
+test holds that exactly one seed card is replaced.
+
+### Breakpoints on reference edges made the time step collapse
+
+The first closed loop stopped at 9 ns, a reference edge, with "Timestep too small", and the stop moved with
+the reference when the edges were shifted by 0.3 ns. Options (`xmu`, `trtol`, `reltol`, gear) did not help,
+and a step of 0.5 ps only delayed it. The corners of PWL and PULSE sources set breakpoints, and the solver
+collapsed when a breakpoint fell inside a ring transition. A sine source got through. The reference is now
+tanh of a sine (50 ps from 10 to 90 %) through 50 ohm, the sequenced codes are tanh edges through kit buffers,
+and a phase step is taken in the middle of a high phase, where the waveform is flat.
+
+### The whole loop has no robust DC operating point
+
+With the transistor divider and PFD in the deck, the operating point failed ("trouble with node ring_en"),
+with DC sources or smooth ones, while the ring alone converged. The dynamic (TSPC) nodes of the divider float
+while its clocks are static. A 1 GOhm shunt on every node made the divider converge alone, but it leaks about
+1 nA from vctrl and was not kept. The loop bench now starts from a supply ramp of 0.2 ns, from which the
+operating point is zero everywhere.
+
+### The XSPICE divider stand-in could not close the loop
+
+The first behavioural loop used XSPICE gates for the divider. It stopped with "Timestep too small" at the
+first reference edge after start-up whenever the select output could switch. With select held low it ran.
+The loop was therefore closed first with behavioural reference buffer, pump and filter around the transistor
+ring, divider and PFD, and then each of those was swapped for transistors.
