@@ -82,6 +82,7 @@ def kit_buffer(folder):
             line = "N" + line[1:]
             line = re.sub(r"\s+w=\S+", "", line)
         lines.append(line)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / "kit_buffer.sp"
     path.write_text("* kit buffer, copied from the PDK's cell schematic at run time\n" + "\n".join(lines) + "\n")
     return f'.include "{path}"\n'

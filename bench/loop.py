@@ -39,7 +39,7 @@ def reference_source(step_time, step):
 
     The edges are shaped by tanh of a sine, because the corners of a PWL source put breakpoints on
     the reference edges and ngspice's time step collapses there while the ring switches. The step
-    is taken in the middle of a high phase, where the shape is flat.
+    is taken in the middle of a low phase, where the shape is flat.
     """
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi / T_REF * 50e-12)
     delay = f"({FIRST_EDGE:.6e} + {step:.6e}*(time > {step_time:.6e}))"

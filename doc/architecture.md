@@ -23,3 +23,14 @@ sets the low end and the unstarved pull-up limits the high end. The bands theref
 and move the frequency by only about 20 % from band 0 to band 15. Kvco/f averages 2.5 to 2.8 /V over the
 range, inside the plan's 1.5 to 7 /V, so the pump current and beta stand as planned. Narrower bands are left to
 the corners work, where the range rows are judged at every temperature.
+
+## Rules for the parts not built yet
+
+- The logic must restore the trim code held when lock was declared, freeze it and raise cal_fail if near falls
+  during calibration, before it judges loss of lock (second reading, case R4). Its bench runs this case on the
+  fast-corner model with both stuck values of bb.
+- The model must hold the ring until a late reference arrives, with the window's close timed from the injected
+  edge, and clamp only an early reference at the window's opening (second reading, case R3, and case C5). It is
+  checked against the transistor ring and divider with steps of plus and minus 100 ps.
+- The loop bench must start from both signs of vctrl offset, and the model must carry the PFD's state
+  (second reading, case R1).

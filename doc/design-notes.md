@@ -46,7 +46,7 @@ the reference when the edges were shifted by 0.3 ns. Options (`xmu`, `trtol`, `r
 and a step of 0.5 ps only delayed it. The corners of PWL and PULSE sources set breakpoints, and the solver
 collapsed when a breakpoint fell inside a ring transition. A sine source got through. The reference is now
 tanh of a sine (50 ps from 10 to 90 %) through 50 ohm, the sequenced codes are tanh edges through kit buffers,
-and a phase step is taken in the middle of a high phase, where the waveform is flat.
+and a phase step is taken in the middle of a low phase, where the waveform is flat.
 
 ### The whole loop has no robust DC operating point
 
@@ -62,3 +62,27 @@ The first behavioural loop used XSPICE gates for the divider. It stopped with "T
 first reference edge after start-up whenever the select output could switch. With select held low it ran.
 The loop was therefore closed first with behavioural reference buffer, pump and filter around the transistor
 ring, divider and PFD, and then each of those was swapped for transistors.
+
+## CPU time
+
+Measured on this machine with one thread per ngspice run. The ring bench's 32 decks (16 bands at vctrl 0.15 and
+0.55 V, 160 devices each) took 5.6 CPU-minutes at tt (2 minutes 50 seconds with two runs at once). The whole
+loop on transistors (about 620 devices) runs at about 19 CPU-seconds for each simulated nanosecond with the
+1 ps step it needs, so its 49 reference cycles (201 ns) take about 65 to 70 minutes a corner. That is over the
+30 minutes a corner that the specification allows for the whole loop, so the two shorter runs (settling with a
+behavioural oscillator and dividers, and ten reference cycles on transistors started in lock) must replace it
+at the corners. Until they exist the whole loop runs at tt alone, with `minutes = 110` on its bench.
+
+### A 2.5 ps step is not enough in the whole loop
+
+With a 2.5 ps maximum step the loop stopped with "Timestep too small" at the restart edge r0 (13 ns) or at the
+inj_en edge. A relaxed tolerance, a smaller charge tolerance and a resistor on the ring enable did not help, and
+a 1 ps step got through. The loop bench therefore runs at 1 ps, which doubles its cost.
+
+### The ring ground had no capacitance
+
+The ring bench stopped with "Timestep too small" or failed its operating point with the trouble node vssr at ss
+and ff. vssr joins vss through the 1 ohm ground estimate and had no capacitor, which trap handles badly. Every
+local net carries a wire load, and vssr had been missed. With its wire load (`Cw_vssr` in the top, and in the
+ring bench) the failing decks ran. The ring bench also starts from a 0.2 ns supply ramp, because the operating
+point at ss failed with en low, and drives vctrl through 100 ohm.
