@@ -94,8 +94,8 @@ let low = 0.4*mid
 let high = 1.6*mid
 
 * ring and reference periods, and N from them
-meas tran t_ck_a when v(ck)=$&mid rise=2
-meas tran t_ck_b when v(ck)=$&mid rise=22
+meas tran t_ck_a when v(ck)=$&mid rise=1 td=2n
+meas tran t_ck_b when v(ck)=$&mid rise=21 td=2n
 meas tran t_ref_a when v(ref)=$&mid rise=1
 meas tran t_ref_b when v(ref)=$&mid rise=2
 let t_ring = (t_ck_b - t_ck_a)/20
@@ -103,12 +103,14 @@ let t_ref = t_ref_b - t_ref_a
 let ratio = floor(t_ref/t_ring + 0.5)
 
 * idle: no window and no fb before inj_en
-meas tran sel_idle_max max v(sel) from=1n to=10n
-meas tran fb_idle_max max v(fb) from=1n to=10n
+* The restart flops start from uic in any state, and the first ref rising
+* edge clears armed, so the idle check starts at 2 ns.
+meas tran sel_idle_max max v(sel) from=2n to=10n
+meas tran fb_idle_max max v(fb) from=2n to=10n
 
 * restart: forced window from the ref falling edge before r0
-meas tran t_force when v(sel)=$&mid rise=1 td=1n
-meas tran t_force_end when v(sel)=$&mid fall=1 td=1n
+meas tran t_force when v(sel)=$&mid rise=1 td=2n
+meas tran t_force_end when v(sel)=$&mid fall=1 td=2n
 let before_force = t_force - 2e-9
 meas tran t_ref_fall when v(ref)=$&mid fall=1 td=$&before_force
 meas tran t_r0 when v(ref)=$&mid rise=1 td=$&t_force
@@ -119,15 +121,15 @@ meas tran t_release when v(xdivider.force)=$&mid fall=1 td=$&t_r0
 meas tran t_first_close when v(ck_close)=$&mid rise=1 td=$&t_r0
 
 * normal windows, the first and the sixth
-meas tran t_open1 when v(sel)=$&mid rise=2 td=1n
-meas tran t_close1 when v(sel)=$&mid fall=2 td=1n
-meas tran t_open2 when v(sel)=$&mid rise=3 td=1n
-meas tran t_open3 when v(sel)=$&mid rise=4 td=1n
-meas tran t_open4 when v(sel)=$&mid rise=5 td=1n
-meas tran t_open5 when v(sel)=$&mid rise=6 td=1n
-meas tran t_open6 when v(sel)=$&mid rise=7 td=1n
-meas tran t_close6 when v(sel)=$&mid fall=7 td=1n
-meas tran t_open7 when v(sel)=$&mid rise=8 td=1n
+meas tran t_open1 when v(sel)=$&mid rise=2 td=2n
+meas tran t_close1 when v(sel)=$&mid fall=2 td=2n
+meas tran t_open2 when v(sel)=$&mid rise=3 td=2n
+meas tran t_open3 when v(sel)=$&mid rise=4 td=2n
+meas tran t_open4 when v(sel)=$&mid rise=5 td=2n
+meas tran t_open5 when v(sel)=$&mid rise=6 td=2n
+meas tran t_open6 when v(sel)=$&mid rise=7 td=2n
+meas tran t_close6 when v(sel)=$&mid fall=7 td=2n
+meas tran t_open7 when v(sel)=$&mid rise=8 td=2n
 let before_open1 = t_open1 - 100e-12
 let before_open6 = t_open6 - 100e-12
 meas tran t_ck1 when v(ck)=$&mid rise=1 td=$&before_open1
@@ -137,10 +139,10 @@ meas tran t_ck_close6 when v(ck_close)=$&mid rise=1 td=$&t_ck6
 meas tran t_seln_fall6 when v(seln)=$&mid fall=1 td=$&before_open6
 meas tran t_seln_rise6 when v(seln)=$&mid rise=1 td=$&t_ck6
 meas tran t_fb6 when v(fb)=$&mid rise=1 td=$&before_open6
-meas tran sel_rise trig v(sel) val=$&low rise=7 td=1n targ v(sel) val=$&high rise=7 td=1n
-meas tran sel_fall trig v(sel) val=$&high fall=7 td=1n targ v(sel) val=$&low fall=7 td=1n
-meas tran seln_fall trig v(seln) val=$&high fall=7 td=1n targ v(seln) val=$&low fall=7 td=1n
-meas tran seln_rise trig v(seln) val=$&low rise=7 td=1n targ v(seln) val=$&high rise=7 td=1n
+meas tran sel_rise trig v(sel) val=$&low rise=7 td=2n targ v(sel) val=$&high rise=7 td=2n
+meas tran sel_fall trig v(sel) val=$&high fall=7 td=2n targ v(sel) val=$&low fall=7 td=2n
+meas tran seln_fall trig v(seln) val=$&high fall=7 td=2n targ v(seln) val=$&low fall=7 td=2n
+meas tran seln_rise trig v(seln) val=$&low rise=7 td=2n targ v(seln) val=$&high rise=7 td=2n
 
 * window spacing, exactly N ring cycles from r0 on
 let restart_cycles = (t_ck1 - t_r0)/t_ring

@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 from . import common, measure, ring, spice  # noqa: E402
 
 TUNING_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
-TUNING_BANDS = range(16)
+TUNING_BANDS = (0, 5, 10, 15)
 
 
 def lock(folder, output, vdd=0.7):
@@ -38,7 +38,7 @@ def lock(folder, output, vdd=0.7):
 
 
 def tuning(folder, output, corner="tt"):
-    """Frequency against vctrl for every band, from ring bench decks at a few vctrl points."""
+    """Frequency against vctrl for four bands, from ring bench decks at a few vctrl points."""
     setup = common.setup("tuning", ["--corner", corner, "--folder", str(folder)], seed=ring.SEED, cells=ring.CELLS)
     jobs = []
     for band in TUNING_BANDS:
@@ -54,7 +54,7 @@ def tuning(folder, output, corner="tt"):
         axes.axhline(target / 1e9, color="grey", lw=0.6, ls="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title(f"Ring tuning curves, {corner}, every band (schematic, ring bench decks)", fontsize=10)
+    axes.set_title(f"Ring tuning curves, {corner}, bands 0, 5, 10 and 15 (schematic, ring bench decks)", fontsize=10)
     axes.legend(title="band", fontsize=6, ncol=2, loc="upper left")
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -16,13 +16,14 @@ CELLS = ["ring_stage", "outbuf"]
 SETTLED_PERIODS = 4
 MIN_RISES = 6
 
-# (stop, max step) per vctrl. The low end runs near 1.4 GHz at the slow corner. ASAP7 runs stop with
-# "timestep too small" above a 2.5 ps step.
-TIMING = {0.15: ("5n", "2.5p"), 0.55: ("2.5n", "2.5p")}
+# Stop time per vctrl: the low end runs near 1.4 GHz at the slow corner. A deck runs with a 2.5 ps step
+# and again with 1 ps where ngspice stops with "timestep too small", which some ASAP7 decks do at 2.5 ps.
+STOP = {0.15: "5n", 0.55: "2.5n"}
+STEPS = ("2.5p", "1p")
 
 
-def deck(setup, folder, band, vctrl):
-    stop, step = TIMING[vctrl]
+def deck(setup, folder, band, vctrl, step):
+    stop = STOP[vctrl]
     bits = [(band >> bit) & 1 for bit in range(4)]
     text = f"* MIST-QUAD ring bench, band {band}, vctrl {vctrl} V\n"
     text += setup.header
@@ -79,7 +80,13 @@ wrdata ring.txt v(ck0)
 def measure_band(setup, band, vctrl):
     folder = setup.folder / f"b{band:02d}_v{int(vctrl * 100):02d}"
     spice.spiceinit(folder)
-    spice.run_ngspice(deck(setup, folder, band, vctrl), folder, "ring")
+    for attempt, step in enumerate(STEPS):
+        try:
+            spice.run_ngspice(deck(setup, folder, band, vctrl, step), folder, "ring")
+            break
+        except spice.SimulationError as error:
+            if attempt == len(STEPS) - 1 or "timestep too small" not in str(error).lower():
+                raise
     wave = spice.read_wrdata(folder / "ring.txt", ["v(ck0)"])
     time, ck0 = wave["time"], wave["v(ck0)"]
     rises = measure.crossings(time, ck0, setup.vdd / 2, "rise")
@@ -89,7 +96,7 @@ def measure_band(setup, band, vctrl):
     if np.ptp(last) > 0.02 * np.mean(last):
         raise measure.MeasureError(f"band {band} at {vctrl} V has not settled: periods {last}")
     start = measure.start_time(time, ck0, setup.vdd / 2, 350e-12, float(np.mean(last)), 0.0, setup.vdd)
-    return 1.0 / float(np.mean(last)), start
+    return 1.0 / float(np.mean(last)), start, attempt
 
 
 def main(argv=None):
@@ -98,7 +105,8 @@ def main(argv=None):
     results = common.run_pool(jobs)
     f_lo = [results[2 * band][0] for band in BANDS]
     f_hi = [results[2 * band + 1][0] for band in BANDS]
-    starts = [start for _, start in results]
+    starts = [start for _, start, _ in results]
+    retries = sum(attempt for _, _, attempt in results)
 
     figures = measure.band_figures(f_lo, f_hi, TARGETS_HZ)
     for band in BANDS:
@@ -111,7 +119,8 @@ def main(argv=None):
         spice.emit(f"band_for_{int(target / 1e8):02d}00mhz", best)
         spice.emit(f"margin_{int(target / 1e8):02d}00mhz_pct", margin)
     spice.emit("start_ns", max(starts) * 1e9)
-    spice.emit("sims", len(jobs))
+    spice.emit("sims", len(jobs) + retries)
+    spice.emit("retries_at_1ps", retries)
     spice.emit("cover_margin_pct", figures["cover_margin_pct"])
     spice.emit("overlap_min_pct", figures["overlap_min_pct"])
     return 0

@@ -47,4 +47,10 @@ Cw_mn mn vss {wire_ff*cspread*1e-15}
 Cw_outp outp vss {wire_ff*cspread*1e-15}
 Cw_outn outn vss {wire_ff*cspread*1e-15}
 Cw_vs vs vss {wire_ff*cspread*1e-15}
+Cw_vt vt vss {wire_ff*cspread*1e-15}
+Cw_fb fb vss {wire_ff*cspread*1e-15}
+Cw_f0 f0 vss {wire_ff*cspread*1e-15}
+Cw_f1 f1 vss {wire_ff*cspread*1e-15}
+Cw_f2 f2 vss {wire_ff*cspread*1e-15}
+Cw_f3 f3 vss {wire_ff*cspread*1e-15}
 .ends ring_stage

@@ -63,7 +63,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make` | Runs the typical lock on transistors and writes `doc/img/lock_tt.png` |
 | `make test` | The unit tests, then `signoff run signoff/mist_quad.toml` whole (what CI runs) |
 | `make ring` | The ring bench at tt, printing every band's range and Kvco |
-| `make tuning` | Tuning curves of every band at tt, `doc/img/tuning_tt.png` |
+| `make tuning` | Tuning curves of bands 0, 5, 10 and 15 at tt, `doc/img/tuning_tt.png` |
 
 Each bench script also runs on its own, for example `.venv/bin/python -m bench.loop --corner tt`, and writes its
 decks and waveforms under `build/run/`.

@@ -68,7 +68,7 @@ ring, divider and PFD, and then each of those was swapped for transistors.
 Measured on this machine with one thread per ngspice run. The ring bench's 32 decks (16 bands at vctrl 0.15 and
 0.55 V, 160 devices each) took 5.6 CPU-minutes at tt (2 minutes 50 seconds with two runs at once). The whole
 loop on transistors (about 620 devices) runs at about 19 CPU-seconds for each simulated nanosecond with the
-1 ps step it needs, so its 49 reference cycles (201 ns) take about 65 to 70 minutes a corner. That is over the
+1 ps step it needs, so its 57 reference cycles (229 ns) take about 72 minutes a corner. That is over the
 30 minutes a corner that the specification allows for the whole loop, so the two shorter runs (settling with a
 behavioural oscillator and dividers, and ten reference cycles on transistors started in lock) must replace it
 at the corners. Until they exist the whole loop runs at tt alone, with `minutes = 110` on its bench.
@@ -86,3 +86,9 @@ and ff. vssr joins vss through the 1 ohm ground estimate and had no capacitor, w
 local net carries a wire load, and vssr had been missed. With its wire load (`Cw_vssr` in the top, and in the
 ring bench) the failing decks ran. The ring bench also starts from a 0.2 ns supply ramp, because the operating
 point at ss failed with en low, and drives vctrl through 100 ohm.
+
+The finger nodes inside each stage (vt, the base and band finger nodes) had no wire load either, and the kit's
+models carry no junction capacitance, so those nodes had almost none. With their wire loads added, decks at
+tt and ff at -40 C and at ff 25 C still stopped at a 2.5 ps step, and ran at 1 ps. The ring bench runs each
+deck at 2.5 ps and again at 1 ps where ngspice stops with "timestep too small", and prints how many decks
+needed the second run (retries_at_1ps). At those three points 23 to 32 of the 32 decks needed it.
