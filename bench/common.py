@@ -57,7 +57,7 @@ def setup(bench, argv=None, seed=1, cells=LEAF_BLOCKS):
     if unknown:
         parser.error(f"no such block: {', '.join(unknown)}")
     name = f"{bench}_{args.corner}" + ("" if args.wire_ff == spice.WIRE_FF else f"_w{args.wire_ff:g}")
-    folder = Path(args.folder) if args.folder else ROOT / "build" / "run" / name
+    folder = Path(args.folder).resolve() if args.folder else ROOT / "build" / "run" / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(folder)
     netlist = [ROOT / ("bench/behavioural" if block in stand_ins else "ip") / f"{block}.sp" for block in cells]

@@ -44,7 +44,7 @@ def tuning(folder, output, corner="tt"):
     for band in TUNING_BANDS:
         for vctrl in TUNING_VCTRL:
             jobs.append((ring.measure_band, (setup, band, vctrl)))
-    results = common.run_pool(jobs, workers=6)
+    results = common.run_pool(jobs, workers=2)
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for index, band in enumerate(TUNING_BANDS):

@@ -16,14 +16,14 @@ CELLS = ["ring_stage", "outbuf"]
 SETTLED_PERIODS = 4
 MIN_RISES = 6
 
-# Stop time per vctrl: the low end runs near 1.4 GHz at the slow corner. A deck runs with a 2.5 ps step
+# Stop time by vctrl: the low end runs near 1.4 GHz at the slow corner. A deck runs with a 2.5 ps step
 # and again with 1 ps where ngspice stops with "timestep too small", which some ASAP7 decks do at 2.5 ps.
-STOP = {0.15: "5n", 0.55: "2.5n"}
+STOP_LOW, STOP_HIGH = "5n", "2.5n"
 STEPS = ("2.5p", "1p")
 
 
 def deck(setup, folder, band, vctrl, step):
-    stop = STOP[vctrl]
+    stop = STOP_LOW if vctrl < 0.3 else STOP_HIGH
     bits = [(band >> bit) & 1 for bit in range(4)]
     text = f"* MIST-QUAD ring bench, band {band}, vctrl {vctrl} V\n"
     text += setup.header

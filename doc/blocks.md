@@ -15,6 +15,39 @@ reaches the ring's own ground through one wide enable switch and a finger array:
 stages 2 to 4 carry the same mux with its select tied off, so every stage has the same delay. Figures are in
 the README (ring bench) and the design notes.
 
+## Divider
+
+The divider (`ip/divider.sp`, 190 transistors at 20 nm) makes the select window, the fb edge and fb_slow from
+three buffered ring phases. A TSPC flip-flop on ck_close divides by 2, and four TSPC flip-flops on that output
+form a Johnson counter for 6, 7 or 8 as set by nsel. Its feedback corrects any illegal state within a few
+cycles in every mode, so the counter needs no power-on reset. The register `gate` is loaded on ck_close in the
+last ring cycle of N. The window is ck_open AND gate AND armed, so it opens on ck_open and closes on ck_close,
+with both ends delayed alike by the window gate. sel has one inverter stage and seln two, and the small sel
+inverter keeps them within 3 ps of each other. fb is ck AND the normal window, so it never pulses while the
+window is forced.
+
+When inj_en rises, the next ref falling edge sets a request and the following rising edge r0 sets `armed`.
+Between the two, `force` holds sel high so that the ring stops on the low reference and restarts on r0, and the
+counters are held in their reset state. force falls 38 to 62 ps after r0, ahead of the first ck_close, so the
+count starts on the injected edge's own window close and the first normal window is centred on r1. fb_slow is
+gate divided by 8 in static C2MOS toggles, because the later stages hold their state for tens of ns with a slow
+ring, which TSPC stages did not survive at ff and 105 °C.
+
+| Figure (bench/divider_tb.sp, N = 16, 4 GHz) | tt | ss | ff |
+|---|---|---|---|
+| Window opening against the replaced ck edge (ps) | -47.4 | -44.4 | -49.6 |
+| Window closing against the replaced ck edge (ps) | 73.1 | 76.3 | 70.5 |
+| Delay ck_open to sel, ck_close to sel (ps) | 15.0 / 14.0 | 18.1 / 17.3 | 12.9 / 11.6 |
+| Margin from force release to the first ck_close (ps) | 43 | 34 | 50 |
+| First window after r0 (ring cycles) | 16.05 | 16.05 | 16.04 |
+| Supply current in lock (µA) | 5.9 | 5.4 | 6.9 |
+
+The edges are measured at the divider's pins with a delay-line ring model in the bench. Windows are exactly N
+ring cycles apart at every corner for N = 12, 14 and 16, and fb_slow is ring/(8N). At the ring node the tap
+buffer's lag of 10 to 20 ps adds to the window delay in the table, which leaves the replaced edge only about
+25 to 40 ps of window before it (review case C3). The divider must be simulated with a time step of 1 ps or
+less.
+
 ## PFD
 
 The PFD (`ip/pfd.sp`, 93 transistors) is a tri-state detector made of two edge-triggered set flip-flops with a

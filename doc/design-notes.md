@@ -28,7 +28,37 @@ with wide margins, but the bands do little, and this is to be reworked with the 
 ### ASAP7 runs stop with "timestep too small" above a 2.5 ps step
 
 Ring decks with a 4 or 5 ps maximum step stopped with "Timestep too small" at fixed times, whatever the
-mismatch seed. Gear integration failed earlier than trap. Every bench uses a maximum step of 2.5 ps or less.
+mismatch seed. Gear integration failed earlier than trap. Every bench uses a maximum step of 2.5 ps or less,
+and some decks need 1 ps (see the ring ground below).
+
+## Divider
+
+### fb_slow lost its state at ff and 105 C
+
+The first fb_slow used TSPC flip-flops. With a slow ring their stage outputs float for 8 ns or more, and at ff
+and 105 C leakage flipped them. A transmission-gate master-slave version raced when a clock and its complement
+overlapped and made glitches of up to 0.3 V. The C2MOS version has no race (plateau error 0.03 V at most) and
+costs 56 transistors, which is most of why the divider has 190 transistors against the 120 aimed for.
+
+### The TSPC stack nodes need a 1 ps step
+
+At a 2 to 5 ps step ngspice stopped with "timestep too small" at TSPC stack nodes in slow-clock runs. The
+divider bench runs at 1 ps.
+
+## PFD and pump
+
+### No operating point at -40 C
+
+Decks holding the pump or the PFD failed their operating point at ss and -40 C, because the inner node of an
+off NAND stack floats when both inputs are low and the kit's model adds no conductance there. The block benches
+use a 10 GOhm shunt on every node (pump) or start with `uic` (PFD), and the loop and ring benches start from a
+supply ramp instead.
+
+### The pump's mismatch is large
+
+Six 10 mV mismatch draws at tt spread the up current from 12.9 to 23.8 uA and the down current from 7.4 to
+31 uA, because the bias and source devices sit in weak inversion and each instance gets one draw whatever its
+fin count. This is open (signoff/pending, cp_mismatch).
 
 ## Benches
 
