@@ -20,8 +20,9 @@ HOLD_CYCLES = 16
 STEP_CYCLES = 16
 STEP_PS = 20.0
 
-# Presets the logic would leave, from the typical ring bench. The other corners and the doubled wire
-# loads get theirs with the band search.
+# Presets at tt, read off the typical ring bench and tuning curves: band 0 holds 4 GHz near vctrl 0.32 V,
+# so the vdd/2 preset starts the ring about 10 % fast, and code 2 is the nominal pump current. The other
+# corners and the doubled wire loads get theirs with the band search.
 PRESETS = {
     "tt": {"band": 0, "icp": 2},
 }
