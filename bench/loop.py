@@ -133,21 +133,23 @@ def analyse(setup, wave, step_cycle):
     if len(before) < HOLD_CYCLES or len(after) < STEP_CYCLES:
         raise measure.MeasureError(f"the run holds {len(before)} cycles before the step and {len(after)} after it")
 
-    hold_refs = used[used < step_at][-HOLD_CYCLES:]
-    hold_start, hold_end = hold_refs[0], hold_refs[-1] + T_REF
+    hold_refs = used[used < step_at][-(HOLD_CYCLES + 1):]
     slips = measure.count_slips(ref_run, ck0[ck0 > ref_run[0]], N)
-    inj_refs = used[used < step_at][-(HOLD_CYCLES + 1):]
-    inj_errors, inj_worst = measure.injected_cycle_error(
-        ck0[(ck0 > inj_refs[0] - T_REF) & (ck0 < inj_refs[-1] + T_REF)], inj_refs, N)
-    power = measure.power(time, wave["i(vdd)"], vdd, hold_start, hold_end)
-    return {
+    hold_slips = measure.count_slips(hold_refs, ck0[ck0 > hold_refs[0]], N)
+    result = {
         "errors": errors, "used": used, "before": before, "after": after,
         "start_err_ps": abs(errors[0]) * 1e12,
         "lock_pp_ps": measure.peak_to_peak(before) * 1e12,
         "slips": slips,
-        "inj_err_ps": inj_worst * 1e12,
-        "power_mw": power * 1e3,
+        "hold_slips": hold_slips,
     }
+
+    # The injected cycle and the power at 4 GHz need exactly N output cycles in every held reference cycle.
+    if hold_slips == 0:
+        hold_ck0 = ck0[(ck0 > hold_refs[0] - T_REF) & (ck0 < hold_refs[-1] + T_REF)]
+        result["inj_err_ps"] = measure.injected_cycle_error(hold_ck0, hold_refs, N)[1] * 1e12
+        result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, hold_refs[0], hold_refs[-1]) * 1e3
+    return result
 
 
 def run_loop(setup, preset):
@@ -174,8 +176,12 @@ def main(argv=None):
     spice.emit("band", preset["band"])
     spice.emit("icp_code", preset["icp"])
     spice.emit("sims", 1)
-    for name in ("start_err_ps", "lock_pp_ps", "slips", "inj_err_ps", "power_mw"):
-        spice.emit(name, result[name])
+    for name in ("start_err_ps", "lock_pp_ps", "slips", "hold_slips", "inj_err_ps", "power_mw"):
+        if name in result:
+            spice.emit(name, result[name])
+        else:
+            print(f"loop bench: {name} is not measured, because the output slipped "
+                  f"{result['hold_slips']} times in the held cycles", file=sys.stderr)
     return 0
 
 

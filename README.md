@@ -35,18 +35,21 @@ none from the loop model, which is not built yet. The runs are the project's own
 
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
-| Range cover, worst target (tt, 25 °C) | ≥ 0 % | 38.5 % | ring bench, tt, seed 11 (`python -m bench.ring --corner tt`) |
-| Range cover, worst target (ss, -40 °C; ff, 105 °C) | ≥ 0 % | 54.3 %; 14.4 % | ring bench, ss and ff, seed 11 |
-| Range cover, doubled wire load (ss, -40 °C) | ≥ 0 % | 36.7 % | ring bench, ss, 0.30 fF, seed 11 |
-| Adjacent band overlap (tt; ss; ff) | ≥ 10 % | 99.7 %; 99.95 %; 99.05 % | ring bench, as above |
-| Lock at tt, N = 16, peak-to-peak error over 16 cycles | ≤ 1 ps | LOCK_PP | loop bench, tt, seed 21 (`make lock`) |
-| First-cycle error after release | ≥ 20 ps | START_ERR | loop bench, tt, seed 21 |
-| Output-cycle slips | 0 | SLIPS | loop bench, tt, seed 21 |
-| Injected-cycle error, trim at zero | ≤ 5 ps | INJ_ERR (not met: no calibration yet) | loop bench, tt, seed 21 |
-| Power at 4 GHz, buffers and next stages included | ≤ 6 mW | POWER | loop bench, tt, seed 21 |
+| Range cover, worst target, worst of tt, ss and ff at -40, 25 and 105 °C | ≥ 0 % | 13.8 % (ff, 105 °C) | ring bench in the sign-off run, seed 11 |
+| Range cover with doubled wire load, worst of the same nine points | ≥ 0 % | 14.9 % (ss, 105 °C) | ring bench in the sign-off run, seed 11 |
+| Adjacent band overlap, worst of the nine points, single and doubled wire load | ≥ 10 % | 99.05 % | ring bench in the sign-off run, seed 11 |
+| Range cover and overlap at tt, 25 °C | | 38.3 %, 99.7 % | ring bench in the sign-off run, seed 11 |
+| Lock at tt, N = 16, peak-to-peak error over 16 cycles | ≤ 1 ps | LOCK_PP ps, not met: limit cycle | loop bench, tt, seed 21 (sign-off run) |
+| First-cycle error after release | ≥ 20 ps | START_ERR ps | loop bench, tt, seed 21 |
+| Output-cycle slips | 0 | SLIPS, not met | loop bench, tt, seed 21 |
+| Injected-cycle error, trim at zero | ≤ 5 ps | not measured: the output slips | loop bench, tt, seed 21 |
+| Power at 4 GHz in lock, buffers and next stages included | ≤ 6 mW | not measured: no lock | loop bench, tt, seed 21 |
 
-The ring bench's temperature points at each corner, the model rows, start-up, quadrature, duty cycle, the logic
-and its flow are not built or not judged yet. `signoff/pending` lists each with its reason, and CI prints it.
+The first whole loop on transistors does not lock yet. With mismatch seed 21 it pulls in from a 480 ps error
+and then settles into a limit cycle with its static error beyond the select window, so the output slips a
+ring cycle every dozen or so reference cycles. The design notes describe the evidence and the suspected cause,
+the pump's mismatch. The model rows, start-up, quadrature, duty cycle, the logic and its flow are not built
+yet. `signoff/pending` lists each with its reason, and CI prints it.
 
 ## Tools
 

@@ -60,6 +60,32 @@ Six 10 mV mismatch draws at tt spread the up current from 12.9 to 23.8 uA and th
 31 uA, because the bias and source devices sit in weak inversion and each instance gets one draw whatever its
 fin count. This is open (signoff/pending, cp_mismatch).
 
+## Loop
+
+### The first whole loop did not lock: a limit cycle beyond the select window
+
+The first whole-loop run at tt (loop bench, seed 21, 10 mV on every device, the divider as of its first
+complete version, before the ring-ground wire loads) pulled in from -480 ps to +19 ps in four reference cycles
+and then settled into a limit cycle. The phase-detector error stayed positive (the ring late), swinging between
+about 40 and 240 ps with a period of about 14 reference cycles, while vctrl moved only between 0.325 and
+0.330 V. The peak-to-peak error over the 16 held cycles was 192 ps, and the output slipped one ring cycle 7
+times in the run (twice in the held cycles). The run took 75 CPU-minutes.
+
+An error that large and one-sided, with vctrl almost still, means the pump delivers no net charge at an error of
+about 140 ps, a static offset far beyond the 1 ps the plan expects before trim. That error is past the select
+window's opening, so the injected edge is clamped to the window and the ring no longer realigns fully each
+cycle. The loop then behaves as a phase loop with an integrating path only, which cycles, and the ring slips
+when the accumulated phase passes a full ring period. The suspect is the pump under mismatch: its block bench
+spread up and down currents from 0.57 to 1.74 of each other under 10 mV draws, and a leak of about 0.5 uA into
+vctrl would also explain the offset. A diagnostic run of the same deck with no mismatch draw (sigma 0, 24
+reference cycles, run by hand outside CI) settled smoothly: the error went from -366 ps to -1.1 ps in 20
+reference cycles, shrinking by a factor of 0.77 each cycle (beta about 0.23), with no slip. The limit cycle
+therefore comes from the mismatch draw. That run also shows that 20 settling cycles leave about 1 ps of
+decaying error at the start of the held cycles, so the bench needs about 28 before the lock row can be met.
+
+The fix is not in yet. The pump's bias and sources must move to strong inversion or be split into several
+instances so that their draws average, and the loop bench must then be run with and without mismatch.
+
 ## Benches
 
 ### Two seed options: ngspice keeps the first
