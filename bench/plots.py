@@ -32,7 +32,7 @@ def lock(folder, output, vdd=0.7):
     bottom.set_ylabel("phase-detector error (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Typical lock on transistors, N = 16, 4 GHz (schematic, loop bench)", fontsize=10)
+    figure.suptitle("Whole loop on transistors at tt, N = 16, 4 GHz, seed 21 (schematic, loop bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 

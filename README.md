@@ -39,16 +39,18 @@ none from the loop model, which is not built yet. The runs are the project's own
 | Range cover with doubled wire load, worst of the same nine points | ≥ 0 % | 14.9 % (ss, 105 °C) | ring bench in the sign-off run, seed 11 |
 | Adjacent band overlap, worst of the nine points, single and doubled wire load | ≥ 10 % | 99.05 % | ring bench in the sign-off run, seed 11 |
 | Range cover and overlap at tt, 25 °C | | 38.3 %, 99.7 % | ring bench in the sign-off run, seed 11 |
-| Lock at tt, N = 16, peak-to-peak error over 16 cycles | ≤ 1 ps | LOCK_PP ps, not met: limit cycle | loop bench, tt, seed 21 (sign-off run) |
-| First-cycle error after release | ≥ 20 ps | START_ERR ps | loop bench, tt, seed 21 |
-| Output-cycle slips | 0 | SLIPS, not met | loop bench, tt, seed 21 |
-| Injected-cycle error, trim at zero | ≤ 5 ps | not measured: the output slips | loop bench, tt, seed 21 |
-| Power at 4 GHz in lock, buffers and next stages included | ≤ 6 mW | not measured: no lock | loop bench, tt, seed 21 |
+| Lock at tt, N = 16, peak-to-peak error over 16 cycles | ≤ 1 ps | 185 ps, not met: limit cycle | loop bench in the sign-off run, tt, seed 21 |
+| First-cycle error after release | ≥ 20 ps | 633 ps | loop bench in the sign-off run, tt, seed 21 |
+| Output-cycle slips | 0 | 7, not met | loop bench in the sign-off run, tt, seed 21 |
+| Injected-cycle error, trim at zero | ≤ 5 ps | not measured: the output slips | loop bench in the sign-off run, tt, seed 21 |
+| Power at 4 GHz in lock, buffers and next stages included | ≤ 6 mW | not measured: no lock | loop bench in the sign-off run, tt, seed 21 |
 
-The first whole loop on transistors does not lock yet. With mismatch seed 21 it pulls in from a 480 ps error
+The first whole loop on transistors does not lock yet. With mismatch seed 21 it pulls in from a 633 ps error
 and then settles into a limit cycle with its static error beyond the select window, so the output slips a
 ring cycle every dozen or so reference cycles. The design notes describe the evidence and the suspected cause,
-the pump's mismatch. The model rows, start-up, quadrature, duty cycle, the logic and its flow are not built
+the pump's mismatch. The same deck without the mismatch draw settles to 1.1 ps in 20 reference cycles (run
+by hand). `doc/img/lock_tt.png` shows vctrl and the per-cycle error of the sign-off run, and
+`doc/img/tuning_tt.png` the tuning curves. The model rows, start-up, quadrature, duty cycle, the logic and its flow are not built
 yet. `signoff/pending` lists each with its reason, and CI prints it.
 
 ## Tools

@@ -69,7 +69,9 @@ complete version, before the ring-ground wire loads) pulled in from -480 ps to +
 and then settled into a limit cycle. The phase-detector error stayed positive (the ring late), swinging between
 about 40 and 240 ps with a period of about 14 reference cycles, while vctrl moved only between 0.325 and
 0.330 V. The peak-to-peak error over the 16 held cycles was 192 ps, and the output slipped one ring cycle 7
-times in the run (twice in the held cycles). The run took 75 CPU-minutes.
+times in the run (twice in the held cycles). The run took 75 CPU-minutes. The sign-off run of the final
+design (ring-ground wire loads, final divider) shows the same: a first error of -633 ps, a limit cycle of 37 to
+237 ps, 185 ps peak to peak over the held cycles and 7 slips (`doc/img/lock_tt.png`).
 
 An error that large and one-sided, with vctrl almost still, means the pump delivers no net charge at an error of
 about 140 ps, a static offset far beyond the 1 ps the plan expects before trim. That error is past the select
