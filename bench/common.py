@@ -11,7 +11,7 @@ from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf"]
-KIT_CDL = Path("/opt/pdk/asap7/netlist/asap7sc7p5t_28_R.cdl")
+KIT_CDL = spice.PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
 # The sign-off tool already runs one bench point per core, so a bench runs its decks one at a time there.
@@ -100,3 +100,42 @@ def run_pool(jobs, workers=None):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
+
+
+# block decks
+
+CORNER_START = "* corner"
+CORNER_END = "* end of corner"
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def fill_deck(template, header, params=None):
+    """Text of a plain block deck with its corner lines swapped for `header`.
+
+    The deck marks its corner with a line starting "* corner" and a line "* end of corner"; everything
+    between them (models, temperature, corner parameters, the block's own include) is replaced by the
+    run's header. Relative includes elsewhere are made absolute against the deck's folder, so the filled
+    deck runs from any folder. params sets `.param name=value` lines that the deck defines exactly once.
+    """
+    template = Path(template)
+    lines = template.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith(CORNER_START)]
+    ends = [index for index, line in enumerate(lines) if line.strip() == CORNER_END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise spice.SimulationError(f"{template} must hold one '{CORNER_START}' line followed by one '{CORNER_END}' line")
+    body = "\n".join(lines[:starts[0]] + [header.rstrip("\n")] + lines[ends[0] + 1:]) + "\n"
+
+    def absolute(found):
+        path = found[2].strip("\"'")
+        if path.startswith(("/", "$")):
+            return found[0]
+        return f'{found[1]}"{(template.parent / path).resolve()}"'
+
+    head, separator, tail = body.partition(header.rstrip("\n"))
+    text = INCLUDE.sub(absolute, head) + separator + INCLUDE.sub(absolute, tail)
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
+        text, count = pattern.subn(f".param {name}={value}", text)
+        if count != 1:
+            raise spice.SimulationError(f"{template} defines .param {name} on {count} lines of its own, expected one")
+    return text

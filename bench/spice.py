@@ -16,8 +16,9 @@ class SimulationError(MeasureError):
     """An ngspice run failed or left output that can't be trusted."""
 
 
-PDK_MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
-BSIMCMG = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "PDK_ROOT-is-not-set")
+PDK_MODELS = str(PDK_ROOT / "asap7/models/ngspice/7nm_{}.pm")
+BSIMCMG = str(PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi")
 
 CORNERS = {
     "tt": {"process": "TT", "vdd": 0.7, "temp": 25, "rspread": 1.0, "cspread": 1.0},

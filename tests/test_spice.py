@@ -267,7 +267,7 @@ def test_deck_header_needs_both_files(tmp_path, monkeypatch):
 ])
 def test_local_header(corner, cards):
     if not Path(spice.PDK_MODELS.format("TT")).is_file():
-        pytest.fail("the ASAP7 models are not installed at /opt/pdk/asap7")
+        pytest.fail("the ASAP7 models are not installed under $PDK_ROOT")
     lines = spice.local_header(corner).splitlines()
     assert lines[1] == ".include " + spice.PDK_MODELS.format(corner.upper())
     for card in cards[1:]:
@@ -290,7 +290,7 @@ def test_local_header_options(tmp_path):
 def test_spiceinit(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     path = spice.spiceinit(tmp_path / "run")
-    assert path.read_text() == "set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+    assert path.read_text() == f"set num_threads=1\nosdi {spice.BSIMCMG}\n"
 
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     assert spice.spiceinit(tmp_path / "other") is None
