@@ -29,6 +29,13 @@ class Setup:
     header: str
     signoff: bool
     stand_ins: tuple = ()
+    netlist: tuple = ()
+
+    def header_for(self, seed):
+        """The same corner header with another named mismatch seed, for benches that loop over seeds."""
+        if self.signoff:
+            return spice.deck_header(seed)
+        return spice.local_header(self.corner, self.wire_ff, self.netlist, seed)
 
     @property
     def method(self):
@@ -63,7 +70,7 @@ def setup(bench, argv=None, seed=1, cells=LEAF_BLOCKS):
     netlist = [ROOT / ("bench/behavioural" if block in stand_ins else "ip") / f"{block}.sp" for block in cells]
     return Setup(corner=args.corner, vdd=spice.CORNERS[args.corner]["vdd"], wire_ff=args.wire_ff,
                  folder=folder, header=spice.local_header(args.corner, args.wire_ff, netlist, seed), signoff=False,
-                 stand_ins=tuple(stand_ins))
+                 stand_ins=tuple(stand_ins), netlist=tuple(netlist))
 
 
 def include(*paths):
