@@ -15,7 +15,7 @@ SEED = 21
 
 # reference cycles: injection on at INJ, pump and release one cycle later
 INJ_CYCLE = 2
-SETTLE_CYCLES = 20
+SETTLE_CYCLES = 28
 HOLD_CYCLES = 16
 STEP_CYCLES = 16
 STEP_PS = 20.0
@@ -28,6 +28,7 @@ PRESETS = {
 }
 
 MAX_STEP = "1p"
+SAVED = ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb)", "v(near)"]
 SUPPLY_RAMP = 0.2e-9
 
 
@@ -104,13 +105,15 @@ cfbs fb_slow vss {{1e-15*cspread}}
 cbb bb vss {{1e-15*cspread}}
 cnear near vss {{1e-15*cspread}}
 
+* Only the vectors the script reads are kept, because ngspice holds every node of a long run in memory.
+.save {" ".join(SAVED)}
 .option method={setup.method}
 .tran {MAX_STEP} {stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
+wrdata loop.txt {" ".join(SAVED)}
 .endc
 .end
 """
@@ -158,8 +161,7 @@ def run_loop(setup, preset):
     folder = setup.folder / "loop"
     spice.spiceinit(folder)
     spice.run_ngspice(deck(setup, folder, preset, stop, step_cycle), folder, "loop")
-    wave = spice.read_wrdata(folder / "loop.txt",
-                             ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb)", "v(near)"])
+    wave = spice.read_wrdata(folder / "loop.txt", SAVED)
     return wave, analyse(setup, wave, step_cycle)
 
 
