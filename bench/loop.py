@@ -15,7 +15,7 @@ SEED = 21
 
 # reference cycles: injection on at INJ, pump and release one cycle later
 INJ_CYCLE = 2
-SETTLE_CYCLES = 28
+SETTLE_CYCLES = 20
 HOLD_CYCLES = 16
 STEP_CYCLES = 16
 STEP_PS = 20.0

@@ -1,0 +1,308 @@
+"""Loop model: transfer, settling, offsets, clamp and start."""
+
+import math
+from dataclasses import replace
+
+import pytest
+
+from model import (Codes, Mdll, N_BY_NSEL, Params, bandwidth_hz, beta, bw_range, choose_band, choose_icp,
+                   corner_params, operating_point)
+
+NSEL_16 = 2
+
+
+def quiet(params):
+    """The corner without the pump's and the PFD's own offsets."""
+    return replace(params, pump_mismatch=0.0, pump_mismatch_slope_per_v=0.0, pfd_width_offset_ps=0.0)
+
+
+def codes(band, icp=2, nsel=NSEL_16, trim=0, **levels):
+    flags = dict(ring_en=True, preset=True, psel=False, cp_en=False, inj_en=False)
+    flags.update(levels)
+    return Codes(band=band, icp=icp, trim=trim, nsel=nsel, **flags)
+
+
+def start(mdll, band, icp=2, nsel=NSEL_16, trim=0, preset_cycles=20):
+    """Preset, restart on ref, then close the loop, as the logic's sequence does."""
+    for _ in range(preset_cycles):
+        mdll.step(codes(band, icp, nsel, trim))
+    release = mdll.step(codes(band, icp, nsel, trim, inj_en=True))
+    closed = codes(band, icp, nsel, trim, inj_en=True, cp_en=True, preset=False)
+    return release, closed
+
+
+# transfer
+
+def test_beta_and_bandwidth_known_answer():
+    # Kvco/f = 3 /V at 4 GHz, 15 uA, 1 pF: beta 0.18 and -ln(0.82) 250 MHz / 2 pi
+    assert beta(12e9, 15e-6, 16, 1e-12, 250e6) == pytest.approx(0.18, rel=1e-9)
+    assert bandwidth_hz(0.18, 250e6) == pytest.approx(7.897e6, rel=1e-3)
+
+    # the same Kvco/f at 3 GHz gives the same beta, so Icp need not follow N
+    assert beta(9e9, 15e-6, 12, 1e-12, 250e6) == pytest.approx(0.18, rel=1e-9)
+    assert beta(12e9, 30e-6, 16, 1e-12, 250e6) == pytest.approx(0.36, rel=1e-9)
+    assert beta(12e9, 15e-6, 16, 2e-12, 250e6) == pytest.approx(0.09, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, 1.0, 1.3, -0.1, math.nan])
+def test_bandwidth_rejects_beta_outside_0_to_1(value):
+    with pytest.raises(ValueError):
+        bandwidth_hz(value, 250e6)
+
+
+def test_beta_rejects_bad_inputs():
+    with pytest.raises(ValueError):
+        beta(-12e9, 15e-6, 16, 1e-12, 250e6)
+    with pytest.raises(ValueError):
+        beta(12e9, 15e-6, 16, math.nan, 250e6)
+
+
+def test_bw_range_covers_every_n():
+    low, high, points = bw_range(corner_params("tt"))
+    assert [point.n for point in points] == [12, 14, 16]
+    assert low == min(point.bandwidth_hz for point in points) < high == max(point.bandwidth_hz for point in points)
+    for point in points:
+        assert corner_params("tt").ring.frequency(point.band, point.vctrl) == pytest.approx(point.n * 250e6)
+
+
+# settling
+
+def test_error_decays_as_one_minus_beta():
+    params = quiet(corner_params("tt"))
+    band = choose_band(params, 16)
+    point = operating_point(params, 16, band, 2)
+    mdll = Mdll(params, seed=3)
+    _, closed = start(mdll, band)
+    for _ in range(150):
+        mdll.step(closed)
+
+    # a 2 ps later reference finds the ring 2 ps early. The injection takes up the phase at once, so what
+    # follows is the pump's kick, -beta of the step, which then decays by (1 - beta) a cycle.
+    mdll.phase_jump(2.0)
+    errors = [mdll.step(closed).error_ps for _ in range(7)]
+    assert errors[0] == pytest.approx(-2.0, abs=0.02)
+    assert errors[1] / errors[0] == pytest.approx(-point.beta, abs=0.01)
+    for before, after in zip(errors[1:], errors[2:]):
+        assert after / before == pytest.approx(1 - point.beta, abs=0.01)
+
+
+def test_static_offset_and_trim_set_the_steady_error():
+    params = quiet(corner_params("tt"))
+    band = choose_band(params, 16)
+    for static, trim in ((13.0, 0), (13.0, 5), (-6.0, 32 + 9)):
+        mdll = Mdll(params, static_error_ps=static, seed=1)
+        _, closed = start(mdll, band, trim=trim)
+        for _ in range(200):
+            out = mdll.step(closed)
+        expected = -(static + params.trim_ps(trim)) / params.pfd_gain
+        assert out.error_ps == pytest.approx(expected, abs=0.01)
+        assert out.inj_err_ps == pytest.approx(-expected, abs=0.01)
+        assert out.bb is (expected < params.bb_offset_ps)
+        assert out.near and not out.slipped
+    assert params.trim_ps(5) == pytest.approx(5 * params.trim_step_ps)
+    assert params.trim_ps(32 + 9) == pytest.approx(-9 * params.trim_step_ps)
+
+
+def test_corner_offsets_add_to_the_static_error():
+    params = corner_params("tt")
+    band = choose_band(params, 16)
+    mdll = Mdll(params, seed=1)
+    _, closed = start(mdll, band)
+    for _ in range(200):
+        out = mdll.step(closed)
+    mismatch = params.pump_mismatch + params.pump_mismatch_slope_per_v * (out.vctrl - params.pump_mid_v)
+    intrinsic = mismatch * params.reset_overlap_ps + params.pfd_width_offset_ps
+    assert out.error_ps == pytest.approx(-intrinsic / params.pfd_gain, abs=0.02)
+
+
+def test_bb_toggles_around_the_right_trim():
+    params = quiet(corner_params("tt"))
+    band = choose_band(params, 16)
+    static = 4.0 * params.trim_step_ps + 0.3
+    answers = {}
+    for trim in (32 + 4, 32 + 5):
+        mdll = Mdll(params, static_error_ps=static, seed=2)
+        _, closed = start(mdll, band, trim=trim)
+        for _ in range(200):
+            out = mdll.step(closed)
+        answers[trim] = out.bb
+    # trim -4 leaves the ring early (bb True, asking for less trim), trim -5 leaves it late
+    assert answers == {32 + 4: True, 32 + 5: False}
+
+
+def test_bb_stuck_forces_bb():
+    params = corner_params("ff")
+    for stuck in (True, False):
+        mdll = Mdll(params, bb_stuck=stuck, seed=1)
+        _, closed = start(mdll, choose_band(params, 16))
+        assert all(mdll.step(closed).bb is stuck for _ in range(50))
+
+
+# start
+
+def test_restart_centres_the_first_window_on_a_reference_edge():
+    params = corner_params("tt")
+    band = choose_band(params, 16)
+    mdll = Mdll(params, seed=7)
+    release, closed = start(mdll, band)
+    assert math.isnan(release.error_ps) and not release.slipped
+
+    # the PFD takes cp_en at the falling edge, so the first comparison is at the next rising edge
+    first = mdll.step(closed)
+    period = 16 / params.ring.frequency(band, params.vdd * params.preset_fraction)
+    assert first.error_ps == pytest.approx((period - 4e-9) * 1e12, abs=0.1)
+
+
+@pytest.mark.parametrize("nsel", [0, 1, 2])
+def test_random_ring_phase_at_release_stays_in_range(nsel):
+    # review case DR1: 200 seeds of the ring's phase, the logic's own band and pump code
+    params = corner_params("tt")
+    n = N_BY_NSEL[nsel]
+    band = choose_band(params, n)
+    icp = choose_icp(params, n, band)
+    errors = set()
+    for seed in range(200):
+        mdll = Mdll(params, seed=seed)
+        _, closed = start(mdll, band, icp, nsel, preset_cycles=3 + seed % 5)
+        for cycle in range(120):
+            out = mdll.step(closed)
+            assert 0.15 <= out.vctrl <= 0.55, (seed, cycle, out)
+            if cycle >= n:
+                assert not out.slipped, (seed, cycle, out)
+        errors.add(round(out.error_ps, 6))
+    assert len(errors) == 1
+
+
+def test_fb_slow_counts_ring_over_8n():
+    params = corner_params("tt")
+    band = 6
+    for nsel in (0, 2):
+        n = N_BY_NSEL[nsel]
+        mdll = Mdll(params, seed=5)
+        rises, last = 0, mdll.step(codes(band, nsel=nsel)).fb_slow
+        for _ in range(1000):
+            level = mdll.step(codes(band, nsel=nsel)).fb_slow
+            rises += level and not last
+            last = level
+        expected = params.ring.frequency(band, 0.35) * 4e-6 / (8 * n)
+        assert abs(rises - expected) <= 1
+
+
+# clamp and hold
+
+def locked(params, band, seed=4):
+    mdll = Mdll(quiet(params), seed=seed)
+    _, closed = start(mdll, band)
+    for _ in range(150):
+        mdll.step(closed)
+    return mdll, closed
+
+
+def test_late_reference_holds_the_ring():
+    # review cases R3 and C5: the window's close is timed from the injected edge, so the ring waits
+    params = corner_params("tt")
+    mdll, closed = locked(params, choose_band(params, 16))
+    mdll.phase_jump(100.0)
+    out = mdll.step(closed)
+    assert out.error_ps == pytest.approx(-100.0, abs=0.05)
+    assert out.inj_err_ps == pytest.approx(100.0, abs=0.05)
+    assert out.bb and not out.slipped
+
+
+def test_early_reference_is_clamped_at_the_window_opening():
+    params = corner_params("tt")
+    band = choose_band(params, 16)
+    mdll, closed = locked(params, band)
+    mdll.phase_jump(-100.0)
+    out = mdll.step(closed)
+    opening_ps, _ = params.window_ps(4e-9 / 16)
+    assert out.error_ps == pytest.approx(100.0, abs=0.05)
+    assert out.inj_err_ps == pytest.approx(opening_ps, abs=0.2)
+    assert -40 < opening_ps < -25
+    assert not out.bb and not out.slipped
+
+    # the clamped remainder is seen again in the next cycle, less the pump's kick
+    following = mdll.step(closed)
+    point = operating_point(quiet(params), 16, band, 2)
+    assert following.error_ps == pytest.approx(100.0 + opening_ps - point.beta * 100.0, abs=2.0)
+
+
+def test_slow_ring_slips_and_fast_ring_waits():
+    slow = corner_params("ss")
+    mdll = Mdll(slow, seed=1)
+    for _ in range(3):
+        mdll.step(codes(0))
+    outs = [mdll.step(codes(0, inj_en=True)) for _ in range(12)]
+    assert any(out.slipped for out in outs[1:])
+
+    # 6.2 GHz against 4 GHz: the ring waits about 1.4 ns for every reference edge
+    fast = corner_params("tt")
+    mdll = Mdll(fast, seed=1)
+    for _ in range(3):
+        mdll.step(codes(15, nsel=2))
+    outs = [mdll.step(codes(15, nsel=2, inj_en=True)) for _ in range(12)]
+    assert not any(out.slipped for out in outs)
+    waited = 4e-9 - 16 / fast.ring.frequency(15, 0.35)
+    assert all(out.inj_err_ps == pytest.approx(waited * 1e12, abs=1.0) for out in outs[2:])
+
+
+def test_preset_pulls_vctrl_to_the_tap():
+    params = corner_params("tt")
+    mdll = Mdll(params, seed=1)
+    vctrl = [mdll.step(codes(3, psel=True)).vctrl for _ in range(8)]
+    assert vctrl[6] == pytest.approx(0.65 * params.vdd, abs=0.002)
+    vctrl = [mdll.step(codes(3)).vctrl for _ in range(60)]
+    assert vctrl[0] > 0.36 and vctrl[-1] == pytest.approx(0.5 * params.vdd, abs=0.002)
+
+
+def test_time_counts_reference_cycles():
+    mdll = Mdll(corner_params("tt"))
+    for _ in range(250):
+        mdll.step(codes(0))
+    assert mdll.time_us == pytest.approx(1.0, rel=1e-9)
+    mdll.phase_jump(300.0)
+    mdll.step(codes(0))
+    assert mdll.time_us == pytest.approx(1.0043, rel=1e-9)
+
+
+# garbled input
+
+def test_corners_and_their_parameters():
+    for name in ("tt", "ss", "ff"):
+        params = corner_params(name)
+        assert isinstance(params, Params) and params.corner == name
+    with pytest.raises(ValueError):
+        corner_params("typ")
+
+
+@pytest.mark.parametrize("change", [
+    {"icp_a": math.nan}, {"icp_a": -1e-6}, {"capacitance_f": 0.0}, {"near_low_ps": 5.0},
+    {"preset_psel_fraction": 0.4}, {"icp_fins": (5, 7, 10)}, {"icp_fins": (14, 10, 7, 5)},
+    {"ring": None}, {"vdd": "0.7"}, {"window_open_delay_ps": -3.0},
+])
+def test_garbled_parameters_raise(change):
+    with pytest.raises(ValueError):
+        replace(corner_params("tt"), **change)
+
+
+@pytest.mark.parametrize("change", [{"band": 16}, {"icp": -1}, {"trim": 64}, {"nsel": 4}, {"band": 2.0},
+                                    {"cp_en": 2}, {"preset": None}])
+def test_garbled_codes_raise(change):
+    good = codes(3)
+    mdll = Mdll(corner_params("tt"))
+    with pytest.raises(ValueError):
+        mdll.step(replace(good, **change))
+
+
+def test_garbled_model_arguments_raise():
+    params = corner_params("tt")
+    with pytest.raises(ValueError):
+        Mdll(params, static_error_ps=math.nan)
+    with pytest.raises(ValueError):
+        Mdll(params, bb_stuck=1)
+    with pytest.raises(ValueError):
+        Mdll({"corner": "tt"})
+    with pytest.raises(ValueError):
+        Mdll(params).step(object())
+    with pytest.raises(ValueError):
+        Mdll(params).phase_jump(math.inf)
