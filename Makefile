@@ -3,7 +3,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/mist_quad.toml
 
-.PHONY: all venv test unit signoff lock ring tuning clean
+.PHONY: all venv test unit signoff lock lock_step ring tuning flow latch_sweep presets clean
 
 all: doc/img/lock_tt.png
 
@@ -22,8 +22,12 @@ unit: venv
 signoff: venv
 	signoff run $(CONFIG)
 
+# the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
 lock: venv
 	$(PYTHON) -m bench.loop --corner tt --folder build/run/lock_tt
+
+lock_step: venv
+	$(PYTHON) -m bench.loop --step --corner tt --folder build/run/lock_step_tt
 
 doc/img/lock_tt.png: lock
 	$(PYTHON) -m bench.plots lock build/run/lock_tt $@
@@ -33,6 +37,20 @@ ring: venv
 
 tuning: venv
 	$(PYTHON) -m bench.plots tuning build/run/tuning_tt doc/img/tuning_tt.png
+
+flow: venv
+	$(PYTHON) -m bench.flow --folder build/run/flow
+
+doc/img/logic_routed.png: flow
+	klayout -zz -rd gds=build/run/flow/results/asap7/mist_quad_ctrl/base/6_final.gds -rd png=$@ -r flow/render_layout.py
+
+latch_sweep: venv
+	$(PYTHON) -m bench.latch_sweep doc/latch_sweep.md --scope ends --folder build/run/latch_sweep
+
+# the loop bench's preset codes, from the band search on the model fitted at each corner
+presets: venv
+	for corner in tt ss ff; do $(PYTHON) -m bench.model --corner $$corner --folder build/run/model_$$corner || exit 1; done
+	$(PYTHON) -m bench.presets build/run/model_tt build/run/model_ss build/run/model_ff
 
 clean:
 	rm -rf build

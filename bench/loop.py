@@ -1,126 +1,93 @@
-"""Closed-loop bench on transistors at N = 16: release from preset codes, settle, hold, then a 20 ps phase step."""
+"""Closed-loop bench on transistors at N = 16: release from preset codes, calibrate, settle and hold."""
 
-import math
+import json
+import re
 import sys
 
 import numpy as np
 
-from . import common, measure, spice
+from . import common, measure, presets, spice
 
 T_REF = 4e-9
 FIRST_EDGE = 1e-9
 N = 16
-NSEL = (1, 0)
 SEED = 21
+TEMPLATE = common.ROOT / "bench/loop_tb.sp"
 
-# reference cycles: injection on at INJ, pump and release one cycle later
+# Reference cycles: injection on at INJ_CYCLE, pump on and preset off one cycle later. The calibration
+# starts CAL_FIRST cycles in, near the end of the pull-in, and its decisions come from the deck's control
+# section, which stops once a cycle to read bb and set trim.
 INJ_CYCLE = 2
-SETTLE_CYCLES = 20
+CAL_FIRST = 12
+CAL_BLANK = 1
+CAL_SPAN = 1
+CAL_DECISIONS = 8
+CAL_SETTLE = 4
+SETTLE_MIN = INJ_CYCLE + 1 + 28
 HOLD_CYCLES = 16
-STEP_CYCLES = 16
 STEP_PS = 20.0
 
-# Presets at tt, read off the typical ring bench and tuning curves: band 0 holds 4 GHz near vctrl 0.32 V,
-# so the vdd/2 preset starts the ring about 10 % fast, and code 2 is the nominal pump current. The other
-# corners and the doubled wire loads get theirs with the band search.
-PRESETS = {
-    "tt": {"band": 0, "icp": 2},
-}
+# The reference step and the 16 cycles after it are the model comparison's. They cost a third of the run,
+# which CI can't hold with the reworked pump, so they run only with --step (make lock).
+STEP_CYCLES = 16
 
-MAX_STEP = "1p"
+# The whole loop takes over an hour a corner, so it runs at tt alone; ss and ff wait for the two shorter
+# runs. Its band and pump code come from the band search and gain count on the model fitted at tt
+# (bench/presets.json and its generator).
+WHOLE_LOOP_CORNERS = ("tt",)
+PRESETS_FILE = common.ROOT / "bench/presets.json"
+NSEL = (1, 0)
+
 SAVED = ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb)", "v(near)"]
-SUPPLY_RAMP = 0.2e-9
+CAL_LINE = re.compile(r"^cal_(decision|step|end|trim)\b(.*)$", re.MULTILINE)
+STEP_LINE = re.compile(r"^step_at\s+(\S+)\s*$", re.MULTILINE)
 
 
 def cycle_time(cycle):
     return FIRST_EDGE + cycle * T_REF
 
 
-def reference_source(step_time, step):
-    """refin: 250 MHz rail to rail, 50 ps edges (10 to 90 %), delayed by `step` after `step_time`.
-
-    The edges are shaped by tanh of a sine, because the corners of a PWL source put breakpoints on
-    the reference edges and ngspice's time step collapses there while the ring switches. The step
-    is taken in the middle of a low phase, where the shape is flat.
-    """
-    sharpness = 2 * math.atanh(0.8) / (2 * math.pi / T_REF * 50e-12)
-    delay = f"({FIRST_EDGE:.6e} + {step:.6e}*(time > {step_time:.6e}))"
-    return f"v={{vdd/2*(1 + tanh({sharpness:.4f}*sin({2 * math.pi / T_REF:.6e}*(time - {delay}))))}}"
-
-
-def code_source(time_50, rising=True):
-    """A sequenced code: a smooth 30 ps edge with its 50 % point at time_50, for the same reason."""
-    sign = "" if rising else "-"
-    return f"v={{vdd/2*(1 + tanh({sign}(time - {time_50:.6e})/8e-12))}}"
-
-
-def deck(setup, folder, preset, stop, step_cycle):
+def deck(setup, folder, preset, step_cycles=STEP_CYCLES):
     band = preset["band"]
     icp = preset["icp"]
-    inj = cycle_time(INJ_CYCLE) + 0.5e-9
-    release = cycle_time(INJ_CYCLE + 1) + 0.5e-9
-    codes = ""
-    for bit in range(4):
-        codes += common.static_code(f"band{bit}", (band >> bit) & 1)
-    codes += common.static_code("icp1", icp >> 1) + common.static_code("icp0", icp & 1)
-    codes += common.static_code("nsel1", NSEL[0]) + common.static_code("nsel0", NSEL[1])
-    codes += common.static_code("psel", 0)
-    for bit in range(6):
-        codes += common.static_code(f"trim{bit}", 0)
-
-    text = f"* MIST-QUAD loop bench, band {band}, icp {icp}\n"
-    text += setup.header
-    text += common.include("ip/ring.sp", "ip/mist_quad.sp", "bench/nextstage.sp")
-    text += common.kit_buffer(folder)
-    text += ".param sigma_vt=0.01\n"
-    text += f"""
-* supplies, ramped from zero so that the run starts from power-up
-vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.6e} {{vdd}})
-vss vss 0 0
-
-* reference through 50 ohm
-bref refsrc 0 {reference_source(cycle_time(step_cycle) - T_REF / 4, STEP_PS * 1e-12)}
-rref refsrc refin 50
-
-* static codes at the rails
-{codes}
-* sequenced codes through kit buffers
-bring_en ring_en_src 0 {code_source(0.5e-9)}
-xring_en ring_en_src vdd vss ring_en BUFx2_ASAP7_75t_R
-binj_en inj_en_src 0 {code_source(inj)}
-xinj_en inj_en_src vdd vss inj_en BUFx2_ASAP7_75t_R
-bcp_en cp_en_src 0 {code_source(release)}
-xcp_en cp_en_src vdd vss cp_en BUFx2_ASAP7_75t_R
-bpreset preset_src 0 {code_source(release, rising=False)}
-xpreset preset_src vdd vss preset BUFx2_ASAP7_75t_R
-
-* device under test and its loads
-xdut vdd vss refin ck0 ck90 ck180 ck270 ring_en preset psel cp_en inj_en band3 band2 band1 band0 icp1 icp0 nsel1 nsel0 trim5 trim4 trim3 trim2 trim1 trim0 clk_ref fb_slow bb near mist_quad
-xl0 ck0 vdd vss nextstage
-xl90 ck90 vdd vss nextstage
-xl180 ck180 vdd vss nextstage
-xl270 ck270 vdd vss nextstage
-cclk clk_ref vss {{2e-15*cspread}}
-cfbs fb_slow vss {{1e-15*cspread}}
-cbb bb vss {{1e-15*cspread}}
-cnear near vss {{1e-15*cspread}}
-
-* Only the vectors the script reads are kept, because ngspice holds every node of a long run in memory.
-.save {" ".join(SAVED)}
-.option method={setup.method}
-.tran {MAX_STEP} {stop:.6e}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.txt {" ".join(SAVED)}
-.endc
-.end
-"""
-    return text
+    params = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    params.update({"icp1": icp >> 1, "icp0": icp & 1, "nsel1": NSEL[0], "nsel0": NSEL[1]})
+    params.update({"tref": T_REF, "first_edge": FIRST_EDGE, "step": f"{STEP_PS:g}p",
+                   "t_inj": cycle_time(INJ_CYCLE) + 0.5e-9, "t_release": cycle_time(INJ_CYCLE + 1) + 0.5e-9,
+                   "cal_first": CAL_FIRST, "cal_blank": CAL_BLANK, "cal_span": CAL_SPAN,
+                   "cal_decisions": CAL_DECISIONS, "cal_settle": CAL_SETTLE, "settle_min": SETTLE_MIN,
+                   "hold": HOLD_CYCLES, "after": step_cycles})
+    header = setup.header + common.kit_buffer(folder)
+    return common.fill_deck(TEMPLATE, header, params)
 
 
-def analyse(setup, wave, step_cycle):
+def calibration(log_text):
+    """The trim codes the deck's calibration visited, its end and the reference step's time, from the log."""
+    steps = []
+    ends = []
+    final = None
+    for kind, rest in CAL_LINE.findall(log_text):
+        words = rest.split()
+        if kind == "step":
+            fields = dict(zip(words[::2], words[1::2]))
+            if set(fields) != {"cycle", "trim"}:
+                raise measure.MeasureError(f"garbled calibration step line: cal_step{rest}")
+            steps.append((int(float(fields["cycle"])), int(float(fields["trim"]))))
+        elif kind == "end":
+            ends.append(rest.strip())
+        elif kind == "trim":
+            final = int(float(words[0])) if len(words) == 1 else None
+            if final is None:
+                raise measure.MeasureError(f"garbled calibration result line: cal_trim{rest}")
+    step_times = STEP_LINE.findall(log_text)
+    if final is None or len(step_times) != 1:
+        raise measure.MeasureError("the loop log holds no calibration result or no single step time")
+    if len(ends) != 1:
+        raise measure.MeasureError(f"the loop log holds {len(ends)} calibration end lines, expected one")
+    return {"steps": steps, "end": ends[0], "trim": final, "step_at": float(step_times[0])}
+
+
+def analyse(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
     vdd = setup.vdd
     time = wave["time"]
     ref = measure.crossings(time, wave["v(xdut.ref)"], vdd / 2, "rise")
@@ -132,9 +99,12 @@ def analyse(setup, wave, step_cycle):
     ref_run = ref[(ref > first)]
     used, errors = measure.pd_errors_strict(ref_run, fb, T_REF / 4)
     before = errors[used < step_at][-HOLD_CYCLES:]
-    after = errors[used >= step_at][:STEP_CYCLES]
-    if len(before) < HOLD_CYCLES or len(after) < STEP_CYCLES:
+    after = errors[used >= step_at][:step_cycles]
+    if len(before) < HOLD_CYCLES or len(after) < step_cycles:
         raise measure.MeasureError(f"the run holds {len(before)} cycles before the step and {len(after)} after it")
+    last_held = used[used < step_at][-1]
+    if abs(last_held - cycle_time(step_cycle - 1)) > T_REF / 2:
+        raise measure.MeasureError(f"the held cycles end at {last_held:.4e} s, not at the cycle before the step")
 
     hold_refs = used[used < step_at][-(HOLD_CYCLES + 1):]
     slips = measure.count_slips(ref_run, ck0[ck0 > ref_run[0]], N)
@@ -155,28 +125,44 @@ def analyse(setup, wave, step_cycle):
     return result
 
 
-def run_loop(setup, preset):
-    step_cycle = INJ_CYCLE + 2 + SETTLE_CYCLES + HOLD_CYCLES
-    stop = cycle_time(step_cycle + STEP_CYCLES + 1)
+def step_cycle_of(step_at):
+    """The reference cycle whose rising edge first carries the step taken at step_at."""
+    cycle = (step_at - FIRST_EDGE + T_REF / 4) / T_REF
+    if abs(cycle - round(cycle)) > 0.01:
+        raise measure.MeasureError(f"the step at {step_at:.4e} s is not in the middle of a low phase")
+    return int(round(cycle))
+
+
+def run_loop(setup, preset, step_cycles=STEP_CYCLES):
     folder = setup.folder / "loop"
     spice.spiceinit(folder)
-    spice.run_ngspice(deck(setup, folder, preset, stop, step_cycle), folder, "loop")
+    log = spice.run_ngspice(deck(setup, folder, preset, step_cycles), folder, "loop")
+    cal = calibration(log)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
-    return wave, analyse(setup, wave, step_cycle)
+    return wave, cal, analyse(setup, wave, step_cycle_of(cal["step_at"]), step_cycles)
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    step_cycles = 0
+    if "--step" in argv:
+        argv.remove("--step")
+        step_cycles = STEP_CYCLES
     setup = common.setup("loop", argv, seed=SEED)
-    if setup.corner not in PRESETS or setup.wire_ff != spice.WIRE_FF:
-        print(f"loop bench: no preset codes for corner {setup.corner} with {setup.wire_ff} fF of wire load; "
-              "they come with the band search", file=sys.stderr)
+    preset = presets.lookup(json.loads(PRESETS_FILE.read_text()), setup.corner, setup.wire_ff, N)
+    if setup.corner not in WHOLE_LOOP_CORNERS or setup.wire_ff != spice.WIRE_FF or preset is None:
+        print(f"loop bench: the whole loop runs at tt with {spice.WIRE_FF} fF of wire load only; corner "
+              f"{setup.corner} with {setup.wire_ff} fF waits for the two shorter runs", file=sys.stderr)
         return 1
-    preset = PRESETS[setup.corner]
-    wave, result = run_loop(setup, preset)
+    wave, cal, result = run_loop(setup, preset, step_cycles)
     np.savetxt(setup.folder / "pd_errors.txt", np.column_stack([result["used"], result["errors"]]),
                header="reference edge (s), phase-detector error (s)")
+    visited = " ".join(f"{trim:+d}@{cycle}" for cycle, trim in cal["steps"]) or "none"
+    print(f"loop bench: calibration steps (trim@cycle) {visited}, ended by {cal['end']}, trim {cal['trim']:+d}")
     spice.emit("band", preset["band"])
     spice.emit("icp_code", preset["icp"])
+    spice.emit("cal_trim", cal["trim"])
+    spice.emit("cal_steps", len(cal["steps"]))
     spice.emit("sims", 1)
     for name in ("start_err_ps", "lock_pp_ps", "slips", "hold_slips", "inj_err_ps", "power_mw"):
         if name in result:

@@ -1,13 +1,15 @@
 * PFD bench: up/dn charge versus phase error, reset width, near window, bb threshold, enable
 
 * corner
-.param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
-.param sigma_vt=0
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-
+.param vdd=0.7
+.param rspread=1 cspread=1 wire_ff=0.15
 .include ../ip/pfd.sp
+* end of corner
+
+.param sigma_vt=0
 .csparam vdd={vdd}
 
 * phase error of fb against ref in each reference cycle (ps)
@@ -44,7 +46,43 @@ Vfb14 fb_13 fb_14 pulse(0 {vdd} {53n+e14*1p-10p} 20p 20p 80p 1)
 Vfb15 fb_14 0 pulse(0 {vdd} {57n+e15*1p-10p} 20p 20p 80p 1)
 Rfb fb_src fb 200
 
-Xpfd ref fb en up upb dn dnb bb near vdd 0 pfd
+* refp minus ring-node delay at the bb inputs in each cycle (ps)
+.param b1=20 b2=-20
+.param b3=-60 b4=-40 b5=-30 b6=-20 b7=-10 b8=-3 b9=0
+.param b10=3 b11=10 b12=20 b13=30 b14=40 b15=60
+
+* bb inputs through 50 ohm, 0 to 100 % ramps of 33 ps (20 ps from 20 to 80 %)
+.param ring_edge=33p
+.param refp_edge=33p
+Vring ring_src 0 pulse(0 {vdd} {1n-ring_edge/2} {ring_edge} {ring_edge} {125p-ring_edge} 250p)
+Rring ring_src ring_node 50
+
+* refp, one 2 ns pulse per cycle, rising through half swing at 1 ns + 4 ns * (cycle - 1) + b
+Vrefp1 refp_src refp_1 pulse(0 {vdd} {1n+b1*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp2 refp_1 refp_2 pulse(0 {vdd} {5n+b2*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp3 refp_2 refp_3 pulse(0 {vdd} {9n+b3*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp4 refp_3 refp_4 pulse(0 {vdd} {13n+b4*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp5 refp_4 refp_5 pulse(0 {vdd} {17n+b5*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp6 refp_5 refp_6 pulse(0 {vdd} {21n+b6*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp7 refp_6 refp_7 pulse(0 {vdd} {25n+b7*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp8 refp_7 refp_8 pulse(0 {vdd} {29n+b8*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp9 refp_8 refp_9 pulse(0 {vdd} {33n+b9*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp10 refp_9 refp_10 pulse(0 {vdd} {37n+b10*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp11 refp_10 refp_11 pulse(0 {vdd} {41n+b11*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp12 refp_11 refp_12 pulse(0 {vdd} {45n+b12*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp13 refp_12 refp_13 pulse(0 {vdd} {49n+b13*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp14 refp_13 refp_14 pulse(0 {vdd} {53n+b14*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Vrefp15 refp_14 0 pulse(0 {vdd} {57n+b15*1p-refp_edge/2} {refp_edge} {refp_edge} {2n-refp_edge} 1)
+Rrefp refp_src refp 50
+
+Xpfd ref fb ring_node refp en up upb dn dnb bb near vdd 0 pfd
+
+* dummy load for the other ring nodes, driven like ring_node so that the loads compare
+Vtap tap_src 0 pulse(0 {vdd} {1n-ring_edge/2} {ring_edge} {ring_edge} {125p-ring_edge} 250p)
+Rtap tap_src tap 50
+Ntap_p tap_out tap vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Ntap_n tap_out tap 0 0 nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Cw_tap_out tap_out 0 {wire_ff*cspread*1e-15}
 
 * loads: a 3-fin inverter for each pump switch gate, 2-fin for the logic
 .subckt gate_load in vdd vss fins=3
@@ -168,6 +206,50 @@ meas tran idle_up max v(up) from=0.5n to=$&t_enable
 meas tran idle_dn max v(dn) from=0.5n to=$&t_enable
 let idle_mv = 1000 * max(idle_up, idle_dn)
 echo "idle_updn_max_mv = $&idle_mv"
+
+* bb must read 0 for every negative and 1 for every positive sweep value
+let bb_wrong = 0
+let k = 0
+while k lt 13
+  if errs[k] lt 0 & bb_at[k] eq 1
+    let bb_wrong = bb_wrong + 1
+  end
+  if errs[k] gt 0 & bb_at[k] eq 0
+    let bb_wrong = bb_wrong + 1
+  end
+  let k = k + 1
+end
+echo "bb_wrong_decisions = $&bb_wrong"
+
+* bb delay from refp, cycle 2, where refp leads the ring node by 20 ps
+let t_refp = 5n - 20p
+let t_from = t_refp - 0.2n
+let bb_fall = -1
+meas tran bb_fall when v(bb)=$&half fall=1 td=$&t_from
+if bb_fall lt t_refp | bb_fall gt t_refp + 0.5n
+  let failed = failed + 1
+end
+let bb_delay_ps = (bb_fall - t_refp) * 1e12
+echo "bb_delay_ps = $&bb_delay_ps"
+
+* input charge of a rising edge as a capacitance, ring edge at 35.25 ns with refp low, refp edge at 33 ns
+let q_ring = 1
+let q_refp = 1
+let q_tap = 1
+meas tran q_ring integ i(vring) from=35.2n to=35.34n
+meas tran q_refp integ i(vrefp1) from=32.95n to=33.09n
+meas tran q_tap integ i(vtap) from=35.2n to=35.34n
+if q_ring ge 0 | q_refp ge 0 | q_tap ge 0
+  let failed = failed + 1
+end
+let ring_load_ff = -q_ring / supply * 1e15
+let refp_load_ff = -q_refp / supply * 1e15
+let tap_load_ff = -q_tap / supply * 1e15
+let tap_match_pct = 100 * (tap_load_ff - ring_load_ff) / ring_load_ff
+echo "ring_node_load_ff = $&ring_load_ff"
+echo "refp_load_ff = $&refp_load_ff"
+echo "dummy_load_ff = $&tap_load_ff"
+echo "dummy_minus_ring_node_pct = $&tap_match_pct"
 echo "meas_failures = $&failed"
 
 * brackets for the near edges and the bb threshold from the sweep
@@ -183,7 +265,7 @@ while k lt 12
     let bracket_hi[0] = errs[k + 1]
     let found[0] = 1
   end
-  if found[1] eq 0 & bb_at[k] eq 1 & bb_at[k + 1] eq 0
+  if found[1] eq 0 & bb_at[k] eq 0 & bb_at[k + 1] eq 1
     let bracket_lo[1] = errs[k]
     let bracket_hi[1] = errs[k + 1]
     let found[1] = 1
@@ -229,7 +311,11 @@ repeat 3
     let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
     let cycle = j + 3
     let point = points[j]
-    alterparam e$&cycle = $&point
+    if target eq 1
+      alterparam b$&cycle = $&point
+    else
+      alterparam e$&cycle = $&point
+    end
     let j = j + 1
   end
   reset
@@ -245,7 +331,6 @@ repeat 3
   let bracket_hi[1] = $hi_1
   let bracket_hi[2] = $hi_2
   let side = vector(3) * 0
-  let side[1] = 1
   let side[2] = 1
   let points = vector(12) * 0
   let levels = vector(12) * 0

@@ -4,9 +4,10 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
-.param sigma_vt=0
-
 .include ../ip/refbuf.sp
+* end of corner
+
+.param sigma_vt=0
 
 .option method=trap
 
@@ -29,14 +30,14 @@ Nclock_load_p clock_load clk_ref vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss
 Nclock_load_n clock_load clk_ref 0 0 nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Cw_clock_load clock_load 0 {wire_ff*cspread*1e-15}
 
-* refp and refn: the live mux with sel high, its feedback gate off, and a 4-fin delay inverter
+* refp and refn: the live mux with sel high, its feedback gate off, and the stage's delay inverter
 .subckt mux_load in feedback vdd vss
 Npass_n node vdd in vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 Npass_p node vss in vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 Nfeedback_n node vss feedback vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 Nfeedback_p node vdd feedback vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
-Ndelay_p out node vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
-Ndelay_n out node vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Ndelay_p out node vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+Ndelay_n out node vss vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
 Cw_node node vss {wire_ff*cspread*1e-15}
 Cw_out out vss {wire_ff*cspread*1e-15}
 .ends mux_load

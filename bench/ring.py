@@ -27,7 +27,7 @@ def deck(setup, folder, band, vctrl, step):
     bits = [(band >> bit) & 1 for bit in range(4)]
     text = f"* MIST-QUAD ring bench, band {band}, vctrl {vctrl} V\n"
     text += setup.header
-    text += common.include("ip/ring.sp", "bench/nextstage.sp")
+    text += common.include("ip/ring.sp", "bench/nextstage.sp", "bench/ring_loads.sp")
     text += common.kit_buffer(folder)
     text += ".param sigma_vt=0.01\n"
     text += """
@@ -46,14 +46,11 @@ xen en_src vdd vss en BUFx2_ASAP7_75t_R
 
 * ring with the mux idle, every node buffered
 xring vss vdd vss vdd vctrl band3 band2 band1 band0 en s1p s1n s2p s2n s3p s3n s4p s4n vdd vss vssr ring
-xb1p s1p ck0 vdd vss outbuf
-xb3p s3p ck90 vdd vss outbuf
-xb1n s1n ck180 vdd vss outbuf
-xb3n s3n ck270 vdd vss outbuf
-xb2p s2p t2p vdd vss outbuf
-xb2n s2n t2n vdd vss outbuf
-xb4p s4p t4p vdd vss outbuf
-xb4n s4n t4n vdd vss outbuf
+xb1 s1p s1n ck0 ck180 vdd vss outbuf
+xb3 s3p s3n ck90 ck270 vdd vss outbuf
+xb2 s2p s2n t2p t2n vdd vss outbuf
+xb4 s4p s4n t4p t4n vdd vss outbuf
+xloads s1p s1n s2p s2n s3p s3n s4p s4n vdd vss ring_loads
 
 * loads, with a next stage on each divider tap in place of the divider's clock inputs
 xl0 ck0 vdd vss nextstage

@@ -172,3 +172,148 @@ reviewer's hand estimates.
      - minor
      - The model must hold the ring until a late reference arrives (as case R3).
      - Not built yet (model).
+
+Review of the first closed loop
+-------------------------------
+
+The first whole loop on transistors pulled in and then settled into a limit cycle at the typical corner. The
+review of that loop named the causes below from the circuits and from loop runs made outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The pump's up and down currents differ by -59 to +43 % under 10 mV draws (code 2, seeds 1 to 6 at tt),
+       a charge error of -25 to +20 ps against a trim range of plus and minus 25 ps. Each device takes one
+       draw whatever its fins, and the bias and sources sat in weak inversion behind three mirrors.
+     - blocker
+     - Current-defining devices repeated as several instances out of weak inversion, with few mirrors
+       between the up and down sources.
+     - Pump bench (cp) over eight named seeds at each corner: worst static error 3.5, 5.8 and 2.3 ps at vctrl 0.35 V (tt, ss, ff) against a trim range of plus and minus 24.7, 30.8 and 20.2 ps. The project's row pump_trim_room holds the range at three times the worst seed's error.
+   * - L2
+     - The select window opened only 25 to 40 ps before the replaced edge at the ring node, so the loop's
+       balance point lay outside it, the injection was clamped and the loop limit-cycled (40 to 240 ps, 7
+       slips).
+     - blocker
+     - The window is centred on the replaced edge at the live mux's input, with at least T/5 on either side
+       at every corner for N = 12, 14 and 16.
+     - Divider bench (divider) prints both window edges referred to the replaced edge at the ring node for N = 12, 14 and 16 at each corner, and the project's row window_margin holds T/5 on either side. Rows lock_typ and slips run in `make lock`, outside CI.
+   * - L3
+     - Only the pull-down is starved, so ck0 had 65 to 72 % duty at vctrl 0.15 V and 53 to 56 % at 0.55 V
+       (case C2).
+     - blocker
+     - One output buffer for each p/n pair, with an input latch as strong as its input pair, so both output edges come from the pair's crossings.
+     - Rows duty and duty_w2 (quadrature bench, eight seeds at every corner, top-level loads): 1.87 to 2.01 %, just over the limit at ss. The fault outbuf_latch_missing removes the latch and must fail row duty_w2.
+   * - L4
+     - The bands barely move the frequency (band 0 spans 1.84 to 5.67 GHz at tt, Kvco about 18 GHz/V at
+       4 GHz), so Kvco at the lock point follows N and corner more than one pump code can follow (case C1).
+     - major
+     - Open. The model shows it: bw_high is not met at tt and ff.
+     - Ring bench prints Kvco per band. Rows bw_low and bw_high (model bench, band search and gain count on the model fitted at each corner).
+   * - L5
+     - A latch ratio of 1 and of 4 both started in every ring-bench deck at ss, but that bench starts only
+       from ring_en after the supply, which may not be the case in which the ring latches.
+     - major
+     - The start-up bench starts three ways: from ring_en, from a supply ramp with ring_en high, and from the
+       divider's forced window.
+     - Start-up bench (ring_start) over every band, three seeds and the three ways, rows start and start_w2 at ss. The latch-ratio sweep (`make latch_sweep`) at every corner for ratios 1, 2 and 4.
+   * - L6
+     - bb was taken from the PFD's own inputs, so the calibration nulled the detector's view and left the
+       paths' skew in the injected cycle (11.6 ps with the pump's draws removed, 32.6 ps with every draw).
+     - blocker
+     - bb samples the ring node and refp at the live mux's inputs.
+     - Mux and sampler bench (mux) over eight seeds at each corner: mux skew, sampler offset and their sum, held by the project's row mux_residual (not met: 6.4 ps at tt). Row inj after the calibration's rule on the transistors' own bb runs in `make lock`, outside CI.
+
+Review of the changes of the repaired loop
+------------------------------------------
+
+The changes that repaired the first loop (MIST-QUAD architecture as built) were reviewed by one reviewer who
+had only the specification, the plan and the list of changes, and who ran no simulation. The figures are the
+reviewer's hand estimates. Where a finding rests on a reading of the list that the design does not bear out,
+the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Every band spans about 1.8 to 5.7 GHz at tt, so the bands barely tune the ring. At ss, -40 C and
+       0.665 V with doubled wires and the full loads, the top end may fall below 4.0 GHz in every band, and
+       the lock points move to the ends of the tuning curve, where beta leaves its range.
+     - blocker
+     - Take the enable out of the current path, drive the floor finger from a band bit at 10 to 20 % of band
+       0, weaken the pull-ups so that the fingers set the top end, re-derive the bands at 8 to 12 % steps,
+       and run the gain count at the lock point.
+     - Open. Rows range_cover and range_cover_w2 (ring bench with the top level's loads), bw_low and bw_high
+       (model bench).
+   * - V2
+     - The sampler compares s4n alone with refp, while stage 1 switches on the pair. With the ring's
+       asymmetric edges the seamless point lies between the two crossings, 5 to 15 ps from s4n.
+     - major
+     - Feed the arbiter from copies of the output buffer's cross-latched input stage on (s4p, s4n) and on
+       (refp, refn), and shape refp and refn through a starved replica of the ring stage.
+     - Open. Mux and sampler bench (row mux_residual) measures the stage's delay from both inputs.
+   * - V3
+     - Both window edges rest on the divider's absolute delay. At ss with doubled wires the early side may
+       fall to 33 to 44 ps and the close may reach the ring's next edge, stalling stage 1 for up to 7 ps.
+     - major
+     - Close the window on the s2 pair's edge after injection, open it from an earlier phase gated by the
+       count, and make both edges rows at every corner and N with single and doubled wires.
+     - Divider bench at every corner (row window_margin, 1.1 ps at ss with N = 16). The doubled-wire run is
+       not built yet.
+   * - V4
+     - The detector's ref and fb paths differ from the mux's view (a reference buffer stage against an output
+       buffer and the window gate), so a correct calibration leaves the detector at a skew that, with the
+       pump's offset, may exceed the trim range at ss or drop near at ff and trip cal_fail.
+     - major
+     - Derive the detector's ref through copies of the same buffer and gate, make that skew a row, size the
+       trim range to 1.5 times the skew plus the pre-trim error, and judge R4 with the loss-of-lock rule.
+     - Open. The calibrated trim code and its end are printed by the loop bench (`make lock`).
+   * - V5
+     - The ring and quadrature benches left out the top level's dummy buffers and the divider's latch, and
+       the latch on s1 loads it only in the last ring cycle of N.
+     - major
+     - Identical loads on all pairs in every free-running bench; clock the s1 latch every cycle.
+     - Ring and quadrature benches now carry the top level's loads (`bench/ring_loads.sp`). The
+       once-per-N load change is open.
+   * - V6
+     - A decision every two cycles is faster than the loop settles, so the walk overshoots, and eight
+       decisions from cycle 12 may end before the trim reaches the offset.
+     - major
+     - Space decisions at 2/beta or more and count bb over at least 8 cycles; in the bench start from the
+       model's trim and measure after two reversals.
+     - Open. The loop bench prints the codes it visited (`make lock`).
+   * - V7
+     - The loop bench takes its ss and ff presets from the model fitted at tt.
+     - major
+     - Presets from the model fitted at the same corner.
+     - The presets come from the model fitted at each corner (`bench/presets.json` from `make presets`), and
+       the whole loop runs at tt only.
+   * - V8
+     - Row model_agree has no evidence in CI, and the whole loop's CPU time is over the limit.
+     - major
+     - The specification's two shorter runs, with the step in the settling run.
+     - Open (rows lock_typ and model_agree pending; `make lock` and `make lock_step`).
+   * - V9
+     - Seven pair buffers with latches may take the IP past 6 mW.
+     - major
+     - Input-stage-only dummies, a smaller pair buffer for the divider clocks, and power by block.
+     - Row power (loop bench, `make lock`).
+   * - V10
+     - The pump's replica amplifier may have a common-mode gap near vctrl 0.3 to 0.36 V at ss, -40 C and
+       0.665 V, where neither input pair conducts.
+     - minor
+     - Lower-threshold input devices or one pair with a level shift, and a sweep of vctrl at ss and ff.
+     - Pump bench: up/down mismatch over vctrl 0.15 to 0.55 V at every corner (13.6 % worst at ss over eight
+       seeds). The amplifier's phase margin is not measured yet.

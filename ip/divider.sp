@@ -1,5 +1,5 @@
 * MIST-QUAD divider: select window, fb edge and fb_slow from the ring phases
-.subckt divider ck ck_open ck_close ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss
+.subckt divider ck ring_p ring_n ck_count ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss
 
 * restart request, ref falling edge
 * Negative-edge TSPC, request_bar = not inj_en. The restart flops are rvt
@@ -29,19 +29,19 @@ Narmed_down armed_stack3 armed_stage2 vss vss nmos_rvt l=20n nfin=1 delvtrand={a
 Nforce_p1 force_stack request_bar vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ two-stack, drives the resets
 Nforce_p2 force armed force_stack vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ two-stack
 Nforce_n1 force request_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Nforce_n2 force armed vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ release edge, ahead of ck_close
+Nforce_n2 force armed vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ release edge, ahead of the first ck_count
 
 * divide by 2 at full rate
 Nhalf_data_p half_stack1 half vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 GHz stage 1
-Nhalf_clock_p half_stage1 ck_close half_stack1 vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 GHz stage 1
+Nhalf_clock_p half_stage1 ck_count half_stack1 vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 GHz stage 1
 Nhalf_data_n half_stage1 half vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Nhalf_pre half_stage2 ck_close vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ precharge only
+Nhalf_pre half_stage2 ck_count vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ precharge only
 Nhalf_eval half_stage2 half_stage1 half_stack2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ fast evaluate
-Nhalf_foot half_stack2 ck_close vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ fast evaluate
+Nhalf_foot half_stack2 ck_count vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ fast evaluate
 Nhalf_up half half_stage2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives 20 fins of clock
-Nhalf_clock half ck_close half_stack3 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives 20 fins of clock
+Nhalf_clock half ck_count half_stack3 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives 20 fins of clock
 Nhalf_down half_stack3 half_stage2 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives 20 fins of clock
-Nhalf_reset half force vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ ck_close is low while forced
+Nhalf_reset half force vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ ck_count is low while forced
 
 * divide by 6, 7 or 8 at half rate
 * Four inverting TSPC flops, so count1 and count3 hold the inverted Johnson
@@ -124,17 +124,17 @@ Ngate_next_n3 gate_node2 half vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,
 
 * gate register, full rate
 Ngate_data_p gate_stack1 gate_next vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Ngate_clock_p gate_stage1 ck_close gate_stack1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ngate_clock_p gate_stage1 ck_count gate_stack1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Ngate_data_n gate_stage1 gate_next vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Ngate_pre gate_stage2 ck_close vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ngate_pre gate_stage2 ck_count vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Ngate_eval gate_stage2 gate_stage1 gate_stack2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Ngate_foot gate_stack2 ck_close vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ngate_foot gate_stack2 ck_count vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Ngate_up gate gate_stage2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Ngate_clock gate ck_close gate_stack3 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ngate_clock gate ck_count gate_stack3 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Ngate_down gate_stack3 gate_stage2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Ngate_reset gate force vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ clears a stale window before release
 
-* window enable = gate and armed, settled half a cycle before ck_open rises
+* window enable = gate and armed, settled 3/8 of a cycle before the window
 Ngate_bar_p gate_bar gate vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ also clocks fb_slow
 Ngate_bar_n gate_bar gate vss vss nmos_rvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ also clocks fb_slow
 Narmed_bar_p armed_bar armed vdd vdd pmos_rvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ static
@@ -144,14 +144,39 @@ Nenable_p2 window_enable armed_bar enable_stack vdd pmos_lvt l=20n nfin=1 delvtr
 Nenable_n1 window_enable gate_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Nenable_n2 window_enable armed_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 
+* ring pair input, switching where s1p and s1n cross
+* The pair's rising edges are fast and its starved falling edges slow. The
+* latch lets the leading rising edge flip both sides, so pair_b is high from
+* 3T/8 before to T/8 after the replaced edge with no duty error. The input
+* devices load s1p and s1n exactly as a tap buffer does.
+Npair_a_n1 pair_a ring_p vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ split like the tap buffer's input, 2 fins in all
+Npair_a_n2 pair_a ring_p vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_a_p1 pair_a ring_p vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_a_p2 pair_a ring_p vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_b_n1 pair_b ring_n vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_b_n2 pair_b ring_n vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_b_p1 pair_b ring_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_b_p2 pair_b ring_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_keep_a_n pair_a pair_b vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ half the input pair, so a slow fall can't hold it
+Npair_keep_a_p pair_a pair_b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_keep_b_n pair_b pair_a vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Npair_keep_b_p pair_b pair_a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+
+* count clock, inverted for fb
+Ncount_bar_p count_bar ck_count vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ncount_bar_n count_bar ck_count vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+
 * select window
-* open_bar = not (ck_open window_enable + force)
-Nopen_n1 open_bar ck_open open_node1 vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ opening edge, on top
+* open_bar = not (pair_b window_enable + force)
+* The window runs while pair_b is high. Its length must not pass half a period:
+* an early reference clamped at a longer window's opening would see the mux hand
+* back to a fallen s4n at the close, and the phase reset would land there.
+Nopen_n1 open_bar pair_b open_node1 vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ opening edge, on top
 Nopen_n2 open_node1 window_enable vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ two-stack
 Nopen_n3 open_bar force vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ forced window, not timed
-Nopen_p1 open_node2 ck_open vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ closing edge
+Nopen_p1 open_node2 pair_b vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ closing edge, slowed to centre the window
 Nopen_p2 open_node2 window_enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ not timed
-Nopen_p3 open_bar force open_node2 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ series with closing edge
+Nopen_p3 open_bar force open_node2 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ series with closing edge
 
 * sel and seln
 * sel has one stage and seln two, so the sel inverter is kept at one fin
@@ -163,12 +188,12 @@ Nseln_mid_n seln_mid open_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,
 Nseln_p seln seln_mid vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 fins of mux gates
 Nseln_n seln seln_mid vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 fins of mux gates
 
-* fb = ck and the normal window, force excluded
+* fb = ck and count_bar and the window enable, force excluded
 Nfb_bar_n1 fb_bar ck fb_node1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ timed edge, on top
-Nfb_bar_n2 fb_node1 ck_open fb_node2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ three-stack
+Nfb_bar_n2 fb_node1 count_bar fb_node2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ three-stack
 Nfb_bar_n3 fb_node2 window_enable vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ three-stack
 Nfb_bar_p1 fb_bar ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Nfb_bar_p2 fb_bar ck_open vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nfb_bar_p2 fb_bar count_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Nfb_bar_p3 fb_bar window_enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Nfb_p fb fb_bar vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ PFD and sampler, 4 fins
 Nfb_n fb fb_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ PFD and sampler, 4 fins
@@ -266,6 +291,9 @@ Cw_gate_stage2 gate_stage2 vss {wire_ff*cspread*1e-15}
 Cw_gate gate vss {wire_ff*cspread*1e-15}
 Cw_armed_bar armed_bar vss {wire_ff*cspread*1e-15}
 Cw_window_enable window_enable vss {wire_ff*cspread*1e-15}
+Cw_pair_a pair_a vss {wire_ff*cspread*1e-15}
+Cw_pair_b pair_b vss {wire_ff*cspread*1e-15}
+Cw_count_bar count_bar vss {wire_ff*cspread*1e-15}
 Cw_open_bar open_bar vss {wire_ff*cspread*1e-15}
 Cw_seln_mid seln_mid vss {wire_ff*cspread*1e-15}
 Cw_sel sel vss {wire_ff*cspread*1e-15}

@@ -1,5 +1,5 @@
 * Tri-state PFD with enable sync, bang-bang sampler and near flag
-.subckt pfd ref fb en up upb dn dnb bb near vdd vss
+.subckt pfd ref fb ring_node ref_node en up upb dn dnb bb near vdd vss
 
 * input inverters
 * The pull-down is made strong so that the time the flops fire depends little on
@@ -88,25 +88,53 @@ Nsample_late_n sample_late vdd sample_slow vss nmos_lvt l=260n nfin=1 delvtrand=
 Nsample_slow sample_slow first vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Nsample_p sample sample_late vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ sharpens the slow edge
 Nsample_n sample sample_late vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nsample_n_p sample_n sample vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives two latch feet
+Nsample_n_p sample_n sample vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives the near latch foot
 Nsample_n_n sample_n sample vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
-* arbiter, which input rose first
-Nref_won_p1 ref_won_x refb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ symmetric pair, minimum
-Nref_won_p2 ref_won fb_won ref_won_x vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nref_won_n1 ref_won refb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nref_won_n2 ref_won fb_won vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nfb_won_p1 fb_won_x fbb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nfb_won_p2 fb_won ref_won fb_won_x vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nfb_won_n1 fb_won fbb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nfb_won_n2 fb_won ref_won vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+* bb inputs, the ring node and refp at the live mux
+* Both inverters trip near half supply, so the decision moves little with the
+* slew of either input. Their gates are all the load that bb adds to each node.
+Nring_in_p ring_inb ring_node vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum, every ring node carries a copy
+Nring_in_n ring_inb ring_node vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_in_p ref_inb ref_node vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ same as the ring side
+Nref_in_n ref_inb ref_node vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_on_p ref_on ref_inb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ window opens with refp
+Nref_on_n ref_on ref_inb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nring_twin_p ring_twin ring_inb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ twin of ref_on, equal arbiter input loads
+Nring_twin_n ring_twin ring_inb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 
-* bb latch, written from the first edge until sample_n falls
-* The window is long enough for the arbiter to settle near zero error, and it
-* closes before a 60 ps fb pulse can fall and turn the arbiter over to ref_won.
-Nbb_set bbn fb_won bb_foot vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ overpowers the latch, equal arbiter loads
-Nbb_clear bb ref_won bb_foot vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)}
-Nbb_foot bb_foot sample_n vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)}
+* arbiter, ring node or refp first
+* The input pmos sit next to the outputs, so both stack nodes are charged from
+* vdd before every decision. With the inputs at the rail the ring side, which
+* toggles every half ring period, started from another charge than refp and
+* biased bb by 0.35 ps.
+Nring_first_p1 ring_first_x ref_first vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ symmetric pair, minimum
+Nring_first_p2 ring_first ring_inb ring_first_x vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nring_first_n1 ring_first ring_inb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nring_first_n2 ring_first ref_first vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_first_p1 ref_first_x ring_first vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_first_p2 ref_first ref_inb ref_first_x vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_first_n1 ref_first ref_inb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_first_n2 ref_first ring_first vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+
+* write window, from refp rising until win_open falls
+* The arbiter holds the ring node's state at the refp edge only until the ring
+* node falls again, half a ring period later (125 ps at 4 GHz). The window
+* closes about 50 ps after refp, so an early ring edge is still read right
+* 60 ps out.
+Nwin_slow_p win_slow ref_on vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ fast reset while refp is low
+Nwin_slow_n win_slow vdd win_slow_x vss nmos_lvt l=200n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ always on, its length sets the window
+Nwin_slow_s win_slow_x ref_on vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nwin_late_p win_late win_slow vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ sharpens the slow edge
+Nwin_late_n win_late win_slow vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nwin_open_p win_open win_late vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives a latch foot
+Nwin_open_n win_open win_late vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+
+* bb latch, holds until the next refp edge
+Nbb_set bbn ring_first bb_foot vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ overpowers the latch, equal arbiter loads
+Nbb_clear bb ref_first bb_foot vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)}
+Nbb_foot_on bb_foot ref_on bb_foot_x vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ series pair, wide to keep the write fast
+Nbb_foot_open bb_foot_x win_open vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)}
 Nbb_p bb bbn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum latch
 Nbb_n bb bbn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Nbbn_p bbn bb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
@@ -165,12 +193,21 @@ Cw_sample_late sample_late vss {wire_ff*cspread*1e-15}
 Cw_sample_slow sample_slow vss {wire_ff*cspread*1e-15}
 Cw_sample sample vss {wire_ff*cspread*1e-15}
 Cw_sample_n sample_n vss {wire_ff*cspread*1e-15}
-Cw_ref_won_x ref_won_x vss {wire_ff*cspread*1e-15}
-Cw_ref_won ref_won vss {wire_ff*cspread*1e-15}
-Cw_fb_won_x fb_won_x vss {wire_ff*cspread*1e-15}
-Cw_fb_won fb_won vss {wire_ff*cspread*1e-15}
+Cw_ring_inb ring_inb vss {wire_ff*cspread*1e-15}
+Cw_ref_inb ref_inb vss {wire_ff*cspread*1e-15}
+Cw_ref_on ref_on vss {wire_ff*cspread*1e-15}
+Cw_ring_twin ring_twin vss {wire_ff*cspread*1e-15}
+Cw_ring_first_x ring_first_x vss {wire_ff*cspread*1e-15}
+Cw_ring_first ring_first vss {wire_ff*cspread*1e-15}
+Cw_ref_first_x ref_first_x vss {wire_ff*cspread*1e-15}
+Cw_ref_first ref_first vss {wire_ff*cspread*1e-15}
+Cw_win_slow win_slow vss {wire_ff*cspread*1e-15}
+Cw_win_slow_x win_slow_x vss {wire_ff*cspread*1e-15}
+Cw_win_late win_late vss {wire_ff*cspread*1e-15}
+Cw_win_open win_open vss {wire_ff*cspread*1e-15}
 Cw_bbn bbn vss {wire_ff*cspread*1e-15}
 Cw_bb_foot bb_foot vss {wire_ff*cspread*1e-15}
+Cw_bb_foot_x bb_foot_x vss {wire_ff*cspread*1e-15}
 Cw_bb bb vss {wire_ff*cspread*1e-15}
 Cw_near_mn near_mn vss {wire_ff*cspread*1e-15}
 Cw_near_set_x near_set_x vss {wire_ff*cspread*1e-15}

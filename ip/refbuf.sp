@@ -2,25 +2,25 @@
 .subckt refbuf refin ref refp refn clk_ref vdd vss
 
 * input stage
-Ninput_p refin_n refin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ sharpens the 50 ps input edge
-Ninput_n refin_n refin vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ drives four stages
+Ninput_p refin_n refin vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ sharpens the 50 ps input edge
+Ninput_n refin_n refin vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ drives the larger refp and refn stages
 
 * refn through two inverters
-Nrefn_first_p refn_mid refin_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nrefn_first_n refn_mid refin_n vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ second n fin lines up the falling crossing
-Nrefn_drive_p refn refn_mid vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ ring node slew into 4 fins and a mux gate
-Nrefn_drive_n refn refn_mid vss vss nmos_lvt l=60n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ longer n side evens rise and fall
+Nrefn_first_p refn_mid refin_n vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ sets the refn crossing about 11 ps after refp
+Nrefn_first_n refn_mid refin_n vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nrefn_drive_p refn refn_mid vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ rising refn is outside the select window
+Nrefn_drive_n refn refn_mid vss vss nmos_lvt l=60n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ weak on purpose, a slow fall like the starved s4p
 
 * refp through a pass gate and one inverter
 * The always-on pass gate stands in for the second inverter of the refn path, so both outputs
-* leave after two stages and cross within a picosecond or two.
-Nrefp_pass_n refp_mid vdd refin_n vss nmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ longer n side lines up the rising crossing
-Nrefp_pass_p refp_mid vss refin_n vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ delay close to one inverter
-Nrefp_drive_p refp refp_mid vdd vdd pmos_lvt l=40n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ same as the refn driver
-Nrefp_drive_n refp refp_mid vss vss nmos_lvt l=60n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+* leave after two stages.
+Nrefp_pass_n refp_mid vdd refin_n vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ two fins drive the 5-fin refp driver
+Nrefp_pass_p refp_mid vss refin_n vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nrefp_drive_p refp refp_mid vdd vdd pmos_lvt l=40n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ rises in about 22 ps into the mux and 16 delay fins, like s4n
+Nrefp_drive_n refp refp_mid vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
 * ref one stage behind refp, like fb behind the ring node
-Nref_first_p ref_a refin_n vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ long L sets the 15 ps lag
+Nref_first_p ref_a refin_n vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ long L sets the lag
 Nref_first_n ref_a refin_n vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Nref_second_p ref_b ref_a vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Nref_second_n ref_b ref_a vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}

@@ -1,6 +1,7 @@
 """Ring tuning curves fitted from measured (band, vctrl, frequency) points."""
 
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -54,6 +55,18 @@ class RingFit:
         """Local tuning gain df/dvctrl (Hz/V)."""
         value, slope = self._log_and_slope(band, vctrl)
         return math.exp(value) * slope
+
+    def vctrl_at(self, band, frequency, low, high):
+        """vctrl between low and high at which the band runs at frequency, by bisection."""
+        if not self.frequency(band, low) <= frequency <= self.frequency(band, high):
+            raise ValueError(f"band {band} does not reach {frequency / 1e9:.3f} GHz within {low} to {high} V")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(band, middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
     def scaled(self, factor):
         """The same curves with every frequency multiplied by factor."""
@@ -141,3 +154,160 @@ def fit_ring(points):
         scale, offset = np.polyfit(s, y, 1)
         table.append(tuple(offset + scale * shape))
     return RingFit(tuple(grid), tuple(table))
+
+
+# block figures
+
+def _finite(values, what):
+    """values as a dict of finite floats; a missing or non-numeric one raises ValueError."""
+    result = {}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{what} {name} must be a number, got {value!r}")
+        number = float(value)
+        if not math.isfinite(number):
+            raise ValueError(f"{what} {name} is {number}")
+        result[name] = number
+    return result
+
+
+def _require(values, names, what):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{what} lacks {', '.join(missing)}")
+    return _finite({name: values[name] for name in names}, what)
+
+
+PUMP_POINTS_MV = (150, 250, 350, 450, 550)
+
+
+def fit_pump(values, reset_overlap_ps, mid_v=0.35):
+    """Pump tables and trim step from the pump deck's DC currents (uA).
+
+    values holds iup_c{code}_v{mV/10}_ua and idn_c{code}_v{mV/10}_ua for codes 0 to 3 at 0.15 to 0.55 V,
+    iup_trim_plus_ua (code 2, trim +31, up on) and idn_trim_minus_ua (code 2, trim -31, down on), both at
+    0.35 V. The trim step is the mean of the two per-LSB currents over Icp, times the reset overlap,
+    because a locked PFD holds each switch on for about that long.
+    """
+    names = [f"{side}_c{code}_v{mv // 10}_ua" for side in ("iup", "idn") for code in range(4) for mv in PUMP_POINTS_MV]
+    measured = _require(values, names + ["iup_trim_plus_ua", "idn_trim_minus_ua"], "pump deck")
+    if not reset_overlap_ps > 0:
+        raise ValueError(f"the reset overlap must be positive, got {reset_overlap_ps!r}")
+    grid = tuple(mv / 1000 for mv in PUMP_POINTS_MV)
+    if not grid[0] <= mid_v <= grid[-1]:
+        raise ValueError(f"mid_v {mid_v} lies outside the pump grid")
+    tables = {}
+    for side in ("iup", "idn"):
+        tables[side] = tuple(tuple(measured[f"{side}_c{code}_v{mv // 10}_ua"] * 1e-6 for mv in PUMP_POINTS_MV)
+                             for code in range(4))
+        if any(value <= 0 for row in tables[side] for value in row):
+            raise ValueError(f"pump deck: {side} has a current of zero or of the wrong sign")
+
+    up_mid = float(np.interp(mid_v, grid, tables["iup"][2]))
+    down_mid = float(np.interp(mid_v, grid, tables["idn"][2]))
+    icp = (up_mid + down_mid) / 2
+    up_step = (measured["iup_trim_plus_ua"] * 1e-6 - up_mid) / 31
+    down_step = (measured["idn_trim_minus_ua"] * 1e-6 - down_mid) / 31
+    if up_step <= 0 or down_step <= 0:
+        raise ValueError(f"full trim must add current on its own side, got {up_step * 1e9:.1f} and "
+                         f"{down_step * 1e9:.1f} nA per LSB")
+    return {"pump_grid_v": grid, "iup_a": tables["iup"], "idn_a": tables["idn"], "pump_mid_v": mid_v,
+            "trim_step_ps": (up_step + down_step) / 2 / icp * reset_overlap_ps}
+
+
+PFD_NAMES = ("reset_ps", "updn_gain_at_zero", "updn_offset_ps", "near_lo_ps", "near_hi_ps", "bb_offset_ps")
+
+
+def fit_pfd(values):
+    """Reset overlap, gain, width offset, near window and sampler offset from the PFD block deck."""
+    measured = _require(values, PFD_NAMES, "PFD deck")
+    if not measured["reset_ps"] > 0 or not measured["updn_gain_at_zero"] > 0:
+        raise ValueError(f"PFD deck: reset {measured['reset_ps']} ps and gain {measured['updn_gain_at_zero']} "
+                         "must be positive")
+    if not measured["near_lo_ps"] < 0 < measured["near_hi_ps"]:
+        raise ValueError(f"PFD deck: near window {measured['near_lo_ps']} to {measured['near_hi_ps']} ps "
+                         "does not straddle zero")
+    return {"reset_overlap_ps": measured["reset_ps"], "pfd_gain": measured["updn_gain_at_zero"],
+            "pfd_width_offset_ps": measured["updn_offset_ps"], "near_low_ps": measured["near_lo_ps"],
+            "near_high_ps": measured["near_hi_ps"], "bb_offset_ps": measured["bb_offset_ps"]}
+
+
+def fit_window(by_n):
+    """Window delays against -T/4 and +T/4, the mean over N of the divider deck's edges at the ring node.
+
+    by_n maps N to window_open_ps, window_close_ps and ring_period_ps, the edges being sel crossing
+    vdd/2 against the replaced edge at the mux.
+    """
+    if not by_n:
+        raise ValueError("no divider windows to fit")
+    opens, closes = [], []
+    for n, values in sorted(by_n.items()):
+        measured = _require(values, ("window_open_ps", "window_close_ps", "ring_period_ps"), f"divider deck N = {n}")
+        quarter = measured["ring_period_ps"] / 4
+        if not quarter > 0 or not measured["window_open_ps"] < 0 < measured["window_close_ps"]:
+            raise ValueError(f"divider deck N = {n}: window {measured['window_open_ps']} to "
+                             f"{measured['window_close_ps']} ps does not hold the replaced edge")
+        opens.append(measured["window_open_ps"] + quarter)
+        closes.append(measured["window_close_ps"] - quarter)
+    return {"window_open_delay_ps": float(np.mean(opens)), "window_close_delay_ps": float(np.mean(closes))}
+
+
+PRESET_SETTLE_V = 2e-3
+
+
+def fit_preset(values, vdd):
+    """Preset taps and time constants from the filter deck.
+
+    From below, the time to come within 2 mV of the tap from 0 V is read as an exponential's. From above,
+    the deck gives the divider's time constant itself.
+    """
+    names = [f"{name}_psel{select}_{unit}" for select in (0, 1)
+             for name, unit in (("tap", "v"), ("rise", "ns"), ("fall_tau", "ns"))]
+    measured = _require(values, names, "filter deck")
+    result = {}
+    for select, prefix in ((0, "preset"), (1, "preset_psel")):
+        tap = measured[f"tap_psel{select}_v"]
+        rise, fall = measured[f"rise_psel{select}_ns"], measured[f"fall_tau_psel{select}_ns"]
+        if not PRESET_SETTLE_V < tap < vdd or not rise > 0 or not fall > 0:
+            raise ValueError(f"filter deck, psel {select}: tap {tap} V, rise {rise} ns, fall {fall} ns")
+        result[f"{prefix}_rise_tau_s"] = rise * 1e-9 / math.log(tap / PRESET_SETTLE_V)
+        result[f"{prefix}_fall_tau_s"] = fall * 1e-9
+    result["preset_fraction"] = measured["tap_psel0_v"] / vdd
+    result["preset_psel_fraction"] = measured["tap_psel1_v"] / vdd
+    return result
+
+
+CAPACITOR = re.compile(r"^\s*c\w*\s+(\S+)\s+(\S+)\s+\{\s*([0-9.]+(?:e-?\d+)?)\s*([fpn]?)\s*\*\s*cspread\s*\}",
+                       re.IGNORECASE)
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+WIRE_LOAD = re.compile(r"\{\s*wire_ff\s*\*\s*cspread\s*\*\s*1e-15\s*\}", re.IGNORECASE)
+
+
+def filter_capacitance(netlist_text, cspread, wire_ff):
+    """Capacitance (F) from vctrl to vssr in the lf subcircuit of a netlist at the corner's spreads.
+
+    Every capacitor of lf between vctrl and vssr counts, a wire load included. One written in another
+    form than {value*cspread}, or no capacitor at all, raises ValueError.
+    """
+    if not cspread > 0 or not wire_ff >= 0:
+        raise ValueError(f"cspread must be positive and wire_ff not negative, got {cspread!r}, {wire_ff!r}")
+    found = re.search(r"^\.subckt\s+lf\s+(.*?)^\.ends", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ValueError("the netlist holds no lf subcircuit")
+    total = 0.0
+    for line in found.group(1).splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("c") or {w.lower() for w in words[1:3]} != {"vctrl", "vssr"}:
+            continue
+        if WIRE_LOAD.search(line):
+            total += wire_ff * cspread * 1e-15
+            continue
+        value = CAPACITOR.match(line)
+        if not value:
+            raise ValueError(f"filter capacitor not in the form {{value*cspread}}: {line.strip()}")
+        total += float(value[3]) * SCALE[value[4].lower()] * cspread
+    if total <= 0:
+        raise ValueError("lf has no capacitor from vctrl to vssr")
+    return total

@@ -1,9 +1,14 @@
-"""Block figures of the loop model at each corner."""
+"""Block figures of the loop model at a corner."""
 
+import json
 import math
-from dataclasses import dataclass, fields, replace
+from dataclasses import asdict, dataclass, fields, replace
 
-from .fit import RingFit, fit_ring
+import numpy as np
+
+from .fit import RingFit, fit_preset, fit_pfd, fit_pump, fit_ring, fit_window
+
+CODES = 4
 
 # Ring points at tt (schematic, seed 11): vctrl 0.15 and 0.55 V from the ring bench run by hand at tt,
 # the other voltages of bands 0, 7 and 15 from bench.ring.measure_band in a second run by hand at tt.
@@ -26,6 +31,18 @@ def ring_points_tt():
     return points
 
 
+def _table(rows, width, what):
+    """rows as a tuple of tuples of finite floats, every row `width` long."""
+    try:
+        table = tuple(tuple(float(value) for value in row) for row in rows)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} must be rows of numbers, got {rows!r}") from None
+    if len(table) != CODES or any(len(row) != width for row in table) \
+            or not all(math.isfinite(value) for row in table for value in row):
+        raise ValueError(f"{what} must be {CODES} rows of {width} finite values")
+    return table
+
+
 @dataclass(frozen=True)
 class Params:
     corner: str
@@ -33,13 +50,12 @@ class Params:
     fref_hz: float
     ring: RingFit
 
-    # pump
-    icp_a: float                        # code 2, mean of up and down at 0.35 V
-    icp_fins: tuple                     # reference fins of codes 0 to 3
-    pump_mismatch: float                # (Iup - Idn) / Icp at pump_mid_v
-    pump_mismatch_slope_per_v: float
-    pump_mid_v: float
-    trim_step_ps: float                 # of Icp, one LSB at the corner's reset overlap
+    # pump, up and down current (A) of each code at each vctrl of the grid, switch held on
+    pump_grid_v: tuple
+    iup_a: tuple
+    idn_a: tuple
+    pump_mid_v: float                   # where a code's nominal current is read
+    trim_step_ps: float                 # one LSB, in ps of the code's current
     trim_magnitude_max: int
 
     # PFD
@@ -59,25 +75,39 @@ class Params:
     capacitance_f: float
     preset_fraction: float
     preset_psel_fraction: float
-    preset_rise_tau_s: float            # amplifier, vctrl below the tap
+    preset_rise_tau_s: float            # assist amplifier, vctrl below the tap
     preset_psel_rise_tau_s: float
     preset_fall_tau_s: float            # divider alone, vctrl above the tap
     preset_psel_fall_tau_s: float
 
     def __post_init__(self):
+        tables = ("ring", "corner", "pump_grid_v", "iup_a", "idn_a")
         for item in fields(self):
             value = getattr(self, item.name)
-            if item.name in ("corner", "ring", "icp_fins"):
+            if item.name in tables:
                 continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{self.corner}: {item.name} must be a finite number, got {value!r}")
         if not isinstance(self.ring, RingFit):
             raise ValueError(f"{self.corner}: ring must be a RingFit, got {type(self.ring).__name__}")
-        fins = self.icp_fins
-        if (not isinstance(fins, tuple) or len(fins) != 4 or any(not isinstance(f, int) or f <= 0 for f in fins)
-                or list(fins) != sorted(set(fins))):
-            raise ValueError(f"{self.corner}: icp_fins must be four increasing fin counts, got {fins!r}")
-        positive = ("vdd", "fref_hz", "icp_a", "trim_step_ps", "trim_magnitude_max", "reset_overlap_ps", "pfd_gain",
+
+        try:
+            grid = tuple(float(value) for value in self.pump_grid_v)
+        except (TypeError, ValueError):
+            raise ValueError(f"{self.corner}: pump_grid_v must be voltages, got {self.pump_grid_v!r}") from None
+        if len(grid) < 2 or not all(math.isfinite(v) for v in grid) or np.any(np.diff(grid) <= 0):
+            raise ValueError(f"{self.corner}: pump_grid_v must hold two or more increasing voltages")
+        object.__setattr__(self, "pump_grid_v", grid)
+        for name in ("iup_a", "idn_a"):
+            table = _table(getattr(self, name), len(grid), f"{self.corner}: {name}")
+            if any(value <= 0 for row in table for value in row):
+                raise ValueError(f"{self.corner}: {name} must be positive everywhere")
+            object.__setattr__(self, name, table)
+        means = [self.icp(code) for code in range(CODES)]
+        if any(b <= a for a, b in zip(means, means[1:])):
+            raise ValueError(f"{self.corner}: pump codes must rise, got {[f'{m * 1e6:.2f}' for m in means]} uA")
+
+        positive = ("vdd", "fref_hz", "trim_step_ps", "trim_magnitude_max", "reset_overlap_ps", "pfd_gain",
                     "capacitance_f", "preset_rise_tau_s", "preset_psel_rise_tau_s", "preset_fall_tau_s",
                     "preset_psel_fall_tau_s")
         for name in positive:
@@ -88,20 +118,26 @@ class Params:
                              f"{self.near_low_ps} to {self.near_high_ps} ps")
         if not 0 < self.preset_fraction < self.preset_psel_fraction < 1:
             raise ValueError(f"{self.corner}: preset taps must rise within (0, 1) of vdd")
-        if self.window_open_delay_ps < 0 or self.window_close_delay_ps < 0:
-            raise ValueError(f"{self.corner}: window delays must not be negative")
+        quarter_ps = 1e12 / (4 * 16 * self.fref_hz)
+        if not self.window_open_delay_ps < quarter_ps or not self.window_close_delay_ps > -quarter_ps:
+            raise ValueError(f"{self.corner}: a window of {self.window_open_delay_ps} and "
+                             f"{self.window_close_delay_ps} ps misses the replaced edge at 4 GHz")
+
+    def _interpolate(self, row, vctrl):
+        return float(np.interp(vctrl, self.pump_grid_v, row))
 
     def icp(self, code):
-        """Nominal pump current of a code (A)."""
-        if isinstance(code, bool) or code not in range(4):
+        """Nominal current of a code (A), the mean of up and down at pump_mid_v."""
+        if isinstance(code, bool) or code not in range(CODES):
             raise ValueError(f"icp code must be 0 to 3, got {code!r}")
-        return self.icp_a * self.icp_fins[code] / self.icp_fins[2]
+        return (self._interpolate(self.iup_a[code], self.pump_mid_v)
+                + self._interpolate(self.idn_a[code], self.pump_mid_v)) / 2
 
     def pump_currents(self, code, vctrl):
-        """Up and down currents (A) at vctrl."""
-        mismatch = self.pump_mismatch + self.pump_mismatch_slope_per_v * (vctrl - self.pump_mid_v)
-        icp = self.icp(code)
-        return icp * (1 + mismatch / 2), icp * (1 - mismatch / 2)
+        """Up and down currents (A) at vctrl, held at the grid's end values beyond it."""
+        if isinstance(code, bool) or code not in range(CODES):
+            raise ValueError(f"icp code must be 0 to 3, got {code!r}")
+        return self._interpolate(self.iup_a[code], vctrl), self._interpolate(self.idn_a[code], vctrl)
 
     def trim_ps(self, trim):
         """Signed trim in ps of Icp: bit 5 clear adds up charge."""
@@ -115,18 +151,54 @@ class Params:
         quarter = period_s * 1e12 / 4
         return -quarter + self.window_open_delay_ps, quarter + self.window_close_delay_ps
 
+    # files
+
+    def to_json(self):
+        data = asdict(self)
+        data["ring"] = {"grid_v": list(self.ring.grid_v), "log_frequency": [list(row) for row in self.ring.log_frequency]}
+        return json.dumps(data, indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        """Parameters written by to_json; a missing, extra or garbled field raises ValueError."""
+        try:
+            data = json.loads(text)
+            ring = data.pop("ring")
+            ring = RingFit(tuple(ring["grid_v"]), tuple(tuple(row) for row in ring["log_frequency"]))
+        except (ValueError, TypeError, KeyError, AttributeError) as error:
+            raise ValueError(f"model parameters are garbled: {error}") from None
+        names = {item.name for item in fields(cls)} - {"ring"}
+        if set(data) != names:
+            raise ValueError(f"model parameters lack {sorted(names - set(data))} or hold unknown "
+                             f"{sorted(set(data) - names)}")
+        return cls(ring=ring, **data)
+
+
+def _pump_table(icp_a, ratios, mismatch, slope, mid_v, grid):
+    """Up and down tables from a code-2 current, code ratios and a linear mismatch (first-cut figures)."""
+    up, down = [], []
+    for ratio in ratios:
+        relative = [mismatch + slope * (v - mid_v) for v in grid]
+        up.append(tuple(icp_a * ratio * (1 + m / 2) for m in relative))
+        down.append(tuple(icp_a * ratio * (1 - m / 2) for m in relative))
+    return tuple(up), tuple(down)
+
+
+PUMP_GRID_V = (0.15, 0.25, 0.35, 0.45, 0.55)
+FIRST_CUT_RATIOS = (0.5, 0.7, 1.0, 1.4)    # reference fins 5, 7, 10 and 14 of the pump netlist
+
 
 def _tt():
+    iup, idn = _pump_table(15.01e-6, FIRST_CUT_RATIOS, 0.4 / 35, (-3.0 - 3.8) / 35 / 0.4, 0.35, PUMP_GRID_V)
     return Params(
         corner="tt",
         vdd=0.7,
         fref_hz=250e6,
         ring=fit_ring(ring_points_tt()),                    # ring bench and extra points, tt, seed 11
 
-        icp_a=15.01e-6,                                     # pump bench, code 10 fins: 14.99 / 15.03 uA
-        icp_fins=(5, 7, 10, 14),                            # pump netlist, reference copy
-        pump_mismatch=0.4 / 35,                             # pump bench: +0.4 ps of a 35 ps pulse at 0.35 V
-        pump_mismatch_slope_per_v=(-3.0 - 3.8) / 35 / 0.4,  # pump bench: +3.8 / -3.0 ps at 0.15 / 0.55 V
+        pump_grid_v=PUMP_GRID_V,                            # pump bench: 14.99 / 15.03 uA at code 2,
+        iup_a=iup,                                          # charge error +3.8, +0.4, -3.0 ps of 35 ps
+        idn_a=idn,                                          # at 0.15, 0.35, 0.55 V
         pump_mid_v=0.35,
         trim_step_ps=0.80 * 38.0 / 35,                      # pump bench step at 35 ps, scaled to the overlap
         trim_magnitude_max=31,
@@ -154,15 +226,15 @@ def _tt():
 
 def _ss():
     tt = _tt()
+    iup, idn = _pump_table(10.42e-6, FIRST_CUT_RATIOS, 1.2 / 35, (-2.7 - 4.7) / 35 / 0.4, 0.35, PUMP_GRID_V)
     return replace(
         tt,
         corner="ss",
         vdd=0.665,
         ring=tt.ring.scaled(1.4 / 1.9),                     # tt curves scaled by band 0 at 0.15 V (design notes)
 
-        icp_a=10.42e-6,                                     # pump bench: 10.47 / 10.37 uA
-        pump_mismatch=1.2 / 35,                             # pump bench
-        pump_mismatch_slope_per_v=(-2.7 - 4.7) / 35 / 0.4,  # pump bench
+        iup_a=iup,                                          # pump bench: 10.47 / 10.37 uA at code 2
+        idn_a=idn,
         trim_step_ps=0.78 * 47.3 / 35,                      # pump bench, scaled to the overlap
 
         reset_overlap_ps=47.3,                              # PFD bench
@@ -184,15 +256,15 @@ def _ss():
 
 def _ff():
     tt = _tt()
+    iup, idn = _pump_table(22.52e-6, FIRST_CUT_RATIOS, -0.5 / 35, (-3.5 - 3.3) / 35 / 0.4, 0.35, PUMP_GRID_V)
     return replace(
         tt,
         corner="ff",
         vdd=0.735,
         ring=tt.ring.scaled(2.6 / 1.9),                     # tt curves scaled by band 0 at 0.15 V (design notes)
 
-        icp_a=22.52e-6,                                     # pump bench: 22.31 / 22.72 uA
-        pump_mismatch=-0.5 / 35,                            # pump bench
-        pump_mismatch_slope_per_v=(-3.5 - 3.3) / 35 / 0.4,  # pump bench
+        iup_a=iup,                                          # pump bench: 22.31 / 22.72 uA at code 2
+        idn_a=idn,
         trim_step_ps=0.81 * 31.5 / 35,                      # pump bench, scaled to the overlap
 
         reset_overlap_ps=31.5,                              # PFD bench
@@ -216,7 +288,25 @@ CORNERS = {"tt": _tt, "ss": _ss, "ff": _ff}
 
 
 def corner_params(name):
-    """Provisional parameters of a corner: "tt", "ss" or "ff"."""
+    """First-cut parameters of a corner: "tt", "ss" or "ff", typed in from hand runs.
+
+    The model bench fits its own at the run's corner (fit.fit_corner) and writes them with to_json.
+    """
     if name not in CORNERS:
         raise ValueError(f"corner must be one of {', '.join(CORNERS)}, got {name!r}")
     return CORNERS[name]()
+
+
+def fitted_params(corner, vdd, ring_points, pump, pfd, windows, preset, capacitance_f, fref_hz=250e6):
+    """Parameters of a corner from its block figures, as the fit functions in model.fit read them.
+
+    pump, pfd, windows (by N) and preset are the decks' printed values. The sampler is taken at the mux,
+    so path_skew_ps stays 0 until the skew between the PFD's and the mux's views is measured.
+    """
+    pfd_figures = fit_pfd(pfd)
+    return Params(
+        corner=corner, vdd=float(vdd), fref_hz=fref_hz, ring=fit_ring(ring_points),
+        **fit_pump(pump, pfd_figures["reset_overlap_ps"]), trim_magnitude_max=31,
+        **pfd_figures, path_skew_ps=0.0,
+        **fit_window(windows),
+        capacitance_f=capacitance_f, **fit_preset(preset, vdd))

@@ -38,18 +38,11 @@ class LockPoint:
 
 
 def lock_vctrl(params, n, band):
-    """vctrl at which the band runs at N fref, by bisection."""
-    target = n * params.fref_hz
-    low, high = 0.0, params.vdd
-    if not params.ring.frequency(band, low) <= target <= params.ring.frequency(band, high):
-        raise ValueError(f"{params.corner}: band {band} does not reach {target / 1e9:.3f} GHz within 0 to vdd")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if params.ring.frequency(band, middle) < target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    """vctrl at which the band runs at N fref."""
+    try:
+        return params.ring.vctrl_at(band, n * params.fref_hz, 0.0, params.vdd)
+    except ValueError as error:
+        raise ValueError(f"{params.corner}: {error}") from None
 
 
 def operating_point(params, n, band, icp):
@@ -76,7 +69,7 @@ def choose_icp(params, n, band):
     gain = (params.ring.frequency(band, high) - params.ring.frequency(band, low)) / (high - low)
     relative = gain / (n * params.fref_hz)
     return min(range(4), key=lambda code: abs(math.log(relative / KVCO_PER_F_NOMINAL
-                                                       * params.icp_fins[code] / params.icp_fins[2])))
+                                                       * params.icp(code) / params.icp(2))))
 
 
 def bw_range(params):

@@ -14,7 +14,8 @@ from bench.measure import MeasureError  # noqa: E402
 
 VDD = 0.7
 EDGE = 10e-12
-STEP_CYCLE = loop.INJ_CYCLE + 2 + loop.SETTLE_CYCLES + loop.HOLD_CYCLES
+SETTLED = 28
+STEP_CYCLE = loop.INJ_CYCLE + 2 + SETTLED + loop.HOLD_CYCLES
 STOP = loop.cycle_time(STEP_CYCLE + loop.STEP_CYCLES + 1)
 INJ_EXTRA = 3e-12
 
@@ -104,3 +105,60 @@ def test_a_run_cut_short_fails():
     keep = wave["time"] < loop.cycle_time(STEP_CYCLE + 4)
     with pytest.raises(MeasureError):
         loop.analyse(SETUP, {name: values[keep] for name, values in wave.items()}, STEP_CYCLE)
+
+
+def test_a_run_without_the_step_gives_the_held_figures():
+    wave = waveform()
+    keep = wave["time"] < loop.cycle_time(STEP_CYCLE) - loop.T_REF / 4
+    result = loop.analyse(SETUP, {name: values[keep] for name, values in wave.items()}, STEP_CYCLE, step_cycles=0)
+    assert result["lock_pp_ps"] == pytest.approx(0.8, abs=0.02)
+    assert len(result["after"]) == 0
+
+
+def test_a_run_without_the_step_still_needs_the_held_cycles():
+    wave = waveform()
+    keep = wave["time"] < loop.cycle_time(STEP_CYCLE - 3) - loop.T_REF / 4
+    with pytest.raises(MeasureError):
+        loop.analyse(SETUP, {name: values[keep] for name, values in wave.items()}, STEP_CYCLE, step_cycles=0)
+
+
+# calibration lines of the loop deck's log
+
+LOG = """cal_decision cycle 15 ones 2 trim 0 ask -1
+cal_step cycle 15 trim -1
+cal_decision cycle 19 ones 2 trim -1 ask -1
+cal_step cycle 19 trim -2
+cal_decision cycle 23 ones 0 trim -2 ask 1
+cal_end reversed
+cal_trim -2
+step_at 1.44e-07
+"""
+
+
+def test_calibration_reads_the_codes_visited_and_the_step():
+    cal = loop.calibration(LOG)
+    assert cal["steps"] == [(15, -1), (19, -2)]
+    assert cal["end"] == "reversed"
+    assert cal["trim"] == -2
+    assert cal["step_at"] == pytest.approx(144e-9)
+    assert loop.step_cycle_of(cal["step_at"]) == 36
+
+
+def test_calibration_without_a_result_fails():
+    with pytest.raises(MeasureError):
+        loop.calibration(LOG.replace("cal_trim -2\n", ""))
+
+
+def test_calibration_with_a_garbled_step_fails():
+    with pytest.raises(MeasureError):
+        loop.calibration(LOG.replace("cal_step cycle 19 trim -2", "cal_step cycle 19 code -2"))
+
+
+def test_calibration_with_two_steps_in_time_fails():
+    with pytest.raises(MeasureError):
+        loop.calibration(LOG + "step_at 2e-07\n")
+
+
+def test_a_step_off_the_low_phase_fails():
+    with pytest.raises(MeasureError):
+        loop.step_cycle_of(144e-9 + 0.5e-9)

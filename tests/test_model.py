@@ -12,8 +12,9 @@ NSEL_16 = 2
 
 
 def quiet(params):
-    """The corner without the pump's and the PFD's own offsets."""
-    return replace(params, pump_mismatch=0.0, pump_mismatch_slope_per_v=0.0, pfd_width_offset_ps=0.0)
+    """The corner without the pump's and the PFD's own offsets: up and down both at their mean."""
+    mean = tuple(tuple((up + down) / 2 for up, down in zip(ups, downs)) for ups, downs in zip(params.iup_a, params.idn_a))
+    return replace(params, iup_a=mean, idn_a=mean, pfd_width_offset_ps=0.0)
 
 
 def codes(band, icp=2, nsel=NSEL_16, trim=0, **levels):
@@ -110,7 +111,8 @@ def test_corner_offsets_add_to_the_static_error():
     _, closed = start(mdll, band)
     for _ in range(200):
         out = mdll.step(closed)
-    mismatch = params.pump_mismatch + params.pump_mismatch_slope_per_v * (out.vctrl - params.pump_mid_v)
+    up, down = params.pump_currents(2, out.vctrl)
+    mismatch = (up - down) / params.icp(2)
     intrinsic = mismatch * params.reset_overlap_ps + params.pfd_width_offset_ps
     assert out.error_ps == pytest.approx(-intrinsic / params.pfd_gain, abs=0.02)
 
@@ -276,9 +278,10 @@ def test_corners_and_their_parameters():
 
 
 @pytest.mark.parametrize("change", [
-    {"icp_a": math.nan}, {"icp_a": -1e-6}, {"capacitance_f": 0.0}, {"near_low_ps": 5.0},
-    {"preset_psel_fraction": 0.4}, {"icp_fins": (5, 7, 10)}, {"icp_fins": (14, 10, 7, 5)},
-    {"ring": None}, {"vdd": "0.7"}, {"window_open_delay_ps": -3.0},
+    {"capacitance_f": 0.0}, {"near_low_ps": 5.0}, {"preset_psel_fraction": 0.4}, {"ring": None}, {"vdd": "0.7"},
+    {"window_open_delay_ps": 63.0}, {"window_close_delay_ps": -70.0}, {"pump_grid_v": (0.35, 0.15)}, {"pump_grid_v": (0.15,)},
+    {"iup_a": ((1e-6,) * 5,) * 3}, {"idn_a": ((math.nan,) * 5,) * 4}, {"iup_a": ((-1e-6,) * 5,) * 4},
+    {"iup_a": tuple((k * 1e-6,) * 5 for k in (4, 3, 2, 1)), "idn_a": tuple((k * 1e-6,) * 5 for k in (4, 3, 2, 1))},
 ])
 def test_garbled_parameters_raise(change):
     with pytest.raises(ValueError):

@@ -1,0 +1,245 @@
+MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
+
+* corner
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.option seed=21
+.temp 25
+.param vdd=0.7
+.param rspread=1 cspread=1 wire_ff=0.15
+.include ../ip/refbuf.sp
+.include ../ip/ring_stage.sp
+.include ../ip/divider.sp
+.include ../ip/pfd.sp
+.include ../ip/cp.sp
+.include ../ip/lf.sp
+.include ../ip/outbuf.sp
+* bench/loop.py writes the kit's BUFx2 into the run folder
+.include kit_buffer.sp
+* end of corner
+
+.include ../ip/ring.sp
+.include ../ip/mist_quad.sp
+.include nextstage.sp
+
+.param sigma_vt=0.01
+
+* preset codes, set by the script from the band search on the model
+.param band3=0
+.param band2=0
+.param band1=0
+.param band0=0
+.param icp1=1
+.param icp0=0
+.param nsel1=1
+.param nsel0=0
+
+* reference cycles
+.param tref=4n
+.param first_edge=1n
+.param t_ring_en=0.5n
+.param t_inj=9.5n
+.param t_release=13.5n
+
+* calibration and step, run by the control section below
+.param cal_first=12
+.param cal_blank=1
+.param cal_span=1
+.param cal_decisions=8
+.param cal_settle=4
+.param settle_min=31
+.param hold=16
+.param after=16
+.param step=20p
+.csparam cs_vdd={vdd}
+.csparam cs_tref={tref}
+.csparam cs_first_edge={first_edge}
+.csparam cs_cal_first={cal_first}
+.csparam cs_cal_blank={cal_blank}
+.csparam cs_cal_span={cal_span}
+.csparam cs_cal_decisions={cal_decisions}
+.csparam cs_cal_settle={cal_settle}
+.csparam cs_settle_min={settle_min}
+.csparam cs_hold={hold}
+.csparam cs_after={after}
+
+* supplies, ramped from zero so that the run starts from power-up
+vdd vdd 0 pwl(0 0 0.2n {vdd})
+vss vss 0 0
+
+* reference through 50 ohm
+* tanh of a sine gives 50 ps edges (10 to 90 %) with no PWL corners, whose breakpoints collapse the
+* time step while the ring switches. The step control moves the phase in the middle of a low phase.
+.param sharpness=27.98
+vstep step_on 0 0
+bref refsrc 0 v={vdd/2*(1 + tanh(sharpness*sin(2*pi/tref*(time - first_edge - step*(v(step_on) > 0.5)))))}
+rref refsrc refin 50
+
+* static codes at the rails
+vband3 band3 0 {band3*vdd}
+vband2 band2 0 {band2*vdd}
+vband1 band1 0 {band1*vdd}
+vband0 band0 0 {band0*vdd}
+vicp1 icp1 0 {icp1*vdd}
+vicp0 icp0 0 {icp0*vdd}
+vnsel1 nsel1 0 {nsel1*vdd}
+vnsel0 nsel0 0 {nsel0*vdd}
+vpsel psel 0 0
+vtrim5 trim5 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* sequenced codes, smooth 30 ps edges through kit buffers
+bring_en ring_en_src 0 v={vdd/2*(1 + tanh((time - t_ring_en)/8p))}
+xring_en ring_en_src vdd vss ring_en BUFx2_ASAP7_75t_R
+binj_en inj_en_src 0 v={vdd/2*(1 + tanh((time - t_inj)/8p))}
+xinj_en inj_en_src vdd vss inj_en BUFx2_ASAP7_75t_R
+bcp_en cp_en_src 0 v={vdd/2*(1 + tanh((time - t_release)/8p))}
+xcp_en cp_en_src vdd vss cp_en BUFx2_ASAP7_75t_R
+bpreset preset_src 0 v={vdd/2*(1 - tanh((time - t_release)/8p))}
+xpreset preset_src vdd vss preset BUFx2_ASAP7_75t_R
+
+* device under test and its loads
+xdut vdd vss refin ck0 ck90 ck180 ck270 ring_en preset psel cp_en inj_en band3 band2 band1 band0 icp1 icp0 nsel1 nsel0 trim5 trim4 trim3 trim2 trim1 trim0 clk_ref fb_slow bb near mist_quad
+xl0 ck0 vdd vss nextstage
+xl90 ck90 vdd vss nextstage
+xl180 ck180 vdd vss nextstage
+xl270 ck270 vdd vss nextstage
+cclk clk_ref vss {2e-15*cspread}
+cfbs fb_slow vss {1e-15*cspread}
+cbb bb vss {1e-15*cspread}
+cnear near vss {1e-15*cspread}
+
+* ngspice holds every node of a long run in memory, so only what the script reads is kept
+.save v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
+.option method=trap
+.tran 1p 600n
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The control stops once a reference cycle, in the middle of the low phase, where bb holds the
+* decision of the last edge. From cycle cal_first it runs the logic's calibration rule on bb with
+* shorter spans: after each step it ignores cal_blank samples and counts the next cal_span; a majority
+* of ring-early decisions (bb high) lowers trim, ring-late raises it. The first reversal hands the search
+* over to tracking without a step, and tracking steps on every decision. A rail restores the code held at
+* lock (zero) and ends it, and so does the last of cal_decisions decisions. The loop then settles
+* cal_settle cycles, and at least until cycle settle_min, and holds hold cycles. With after above zero it
+* then takes the reference step and runs after cycles more.
+let cycle = cs_cal_first
+let trim = 0
+let direction = 0
+let since = 0
+let ones = 0
+let counted = 0
+let decisions = 0
+let calibrating = 1
+let tracking = 0
+let t_next = cs_first_edge + cycle*cs_tref - cs_tref/4
+set t_stop = "$&t_next"
+stop when time > $t_stop
+run
+
+while calibrating
+  let last = length(time) - 1
+  let bb_bit = v(bb)[last] gt cs_vdd/2
+  let since = since + 1
+  if since gt cs_cal_blank
+    let ones = ones + bb_bit
+    let counted = counted + 1
+  end
+  if counted ge cs_cal_span
+    let ask = 0
+    if ones*2 gt cs_cal_span
+      let ask = -1
+    end
+    if ones*2 lt cs_cal_span
+      let ask = 1
+    end
+    let decisions = decisions + 1
+    echo cal_decision cycle $&cycle ones $&ones trim $&trim ask $&ask
+    let stepping = 1
+    if ask eq 0
+      let stepping = 0
+    end
+    if tracking eq 0
+      if ask*direction lt 0
+        let tracking = 1
+        let stepping = 0
+      end
+    end
+    if stepping
+      if abs(trim + ask) gt 31
+        let calibrating = 0
+        let trim = 0
+        alter vtrim5 dc = 0
+        alter vtrim4 dc = 0
+        alter vtrim3 dc = 0
+        alter vtrim2 dc = 0
+        alter vtrim1 dc = 0
+        alter vtrim0 dc = 0
+        echo cal_end rail
+      else
+        let trim = trim + ask
+        let direction = ask
+        let magnitude = abs(trim)
+        let level = cs_vdd*(trim lt 0)
+        alter vtrim5 dc = $&level
+        let level = cs_vdd*(floor(magnitude/16) - 2*floor(magnitude/32))
+        alter vtrim4 dc = $&level
+        let level = cs_vdd*(floor(magnitude/8) - 2*floor(magnitude/16))
+        alter vtrim3 dc = $&level
+        let level = cs_vdd*(floor(magnitude/4) - 2*floor(magnitude/8))
+        alter vtrim2 dc = $&level
+        let level = cs_vdd*(floor(magnitude/2) - 2*floor(magnitude/4))
+        alter vtrim1 dc = $&level
+        let level = cs_vdd*(magnitude - 2*floor(magnitude/2))
+        alter vtrim0 dc = $&level
+        echo cal_step cycle $&cycle trim $&trim
+      end
+    end
+    if calibrating
+      if decisions ge cs_cal_decisions
+        let calibrating = 0
+        echo cal_end decisions
+      end
+    end
+    let since = 0
+    let ones = 0
+    let counted = 0
+  end
+  let cycle = cycle + 1
+  let t_next = cs_first_edge + cycle*cs_tref - cs_tref/4
+  set t_stop = "$&t_next"
+  delete all
+  stop when time > $t_stop
+  resume
+end
+echo cal_trim $&trim
+
+* settle, hold, step
+let hold_start = cycle + cs_cal_settle
+if hold_start lt cs_settle_min
+  let hold_start = cs_settle_min
+end
+let step_cycle = hold_start + cs_hold
+let t_next = cs_first_edge + step_cycle*cs_tref - cs_tref/4
+echo step_at $&t_next
+set t_stop = "$&t_next"
+delete all
+stop when time > $t_stop
+resume
+if cs_after gt 0
+  alter vstep dc = 1
+  let t_next = cs_first_edge + (step_cycle + cs_after + 1)*cs_tref
+  set t_stop = "$&t_next"
+  delete all
+  stop when time > $t_stop
+  resume
+end
+wrdata loop.txt v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
+.endc
+.end

@@ -1,0 +1,338 @@
+"""Model bench: block decks at the run's corner, the loop model fitted to them, and cold starts of the logic."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from . import common, measure, spice
+
+SEED = 1
+NS = (12, 14, 16)
+REF_HZ = 250e6
+VCTRL_MIDDLE = 0.35
+PARAMS_VARIABLE = "MIST_QUAD_MODEL_PARAMS"
+PARAMS_FILE = "model_params.json"
+PRESETS_FILE = "presets.json"
+
+RING_TEMPLATE = common.ROOT / "bench/model_ring_tb.sp"
+CP_TEMPLATE = common.ROOT / "bench/model_cp_tb.sp"
+LF_TEMPLATE = common.ROOT / "bench/model_lf_tb.sp"
+PFD_TEMPLATE = common.ROOT / "bench/pfd_tb.sp"
+
+# Ring plateaus. The shape bands run vctrl 0.15 and 0.25 V, the two preset taps and 0.55 V, and the
+# others only the taps, where the band search and the gain count read the ring, and take their shape
+# from the fit. Each window starts once the ring has followed its step and ends before the next one.
+# The first allows for start-up, and the low end runs near 1.4 GHz at the slow corner, so it is the longest.
+SHAPE_BANDS = (0, 5, 10, 15)
+RING_STEPS_NS = (4.3, 6.7, 8.5, 9.8)
+RING_STOP_NS = 11.1
+TAPS_STEP_NS, TAPS_STOP_NS = 2.8, 4.0
+RING_FIRST_NS = 1.5
+RING_SETTLE_NS = 0.35
+RING_GUARD_NS = 0.05
+RING_MIN_RISES = 3
+RING_TIME_STEPS = ("2.5p", "1p")
+
+
+def ring_voltages(vdd):
+    return (0.15, 0.25, round(0.5 * vdd, 6), round(0.65 * vdd, 6), 0.55)
+
+
+def tap_voltages(vdd):
+    return (round(0.5 * vdd, 6), round(0.65 * vdd, 6))
+
+
+def ring_windows(steps=RING_STEPS_NS, stop=RING_STOP_NS):
+    starts = (RING_FIRST_NS,) + tuple(step + RING_SETTLE_NS for step in steps)
+    ends = tuple(step - RING_GUARD_NS for step in steps) + (stop - RING_GUARD_NS,)
+    return [(start * 1e-9, end * 1e-9) for start, end in zip(starts, ends)]
+
+
+def ring_schedule(band, vdd):
+    """Deck parameters, plateau voltages and measuring windows of one band."""
+    if band in SHAPE_BANDS:
+        voltages = levels = ring_voltages(vdd)
+        steps = times = RING_STEPS_NS
+        stop = RING_STOP_NS
+    else:
+        low, high = tap_voltages(vdd)
+        voltages, levels = (low, high), (low, low, low, high, high)
+        steps, stop = (TAPS_STEP_NS,), TAPS_STOP_NS
+        # only the third step has any height
+        times = (1.0, 2.0, TAPS_STEP_NS, TAPS_STOP_NS + 1.0)
+    params = {f"v{k + 1}": value for k, value in enumerate(levels)}
+    params.update({f"t{k + 1}": f"{value}n" for k, value in enumerate(times)})
+    params["tstop"] = f"{stop}n"
+    return params, voltages, ring_windows(steps, stop)
+
+
+def plateau_frequencies(time, wave, level, windows, least=RING_MIN_RISES):
+    """Mean frequency (Hz) of the rising crossings of level inside each (start, end) window."""
+    rises = measure.crossings(time, wave, level, "rise")
+    result = []
+    for start, end in windows:
+        inside = rises[(rises >= start) & (rises <= end)]
+        if len(inside) < least:
+            raise measure.MeasureError(f"{len(inside)} rising edges from {start * 1e9:.2f} to {end * 1e9:.2f} ns, "
+                                       f"fewer than {least}")
+        periods = np.diff(inside)
+        if np.ptp(periods) > 0.03 * np.mean(periods):
+            raise measure.MeasureError(f"the ring did not settle from {start * 1e9:.2f} to {end * 1e9:.2f} ns: "
+                                       f"periods {np.round(periods * 1e12, 1)} ps")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return result
+
+
+def ring_band(setup, band, first=0):
+    """The band's ring points, the index of the time step that ran, and the decks run for them."""
+    folder = setup.folder / f"ring_b{band:02d}"
+    spice.spiceinit(folder)
+    params, voltages, windows = ring_schedule(band, setup.vdd)
+    params.update({f"band{bit}_bit": (band >> bit) & 1 for bit in range(4)})
+    for attempt in range(first, len(RING_TIME_STEPS)):
+        params["tstep"] = RING_TIME_STEPS[attempt]
+        text = common.fill_deck(RING_TEMPLATE, setup.header + common.kit_buffer(folder), params)
+        try:
+            spice.run_ngspice(text, folder, "ring")
+            break
+        except spice.SimulationError as error:
+            if attempt == len(RING_TIME_STEPS) - 1 or "timestep too small" not in str(error).lower():
+                raise
+    wave = spice.read_wrdata(folder / "ring.txt", ["v(ck0)"])
+    frequencies = plateau_frequencies(wave["time"], wave["v(ck0)"], setup.vdd / 2, windows)
+    points = [(band, vctrl, frequency) for vctrl, frequency in zip(voltages, frequencies)]
+    return points, attempt, attempt - first + 1
+
+
+def ring_points(setup):
+    """Every band in turn, with the number of decks run and of bands that needed the finer step.
+
+    Once a band has needed the finer step the rest start with it, because at such a corner the coarse
+    attempt mostly fails again and costs a deck each time.
+    """
+    points, first, decks, fine = [], 0, 0, 0
+    for band in range(16):
+        found, first, run = ring_band(setup, band, first)
+        points += found
+        decks += run
+        fine += first > 0
+    return points, decks, fine
+
+
+# pump, filter, PFD and divider
+
+def run_block(setup, template, name, params, names):
+    folder = setup.folder / name
+    spice.spiceinit(folder)
+    log = spice.run_ngspice(common.fill_deck(template, setup.header, params), folder, name)
+    return spice.read_measures(log, names)
+
+
+def pump_names():
+    from model.fit import PUMP_POINTS_MV
+    names = [f"{side}_c{code}_v{mv // 10}_ua" for side in ("iup", "idn") for code in range(4) for mv in PUMP_POINTS_MV]
+    return names + ["iup_trim_plus_ua", "idn_trim_minus_ua"]
+
+
+PRESET_NAMES = [f"{name}_psel{select}_{unit}" for select in (0, 1)
+                for name, unit in (("tap", "v"), ("rise", "ns"), ("fall_tau", "ns"))]
+PFD_NAMES = ["reset_ps", "updn_gain_at_zero", "updn_offset_ps", "near_lo_ps", "near_hi_ps", "bb_offset_ps"]
+
+
+def window_setting(ring, n, vdd):
+    """Band and vctrl at which the fitted ring runs at N fref, with vctrl nearest the middle of its range."""
+    target, best = n * REF_HZ, None
+    for band in range(16):
+        if not ring.frequency(band, 0.0) <= target <= ring.frequency(band, vdd):
+            continue
+        vctrl = ring.vctrl_at(band, target, 0.0, vdd)
+        if best is None or abs(vctrl - VCTRL_MIDDLE) < abs(best[1] - VCTRL_MIDDLE):
+            best = (band, vctrl)
+    if best is None:
+        raise measure.MeasureError(f"no band of the fitted ring reaches {target / 1e9:.2f} GHz")
+    return best
+
+
+def divider_window(setup, n, band, vctrl):
+    """The select window at the ring node from the divider block bench's own deck and measurement."""
+    from . import divider
+
+    values = divider.run_point(setup, n, band, vctrl)
+    spice.emit(f"n{n}_open_before_ps", values["open_before_ps"])
+    spice.emit(f"n{n}_close_after_ps", values["close_after_ps"])
+    return {"window_open_ps": -values["open_before_ps"], "window_close_ps": values["close_after_ps"],
+            "ring_period_ps": values["period_ps"]}
+
+
+def netlist_text(setup):
+    if setup.signoff:
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join(Path(path).read_text() for path in setup.netlist)
+
+
+def cspread(setup):
+    if setup.signoff:
+        return float(os.environ["SIGNOFF_CSPREAD"])
+    return spice.CORNERS[setup.corner]["cspread"]
+
+
+# cold starts of the logic on the fitted model
+
+def _fitted_loop(dut, name, static_error_ps):
+    import ctrl_cases
+    from model import Mdll, Params
+
+    params = Params.from_json(Path(os.environ[PARAMS_VARIABLE]).read_text())
+    loop = ctrl_cases.Loop(dut, name, static_error_ps=static_error_ps)
+    loop.corner = params.corner
+    loop.params = params
+    loop.mdll = Mdll(params, static_error_ps=static_error_ps, seed=ctrl_cases.SEED)
+    return loop
+
+
+async def _cold_start(dut, name, n, static_error_ps=0.0):
+    import ctrl_cases
+
+    loop = _fitted_loop(dut, name, static_error_ps)
+    completed = False
+    try:
+        await loop.start()
+        await ctrl_cases.cold_start(loop, n)
+        last = loop.samples[-1].codes
+        loop.figures.update(n=n, static_error_ps=static_error_ps, band=last.band, icp=last.icp)
+        completed = True
+    finally:
+        ctrl_cases.record(loop, completed)
+
+
+# Each N starts with no offset and with the pump offset that the loop design expects before trim at
+# its worst (13 ps at N = 12), either way, so that the calibration has something to settle.
+STATIC_ERRORS_PS = {"": 0.0, "_offset_m13ps": -13.0, "_offset_p13ps": 13.0}
+
+
+def _cold_start_case(name, n, static_error_ps):
+    async def case(dut):
+        await _cold_start(dut, name, n, static_error_ps)
+    case.__name__ = case.__qualname__ = name
+    return cocotb.test()(case)
+
+
+COLD_STARTS = {}
+for _n in NS:
+    for _suffix, _error in STATIC_ERRORS_PS.items():
+        _name = f"fitted_cold_start_n{_n}{_suffix}"
+        COLD_STARTS[_name] = (_n, _error)
+        globals()[_name] = _cold_start_case(_name, _n, _error)
+
+
+def run_cold_starts(folder, params_path):
+    """The logic bench's cold start at each N, on the fitted model; its records by name."""
+    from cocotb_tools.runner import get_runner
+
+    from . import logic
+
+    logic.tool("iverilog")
+    folder = folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    for path in (str(common.ROOT), str(logic.CASES_DIR)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    os.environ[PARAMS_VARIABLE] = str(params_path)
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=[logic.RTL], hdl_toplevel=logic.TOPLEVEL, build_dir=folder / "sim_build", always=True,
+                     timescale=("1ns", "1ps"), log_file=folder / "cases_build.log")
+        runner.test(test_module="bench.model", hdl_toplevel=logic.TOPLEVEL, build_dir=folder / "sim_build",
+                    test_dir=folder, testcase=list(COLD_STARTS), results_xml="results.xml",
+                    log_file=folder / "cases_run.log", extra_env={"LOGIC_RESULTS": str(results), "LOGIC_TRACES": ""})
+    except SystemExit as stop:
+        raise logic.BenchError(f"the cocotb simulation stopped (exit {stop.code}), see {folder / 'cases_run.log'}") from None
+
+    records = {record["case"]: record for record in logic.read_results(results)}
+    missing = [name for name in COLD_STARTS if name not in records or not records[name]["completed"]]
+    if missing:
+        raise logic.BenchError(f"cold starts {', '.join(missing)} did not run to their end")
+    return records
+
+
+# figures
+
+def bandwidths(params, picks):
+    """Operating point at each N with the band and pump code that the logic picked."""
+    from model import operating_point
+
+    return {n: operating_point(params, n, picks[n]["band"], picks[n]["icp"]) for n in sorted(picks)}
+
+
+def main(argv=None):
+    from model import fit_ring, fitted_params
+    from model.fit import filter_capacitance
+
+    setup = common.setup("model", argv, seed=SEED)
+
+    # block decks, one at a time
+    tuning, ring_decks, fine = ring_points(setup)
+    pump = run_block(setup, CP_TEMPLATE, "cp", {}, pump_names())
+    preset = run_block(setup, LF_TEMPLATE, "lf", {}, PRESET_NAMES)
+    pfd = run_block(setup, PFD_TEMPLATE, "pfd", {"sigma_vt": 0}, PFD_NAMES)
+    ring = fit_ring(tuning)
+    windows = {n: divider_window(setup, n, *window_setting(ring, n, setup.vdd)) for n in NS}
+    capacitance = filter_capacitance(netlist_text(setup), cspread(setup), setup.wire_ff)
+
+    params = fitted_params(setup.corner, setup.vdd, tuning, pump, pfd, windows, preset, capacitance)
+    params_path = setup.folder / PARAMS_FILE
+    params_path.write_text(params.to_json())
+
+    # cold starts and the picks they end on
+    records = run_cold_starts(setup.folder, params_path)
+    picks = {n: {"band": records[f"fitted_cold_start_n{n}"]["band"], "icp": records[f"fitted_cold_start_n{n}"]["icp"]}
+             for n in NS}
+    points = bandwidths(params, picks)
+    (setup.folder / PRESETS_FILE).write_text(json.dumps(
+        {"corner": setup.corner, "wire_ff": setup.wire_ff, "presets": {str(n): picks[n] for n in sorted(picks)}},
+        indent=1) + "\n")
+
+    for n in NS:
+        point = points[n]
+        spice.emit(f"n{n}_band", point.band)
+        spice.emit(f"n{n}_icp", point.icp)
+        spice.emit(f"n{n}_vctrl_v", point.vctrl)
+        spice.emit(f"n{n}_kvco_per_f", point.kvco_hz_per_v / (n * params.fref_hz))
+        spice.emit(f"n{n}_beta", point.beta)
+        spice.emit(f"n{n}_bw_mhz", point.bandwidth_hz / 1e6)
+        for figure in ("lock_us", "cal_us"):
+            values = [records[name].get(figure) for name, (case_n, _) in COLD_STARTS.items() if case_n == n]
+            if all(isinstance(value, (int, float)) for value in values):
+                spice.emit(f"n{n}_{figure}", max(values))
+    spice.emit("icp_code2_ua", params.icp(2) * 1e6)
+    spice.emit("trim_step_ps", params.trim_step_ps)
+    spice.emit("reset_overlap_ps", params.reset_overlap_ps)
+    spice.emit("window_open_delay_ps", params.window_open_delay_ps)
+    spice.emit("window_close_delay_ps", params.window_close_delay_ps)
+    spice.emit("capacitance_pf", params.capacitance_f * 1e12)
+    spice.emit("cold_start_failures", sum(records[name]["failures"] for name in COLD_STARTS))
+    spice.emit("sims", ring_decks + 3 + len(NS))
+    spice.emit("ring_bands_at_1ps", fine)
+
+    spice.emit("band_n16", picks[16]["band"])
+    spice.emit("icp_n16", picks[16]["icp"])
+    spice.emit("bw_min_mhz", min(point.bandwidth_hz for point in points.values()) / 1e6)
+    spice.emit("bw_max_mhz", max(point.bandwidth_hz for point in points.values()) / 1e6)
+    for figure in ("lock_us", "cal_us"):
+        values = [records[name].get(figure) for name in COLD_STARTS]
+        if not all(isinstance(value, (int, float)) for value in values):
+            print(f"model bench: a cold start gave no {figure}", file=sys.stderr)
+            return 1
+        spice.emit(figure, max(values))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+from bench import divider
+from bench.measure import MeasureError
+
+
+def edges(time, rises, width):
+    """A 0 to 1 V waveform with 2 ps ramps, high for `width` after each rising crossing."""
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave = np.maximum(wave, np.clip((time - start) / 2e-12 + 0.5, 0, 1) * np.clip((start + width - time) / 2e-12 + 0.5, 0, 1))
+    return wave
+
+
+# reach of the phase reset
+
+def test_window_sides_centred_window():
+    sides = divider.window_sides(60.0, 66.0, 252.0)
+    assert sides["early_ps"] == pytest.approx(60.0)
+    assert sides["late_ps"] == pytest.approx(66.0)
+    assert sides["margin_t5_ps"] == pytest.approx(60.0 - 50.4)
+
+
+def test_window_sides_takes_the_short_side_in_either_order():
+    assert divider.window_sides(40.0, 70.0, 250.0)["margin_t5_ps"] == pytest.approx(-10.0)
+    assert divider.window_sides(70.0, 40.0, 250.0)["margin_t5_ps"] == pytest.approx(-10.0)
+    assert divider.window_sides(70.0, 40.0, 250.0)["early_ps"] == pytest.approx(70.0)
+
+
+def test_window_sides_early_reach_ends_half_a_period_before_the_close():
+    sides = divider.window_sides(80.0, 90.0, 250.0)
+    assert sides["early_ps"] == pytest.approx(35.0)
+    assert sides["margin_t5_ps"] == pytest.approx(-15.0)
+
+
+@pytest.mark.parametrize("values", [(None, 60.0, 250.0), (60.0, "late", 250.0), (60.0, math.nan, 250.0),
+                                    (60.0, 60.0, 0.0), (60.0, 60.0, -250.0), (True, 60.0, 250.0)])
+def test_window_sides_refuses_garbled_input(values):
+    with pytest.raises(MeasureError):
+        divider.window_sides(*values)
+
+
+def test_worst_picks_the_least_in_any_order():
+    assert divider.worst({12: 5.0, 14: -3.0, 16: 2.0}, "margin") == (14, -3.0)
+    assert divider.worst({16: 2.0, 14: -3.0, 12: 5.0}, "margin") == (14, -3.0)
+
+
+@pytest.mark.parametrize("values", [{}, {12: math.nan}, {12: 1.0, 14: None}])
+def test_worst_refuses_empty_or_garbled(values):
+    with pytest.raises(MeasureError):
+        divider.worst(values, "margin")
+
+
+# vctrl for a target frequency
+
+LEVELS = 0.15 + 0.05 * np.arange(9)
+
+
+def test_vctrl_for_a_quadratic_tuning_curve():
+    frequencies = 1e9 + 20e9 * LEVELS ** 2
+    assert divider.vctrl_for(3e9, LEVELS, frequencies) == pytest.approx(math.sqrt(0.1), abs=1e-3)
+    assert divider.vctrl_for(4e9, LEVELS, frequencies) == pytest.approx(math.sqrt(0.15), abs=1e-3)
+
+
+def test_vctrl_for_outside_the_staircase_is_none():
+    frequencies = 1e9 + 10e9 * LEVELS
+    assert divider.vctrl_for(7e9, LEVELS, frequencies) is None
+    assert divider.vctrl_for(2e9, LEVELS, frequencies) is None
+
+
+def test_vctrl_for_refuses_a_falling_curve_or_unpaired_data():
+    with pytest.raises(MeasureError):
+        divider.vctrl_for(3e9, LEVELS, (1e9 + 10e9 * LEVELS)[::-1])
+    with pytest.raises(MeasureError):
+        divider.vctrl_for(3e9, LEVELS, (1e9 + 10e9 * LEVELS)[:-1])
+
+
+def test_retuned_follows_the_local_slope():
+    frequencies = 1e9 + 20e9 * LEVELS ** 2
+    moved = divider.retuned(0.40, 4.0e9, 4.2e9, LEVELS, frequencies)
+    assert moved == pytest.approx(0.40 + 0.2e9 / 16e9, abs=1e-4)
+    assert divider.retuned(0.40, 4.2e9, 4.0e9, LEVELS, frequencies) < 0.40
+
+
+def test_retuned_refuses_a_flat_staircase():
+    with pytest.raises(MeasureError):
+        divider.retuned(0.40, 4.0e9, 4.2e9, LEVELS, np.full(len(LEVELS), 4e9))
+
+
+# staircase frequencies
+
+def staircase(frequencies, stair=1.5e-9, step=1e-12):
+    time = np.arange(0, stair * len(frequencies), step)
+    rate = np.asarray(frequencies)[np.minimum((time // stair).astype(int), len(frequencies) - 1)]
+    phase = np.cumsum(rate) * step
+    return time, 0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * phase))
+
+
+def test_level_frequencies_reads_each_step():
+    wanted = [2e9, 2.5e9, 3e9, 3.5e9, 4e9]
+    time, wave = staircase(wanted)
+    found = divider.level_frequencies(time, wave, 0.5, levels=len(wanted))
+    assert found == pytest.approx(wanted, rel=2e-3)
+
+
+def test_level_frequencies_marks_a_step_with_one_edge():
+    time, wave = staircase([3e9, 0.5e9, 3e9])
+    found = divider.level_frequencies(time, wave, 0.5, levels=3)
+    assert math.isnan(found[1])
+    assert found[0] == pytest.approx(3e9, rel=2e-3)
+
+
+def test_vctrl_for_skips_unmeasured_levels_but_needs_three():
+    frequencies = 1e9 + 10e9 * LEVELS
+    frequencies[:2] = math.nan
+    assert divider.vctrl_for(3.5e9, LEVELS, frequencies) == pytest.approx(0.25)
+    frequencies[:-2] = math.nan
+    with pytest.raises(MeasureError):
+        divider.vctrl_for(6e9, LEVELS, frequencies)
+
+
+# window edges
+
+def window_case(node_at=9.000e-9, pin_lag=25e-12, extra_node=None):
+    time = np.arange(8.5e-9, 9.5e-9, 0.5e-12)
+    sel = edges(time, [node_at - 60e-12], 126e-12)
+    node_rises = [node_at] + ([extra_node] if extra_node else [])
+    node = edges(time, node_rises, 20e-12)
+    pin = edges(time, [node_at + pin_lag], 100e-12)
+    fb = edges(time, [node_at + pin_lag + 12e-12], 60e-12)
+    return time, sel, node, pin, fb
+
+
+def test_windows_refers_both_edges_to_the_node():
+    found = divider.windows(*window_case(), 0.5, 8.6e-9)
+    assert len(found) == 1
+    window = found[0]
+    assert (window["node"] - window["open"]) * 1e12 == pytest.approx(60.0, abs=0.1)
+    assert (window["close"] - window["node"]) * 1e12 == pytest.approx(66.0, abs=0.1)
+    assert (window["pin"] - window["node"]) * 1e12 == pytest.approx(25.0, abs=0.1)
+    assert (window["fb"] - window["pin"]) * 1e12 == pytest.approx(12.0, abs=0.1)
+
+
+def test_windows_refuses_a_node_edge_outside_or_doubled():
+    time, sel, node, pin, fb = window_case()
+    late_node = edges(time, [9.2e-9], 20e-12)
+    with pytest.raises(MeasureError):
+        divider.windows(time, sel, late_node, pin, fb, 0.5, 8.6e-9)
+    with pytest.raises(MeasureError):
+        divider.windows(*window_case(extra_node=9.04e-9), 0.5, 8.6e-9)
+
+
+def test_windows_ignores_windows_before_the_start():
+    assert divider.windows(*window_case(), 0.5, 9.2e-9) == []

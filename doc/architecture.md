@@ -7,14 +7,17 @@ lists where the first closed loop departs from that plan and why. Everything not
 
 | Block | Plan | As built | Reason |
 |---|---|---|---|
-| `pfd` | Ports `ref fb up upb dn dnb bb near vdd vss` | Ports `ref fb en up upb dn dnb bb near vdd vss`. While `en` (cp_en) is low both flip-flops are held reset. `en` is taken on the reference's falling edge, so the first comparison is the next reference edge with its own fb. | Without a reset, reference edges before the first fb leave UP set, and the detector then pairs each reference edge with the next cycle's fb for ever (second reading, case R1). |
-| `mist_quad` | Four output buffers | Every ring node drives one `outbuf`. The four quadrature outputs come from s1p, s3p, s1n and s3n. The divider's clock inputs `ck`, `ck_open` and `ck_close` are the buffered s4n, s2n and s2p, and the buffered s4p is unloaded. | Every ring node then sees exactly the same load, and the divider's flip-flops are isolated from the ring. |
+| `pfd` | Ports `ref fb up upb dn dnb bb near vdd vss`, bb from the detector's inputs | Ports `ref fb ring_node ref_node en up upb dn dnb bb near vdd vss`. While `en` (cp_en) is low both flip-flops are held reset; `en` is taken on the reference's falling edge. bb comes from an arbiter on `ring_node` (s4n) and `ref_node` (refp) at the live mux's inputs, each through a 1-fin inverter, written for about 50 ps after refp rises and held until the next refp edge. bb is high when the ring edge comes first. | Without a reset the detector pairs each reference edge with the next cycle's fb for ever (second reading, case R1). bb at the detector's inputs let the calibration null the detector's view and leave the paths' skew in the injected cycle (review of the first loop, case L6). |
+| `mist_quad` | Four output buffers | One `outbuf` for each p/n pair of ring nodes: ck0 and ck180 from (s1p, s1n), ck90 and ck270 from (s3p, s3n), the divider's clocks from (s4p, s4n) and (s2p, s2n). The divider also reads (s1p, s1n) directly, so the s2, s3 and s4 pairs each carry a dummy `outbuf` in its place. Every ring node other than s4n, and refn, carries a copy of the sampler's 1-fin input inverter. | Every ring node then sees the same load, so the stage delays and the quadrature stay equal. |
+| `outbuf` | One inverter pair per output | Ports `inp inn outp outn vdd vss`: an input pair with a latch as strong as itself, a latched second stage and 8/9-fin drivers. The fast rise of either ring node flips both sides, so both output edges come from the pair's crossings, half a period apart. | Only the ring's pull-down is starved, so one node's own rise and fall differ and a single-node buffer gave 8 to 18 % of duty error (review of the first loop, case L3). |
+| `cp` | Sources and mirrors sized by fins | Every current-defining device is a row of one-fin instances at about 0.32 µA (pmos 200 nm, nmos 500 nm), 47 in each source, and one trim LSB is one instance (Icp/47). A replica of both sources with its drains at vctrl sets the down source's bias through a two-pair amplifier. | One 10 mV draw per instance, with the bias in weak inversion behind three mirrors, gave up to 83 % up/down mismatch (case L1). The replica removes the systematic mismatch over the vctrl range. |
 | `refbuf` | ref, refp, refn, clk_ref | `ref` reaches the PFD about one buffer delay after `refp` reaches the mux. | fb comes from the buffered s4n, so both PFD inputs lag the mux by the same buffer. |
 | `divider` | Counter restarts on a reference edge when inj_en rises | When inj_en rises, the select window is forced open from the next reference falling edge until just after the following rising edge r0. The ring stops and waits with the reference's low level at the mux, and restarts exactly on r0. The counters are held in reset while the window is forced, and fb does not pulse then. | The first injection then lands on r0 itself, so the first normal window is centred on r1 when the frequency is right, whatever the ring's phase before. |
-| `divider` | Window from s2n and s2p | sel = (buffered s2n) AND gate AND armed, OR force. gate is a full-rate register clocked by the buffered s2p, high for one ring cycle in N. | The window opens on the phase 90 degrees before the replaced edge and closes on the phase 90 degrees after it. A late reference holds the window open, because the closing phase is made by the injected edge itself. |
+| `divider` | Window from s2n and s2p | Ports `ck ring_p ring_n ck_count ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss`. The window is the high phase of the stage 1 pair (s1p, s1n), read directly through the divider's own crossing latch in the last ring cycle of N, and stretched to about half a period by a slowed closing pull-up. It spans 3T/8 before to T/8 after the replaced edge plus the divider's delay, about 58 to 83 ps on either side of the replaced edge at the ring node. ck is the buffered s4n and ck_count the buffered s2p. | The window from s2n and s2p opened only 25 to 40 ps before the replaced edge at the ring node after the tap buffer and the window gate (case C3 and review case L2). An early reference clamped at the opening resets the ring half a period before the close, so the close is kept short. |
 | `ring_stage` | Base finger and four band fingers, all gated by vctrl | The same, plus a floor finger (nmos_rvt, 160 nm, gate at vdd) that keeps the ring running near vctrl = 0.15 V. The base finger is 4 fins at 40 nm, the band fingers 1, 2, 4 and 8 fins at 80 nm. `en` is one wide series switch between the inverters' sources and the finger array. | Without the floor the ring ran at about 10 MHz at vctrl 0.15 V at the slow corner, which is no usable tuning range and can't be measured in a short bench. With `en` low every node rises to vdd, so the start from `en` begins in the symmetric state that only mismatch breaks. |
 | Loop bench | Start from preset codes | The run starts from a supply ramp of 0.2 ns with every code at its preset, and the reference and sequenced codes are smooth (tanh-shaped) sources through 50 ohm and kit buffers. | With static clocks the dynamic nodes of the divider and PFD have no robust DC solution, and the corners of PWL sources made ngspice's time step collapse on reference edges while the ring switched. |
-| Ring bench | Ring with the divider's clock load | The three divider taps drive a next-stage inverter (8 fins and 1 fF) each, in place of the divider. | The ring nodes see the same buffer input either way. The divider doubled the device count of 32 runs a corner point. |
+| Loop bench | Settle, hold 16 cycles, 20 ps step, 16 cycles more | Release from the model's presets (band search and gain count on the model fitted at tt), calibration by the logic's rule on the transistors' own bb in the same transient (from cycle 12, one blank and one counted cycle a decision, eight decisions), at least 28 settling cycles after release, then 16 held cycles. The 20 ps step and its 16 cycles run only outside CI. | The reworked pump and the dummy loads made the whole loop about 1.8 times larger, so the run with the step no longer fits CI's time. |
+| Ring bench | Ring with the divider's clock load | The ring, the four pair buffers with next stages on the quadrature outputs and the divider's clock taps, and the top level's other ring loads (`bench/ring_loads.sp`: a second buffer input on every pair, standing in for the divider's crossing latch on s1 and the dummies elsewhere, and the sampler inverters). The quadrature bench carries the same loads. | The divider doubled the device count of 32 runs a corner point. |
 
 ## Effects on the plan's numbers
 

@@ -17,36 +17,39 @@ the README (ring bench) and the design notes.
 
 ## Divider
 
-The divider (`ip/divider.sp`, 190 transistors at 20 nm) makes the select window, the fb edge and fb_slow from
-three buffered ring phases. A TSPC flip-flop on ck_close divides by 2, and four TSPC flip-flops on that output
-form a Johnson counter for 6, 7 or 8 as set by nsel. Its feedback corrects any illegal state within a few
-cycles in every mode, so the counter needs no power-on reset. The register `gate` is loaded on ck_close in the
-last ring cycle of N. The window is ck_open AND gate AND armed, so it opens on ck_open and closes on ck_close,
-with both ends delayed alike by the window gate. sel has one inverter stage and seln two, and the small sel
-inverter keeps them within 3 ps of each other. fb is ck AND the normal window, so it never pulses while the
+The divider (`ip/divider.sp`, 204 transistors) makes the select window, the fb edge and fb_slow. It reads
+the stage 1 pair (s1p, s1n) directly through its own crossing latch, and counts on the buffered s4n (`ck`) and
+s2p (`ck_count`). A TSPC flip-flop on ck_count divides by 2, and four TSPC flip-flops on that output form a
+Johnson counter for 6, 7 or 8 as set by nsel. Its feedback corrects any illegal state within a few cycles in
+every mode, so the counter needs no power-on reset. The register `gate` is loaded in the last ring cycle of N.
+The window is the high phase of the stage 1 pair in that cycle, 3T/8 before to T/8 after the replaced edge,
+and a slowed closing pull-up (one 80 nm fin) stretches it to about half a period. sel has one inverter stage
+and seln two. fb is ck AND not ck_count AND the window enable, so it pulses about T/4 and never while the
 window is forced.
+
+An early reference clamped at the window's opening holds the mux output high until the close, and the mux
+then hands back to a ring node that has already fallen. The reset therefore lands half a period before the
+close, so the early side can reach no further than T/2 minus the closing side. The bench's margin takes the
+least of the opening side, the closing side and that reach.
 
 When inj_en rises, the next ref falling edge sets a request and the following rising edge r0 sets `armed`.
 Between the two, `force` holds sel high so that the ring stops on the low reference and restarts on r0, and the
-counters are held in their reset state. force falls 38 to 62 ps after r0, ahead of the first ck_close, so the
-count starts on the injected edge's own window close and the first normal window is centred on r1. fb_slow is
-gate divided by 8 in static C2MOS toggles, because the later stages hold their state for tens of ns with a slow
-ring, which TSPC stages did not survive at ff and 105 °C.
+counters are held in their reset state. force falls 43 to 66 ps after r0, and the first window comes 11.95 to
+16.04 ring cycles after r0 for N = 12 to 16. fb_slow is gate divided by 8 in static C2MOS toggles, because the
+later stages hold their state for tens of ns with a slow ring, which TSPC stages did not survive at ff and
+105 °C.
 
-| Figure (bench/divider_tb.sp, N = 16, 4 GHz) | tt | ss | ff |
+| Figure (divider bench, nominal devices, transistor ring at 3.0, 3.5 and 4.0 GHz) | tt | ss | ff |
 |---|---|---|---|
-| Window opening against the replaced ck edge (ps) | -47.4 | -44.4 | -49.6 |
-| Window closing against the replaced ck edge (ps) | 73.1 | 76.3 | 70.5 |
-| Delay ck_open to sel, ck_close to sel (ps) | 15.0 / 14.0 | 18.1 / 17.3 | 12.9 / 11.6 |
-| Margin from force release to the first ck_close (ps) | 43 | 34 | 50 |
-| First window after r0 (ring cycles) | 16.05 | 16.05 | 16.04 |
-| Supply current in lock (µA) | 5.9 | 5.4 | 6.9 |
+| Window opening before the replaced edge at s4n, N = 12 / 14 / 16 (ps) | 80.7 / 68.7 / 59.8 | 83.2 / 68.7 / 58.1 | 73.4 / 64.7 / 57.4 |
+| Window closing after the replaced edge, N = 12 / 14 / 16 (ps) | 74.3 / 69.3 / 66.0 | 81.9 / 76.9 / 73.9 | 71.4 / 65.1 / 60.9 |
+| Early reach (least of opening and T/2 minus closing), N = 16 (ps) | 59.0 | 51.1 | 57.4 |
+| Least margin beyond T/5 over N (ps) | 7.7 | 1.1 | 4.7 |
+| Divider supply power (µW) | 9.1 to 9.4 | 6.0 to 7.1 | 16 to 18 |
 
-The edges are measured at the divider's pins with a delay-line ring model in the bench. Windows are exactly N
-ring cycles apart at every corner for N = 12, 14 and 16, and fb_slow is ring/(8N). At the ring node the tap
-buffer's lag of 10 to 20 ps adds to the window delay in the table, which leaves the replaced edge only about
-25 to 40 ps of window before it (review case C3). The divider must be simulated with a time step of 1 ps or
-less.
+T/5 is 66.7, 57.1 and 50 ps for N = 12, 14 and 16. The run at tt was made with the bench's vctrl staircase
+before its one-time retune, so its N = 12 ring ran 1.2 % fast. The margin at ss with N = 16 is thin (1.1 ps)
+and the figures have no mismatch draw yet. The divider must be simulated with a time step of 1 ps or less.
 
 ## PFD
 
@@ -77,23 +80,26 @@ on both inputs the offset is 0.01 ps at ss and -0.04 ps at ff. Two 10 mV mismatc
 
 Both pump currents run all the time. Next to each source, a switch and a replica steering device send the
 current into vctrl or into a dump node, and a follower with n and p input pairs holds the dump at vctrl, so
-the switches share almost no charge with vctrl. The reference is 118 kΩ from vdd into a diode. icp1 and icp0
-select 5, 7, 10 or 14 fins of its copy, which biases the sources, the follower and the trim fingers, so all of
-them follow the code and the resistor spread. The sources are 44 fins at 60 nm and the switches 12 fins. `en`
-low opens both switches and steers both currents into the dump. Each trim bit has a p and an n finger (1 to
-16 fins). trim5 routes one to its source node, where it is switched with the pump current during the reset
-overlap, and the other to the dump. One step is Icp/44 of the overlap.
+the switches share almost no charge with vctrl. Every current-defining device is a row of one-fin instances
+at about 0.32 µA each (pmos 200 nm, nmos 500 nm), in moderate inversion, so that their 10 mV draws average:
+10 in the reference diode, 24 in the p diode, 47 in each source and one per trim LSB a side. icp1 and icp0
+select 5, 7, 10 or 14 instances of the reference's copy. A replica of both sources with its drains held at
+vctrl sets bias_n through a two-pair amplifier (1 pF compensation), so the down current follows the up
+current over the whole vctrl range. `en` low opens both switches and steers both currents into the dump.
+trim5 routes each trim finger to its source node, where it is switched with the pump current during the
+reset overlap, or to the dump. One step is Icp/47 of the overlap.
 
-| Figure (bench/cp_tb.sp, code 10, trim 0) | tt | ss | ff |
+| Figure (pump bench, eight seeds 1 to 8, 10 mV on every device, code 2) | tt | ss | ff |
 |---|---|---|---|
-| Up / down current at 0.35 V (µA) | 14.99 / 15.03 | 10.47 / 10.37 | 22.31 / 22.72 |
-| Worst change over vctrl 0.15 to 0.55 V | 8.1 % | 8.1 % | 9.4 % |
-| Charge error, equal 35 ps pulses, at 0.15 / 0.35 / 0.55 V (ps of Icp) | 3.8 / 0.4 / -3.0 | 4.7 / 1.2 / -2.7 | 3.3 / -0.5 / -3.5 |
-| Trim step for a 35 ps overlap; range (ps) | 0.80; ±24.9 | 0.78; ±24.1 | 0.81; ±25.0 |
+| Icp (µA, nominal seed) | 14.9 | 10.6 | 21.7 |
+| Worst up/down mismatch at 0.35 V; over 0.15 to 0.55 V | 9.4 %; 10.7 % | 11.1 %; 13.6 % | 7.9 %; 10.8 % |
+| Worst static error at the PFD's reset overlap, 0.35 V; over the range (ps) | 3.5; 5.3 | 5.8; 6.8 | 2.3; 4.9 |
+| Trim step; trim range (ps, nominal seed) | 0.80; ±24.7 | 0.99; ±30.8 | 0.65; ±20.2 |
+| Supply current (µA, tt) | 58 | | |
 
-With a 10 mV draw on every device, six seeds at tt spread the up current from 12.9 to 23.8 µA and the down
-current from 7.4 to 31 µA, because the bias and source devices sit in weak inversion and each instance gets
-one draw whatever its fin count. That exceeds the trim range and is open.
+The reset overlap is the PFD table's (38.0 ps at tt, 47.3 at ss, 31.5 at ff). The worst seed's static error
+is within a fifth of the trim range at every corner, so the calibration has room. Codes 0, 1 and 3 give 7.6,
+10.6 and 20.6 µA at tt. The figures come from `.venv/bin/python -m bench.cp --corner C` on the schematic.
 
 ## Loop filter
 
@@ -101,7 +107,9 @@ C1 is 1 pF to vssr. While preset is high, a pass gate ties vctrl to a 72 kΩ / 7
 84 kΩ from vdd for 0.65 vdd. An amplifier enabled by preset pulls vctrl up to the tap of an unloaded tenfold
 copy of the divider, which settles vctrl from 0 V to within 2 mV in 13 ns at tt (26 ns with psel high). It only
 sources, so a preset from above the tap settles on the divider alone, in about 180 ns at tt. The leakage with
-preset low is under 0.25 nA at every corner.
+preset low is under 0.25 nA at every corner. These figures come from the pump and filter deck as it stood at
+commit 7ecdaa1, before the pump rework. The reworked pump bench measures the pump alone, and the filter has
+no bench of its own now.
 
 ## Reference buffer
 

@@ -33,6 +33,18 @@ and some decks need 1 ps (see the ring ground below).
 
 ## Divider
 
+### The select window opened too late at the ring node
+
+The first window opened on the buffered s2n and closed on its falling edge. The tap buffer and the window
+gate delayed both ends, so only 25 to 40 ps of window lay before the replaced edge at s4n, and the loop's
+balance point fell outside it. Opening one phase earlier does not help by itself. A reference clamped at the
+opening holds the mux output high until the close, and the mux then hands back to an s4n that has already
+fallen, so the reset lands half a period before the close. The window is now the high phase of the stage 1
+pair, read by the divider's own crossing latch, with a slowed closing pull-up that makes it half a period
+long. In the window cycle s4n rises about 6 ps early, because the live mux takes stage 1's load off s4n while
+sel is high. The divider bench failed its operating point at ss (trouble at vssr) even from a supply ramp,
+and starts with `uic`.
+
 ### fb_slow lost its state at ff and 105 C
 
 The first fb_slow used TSPC flip-flops. With a slow ring their stage outputs float for 8 ns or more, and at ff
@@ -54,11 +66,20 @@ off NAND stack floats when both inputs are low and the kit's model adds no condu
 use a 10 GOhm shunt on every node (pump) or start with `uic` (PFD), and the loop and ring benches start from a
 supply ramp instead.
 
-### The pump's mismatch is large
+### The pump's mismatch was large
 
-Six 10 mV mismatch draws at tt spread the up current from 12.9 to 23.8 uA and the down current from 7.4 to
-31 uA, because the bias and source devices sit in weak inversion and each instance gets one draw whatever its
-fin count. This is open (signoff/pending, cp_mismatch).
+The first pump gave up to 83 % up/down mismatch and 48 ps of charge error over eight seeds at tt (108 ps at
+ss). Each instance takes one 10 mV draw whatever its fins, and the bias and sources sat in weak inversion
+behind three mirrors. Rows of one-fin instances at 0.32 µA each (pmos 200 nm, nmos 500 nm) bring the worst
+mismatch under 11 % at vctrl 0.35 V. The n diode then still sat at 0.34 V while the sources' drains follow
+vctrl, which left ±11 % of systematic mismatch at the ends of the range. A replica of both sources with its
+drains held at vctrl and an amplifier on bias_n remove it (under 0.32 % from 0.15 to 0.55 V without
+mismatch). With single devices the amplifier's offset reached 40 mV at ss, where the p replica is close to
+triode at 0.55 V, and the follower's offset is shared with vctrl at each switching, so both are rows of four.
+The pump now has 465 devices (139 before), which makes the whole loop about 45 % larger.
+
+A 20 ps maximum step in the pump bench's charge transient missed up to 0.15 fC, which is 14 ps at ss. A 2 ps
+step agrees with 1 ps within 0.01 fC.
 
 ## Loop
 
@@ -88,6 +109,29 @@ decaying error at the start of the held cycles, so the bench needs about 28 befo
 The fix is not in yet. The pump's bias and sources must move to strong inversion or be split into several
 instances so that their draws average, and the loop bench must then be run with and without mismatch.
 
+## Outputs
+
+### The outputs followed the ring's slow fall
+
+Only the ring's pull-down is starved, so a ring node rises in 22 ps and falls in 76 ps (20 to 80 %, tt,
+4 GHz). The first outbuf, two inverters on one node, passed that on, and the quadrature bench over eight seeds
+gave duty errors of 11.6, 8.3 and 17.7 % at tt, ss and ff. Each outbuf now takes a p/n pair and has a latch
+as strong as its input inverters, so the fast rise of one node flips both sides and the pair's crossings,
+half a period apart, set both edges. Without mismatch the duty is within 0.1 % of 50 % at every corner, and
+the worst over eight seeds is 1.93 to 2.05 %. Most of that is the ring's own, because the crossings of the
+ring pairs are already 1.5 to 1.8 % off under mismatch. The buffer's delay grew from 9 to 17 ps to 33 to
+37 ps on both edges, which the divider's window must allow for. With 8 fins in the output driver's pmos
+instead of 9 the ff corner missed (2.11 %) instead of ss, so the ninth fin stays.
+
+### Quadrature spacing is set by the ring's mismatch
+
+The ring pairs' crossings are 4.9 to 8.0 degrees off 90 over eight seeds at 4 GHz (quadrature bench, every
+corner), and the outputs 7.5 to 10.2 degrees, against a limit of 5. At tt, draws on the starving fingers
+alone give 2.9 degrees and draws on the mux, delay and latch devices alone give 4.3 degrees (patched copies
+of the ring stage, run outside CI), because each stage's delay rests on single instances. Repeated instances
+in the ring's core, or a quadrature corrector, are the next step. This is the first of the three attempts
+that the specification asks for before the row can be called out of reach.
+
 ## Benches
 
 ### Two seed options: ngspice keeps the first
@@ -96,6 +140,17 @@ The sign-off header carries `.option seed=1`. A second `.option seed` in the ben
 named mismatch seed would have drawn seed 1. A reset with `setseed` in the control section did not help either.
 The benches now read the header and write their own seed in its place (`spice.deck_header(seed)`), and a unit
 test holds that exactly one seed card is replaced.
+
+### The calibration runs inside the loop's own transient
+
+Row inj needs the trim code that the calibration rule reaches on the transistors' own bb decisions, in the
+same transient. The loop deck's control section therefore stops the run once a reference cycle, in the middle
+of the low phase where bb holds its last decision (`stop when time > T`, then `resume`), reads bb, and sets the
+trim sources with `alter` when the rule asks for a step. The rule is the logic's, with shorter spans: from
+cycle 12 it ignores two cycles after each step, takes the majority of the next two, and ends on a split or
+reversed majority, at a rail or after twelve decisions. A stop must be cleared with `delete all` before the
+next one is set. In a control section `>` and `<` redirect output, so the script compares with `gt`, `lt`,
+`ge` and `eq`; the first try used `>` and silently counted no ring-early decision at all.
 
 ### Breakpoints on reference edges made the time step collapse
 
