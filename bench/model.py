@@ -18,6 +18,9 @@ PARAMS_VARIABLE = "MIST_QUAD_MODEL_PARAMS"
 PARAMS_FILE = "model_params.json"
 PRESETS_FILE = "presets.json"
 
+# The specification states jitter at the slow corner.
+JITTER_CORNERS = ("ss",)
+
 RING_TEMPLATE = common.ROOT / "bench/model_ring_tb.sp"
 CP_TEMPLATE = common.ROOT / "bench/model_cp_tb.sp"
 LF_TEMPLATE = common.ROOT / "bench/model_lf_tb.sp"
@@ -331,6 +334,18 @@ def main(argv=None):
             print(f"model bench: a cold start gave no {figure}", file=sys.stderr)
             return 1
         spice.emit(figure, max(values))
+
+    # jitter, where its rows stand
+    if setup.corner in JITTER_CORNERS:
+        from dataclasses import replace
+
+        from model import jitter as jitter_model
+
+        estimate = jitter_model.estimate(replace(setup, folder=setup.folder / "jitter"))
+        spice.emit("jitter_ps", estimate["total_ps"])
+        spice.emit("jitter_ring_ps", estimate["ring_ps"])
+        spice.emit("jitter_ref_ps", estimate["ref_ps"])
+        spice.emit("jitter_pump_ps", estimate["pump_ps"])
     return 0
 
 

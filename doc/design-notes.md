@@ -31,6 +31,18 @@ Ring decks with a 4 or 5 ps maximum step stopped with "Timestep too small" at fi
 mismatch seed. Gear integration failed earlier than trap. Every bench uses a maximum step of 2.5 ps or less,
 and some decks need 1 ps (see the ring ground below).
 
+### The divider powers up with its window forced
+
+After a supply ramp the divider's restart flops come up with the request set and armed clear, even with inj_en
+low, so sel stays high and stage 1 is held on refp until the first rising reference edge. A start from
+ring_en before that edge is then really a release by the reference. The start-up bench places a reference
+edge before ring_en and at 0.6 of the supply ramp, and fails if sel is high after the trigger. In the chip
+the reset holds ring_en low for many reference cycles, so this matters only for a supply ramp with ring_en
+high. The first start-up deck never forced the window at all: its reference, a B-source with a ternary over
+tanh steps, reached twice vdd and stayed high. The reference is now a sum of tanh steps. A hand-wired deck
+broke when the divider gained ports, so the bench now takes the ring, buffer and divider lines from the top
+level. At a latch ratio of 1 band 0 runs at 450 ps at ss, so the bench steps through 2, 4 and 12 ns runs.
+
 ## Divider
 
 ### The select window opened too late at the ring node
@@ -81,6 +93,22 @@ The pump now has 465 devices (139 before), which makes the whole loop about 45 %
 A 20 ps maximum step in the pump bench's charge transient missed up to 0.15 fC, which is 14 ps at ss. A 2 ps
 step agrees with 1 ps within 0.01 fC.
 
+### bb moved to the live mux, and the mux then showed the reference's slow edge
+
+With bb taken from s4n and refp at the live mux, the mux and sampler bench showed the delay of stage 1 from
+refp 3.7 to 18.2 ps longer than from s4n (tt, eight seeds). refp rose in 48 to 66 ps (10 to 90 %) against 27
+to 33 ps on s4n, and the starved delay inverter can't pull its output down until its unstarved pmos is nearly
+off, so its delay grows with the input's rise time. After a trim that nulls bb the injected edge would land
+4.5 to 13.2 ps late. A 3-fin refp driver and a weak refn driver (refn falls slowly, as the starved s4p does)
+cut the worst residual to 6.4 ps at tt over four seeds (6.8 ps at ss over two). Two effects were not
+expected. The sampler's offset follows the refp edge, from about -4 ps to -1 to +1.5 ps, so skew and offset
+must be tuned together. And the ring's own falling edge changes with the corner, from 80 ps crossing 3 ps
+early at ss to 140 to 200 ps crossing 15 ps late at ff, which a fixed refn edge can't follow. A replica of the
+ring stage's starved inverter biased from vctrl in the reference buffer is the next attempt. The new buffer
+also makes ref lag refp by 19 to 29 ps (7 ps before), which moves the loop's balance point and must be taken
+up by the trim. The sampler decides about 30 ps after refp, just after clk_ref rises, so the logic's
+synchroniser takes the previous cycle's decision.
+
 ## Loop
 
 ### The first whole loop did not lock: a limit cycle beyond the select window
@@ -108,6 +136,49 @@ decaying error at the start of the held cycles, so the bench needs about 28 befo
 
 The fix is not in yet. The pump's bias and sources must move to strong inversion or be split into several
 instances so that their draws average, and the loop bench must then be run with and without mismatch.
+
+## Model
+
+### The model's bandwidth is too high at tt and ff
+
+At tt beta is 0.38 to 0.41 and at ff 0.51 to 0.65, against 0.33 for row bw_high. At both corners every band
+runs above 4 GHz at the vdd/2 preset, so the search ends in band 0 and the lock points (0.21 to 0.33 V) sit on
+the steep part of the tuning curve, where Kvco/f is 3.2 to 6.2 /V. The gain count reads Kvco between vdd/2
+and 0.65 vdd, where the curve is flatter, takes the gain as low and picks code 2 or 3. The fix belongs to the
+bands or the gain count: bands that reach 3 to 4 GHz near vdd/2, or a gain-count tap below the lock point
+(cases C1 and L4).
+
+### A scaled number inside a B-source expression was misread
+
+A vctrl staircase written with `tanh((time - t1)/20p)` gave wrong levels: 0.4 V instead of 0.15 V in a
+three-line check deck, and the first model ring deck read 6.1 GHz on every plateau. The edge is now a
+`.param edge=20p` used by name.
+
+### The ring's plateaus were too short at ss
+
+Band 0 runs at 1.74 GHz at 0.25 V at ss, so a 1.4 ns plateau held only two edges. The plateaus were
+lengthened (steps at 4.3, 6.7, 8.5 and 9.8 ns, stop at 11.1 ns).
+
+### The jitter estimate
+
+At ss the estimate gives 1.51 ps from 10 kHz to 125 MHz (1.13 ps with doubled wire loads, where the search
+picks band 7), of which the ring gives 1.49 ps, the reference buffer 0.15 ps and the pump 0.20 ps. That is
+inside the 4 ps limit but 2.5 times the 0.6 ps the plan budgets for the ring. The ring's white noise alone
+gives 0.68 ps per free-running cycle, and the largest white sources are the mux pass devices, then the base
+and band fingers, then the delay pull-ups. Flicker hardly matters after the loop (0.07 ps), because the
+loop's ramp tracks the ring's slow drift. An unseeded trnoise run outside CI (white current into all eight
+ring nodes at ss, 267 periods) gave 900 fs of period jitter against 846 fs predicted from the kick-based
+ISF. Output buffer, divider, detector and supply noise are not in the estimate, and every run uses nominal
+devices.
+
+Uniform kicks resolved the ISF poorly: the narrow lobe at the rising edge got two or three samples, and two
+runs whose operating points differed by nanovolts gave 1.49 and 1.42 ps. The kicks are now placed from a short
+run up to the first kick, 16 around each s2p edge and 8 elsewhere, and repeat runs agree exactly. The first
+fit counted cycles with a guessed period 1 % short, so the count slipped after about 85 cycles and every kick
+seemed to move the ring by 8.8 ps. The period and the shifts are now fitted together. ngspice writes each
+device's noise only when the `.noise` line has points per summary as its fifth argument. The pump's noise is
+not white over the reset overlap (its bias loops peak near 100 MHz), so its spectrum is weighted with the
+overlap, which gives 0.20 ps instead of the 0.38 ps of a white level read at 100 MHz to 1 GHz.
 
 ## Outputs
 
