@@ -73,6 +73,19 @@ def setup(bench, argv=None, seed=1, cells=LEAF_BLOCKS):
                  stand_ins=tuple(stand_ins), netlist=tuple(netlist))
 
 
+def command_folder(bench, folder=None):
+    """Run folder of a command bench: --folder, else its own under the sign-off run, else build/run."""
+    if folder:
+        path = Path(folder)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / bench
+    else:
+        path = ROOT / "build" / "run" / bench
+    path = path.resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
 def include(*paths):
     return "".join(f'.include "{ROOT / path}"\n' for path in paths)
 

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import spice
+from . import common, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
@@ -29,15 +29,7 @@ def run_folder(argv=None):
     parser = argparse.ArgumentParser(description="MIST-QUAD logic flow bench")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
-    if args.folder:
-        folder = Path(args.folder)
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "flow"
-    else:
-        folder = ROOT / "build" / "run" / "flow"
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
+    return common.command_folder("flow", args.folder)
 
 
 def stage_path(work, kind, name):

@@ -2,13 +2,14 @@
 
 import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from . import common
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "mist_quad_ctrl.sv"
@@ -29,15 +30,7 @@ def run_folder(argv=None):
     parser.add_argument("--case", default=None, help="run one cocotb case by name")
     parser.add_argument("--traces", action="store_true", help="write each case's cycle-by-cycle trace")
     args = parser.parse_args(argv)
-    if args.folder:
-        folder = Path(args.folder)
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
-    else:
-        folder = ROOT / "build" / "run" / "logic"
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder, args.case, args.traces
+    return common.command_folder("logic", args.folder), args.case, args.traces
 
 
 def tool(name):

@@ -110,12 +110,12 @@ def spiceinit(folder):
 
     Under the sign-off tool SPICE_USERINIT_DIR points ngspice at the tool's own
     start-up file, which already loads the model. A second one would load it
-    twice, so nothing is written then and None is returned.
+    twice, so only the folder is made then and None is returned.
     """
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return None
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return None
     path = folder / ".spiceinit"
     path.write_text(f"set num_threads=1\nosdi {BSIMCMG}\n")
     return path

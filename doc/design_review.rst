@@ -26,33 +26,33 @@ First review
      - When inj_en rises the divider forces the window open over the low half of the reference, so the ring
        stops and waits, and restarts on the next reference edge. The counters restart from that edge. cp_en
        rises one reference cycle after inj_en.
-     - Loop bench (row slips), which starts through this restart. Divider block bench (restart timing). The
-       model's random-phase unit test is not built yet.
+     - Loop bench (row slips, `make lock`), which starts through this restart. Divider bench (restart timing).
+       The model's unit test of random ring phases at release (tests/test_model.py).
    * - DR2
      - A calibration that can't succeed walks trim to a rail, moves the balance outside near, loses lock and
        repeats the search for ever.
      - major
      - On cal_fail the trim code held at lock is restored and frozen, and lock is kept.
-     - Not built yet (logic bench case "calibration can't succeed").
+     - Logic bench cases cal_fail_bb_stuck_1 and cal_fail_bb_stuck_0 (row logic_bench).
    * - DR3
      - With every starving finger on vctrl, Kvco/f is 1.5 to 7 /V and beta leaves its range. Scaling the
        pump current with N is wrong because Kvco follows f.
      - major
      - The pump current is the same for every N. The pump has a 2-bit current code, set by the logic from a
        gain count at a second preset tap (psel).
-     - Ring bench prints Kvco per band. The pump's current code is in the pump block bench. The model rows
-       bw_low and bw_high are not built yet.
+     - Ring bench prints Kvco per band. The pump bench prints the current of every code. Rows bw_low and
+       bw_high (model bench, gain count on the model fitted at each corner).
    * - DR4
      - A near window of 10 ps equals the static error before trim, so lock is never declared.
      - major
      - near is abs(e) < 30 ps, at least 20 ps at the fast corner.
-     - PFD block bench prints the near window at each corner. The logic case with a 13 ps static error is not
-       built yet.
+     - PFD bench prints the near window. Logic bench case static_error_13ps (row logic_bench).
    * - DR5
      - Comparing raw errors makes a 2 ps offset read as a large model error.
      - major
      - Each run's mean over the 16 cycles before the step is taken off first.
-     - Unit test of the comparison (tests/test_measure.py). Row model_agree is not built yet.
+     - Unit test of the comparison (tests/test_measure.py). Row model_agree is not built yet (the step runs
+       in `make lock_step` only).
    * - DR6
      - Two ring phases 90 degrees apart bound a window of T/4 or 3T/4, never plus and minus T/4.
      - major
@@ -63,7 +63,8 @@ First review
      - Measuring inj with the model's trim tests the model's offset, not the circuit's calibration.
      - major
      - The loop bench applies the calibration rule to the transistors' own bb decisions.
-     - Not built yet. Until the calibration exists the loop runs with trim at zero, and row inj is pending.
+     - The loop bench's control section runs the logic's rule on the transistors' own bb in the same
+       transient and prints the codes it visited (row inj, `make lock`).
    * - DR8
      - The plan's benches needed about 22 CPU-hours, past CI's limits.
      - blocker
@@ -75,12 +76,13 @@ First review
      - minor
      - A write to N, band, icp or their overrides repeats the sequence from the search without the sticky
        flag. An invalid N code is refused at the register.
-     - Not built yet (logic bench cases).
+     - Logic bench cases n_changed_in_lock and invalid_n_code (row logic_bench).
    * - DR10
      - The ring's jitter allowance was below the thermal floor of a 1 mW ring.
      - minor
      - The ring's share is 0.6 ps.
-     - Not built yet (model jitter estimate by source).
+     - Model bench's jitter estimate by source at ss (row jitter): the ring gives 1.49 ps, 2.5 times the
+       0.6 ps share, and the total of 1.51 ps meets the row.
 
 Second reading
 --------------
@@ -101,26 +103,29 @@ Second reading
      - major
      - The PFD has an enable (cp_en). Both flip-flops are held reset until it rises, and it is taken in on the
        reference's falling edge.
-     - PFD block bench (enable case). Loop bench starts from both signs of vctrl offset: not built yet.
+     - PFD bench (enable case). The loop bench starts from one sign of vctrl offset only; both signs are not
+       built yet.
    * - R2
      - Row inj is signed off without the mismatch that causes the sampler offset and the mux skew.
      - major
      - The loop bench runs with a named mismatch seed on every device.
-     - Loop bench (seed 21, 10 mV on every device). The short mux and sampler bench over eight seeds is not
-       built yet.
+     - Loop bench (seed 21, 10 mV on every device, `make lock`). Mux and sampler bench over eight seeds at
+       each corner (row mux_residual).
    * - R3
      - A late reference is not clamped: the ring stops and waits, and the window's close is timed from the
        injected edge. A model that clamps at +T/4 gives the wrong sign.
      - major
      - The divider is built that way (the window closes on the ring phase that the injected edge itself
        makes). The model must hold the ring until the reference arrives.
-     - Not built yet (model, and plus and minus 100 ps steps on the transistor ring and divider).
+     - Model unit tests test_late_reference_holds_the_ring and test_early_reference_is_clamped_at_the_window_opening.
+       The plus and minus 100 ps steps on the transistor ring and divider are not built yet.
    * - R4
      - A failed calibration can lose lock before trim reaches its rail, so cal_fail is never raised.
      - major
      - If near falls during calibration, the code held at lock is restored and frozen and cal_fail is raised
        before loss of lock is judged.
-     - Not built yet (logic bench at the fast corner with both stuck values of bb).
+     - Logic bench cases cal_fail_bb_stuck_1, cal_fail_bb_stuck_0 and cal_fail_near_drop (row logic_bench),
+       on the first-cut model parameters rather than the fast corner's.
 
 Review of the changes
 ---------------------
@@ -146,21 +151,21 @@ reviewer's hand estimates.
      - major
      - Open. Give each band finger its own floor so the bands span about 2x again, or set icp per N from a gain
        count near each lock point.
-     - Ring bench prints Kvco per band. Rows bw_low and bw_high (model) are not built yet.
+     - Ring bench prints Kvco per band. Rows bw_low and bw_high (model bench): bw_high is not met at tt and ff.
    * - C2
      - Only the pull-down is starved, so the odd stages that feed all four outputs carry a duty error of about
        k (tf - tr)/T. The unstarved rise delay spreads about 1.5x over the corners, which estimates -3.1 % at
        ss and +2.5 % at ff before mismatch.
      - major
-     - Open. An output stage switching at the crossings of the p and n nodes, or outputs from the even stages.
-     - Row duty (quad bench), not built yet.
+     - One output buffer for each p/n pair, switching at the pair's crossings (review of the first loop, L3).
+     - Rows duty and duty_w2 (quadrature bench).
    * - C3
      - The select path (tap buffer, gate, mux select) may exceed T/8 at the slow corner, so the window opens
        only 5 to 17 ps before the replaced edge.
      - major
-     - Open. Measure the retiming at ss. If it exceeds T/8, take the window from the s1 taps.
-     - Divider block bench prints both window edges against the replaced edge (direct phases, not through the
-       tap buffers). The retiming through the tap buffers is not measured yet.
+     - The window is taken from the stage 1 pair directly (review of the first loop, L2).
+     - Divider bench prints both window edges at the ring node for N = 12, 14 and 16 at each corner (row
+       window_margin).
    * - C4
      - The floor finger's gate is at vdd, so supply noise pushes the frequency (about 1.6 /V at ff, 3 GHz).
      - minor
@@ -171,7 +176,7 @@ reviewer's hand estimates.
        window edges gets cold start and relock wrong.
      - minor
      - The model must hold the ring until a late reference arrives (as case R3).
-     - Not built yet (model).
+     - Model unit tests of the late and early reference (as case R3).
 
 Review of the first closed loop
 -------------------------------

@@ -295,6 +295,7 @@ def test_spiceinit(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     assert spice.spiceinit(tmp_path / "other") is None
     assert not (tmp_path / "other" / ".spiceinit").exists()
+    assert (tmp_path / "other").is_dir()
 
 
 # ngspice runs, each a few milliseconds of simulation

@@ -59,7 +59,9 @@ Both inputs enter through an inverter with a strong pull-down (6 n-fins, 1 p-fin
 fires depends little on the input edge rate. An AOI gate with long-channel series NMOS clears both flip-flops
 about 38 ps after the later edge, so there is no dead zone and both pump switches turn fully on. While `en` is
 low the reset is held. A flip-flop takes `en` on the falling edge of `ref`, so the first comparison is the next
-rising edge of `ref` with its own `fb`. `bb` comes from a NOR arbiter on the two buffered inputs. `near` is a
+rising edge of `ref` with its own `fb`. `bb` comes from a NOR arbiter on s4n and refp at the live mux's
+inputs, each through a 1-fin inverter, written for about 50 ps after refp rises and held until the next refp
+edge; every other ring node and refn carries a copy of that inverter in the top level. `near` is a
 master-slave flag set if the second edge arrives before a sample strobe that a starved stage delays by about
 30 ps. In a cycle without `fb`, up stays set until the next `fb`, and `bb` and `near` read 0.
 
@@ -70,6 +72,11 @@ master-slave flag set if the second edge arrives before a sample strobe that a s
 | bb decision offset (ps) | -0.01 | 1.81 | -1.72 |
 | Up minus down width at zero error (ps) | -0.55 | -2.23 | 1.06 |
 | Worst deviation of up minus down from the error, -60 to 60 ps (ps) | 0.95 | 3.13 | 1.85 |
+
+The PFD figures above were measured before bb moved to the live mux, with bb on the detector's own inputs.
+With the sampler at the mux the PFD bench gives, at tt without mismatch, a near window of -29.6 / +29.6 ps, a
+reset overlap of 37.9 ps and a bb offset of 0.13 ps. The sampler's offset and the mux's skew under mismatch
+come from the mux and sampler bench (row mux_residual).
 
 Up minus down is monotonic at every corner with a slope of 1.02 to 1.06 around zero. The bench drives `ref` with
 50 ps ramps and `fb` with 20 ps ramps, and that difference causes the bb offsets at ss and ff. With 20 ps ramps
@@ -113,7 +120,31 @@ no bench of its own now.
 
 ## Reference buffer
 
-A 3-fin input inverter drives four paths. refn goes through two inverters and refp through an always-on pass
-gate and one inverter, so both leave after two stages and cross together (within 1.6 ps at every corner). ref
-goes through three inverters and lags refp by 16.3 ps at tt (19.1 at ss, 14.7 at ff, bench/refbuf_tb.sp),
-about one tap buffer, which matches fb's path. refp and refn have ring-node slews of 18 to 23 ps (20 to 80 %).
+A 4-fin input inverter drives four paths. refn goes through two inverters, the last one weak so that refn falls
+slowly, as the starved ring node does. refp goes through an always-on pass gate and a 3-fin inverter, so it
+rises in about 22 ps (10 to 90 %) into the live mux, close to s4n. refn crosses about 12 ps after refp, as s4p
+crosses after s4n in the ring. ref goes through three inverters and lags refp by 24.5 ps at tt (29.3 at ss,
+21.3 at ff, reference buffer bench run by hand).
+
+| Figure (reference buffer bench, run by hand) | tt | ss | ff |
+|---|---|---|---|
+| refp rise minus refn fall (ps) | -11.8 | -12.4 | -12.1 |
+| ref lag behind refp, rising (ps) | 24.5 | 29.3 | 21.3 |
+| refin to refp delay (ps) | 21.8 | 25.8 | 19.5 |
+| refp 20 to 80 % rise (ps) | 13.7 | 12.5 | 15.9 |
+
+## Output buffer
+
+Each `outbuf` takes a p/n pair of ring nodes. Its input pair is split into single-fin instances, and a latch
+as strong as the pair follows it, so the fast rise of either node flips both sides and the slow starved fall
+of the other never sets an edge. Both flips come half a period apart, from the pair's crossings. A latched
+second stage (4 fins, latch 3) and drivers of 8 n-fins and 9 p-fins follow; the ninth fin centres the duty.
+The delay from the pair's crossing to the output is 33 to 37 ps on both edges. The four outputs come from
+two buffers on (s1p, s1n) and (s3p, s3n), and the divider's clocks from two more on (s4p, s4n) and (s2p, s2n).
+
+| Figure (quadrature bench, eight seeds, top-level loads) | tt | ss | ff |
+|---|---|---|---|
+| Worst duty error (%) | 1.90 | 2.01 | 1.87 |
+| Worst quadrature error (degrees) | 8.86 | 8.53 | 7.85 |
+| Worst duty error with doubled wire loads (%) | 1.87 | 1.95 | 1.86 |
+| Worst quadrature error with doubled wire loads (degrees) | 7.84 | 6.20 | 7.55 |

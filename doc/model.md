@@ -168,6 +168,27 @@ part of the S. The gain count reads Kvco between the two taps, on the flatter pa
 picks a large pump code (3 at ff, for every N). At ss the lock points sit near vdd/2 and beta stays near 0.15.
 This is the design review's case C1 measured on the fitted model.
 
+## Jitter
+
+At ss the model bench also estimates the integrated random jitter at 4 GHz from 10 kHz to 125 MHz
+(`model/jitter.py`). It is an estimate, not a noise transient. The ring's impulse sensitivity comes from 40
+small charge kicks (20 aC) and 8 doubled ones in one transient of the free-running ring at 4 GHz, fitted
+jointly with the period. Device noise, white and flicker, comes from `.noise` at 64 frozen points of the cycle
+with the sparse solver, and the two combine into the ring's phase noise (Hajimiri's model). The MDLL's
+transfer resets the ring's phase each reference cycle and adds the loop's ramp, u(k+1) = u(k) - beta e(k)
++ g q(k), with the aliases summed. The reference buffer's noise passes at unity, and the pump's current noise
+is windowed by the reset overlap and reaches the ring through Kvco.
+
+| Source (schematic, nominal devices, `python -m bench.jitter`) | ss | ss, doubled wires | tt |
+|---|---|---|---|
+| Ring (ps) | 1.49 | 1.10 | 1.68 |
+| Reference buffer (ps) | 0.15 | 0.18 | 0.16 |
+| Pump (ps) | 0.20 | 0.15 | 0.17 |
+| Total (ps) | 1.51 | 1.13 | 1.70 |
+
+`doc/img/phase_noise_ss.png` shows the parts by source at ss. The output buffers, divider, detector and supply
+are not in the estimate, and no mismatch seed is drawn.
+
 ## Tests
 
 `tests/test_model.py` and `tests/test_model_fit.py` hold the known answers: beta and the bandwidth from the
