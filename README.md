@@ -12,46 +12,54 @@ reference edge anyway. The design is pre-layout: every block is a hand-written t
                  +--------+ ref                          +-----+ up, dn +----+ vctrl  +----+
  refin --50 R--> | refbuf |----------------------------->| pfd |------->| cp |---+--->| lf |
  (real edges)    +--------+                 fb +-------->|     |        +----+   |    +----+
-                   |    | refp, refn           |         +-----+ en=cp_en        |
-                   |    v                      |                                 |
+                   |    | refp, refn           |         | bb sampler <- s4n, refp at the live mux
+                   |    v                      |         +-----+ en=cp_en        |
                    |  +------------------------+  sel  +-----------+             |
-                   |  | ring: stage 1 live mux |<------| divider   |             |
-                   |  | stages 2 to 4 dummies  |       | TSPC by N |             |
+                   |  | ring: stage 1 live mux |<------| divider   |<- s1p, s1n  |
+                   |  | stages 2 to 4 dummies  |       | TSPC by N |<- ck, ck_count (pair buffers)
                    |  | starved by vctrl       |       +-----------+             |
-                   |  +------------------------+             ^ s4n, s2n, s2p     |
-                   |       | every node         +------------+ (tap buffers)     |
-                   |       +--> outbuf x8 ------+--> ck0 ck90 ck180 ck270        |
+                   |  +------------------------+                                 |
+                   |       | every p/n pair                                      |
+                   |       +--> pair outbuf x4 -----> ck0 ck90 ck180 ck270, divider clocks
                    |       ^                                                     |
                    |       +-----------------------------------------------------+
                    v clk_ref
-                 logic (not built yet): ring_en, preset, psel, cp_en, inj_en, band, icp, trim, nsel
+                 logic (rtl/mist_quad_ctrl.sv): ring_en, preset, psel, cp_en, inj_en, band, icp, trim, nsel
 ```
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice with the kit's BSIM-CMG models, 0.15 fF of wire
-load on every local net and a 10 mV mismatch draw on every device (named seeds). None is from a layout, and
-none from the loop model, which is not built yet. The runs are the project's own benches, named in the table.
+Every transistor figure below is from a schematic simulation in ngspice with the kit's BSIM-CMG models, 0.15 fF
+of wire load on every local net (0.30 fF for the doubled-load rows) and a 10 mV mismatch draw on every device
+(named seeds). None is from a layout. The model figures come from the loop model fitted at each corner to
+block decks that the model bench runs there, with the logic's RTL closed around it. The sign-off run is
+`signoff run signoff/mist_quad.toml` on a clean clone (CI) at commit 33bdb95, 78 minutes wall next to two runs
+outside it.
 
-| Row of the specification | Limit | Figure | Run |
+| Row of the specification | Limit | Figure | Source, run |
 |---|---|---|---|
-| Range cover, worst target, worst of tt, ss and ff at -40, 25 and 105 °C | ≥ 0 % | 13.8 % (ff, 105 °C) | ring bench in the sign-off run, seed 11 |
-| Range cover with doubled wire load, worst of the same nine points | ≥ 0 % | 14.9 % (ss, 105 °C) | ring bench in the sign-off run, seed 11 |
-| Adjacent band overlap, worst of the nine points, single and doubled wire load | ≥ 10 % | 99.05 % | ring bench in the sign-off run, seed 11 |
-| Range cover and overlap at tt, 25 °C | | 38.3 %, 99.7 % | ring bench in the sign-off run, seed 11 |
-| Lock at tt, N = 16, peak-to-peak error over 16 cycles | ≤ 1 ps | 185 ps, not met: limit cycle | loop bench in the sign-off run, tt, seed 21 |
-| First-cycle error after release | ≥ 20 ps | 633 ps | loop bench in the sign-off run, tt, seed 21 |
-| Output-cycle slips | 0 | 7, not met | loop bench in the sign-off run, tt, seed 21 |
-| Injected-cycle error, trim at zero | ≤ 5 ps | not measured: the output slips | loop bench in the sign-off run, tt, seed 21 |
-| Power at 4 GHz in lock, buffers and next stages included | ≤ 6 mW | not measured: no lock | loop bench in the sign-off run, tt, seed 21 |
+| Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.5 % (ss, 105 °C) | schematic, ring bench, sign-off run |
+| Range cover, doubled wire loads | ≥ 0 % | 8.5 % (ss, 105 °C), seven of nine points; the two ff points at -40 and 25 °C ran past the bench's 20 minutes in that run | schematic, ring bench, sign-off run |
+| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.35 ns (0.39 ns with doubled wires) | schematic, start-up bench, sign-off run |
+| Quadrature error at 4 GHz, eight seeds | ≤ 5° | 8.9° (tt), not met | schematic, quadrature bench, sign-off run |
+| Duty error at 4 GHz, eight seeds | ≤ 2 % | 2.01 % (ss), not met; 1.86 to 1.95 % with doubled wires | schematic, quadrature bench, sign-off run |
+| Lock at tt, N = 16 | ≤ 1 ps | not locked: vctrl ran to the rail | schematic, `make lock` (outside CI), seed 21 |
+| Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.57 µs (ss) | model and RTL, model bench, sign-off run |
+| Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench, sign-off run |
+| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.8 (ss) to 41.9 MHz (ff), not met at tt and ff | model, model bench, sign-off run |
+| Jitter at ss, 10 kHz to 125 MHz | ≤ 4 ps | 1.51 ps (1.13 ps with doubled wires) | estimate from ISF and .noise, model bench, sign-off run |
+| Logic bench failures, cases, reset X | 0, ≥ 6, 0 | 0, 12, 0 | RTL in Icarus, logic bench |
+| Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.358 ns, 0.018 ns, 0 | routed logic, flow bench |
+| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 6.4 ps (tt), 6.8 ps (ss), not met; ff stopped | schematic, mux and sampler bench |
 
-The first whole loop on transistors does not lock yet. With mismatch seed 21 it pulls in from a 633 ps error
-and then settles into a limit cycle with its static error beyond the select window, so the output slips a
-ring cycle every dozen or so reference cycles. The design notes describe the evidence and the suspected cause,
-the pump's mismatch. The same deck without the mismatch draw settles to 1.1 ps in 20 reference cycles (run
-by hand). `doc/img/lock_tt.png` shows vctrl and the per-cycle error of the sign-off run, and
-`doc/img/tuning_tt.png` the tuning curves. The model rows, start-up, quadrature, duty cycle, the logic and its flow are not built
-yet. `signoff/pending` lists each with its reason, and CI prints it.
+The loop does not lock yet. The repairs of the first loop's review are in: the pump's up and down currents
+match within 11 % over eight seeds (the worst static error is a fifth of the trim range), the select window is
+centred on the replaced edge at the ring node with T/5 on either side at every corner, bb samples the ring node
+and refp at the live mux, and each output buffer switches at its ring pair's crossings. In the whole loop the
+divider's first fb after its restart was a runt, so the detector paired each reference edge with the next
+cycle's fb and vctrl ran to the rail (`doc/img/lock_tt.png`; the design notes give the details). The whole loop
+now takes 85 minutes at tt, so it runs in `make lock`, outside CI, until the specification's two shorter runs
+exist. `signoff/pending` lists every open row with its reason, and `doc/datasheet.md` holds every row.
 
 ## Tools
 
@@ -65,8 +73,12 @@ means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the typical lock on transistors and writes `doc/img/lock_tt.png` |
+| `make` | Runs the typical lock on transistors (85 minutes) and writes `doc/img/lock_tt.png` |
+| `make lock_step` | The same with the 20 ps reference step and 16 cycles after it |
 | `make test` | The unit tests, then `signoff run signoff/mist_quad.toml` whole (what CI runs) |
+| `make presets` | The model bench at tt, ss and ff, and the loop's preset codes from its band search (`bench/presets.json`) |
+| `make latch_sweep` | The start-up bench at every corner for latch ratios 1 to 4 |
+| `make flow` | The control logic through the kit's OpenROAD flow |
 | `make ring` | The ring bench at tt, printing every band's range and Kvco |
 | `make tuning` | Tuning curves of bands 0, 5, 10 and 15 at tt, `doc/img/tuning_tt.png` |
 
@@ -79,6 +91,9 @@ decks and waveforms under `build/run/`.
 |---|---|
 | `ip/` | The blocks, one SPICE subcircuit a file |
 | `bench/` | Bench scripts and decks, the measurement library, `nextstage.sp`, and bench-only stand-ins in `behavioural/` |
-| `tests/` | Unit tests of the measurement code; `cases/` holds our own inputs |
+| `rtl/` | The control logic in SystemVerilog |
+| `model/` | The loop model, its fit and the jitter estimate |
+| `flow/` | The logic's OpenROAD flow: driver, config.mk and SDC |
+| `tests/` | Unit tests of the measurement code, the model and the benches; `cases/` holds our own inputs and the planted faults |
 | `signoff/` | The sign-off configuration, the locked limits copy and `pending` |
 | `doc/` | Design notes, the design review, the architecture as built and the plots |

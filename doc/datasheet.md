@@ -13,7 +13,48 @@ to the limit (negative where the row is not met). Rows not measured there are li
 open items in the project (`signoff/pending`) gives each one's reason.
 
 <!-- rows: written by bench/datasheet.py from the sign-off run's values -->
+| Row | Limit | Figure | Where | Margin | Source | Run |
+|---|---|---|---|---|---|---|
+| range_cover | ≥ 0 % | 21.53 % | ss temp=105 | +21.5 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| range_overlap | ≥ 10 % | 99.07 % | ff temp=105 | +89.1 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| start | ≤ 10 ns | 0.3477 ns | ss | +9.65 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| quad | ≤ 5 deg | 8.86 deg, not met | tt | -3.86 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| duty | ≤ 2 % | 2.008 %, not met | ss | -0.008 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| lock_typ | ≤ 1 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| lock | ≤ 1 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| lock_start | ≥ 20 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| slips | ≤ 0 cycles | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| inj | ≤ 5 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| model_agree | ≤ 20 % | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| power | ≤ 6 mW | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| lock_time | ≤ 5 us | 3.572 us | ss | +1.43 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| bw_low | ≥ 4 MHz | 5.764 MHz | ss | +1.76 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| bw_high | ≤ 16 MHz | 41.93 MHz, not met | ff | -25.9 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| jitter | ≤ 4 ps | 1.511 ps | ss | +2.49 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| range_cover_w2 | ≥ 0 % | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| range_overlap_w2 | ≥ 10 % | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| start_w2 | ≤ 10 ns | 0.389 ns | ss wire_ff=0.3 | +9.61 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| quad_w2 | ≤ 5 deg | 7.837 deg, not met | tt wire_ff=0.3 | -2.84 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| duty_w2 | ≤ 2 % | 1.948 % | ss wire_ff=0.3 | +0.052 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| lock_w2 | ≤ 1 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| inj_w2 | ≤ 5 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| power_w2 | ≤ 6 mW | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| jitter_w2 | ≤ 4 ps | 1.129 ps | ss wire_ff=0.3 | +2.87 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | sign-off run of commit 33bdb95 (CI on a clean clone) |
 <!-- end of rows -->
+
+In that run two of the nine ring-bench points with doubled wire loads (ff at -40 and 25 °C) did not finish in
+the bench's 20 minutes next to the other benches, so rows range_cover_w2 and range_overlap_w2 have no figure
+there; the other seven points give a worst cover of 8.5 % (ss, 105 °C) and a worst overlap of 99.06 %. The
+bench now has 45 minutes. The loop rows are not measured in CI, because the whole loop takes 85 minutes at tt.
+Its run outside CI (`make lock`) did not lock: the divider's first fb after the restart was a runt, and vctrl
+ran to the rail (design notes, section Loop).
 
 ## Pins
 

@@ -109,6 +109,12 @@ also makes ref lag refp by 19 to 29 ps (7 ps before), which moves the loop's bal
 up by the trim. The sampler decides about 30 ps after refp, just after clk_ref rises, so the logic's
 synchroniser takes the previous cycle's decision.
 
+In the sign-off run at ff the mux and sampler bench stopped: for one seed the measured refp offset moved
+-0.59 ps for each commanded ps, which its bisection refuses, so row mux_residual has no figure at ff. In
+this run both the reference buffer and the bench were new: the seeds after the first started from the first
+seed's ring period, three at a time, where before each seed started from the one before it. Which of the two
+broke the offset map at ff is not known yet.
+
 ## Loop
 
 ### The first whole loop did not lock: a limit cycle beyond the select window
@@ -136,6 +142,26 @@ decaying error at the start of the held cycles, so the bench needs about 28 befo
 
 The fix is not in yet. The pump's bias and sources must move to strong inversion or be split into several
 instances so that their draws average, and the loop bench must then be run with and without mismatch.
+
+### The repaired loop ran vctrl to the rail: a runt fb after the restart
+
+The whole loop with every repair in (`python -m bench.loop --corner tt`, seed 21, band 0 and pump code 3 from
+the model's band search, 85 minutes wall, 63 CPU-minutes, run outside CI) did not lock. The divider's first
+window after its restart on r0 gave a runt fb pulse of 0.33 V at 17 ns, under the PFD's threshold. The
+detector, released on the reference's falling edge before it, took the reference edge at 17.05 ns without its
+fb, so UP stayed on until the next cycle's fb at 20.75 ns. From then on every reference edge was paired with
+the next cycle's fb, UP lasted about 3 ns a cycle, and vctrl ran to 0.70 V within 30 ns. The ring then ran at
+the top of band 0 and waited at the window for the reference each cycle, so every reference cycle still held
+16 output cycles, and fb led the reference by 1.06 ns for the rest of the run (`doc/img/lock_tt.png`). The
+bench stopped on its own check that every reference edge has an fb edge within 1 ns, so it printed no
+figures. The calibration, which reads bb at the mux, stepped trim down on each of its eight decisions (ring
+early) to -8, as it should with the ring waiting at the window.
+
+This is the failure of the second reading's case R1 in another form: the detector's enable only helps if the
+first compared reference edge has its own full fb pulse. The divider's fb in the first window after the
+restart must be a full pulse (its enable rises too close to ck there), or the detector's enable must be taken
+one cycle later. The divider bench checks one fb per window in a free-running ring and does not look at the
+pulse's height in the first window, so it missed this.
 
 ## Model
 
@@ -249,13 +275,30 @@ ring, divider and PFD, and then each of those was swapped for transistors.
 
 ## CPU time
 
-Measured on this machine with one thread per ngspice run. The ring bench's 32 decks (16 bands at vctrl 0.15 and
-0.55 V, 160 devices each) took 5.6 CPU-minutes at tt (2 minutes 50 seconds with two runs at once). The whole
-loop on transistors (about 620 devices) runs at about 19 CPU-seconds for each simulated nanosecond with the
-1 ps step it needs, so its 57 reference cycles (229 ns) take about 72 minutes a corner. That is over the
-30 minutes a corner that the specification allows for the whole loop, so the two shorter runs (settling with a
-behavioural oscillator and dividers, and ten reference cycles on transistors started in lock) must replace it
-at the corners. Until they exist the whole loop runs at tt alone, with `minutes = 110` on its bench.
+Measured on this machine with one thread per ngspice run. Before the repairs of the first loop, the ring
+bench's 32 decks (16 bands at vctrl 0.15 and 0.55 V, 160 devices each) took 5.6 CPU-minutes at tt, and the
+whole loop (about 620 devices) ran at about 19 CPU-seconds for each simulated nanosecond with the 1 ps step it
+needs, so its 57 reference cycles took about 72 minutes a corner.
+
+The repairs made the whole loop about 1.8 times larger (about 1140 devices: the pump's rows of one-fin
+instances, the pair buffers, their dummies and the sampler's input copies). With seven other runs on the
+machine it ran at 24 to 29 CPU-seconds a simulated nanosecond, so even the shortened run of 47 reference
+cycles (calibration from cycle 12, 28 settling cycles after release, 16 held cycles, no reference step) takes
+75 to 90 minutes at tt. That is far past the 30 minutes a corner that the specification allows for the whole
+loop, and CI could not hold it next to the other benches. The whole loop therefore runs in `make lock` (and
+with the 20 ps step in `make lock_step`), its result is recorded below, and the loop rows stay open until the
+specification's two shorter runs are built.
+
+| Bench, one corner | Simulations | CPU time |
+|---|---|---|
+| Pump (eight seeds) | 9 | 4.5 to 6 minutes |
+| Divider (N = 12, 14, 16) | 4 to 6 | 9 to 15 minutes wall on the shared machine |
+| Mux and sampler (eight seeds, three decks at once) | 24 | 26 minutes at tt |
+| Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
+| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | 25 minutes wall with two decks at once |
+| Model (fit, nine cold starts) | about 30 | 17.6 to 27.6 minutes, plus 4 to 6 for the jitter estimate at ss |
+| Flow (routed logic) | | 3.8 to 4.7 minutes wall |
+| Logic (RTL cases) | | 14 seconds |
 
 ### A 2.5 ps step is not enough in the whole loop
 
