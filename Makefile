@@ -2,8 +2,9 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/mist_quad.toml
+CORNER ?= tt
 
-.PHONY: all venv test unit signoff lock lock_step ring tuning flow latch_sweep presets clean
+.PHONY: all venv test unit signoff lock lock_step loop crossings ring tuning flow latch_sweep presets clean
 
 all: doc/img/lock_tt.png
 
@@ -24,10 +25,18 @@ signoff: venv
 
 # the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
 lock: venv
-	$(PYTHON) -m bench.loop --corner tt --folder build/run/lock_tt
+	$(PYTHON) -m bench.loop --whole --corner tt --folder build/run/lock_tt
 
 lock_step: venv
-	$(PYTHON) -m bench.loop --step --corner tt --folder build/run/lock_step_tt
+	$(PYTHON) -m bench.loop --whole --step --corner tt --folder build/run/lock_step_tt
+
+# the loop bench's two shorter runs at one corner, as CI runs them
+loop: venv
+	$(PYTHON) -m bench.loop --corner $(CORNER) --folder build/run/loop_$(CORNER)
+
+doc/img/settle_tt.png:
+	$(MAKE) loop CORNER=tt
+	$(PYTHON) -m bench.plots settle build/run/loop_tt $@
 
 doc/img/lock_tt.png: lock
 	$(PYTHON) -m bench.plots lock build/run/lock_tt $@
@@ -43,6 +52,10 @@ flow: venv
 
 doc/img/logic_routed.png: flow
 	klayout -zz -rd gds=build/run/flow/results/asap7/mist_quad_ctrl/base/6_final.gds -rd png=$@ -r flow/render_layout.py
+
+# each block's shortest bench once at the four crossing corners, outside CI
+crossings: venv
+	$(PYTHON) -m bench.crossings build/run/crossings/table.md --folder build/run/crossings
 
 latch_sweep: venv
 	$(PYTHON) -m bench.latch_sweep doc/latch_sweep.md --scope ends --folder build/run/latch_sweep

@@ -1,7 +1,7 @@
-"""Write the rows table of doc/datasheet.md from a sign-off run's values.
+"""Write the rows table and the wire-load table of doc/datasheet.md from a sign-off run's values.
 
 Usage: python -m bench.datasheet build/signoff/mist_quad/spec/values.csv RUN_NAME
-The table lies between the two marker lines of doc/datasheet.md; the rest of the file is written by hand.
+Each table lies between its two marker lines of doc/datasheet.md; the rest of the file is written by hand.
 """
 
 import csv
@@ -15,6 +15,9 @@ LIMITS = common.ROOT / "signoff/mist_quad.limits.toml"
 DATASHEET = common.ROOT / "doc/datasheet.md"
 BEGIN = "<!-- rows: written by bench/datasheet.py from the sign-off run's values -->"
 END = "<!-- end of rows -->"
+WIRE_BEGIN = "<!-- wire loads: written by bench/datasheet.py from the sign-off run's values -->"
+WIRE_END = "<!-- end of wire loads -->"
+DOUBLED = " wire_ff=0.3"
 SOURCES = {"ring": "schematic", "ring_start": "schematic", "quad": "schematic", "loop": "schematic",
            "model": "model", "logic": "RTL", "flow": "routed logic"}
 
@@ -58,18 +61,49 @@ def table(specs, values, run):
     return "\n".join(lines) + "\n"
 
 
+def wire_table(specs, values, run):
+    """Each _w2 row's worst margin next to its single-load row's worst margin at the same corners."""
+    by_name = {spec["name"]: spec for spec in specs}
+    lines = ["| Row | Limit | Margin, 0.15 fF | Margin, 0.30 fF | Change | Run |", "|---|---|---|---|---|---|"]
+    for spec in specs:
+        if spec.get("stretch") or not spec["name"].endswith("_w2"):
+            continue
+        base = by_name.get(spec["name"][:-3])
+        if base is None:
+            raise ValueError(f"row {spec['name']} has no single-load row")
+        limit = " and ".join(f"{'≤' if key == 'max' else '≥'} {spec[key]:g}" for key in ("min", "max") if key in spec)
+        doubled = dict(values.get(spec["name"], []))
+        single = dict(values.get(base["name"], []))
+        wheres = [where for where in doubled if where.replace(DOUBLED, "") in single]
+        name = base["name"]
+        if not wheres:
+            lines.append(f"| {name} | {limit} {spec.get('unit', '')} | not measured at the same corners | | | {run} |")
+            continue
+        worst_doubled = min(margin(spec, doubled[where]) for where in wheres)
+        worst_single = min(margin(base, single[where.replace(DOUBLED, '')]) for where in wheres)
+        lines.append(f"| {name} | {limit} {spec.get('unit', '')} | {worst_single:+.3g} | {worst_doubled:+.3g} |"
+                     f" {worst_doubled - worst_single:+.3g} | {run} |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_between(text, begin, end, body):
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ValueError(f"{DATASHEET} must hold each marker line once")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + body + end + tail
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
     specs = tomllib.loads(LIMITS.read_text())["spec"]
-    text = DATASHEET.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise ValueError(f"{DATASHEET} must hold each marker line once")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    DATASHEET.write_text(head + BEGIN + "\n" + table(specs, read_values(Path(argv[0])), argv[1]) + END + tail)
+    values = read_values(Path(argv[0]))
+    text = replace_between(DATASHEET.read_text(), BEGIN, END, table(specs, values, argv[1]))
+    text = replace_between(text, WIRE_BEGIN, WIRE_END, wire_table(specs, values, argv[1]))
+    DATASHEET.write_text(text)
     return 0
 
 

@@ -28,6 +28,13 @@ FREE = (6.5e-9, 8.5e-9)
 RETUNE = 0.01
 PERIOD_TOLERANCE = 0.03
 WINDOWS = 2
+
+# Restart runs with the ring slowed, so that the reference leads the ring's own edge in the first window by
+# about 4 ns times the offset (40 and 100 ps). The reference stays at the mux, and the run ends one ring
+# period after that window opens.
+SLOW = {"slow_1pc": -0.01, "slow_2p5pc": -0.025}
+SLOW_TOLERANCE = 0.004
+SLOW_STOP = "9.6n"
 VECTORS = ["v(s4n)", "v(t4n)", "v(sel)", "v(seln)", "v(ref)", "v(fb)", "v(vctrl)", "i(vmeter)"]
 
 
@@ -132,6 +139,35 @@ def windows(time, sel, node, pin, fb, level, after):
     return found
 
 
+def first_pulse(time, sel, node, fb, level, after, period):
+    """fb in the first window after `after`: its peak over one ring period from the opening, and its lag.
+
+    lag is fb's rising crossing less the ring node's first rising crossing within half a period of the
+    opening. An early reference closes the window before that edge, so the close is not used. lag is NaN
+    when either crossing is missing, as when the injection swallows the node's own edge; after_open, fb's
+    crossing less the opening, is NaN only without fb.
+    """
+    period = measure._positive(period, "ring period")
+    opens = measure.crossings(time, sel, level, "rise")
+    closes = measure.crossings(time, sel, level, "fall")
+    opens = opens[opens > after]
+    if not len(opens):
+        raise measure.MeasureError(f"no window opens after {after * 1e9:.3f} ns")
+    t_open = opens[0]
+    if not np.any(closes > t_open) or t_open + period > time[-1]:
+        raise measure.MeasureError(f"the run ends inside the window at {t_open * 1e9:.3f} ns")
+
+    node_rises = measure.crossings(time, node, level, "rise")
+    node_rises = node_rises[(node_rises > t_open) & (node_rises < t_open + period / 2)]
+    fb_rises = measure.crossings(time, fb, level, "rise")
+    fb_rises = fb_rises[(fb_rises > t_open) & (fb_rises < t_open + period)]
+    span = (time >= t_open) & (time <= t_open + period)
+    height = float(np.max(np.asarray(fb, dtype=float)[span]))
+    lag = fb_rises[0] - node_rises[0] if len(node_rises) == 1 and len(fb_rises) == 1 else math.nan
+    after_open = fb_rises[0] - t_open if len(fb_rises) == 1 else math.nan
+    return {"open": t_open, "height": height, "lag": lag, "after_open": after_open}
+
+
 def run_deck(setup, folder, params):
     spice.spiceinit(folder)
     header = setup.header_for(SEED) + common.kit_buffer(folder)
@@ -149,6 +185,27 @@ def calibrate(setup, band):
     return levels, frequencies
 
 
+def restart_times(time, sel, fb, ref, vdd, n):
+    """The forced window's start and end and r0, after checking that sel and fb keep still around it."""
+    mid = vdd / 2
+    idle = (time > IDLE[0]) & (time < IDLE[1])
+    if max(sel[idle].max(), fb[idle].max()) > 0.2 * vdd:
+        raise measure.MeasureError(f"N = {n}: sel or fb moved before inj_en")
+
+    t_force = measure.crossings(time, sel, mid, "rise")
+    t_force = t_force[t_force > IDLE[1]][0]
+    ref_falls = measure.crossings(time, ref, mid, "fall")
+    ref_rises = measure.crossings(time, ref, mid, "rise")
+    t_request = ref_falls[ref_falls < t_force][-1]
+    t_r0 = ref_rises[ref_rises > t_force][0]
+    sel_falls = measure.crossings(time, sel, mid, "fall")
+    t_release = sel_falls[sel_falls > t_force][0]
+    forced = (time > t_force) & (time < t_release)
+    if fb[forced].max() > 0.2 * vdd:
+        raise measure.MeasureError(f"N = {n}: fb pulsed in the forced window")
+    return t_request, t_force, t_r0, t_release
+
+
 def run_point(setup, n, band, vctrl):
     nsel1, nsel0 = CODES[n]
     folder = setup.folder / f"n{n}"
@@ -161,21 +218,7 @@ def run_point(setup, n, band, vctrl):
     free = rises[(rises > FREE[0]) & (rises < FREE[1])]
     period = float(np.mean(np.diff(free)))
 
-    idle = (time > IDLE[0]) & (time < IDLE[1])
-    if max(sel[idle].max(), fb[idle].max()) > 0.2 * setup.vdd:
-        raise measure.MeasureError(f"N = {n}: sel or fb moved before inj_en")
-
-    t_force = measure.crossings(time, sel, mid, "rise")
-    t_force = t_force[t_force > IDLE[1]][0]
-    ref_falls = measure.crossings(time, ref, mid, "fall")
-    ref_rises = measure.crossings(time, ref, mid, "rise")
-    t_request = ref_falls[ref_falls < t_force][-1]
-    t_r0 = ref_rises[ref_rises > t_force][0]
-    sel_falls = measure.crossings(time, sel, mid, "fall")
-    t_release = sel_falls[sel_falls > t_force][0]
-    forced = (time > t_force) & (time < t_release)
-    if fb[forced].max() > 0.2 * setup.vdd:
-        raise measure.MeasureError(f"N = {n}: fb pulsed in the forced window")
+    t_request, t_force, t_r0, t_release = restart_times(time, sel, fb, ref, setup.vdd, n)
 
     found = windows(time, sel, node, wave["v(t4n)"], fb, mid, t_release)
     if len(found) < WINDOWS:
@@ -189,6 +232,7 @@ def run_point(setup, n, band, vctrl):
         raise measure.MeasureError(f"N = {n}: first window {restart:.2f} cycles after r0, "
                                    f"windows {spacing:.2f} cycles apart")
 
+    first = first_pulse(time, sel, node, fb, mid, t_release, period)
     power = measure.power(time, -wave["i(vmeter)"], setup.vdd, found[0]["node"], found[1]["node"])
     ps = 1e12
     return {
@@ -203,7 +247,36 @@ def run_point(setup, n, band, vctrl):
         "force_ps": (t_force - t_request) * ps,
         "release_ps": (t_release - t_r0) * ps,
         "restart_cycles": restart,
+        "first_fb_pct": 100 * first["height"] / setup.vdd,
+        "first_fb_lag_ps": first["lag"] * ps,
         "power_uw": power * 1e6,
+    }
+
+
+def run_slow(setup, n, band, vctrl, name):
+    """The restart with the ring slowed and the reference kept at the mux: fb in the first window."""
+    nsel1, nsel0 = CODES[n]
+    folder = setup.folder / f"n{n}_{name}"
+    wave = run_deck(setup, folder, {"band": band, "vctrl_start": f"{vctrl:.5f}", "nsel1_bit": nsel1,
+                                    "nsel0_bit": nsel0, "t_handover": "100n", "t_stop": SLOW_STOP})
+    time, mid = wave["time"], setup.vdd / 2
+    sel, fb, node = wave["v(sel)"], wave["v(fb)"], wave["v(s4n)"]
+    t_request, t_force, t_r0, t_release = restart_times(time, sel, fb, wave["v(ref)"], setup.vdd, n)
+
+    rises = measure.crossings(time, node, mid, "rise")
+    free = rises[(rises > t_release + 1e-9) & (rises < t_release + 3e-9)]
+    period = float(np.mean(np.diff(free)))
+    first = first_pulse(time, sel, node, fb, mid, t_release, period)
+    fb_rises = measure.crossings(time, fb, mid, "rise")
+    if np.any((fb_rises > t_release) & (fb_rises < first["open"])):
+        raise measure.MeasureError(f"N = {n}, {name}: fb pulsed before the first window")
+    ps = 1e12
+    return {
+        "period_ps": period * ps,
+        "ref_lead_ps": (n * period - 1 / REF_HZ) * ps,
+        "first_fb_pct": 100 * first["height"] / setup.vdd,
+        "first_fb_lag_ps": first["lag"] * ps,
+        "first_fb_after_open_ps": first["after_open"] * ps,
     }
 
 
@@ -246,6 +319,25 @@ def main(argv=None):
                                        f"not {target / 1e9:.3f} GHz")
         results[n] = values
 
+    slow = {}
+    for n in points:
+        band, vctrl = settings[n]
+        locked_hz = 1e12 / results[n]["period_ps"]
+        for name, offset in SLOW.items():
+            target = n * REF_HZ * (1 + offset)
+            slow_vctrl = retuned(vctrl, locked_hz, target, *staircases[band])
+            values = run_slow(setup, n, band, slow_vctrl, name)
+            sims += 1
+            if abs(1e12 / values["period_ps"] / (n * REF_HZ) - 1 - offset) > SLOW_TOLERANCE:
+                slow_vctrl = retuned(slow_vctrl, 1e12 / values["period_ps"], target, *staircases[band])
+                values = run_slow(setup, n, band, slow_vctrl, name)
+                sims += 1
+            error = 1e12 / values["period_ps"] / (n * REF_HZ) - 1
+            if abs(error - offset) > 2 * SLOW_TOLERANCE:
+                raise measure.MeasureError(f"N = {n}, {name}: the ring ran {100 * error:+.2f} % off, "
+                                           f"not {100 * offset:+.1f} %")
+            slow[n, name] = values
+
     sides = {}
     for n in points:
         values = results[n]
@@ -256,6 +348,10 @@ def main(argv=None):
             spice.emit(f"n{n}_{name}", value)
         spice.emit(f"n{n}_early_reach_ps", sides[n]["early_ps"])
         spice.emit(f"n{n}_margin_t5_ps", sides[n]["margin_t5_ps"])
+        for name in SLOW:
+            for key, value in slow[n, name].items():
+                if math.isfinite(value):
+                    spice.emit(f"n{n}_{name}_{key}", value)
 
     spice.emit("open_before_ps", worst({n: results[n]["open_before_ps"] for n in points}, "opening side")[1])
     spice.emit("close_after_ps", worst({n: results[n]["close_after_ps"] for n in points}, "closing side")[1])
@@ -263,6 +359,15 @@ def main(argv=None):
     spice.emit("margin_t5_ps", worst({n: sides[n]["margin_t5_ps"] for n in points}, "margin")[1])
     spice.emit("pin_open_before_ps", worst({n: results[n]["pin_open_before_ps"] for n in points}, "pin opening")[1])
     spice.emit("pin_close_after_ps", worst({n: results[n]["pin_close_after_ps"] for n in points}, "pin closing")[1])
+    heights = {f"n{n}": results[n]["first_fb_pct"] for n in points}
+    heights.update({f"n{n}_{name}": slow[n, name]["first_fb_pct"] for n in points for name in SLOW})
+    spice.emit("first_fb_locked_pct", worst({n: results[n]["first_fb_pct"] for n in points}, "first fb")[1])
+    for name in SLOW:
+        spice.emit(f"first_fb_{name}_pct", worst({n: slow[n, name]["first_fb_pct"] for n in points}, "first fb")[1])
+    spice.emit("first_fb_pct", worst(heights, "first fb")[1])
+    lags = [results[n]["first_fb_lag_ps"] for n in points]
+    lags += [slow[n, name]["first_fb_lag_ps"] for n in points for name in SLOW]
+    spice.emit("first_fb_lag_ps", max(lag for lag in lags if math.isfinite(lag)))
     spice.emit("sims", sims)
     return 0
 

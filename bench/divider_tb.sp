@@ -33,6 +33,7 @@ MIST-QUAD divider bench, select window against the replaced edge on the transist
 .param t_ring_en=0.3n
 .param t_inj=2n
 .param t_handover=6n
+.param t_stop=13.6n
 
 * supplies ramped from zero, an ammeter on the divider, and the ring ground
 vsupply vdd 0 pwl(0 0 0.2n {vdd})
@@ -72,7 +73,8 @@ cw_ref ref 0 {wire_ff*cspread*1e-15}
 * They carry the reference, with ring-node edges, until the restart is over and
 * then copies of s4n and s4p, so that every later window injects an edge at zero
 * phase error and the ring runs free at its own period. The handover falls in a
-* high phase of the reference, while sel is low.
+* high phase of the reference, while sel is low. The restart runs with a slowed
+* ring keep the reference at the mux to the end.
 bhandover handover 0 v=0.5*(1 + tanh((time - {t_handover})/5p))
 bref_model ref_model 0 v={vdd/2}*(1 + tanh(44*sin({2*pi/ref_period}*(time - {first_edge}))))
 brefp refp_drive 0 v=v(handover)*v(s4n) + (1 - v(handover))*v(ref_model)
@@ -116,7 +118,7 @@ cw_slow_load slow_load 0 {wire_ff*cspread*1e-15}
 .option method=trap
 
 * uic with the supply ramp, because the operating point fails at ss (trouble at vssr)
-.tran 1p 13.6n 0 1p uic
+.tran 1p {t_stop} 0 1p uic
 
 .control
 set wr_singlescale

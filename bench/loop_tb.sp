@@ -15,10 +15,11 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .include ../ip/outbuf.sp
 * bench/loop.py writes the kit's BUFx2 into the run folder
 .include kit_buffer.sp
-* end of corner
-
+* the whole loop; the settling run's top is bench/behavioural/mist_quad.sp
 .include ../ip/ring.sp
 .include ../ip/mist_quad.sp
+* end of corner
+
 .include nextstage.sp
 
 .param sigma_vt=0.01
@@ -32,6 +33,14 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .param icp0=0
 .param nsel1=1
 .param nsel0=0
+.param trim_start=0
+.param trim5=0
+.param trim4=0
+.param trim3=0
+.param trim2=0
+.param trim1=0
+.param trim0=0
+.param preset_on=1
 
 * reference cycles
 .param tref=4n
@@ -50,6 +59,8 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .param hold=16
 .param after=16
 .param step=20p
+.param tstep=1p
+.param tstop=600n
 .csparam cs_vdd={vdd}
 .csparam cs_tref={tref}
 .csparam cs_first_edge={first_edge}
@@ -61,18 +72,21 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .csparam cs_settle_min={settle_min}
 .csparam cs_hold={hold}
 .csparam cs_after={after}
+.csparam cs_trim_start={trim_start}
 
-* supplies, ramped from zero so that the run starts from power-up
+* supplies, ramped from zero so that the run starts from power-up; uic starts every node at zero, as at
+* power-up, and keeps an initial vctrl that the operating point at -40 C may drop
 vdd vdd 0 pwl(0 0 0.2n {vdd})
 vss vss 0 0
 
-* reference through 50 ohm
+* reference through 50 ohm into a 100 fF pad
 * tanh of a sine gives 50 ps edges (10 to 90 %) with no PWL corners, whose breakpoints collapse the
 * time step while the ring switches. The step control moves the phase in the middle of a low phase.
 .param sharpness=27.98
 vstep step_on 0 0
 bref refsrc 0 v={vdd/2*(1 + tanh(sharpness*sin(2*pi/tref*(time - first_edge - step*(v(step_on) > 0.5)))))}
 rref refsrc refin 50
+cref_pad refin 0 {100e-15*cspread}
 
 * static codes at the rails
 vband3 band3 0 {band3*vdd}
@@ -84,12 +98,12 @@ vicp0 icp0 0 {icp0*vdd}
 vnsel1 nsel1 0 {nsel1*vdd}
 vnsel0 nsel0 0 {nsel0*vdd}
 vpsel psel 0 0
-vtrim5 trim5 0 0
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+vtrim5 trim5 0 {trim5*vdd}
+vtrim4 trim4 0 {trim4*vdd}
+vtrim3 trim3 0 {trim3*vdd}
+vtrim2 trim2 0 {trim2*vdd}
+vtrim1 trim1 0 {trim1*vdd}
+vtrim0 trim0 0 {trim0*vdd}
 
 * sequenced codes, smooth 30 ps edges through kit buffers
 bring_en ring_en_src 0 v={vdd/2*(1 + tanh((time - t_ring_en)/8p))}
@@ -98,7 +112,7 @@ binj_en inj_en_src 0 v={vdd/2*(1 + tanh((time - t_inj)/8p))}
 xinj_en inj_en_src vdd vss inj_en BUFx2_ASAP7_75t_R
 bcp_en cp_en_src 0 v={vdd/2*(1 + tanh((time - t_release)/8p))}
 xcp_en cp_en_src vdd vss cp_en BUFx2_ASAP7_75t_R
-bpreset preset_src 0 v={vdd/2*(1 - tanh((time - t_release)/8p))}
+bpreset preset_src 0 v={preset_on*vdd/2*(1 - tanh((time - t_release)/8p))}
 xpreset preset_src vdd vss preset BUFx2_ASAP7_75t_R
 
 * device under test and its loads
@@ -115,7 +129,7 @@ cnear near vss {1e-15*cspread}
 * ngspice holds every node of a long run in memory, so only what the script reads is kept
 .save v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
 .option method=trap
-.tran 1p 600n
+.tran {tstep} {tstop} uic
 
 .control
 set wr_singlescale
@@ -125,18 +139,19 @@ set wr_vecnames
 * decision of the last edge. From cycle cal_first it runs the logic's calibration rule on bb with
 * shorter spans: after each step it ignores cal_blank samples and counts the next cal_span; a majority
 * of ring-early decisions (bb high) lowers trim, ring-late raises it. The first reversal hands the search
-* over to tracking without a step, and tracking steps on every decision. A rail restores the code held at
-* lock (zero) and ends it, and so does the last of cal_decisions decisions. The loop then settles
+* over to tracking without a step, and tracking steps on every decision. A rail restores the starting
+* code (trim_start, whose sign and magnitude bits are trim5 to trim0) and ends it, and so does the last of
+* cal_decisions decisions. With no decisions the trim stays at its starting code. The loop then settles
 * cal_settle cycles, and at least until cycle settle_min, and holds hold cycles. With after above zero it
 * then takes the reference step and runs after cycles more.
 let cycle = cs_cal_first
-let trim = 0
+let trim = cs_trim_start
 let direction = 0
 let since = 0
 let ones = 0
 let counted = 0
 let decisions = 0
-let calibrating = 1
+let calibrating = cs_cal_decisions gt 0
 let tracking = 0
 let t_next = cs_first_edge + cycle*cs_tref - cs_tref/4
 set t_stop = "$&t_next"
@@ -174,32 +189,26 @@ while calibrating
     if stepping
       if abs(trim + ask) gt 31
         let calibrating = 0
-        let trim = 0
-        alter vtrim5 dc = 0
-        alter vtrim4 dc = 0
-        alter vtrim3 dc = 0
-        alter vtrim2 dc = 0
-        alter vtrim1 dc = 0
-        alter vtrim0 dc = 0
+        let trim = cs_trim_start
         echo cal_end rail
       else
         let trim = trim + ask
         let direction = ask
-        let magnitude = abs(trim)
-        let level = cs_vdd*(trim lt 0)
-        alter vtrim5 dc = $&level
-        let level = cs_vdd*(floor(magnitude/16) - 2*floor(magnitude/32))
-        alter vtrim4 dc = $&level
-        let level = cs_vdd*(floor(magnitude/8) - 2*floor(magnitude/16))
-        alter vtrim3 dc = $&level
-        let level = cs_vdd*(floor(magnitude/4) - 2*floor(magnitude/8))
-        alter vtrim2 dc = $&level
-        let level = cs_vdd*(floor(magnitude/2) - 2*floor(magnitude/4))
-        alter vtrim1 dc = $&level
-        let level = cs_vdd*(magnitude - 2*floor(magnitude/2))
-        alter vtrim0 dc = $&level
         echo cal_step cycle $&cycle trim $&trim
       end
+      let magnitude = abs(trim)
+      let level = cs_vdd*(trim lt 0)
+      alter vtrim5 dc = $&level
+      let level = cs_vdd*(floor(magnitude/16) - 2*floor(magnitude/32))
+      alter vtrim4 dc = $&level
+      let level = cs_vdd*(floor(magnitude/8) - 2*floor(magnitude/16))
+      alter vtrim3 dc = $&level
+      let level = cs_vdd*(floor(magnitude/4) - 2*floor(magnitude/8))
+      alter vtrim2 dc = $&level
+      let level = cs_vdd*(floor(magnitude/2) - 2*floor(magnitude/4))
+      alter vtrim1 dc = $&level
+      let level = cs_vdd*(magnitude - 2*floor(magnitude/2))
+      alter vtrim0 dc = $&level
     end
     if calibrating
       if decisions ge cs_cal_decisions
@@ -217,6 +226,16 @@ while calibrating
   delete all
   stop when time > $t_stop
   resume
+
+  * a run that stopped short ends the deck, so the script can rerun it at a finer step
+  let reached = time[length(time) - 1]
+  if reached lt t_next - cs_tref/2
+    echo run_stalled at $&reached
+    quit 1
+  end
+end
+if cs_cal_decisions eq 0
+  echo cal_end none
 end
 echo cal_trim $&trim
 

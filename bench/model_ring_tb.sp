@@ -12,6 +12,7 @@ MIST-QUAD model fit, ring frequency at stepped vctrl in one band
 
 .include ../ip/ring.sp
 .include nextstage.sp
+.include ring_loads.sp
 
 .param sigma_vt=0
 .param band3_bit=0
@@ -59,8 +60,7 @@ xb1 s1p s1n ck0 ck180 vdd vss outbuf
 xb3 s3p s3n ck90 ck270 vdd vss outbuf
 xb2 s2p s2n t2p t2n vdd vss outbuf
 xb4 s4p s4n t4p t4n vdd vss outbuf
-xd1 s1p s1n t1p t1n vdd vss outbuf
-xd3 s3p s3n t3p t3n vdd vss outbuf
+xloads s1p s1n s2p s2n s3p s3n s4p s4n vdd vss ring_loads
 
 * output loads, and a next stage on each divider clock pin in place of the divider
 xl0 ck0 vdd vss nextstage
@@ -68,7 +68,6 @@ xl90 ck90 vdd vss nextstage
 xl180 ck180 vdd vss nextstage
 xl270 ck270 vdd vss nextstage
 xl4n t4n vdd vss nextstage
-xl1p t1p vdd vss nextstage
 xl2p t2p vdd vss nextstage
 
 .option method=trap

@@ -16,13 +16,23 @@ TUNING_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
 TUNING_BANDS = (0, 5, 10, 15)
 
 
-def lock(folder, output, vdd=0.7):
+RUNS = {
+    "lock": ("loop/loop.txt", "pd_errors.txt",
+             "Whole loop on transistors at tt, N = 16, 4 GHz, seed 21 (schematic, loop bench --whole)"),
+    "settle": ("settle/loop.txt", "pd_errors_settle.txt",
+               "Settling run at tt: transistor reference buffer, detector, pump and filter around the\n"
+               "behavioural oscillator fitted at tt, N = 16, seed 21 (loop bench)"),
+}
+
+
+def lock(folder, output, run="lock"):
     """vctrl and the per-cycle phase-detector error of a loop bench run."""
     folder = Path(folder)
-    wave = spice.read_wrdata(folder / "loop" / "loop.txt", ["v(xdut.vctrl)"])
-    errors = np.loadtxt(folder / "pd_errors.txt", ndmin=2)
-    if errors.shape[1] != 2 or len(errors) < 2:
-        raise measure.MeasureError(f"{folder / 'pd_errors.txt'} holds no per-cycle errors")
+    wave_file, errors_file, title = RUNS[run]
+    wave = spice.read_wrdata(folder / wave_file, ["v(xdut.vctrl)"])
+    errors = np.loadtxt(folder / errors_file, ndmin=2)
+    if errors.shape[1] < 2 or len(errors) < 2:
+        raise measure.MeasureError(f"{folder / errors_file} holds no per-cycle errors")
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(wave["time"] * 1e9, wave["v(xdut.vctrl)"] * 1e3, lw=0.8)
@@ -32,7 +42,7 @@ def lock(folder, output, vdd=0.7):
     bottom.set_ylabel("phase-detector error (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("Whole loop on transistors at tt, N = 16, 4 GHz, seed 21 (schematic, loop bench)", fontsize=10)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 
@@ -63,12 +73,12 @@ def tuning(folder, output, corner="tt"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="MIST-QUAD datasheet plots")
-    parser.add_argument("plot", choices=["lock", "tuning"])
+    parser.add_argument("plot", choices=["lock", "settle", "tuning"])
     parser.add_argument("folder")
     parser.add_argument("output")
     args = parser.parse_args(argv)
-    if args.plot == "lock":
-        lock(args.folder, args.output)
+    if args.plot in RUNS:
+        lock(args.folder, args.output, args.plot)
     else:
         tuning(args.folder, args.output)
     return 0

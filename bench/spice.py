@@ -25,6 +25,15 @@ CORNERS = {
     "ss": {"process": "SS", "vdd": 0.665, "temp": -40, "rspread": 1.2, "cspread": 1.2},
     "ff": {"process": "FF", "vdd": 0.735, "temp": 105, "rspread": 0.8, "cspread": 0.8},
 }
+
+# crossings of the ranges, run once outside CI
+CROSSINGS = {
+    "ss_cold_high": {"process": "SS", "vdd": 0.735, "temp": -40, "rspread": 1.2, "cspread": 1.2},
+    "ff_hot_low": {"process": "FF", "vdd": 0.665, "temp": 105, "rspread": 0.8, "cspread": 0.8},
+    "ss_passives_low": {"process": "SS", "vdd": 0.665, "temp": -40, "rspread": 0.8, "cspread": 0.8},
+    "ff_passives_high": {"process": "FF", "vdd": 0.735, "temp": 105, "rspread": 1.2, "cspread": 1.2},
+}
+CORNERS.update(CROSSINGS)
 WIRE_FF = 0.15
 
 # "Error = 1" is a figure a deck printed, not an error, hence the look-ahead.

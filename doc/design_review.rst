@@ -103,8 +103,8 @@ Second reading
      - major
      - The PFD has an enable (cp_en). Both flip-flops are held reset until it rises, and it is taken in on the
        reference's falling edge.
-     - PFD bench (enable case). The loop bench starts from one sign of vctrl offset only; both signs are not
-       built yet.
+     - PFD bench (enable case). The loop bench's settling run starts with the ring late at tt and ff and early
+       at ss (a 50 ps first error), and the divider bench checks the first fb after the restart (row first_fb).
    * - R2
      - Row inj is signed off without the mismatch that causes the sampler offset and the mux skew.
      - major
@@ -284,7 +284,8 @@ the last column says so.
      - major
      - Derive the detector's ref through copies of the same buffer and gate, make that skew a row, size the
        trim range to 1.5 times the skew plus the pre-trim error, and judge R4 with the loss-of-lock rule.
-     - Open. The calibrated trim code and its end are printed by the loop bench (`make lock`).
+     - Open. The loop bench prints the settling run's calibrated trim and its end at every corner. A reference
+       buffer whose ref passes a copy of the fb gate is on the branch refbuf-replica, not on main.
    * - V5
      - The ring and quadrature benches left out the top level's dummy buffers and the divider's latch, and
        the latch on s1 loads it only in the last ring cycle of N.
@@ -298,7 +299,9 @@ the last column says so.
      - major
      - Space decisions at 2/beta or more and count bb over at least 8 cycles; in the bench start from the
        model's trim and measure after two reversals.
-     - Open. The loop bench prints the codes it visited (`make lock`).
+     - The settling run calibrates from cycle 24, after the pump has settled, with 20 decisions; the loop bench
+       prints the codes visited. Decisions still come every two cycles, and the search can end before the
+       trim reaches the offset (ss, see the loop bench's log), so the case stays open.
    * - V7
      - The loop bench takes its ss and ff presets from the model fitted at tt.
      - major
@@ -309,16 +312,18 @@ the last column says so.
      - Row model_agree has no evidence in CI, and the whole loop's CPU time is over the limit.
      - major
      - The specification's two shorter runs, with the step in the settling run.
-     - Open (rows lock_typ and model_agree pending; `make lock` and `make lock_step`).
+     - The loop bench runs the two shorter runs at every corner in CI, with the 20 ps step in the settling run
+       and the model fitted to the same corner's block decks running the same step (row model_agree).
    * - V9
      - Seven pair buffers with latches may take the IP past 6 mW.
      - major
      - Input-stage-only dummies, a smaller pair buffer for the divider clocks, and power by block.
-     - Row power (loop bench, `make lock`).
+     - Row power (loop bench's transistor run, in CI at tt with single and doubled wires).
    * - V10
      - The pump's replica amplifier may have a common-mode gap near vctrl 0.3 to 0.36 V at ss, -40 C and
        0.665 V, where neither input pair conducts.
      - minor
      - Lower-threshold input devices or one pair with a level shift, and a sweep of vctrl at ss and ff.
      - Pump bench: up/down mismatch over vctrl 0.15 to 0.55 V at every corner (13.6 % worst at ss over eight
-       seeds). The amplifier's phase margin is not measured yet.
+       seeds). The amplifier's phase margin is not measured yet. The settling run shows the pump driving vctrl
+       up for about 16 cycles after cp_en whatever the error, which the amplifier's settling may explain; open.

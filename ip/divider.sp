@@ -162,10 +162,6 @@ Npair_keep_a_p pair_a pair_b vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,s
 Npair_keep_b_n pair_b pair_a vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Npair_keep_b_p pair_b pair_a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 
-* count clock, inverted for fb
-Ncount_bar_p count_bar ck_count vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Ncount_bar_n count_bar ck_count vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-
 * select window
 * open_bar = not (pair_b window_enable + force)
 * The window runs while pair_b is high. Its length must not pass half a period:
@@ -188,13 +184,49 @@ Nseln_mid_n seln_mid open_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,
 Nseln_p seln seln_mid vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 fins of mux gates
 Nseln_n seln seln_mid vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 4 fins of mux gates
 
-* fb = ck and count_bar and the window enable, force excluded
+* fb request, open while ck is low
+* fb ends on ck falling. Ending it on ck_count cut the first fb after a restart to
+* a runt, because a reference injected early in the window brings s2p, and with it
+* ck_count, forward. hold is set by the window enable and stays set until a ck high
+* phase has passed with it (done), so gate can fall inside the pulse. A reference
+* far ahead of the window can swallow the ring's own edge there, and the request
+* then waits for the next ck edge. A missing fb would make the detector pair every
+* later reference edge with the wrong fb.
+* hold_bar = not ((window_enable + hold) done_bar) while ck is low
+Nck_bar_p ck_bar ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nck_bar_n ck_bar ck vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_in_p1 hold_in_node1 window_enable hold_in_node3 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_in_p2 hold_in_node3 hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_in_p3 hold_in_node1 done_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ clears hold after fb
+Nhold_in_p4 hold_bar ck hold_in_node1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ open, ck low
+Nhold_in_n4 hold_bar ck_bar hold_in_node2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ open, ck low
+Nhold_in_n3 hold_in_node2 done_bar hold_in_node4 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_in_n1 hold_in_node4 window_enable vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_in_n2 hold_in_node4 hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_p hold hold_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_n hold hold_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nhold_keep_p1 hold_keep_node1 hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper
+Nhold_keep_p2 hold_bar ck_bar hold_keep_node1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper on, ck high
+Nhold_keep_n2 hold_bar ck hold_keep_node2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper on, ck high
+Nhold_keep_n1 hold_keep_node2 hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper
+
+* done = hold, open while ck is high
+Ndone_in_p1 done_in_node1 hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ndone_in_p2 done_bar ck_bar done_in_node1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ open, ck high
+Ndone_in_n2 done_bar ck done_in_node2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ open, ck high
+Ndone_in_n1 done_in_node2 hold vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ndone_p done done_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ndone_n done done_bar vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Ndone_keep_p1 done_keep_node1 done vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper
+Ndone_keep_p2 done_bar ck done_keep_node1 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper on, ck low
+Ndone_keep_n2 done_bar ck_bar done_keep_node2 vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper on, ck low
+Ndone_keep_n1 done_keep_node2 done vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ keeper
+
+* fb = ck and hold
 Nfb_bar_n1 fb_bar ck fb_node1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ timed edge, on top
-Nfb_bar_n2 fb_node1 count_bar fb_node2 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ three-stack
-Nfb_bar_n3 fb_node2 window_enable vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ three-stack
+Nfb_bar_n2 fb_node1 hold vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ two-stack
 Nfb_bar_p1 fb_bar ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Nfb_bar_p2 fb_bar count_bar vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
-Nfb_bar_p3 fb_bar window_enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
+Nfb_bar_p2 fb_bar hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ minimum
 Nfb_p fb fb_bar vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ PFD and sampler, 4 fins
 Nfb_n fb fb_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ PFD and sampler, 4 fins
 
@@ -293,11 +325,15 @@ Cw_armed_bar armed_bar vss {wire_ff*cspread*1e-15}
 Cw_window_enable window_enable vss {wire_ff*cspread*1e-15}
 Cw_pair_a pair_a vss {wire_ff*cspread*1e-15}
 Cw_pair_b pair_b vss {wire_ff*cspread*1e-15}
-Cw_count_bar count_bar vss {wire_ff*cspread*1e-15}
 Cw_open_bar open_bar vss {wire_ff*cspread*1e-15}
 Cw_seln_mid seln_mid vss {wire_ff*cspread*1e-15}
 Cw_sel sel vss {wire_ff*cspread*1e-15}
 Cw_seln seln vss {wire_ff*cspread*1e-15}
+Cw_ck_bar ck_bar vss {wire_ff*cspread*1e-15}
+Cw_hold_bar hold_bar vss {wire_ff*cspread*1e-15}
+Cw_hold hold vss {wire_ff*cspread*1e-15}
+Cw_done_bar done_bar vss {wire_ff*cspread*1e-15}
+Cw_done done vss {wire_ff*cspread*1e-15}
 Cw_fb_bar fb_bar vss {wire_ff*cspread*1e-15}
 Cw_fb fb vss {wire_ff*cspread*1e-15}
 Cw_gate_bar gate_bar vss {wire_ff*cspread*1e-15}

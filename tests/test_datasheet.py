@@ -37,3 +37,30 @@ def test_a_garbled_value_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nquad,tt,abc,deg,configured\n")
     with pytest.raises(ValueError):
         datasheet.read_values(path)
+
+
+WIRE_SPECS = [
+    {"name": "quad", "figure": "quad.phase_err_deg", "max": 5, "unit": "deg"},
+    {"name": "quad_w2", "figure": "quad.phase_err_deg", "max": 5, "unit": "deg"},
+    {"name": "start", "figure": "ring_start.t_start_ns", "max": 10, "unit": "ns"},
+    {"name": "start_w2", "figure": "ring_start.t_start_ns", "max": 10, "unit": "ns"},
+]
+
+
+def test_wire_table_compares_the_same_corners_in_either_order():
+    for order in ([("tt", 3.0), ("ss", 4.0)], [("ss", 4.0), ("tt", 3.0)]):
+        values = {"quad": order + [("ff", 1.0)], "quad_w2": [("tt wire_ff=0.3", 2.0), ("ss wire_ff=0.3", 4.5)]}
+        line = next(row for row in datasheet.wire_table(WIRE_SPECS, values, "run 1").splitlines()
+                    if row.startswith("| quad "))
+        assert "| +1 | +0.5 | -0.5 | run 1 |" in line
+
+
+def test_wire_table_says_when_the_corners_differ():
+    values = {"start": [("tt", 1.0)], "start_w2": [("ss wire_ff=0.3", 1.0)]}
+    text = datasheet.wire_table(WIRE_SPECS, values, "run 1")
+    assert "| start | ≤ 10 ns | not measured at the same corners |" in text
+
+
+def test_a_doubled_row_without_its_single_row_fails():
+    with pytest.raises(ValueError):
+        datasheet.wire_table(WIRE_SPECS[1:2], {}, "run 1")

@@ -155,3 +155,91 @@ def test_windows_refuses_a_node_edge_outside_or_doubled():
 
 def test_windows_ignores_windows_before_the_start():
     assert divider.windows(*window_case(), 0.5, 9.2e-9) == []
+
+
+# first fb after the restart
+
+def first_case(windows, fb_pulses, period=250e-12):
+    """sel windows as (opening, node edge or None), fb pulses as (start, height), on a 0 to 1 V scale."""
+    time = np.arange(8.5e-9, 10.5e-9, 0.5e-12)
+    sel = edges(time, [opening for opening, _ in windows], 126e-12)
+    node = edges(time, [edge for _, edge in windows if edge is not None], 20e-12)
+    fb = np.zeros_like(time)
+    for start, height in fb_pulses:
+        fb = np.maximum(fb, height * edges(time, [start], period / 2))
+    return time, sel, node, fb
+
+
+def test_first_pulse_full_height_and_lag():
+    time, sel, node, fb = first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 1.0)])
+    found = divider.first_pulse(time, sel, node, fb, 0.5, 8.6e-9, 250e-12)
+    assert found["height"] == pytest.approx(1.0)
+    assert found["lag"] * 1e12 == pytest.approx(37.0, abs=0.1)
+    assert found["open"] == pytest.approx(9.0e-9, abs=1e-12)
+    assert found["after_open"] * 1e12 == pytest.approx(97.0, abs=0.1)
+
+
+def test_first_pulse_runt_has_its_height_and_no_lag():
+    time, sel, node, fb = first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 0.33)])
+    found = divider.first_pulse(time, sel, node, fb, 0.5, 8.6e-9, 250e-12)
+    assert found["height"] == pytest.approx(0.33)
+    assert math.isnan(found["lag"])
+    assert math.isnan(found["after_open"])
+
+
+def test_first_pulse_without_the_node_edge_has_no_lag():
+    time, sel, node, fb = first_case([(9.0e-9, None)], [(9.097e-9, 1.0)])
+    found = divider.first_pulse(time, sel, node, fb, 0.5, 8.6e-9, 250e-12)
+    assert found["height"] == pytest.approx(1.0)
+    assert math.isnan(found["lag"])
+
+
+def test_first_pulse_reads_the_node_edge_after_an_early_close():
+    time, sel, node, fb = first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 1.0)])
+    early_close = edges(time, [9.0e-9], 50e-12)
+    found = divider.first_pulse(time, early_close, node, fb, 0.5, 8.6e-9, 250e-12)
+    assert found["lag"] * 1e12 == pytest.approx(37.0, abs=0.1)
+
+
+def test_first_pulse_takes_no_node_edge_past_half_a_period():
+    time, sel, node, fb = first_case([(9.0e-9, 9.2e-9)], [(9.237e-9, 1.0)])
+    found = divider.first_pulse(time, sel, node, fb, 0.5, 8.6e-9, 250e-12)
+    assert math.isnan(found["lag"])
+    assert found["after_open"] * 1e12 == pytest.approx(237.0, abs=0.1)
+
+
+def test_first_pulse_takes_the_first_window_in_either_order():
+    windows = [(9.0e-9, 9.06e-9), (9.6e-9, 9.66e-9)]
+    runt_first = first_case(windows, [(9.097e-9, 0.3), (9.697e-9, 1.0)])
+    full_first = first_case(windows, [(9.097e-9, 1.0), (9.697e-9, 0.3)])
+    assert divider.first_pulse(*runt_first, 0.5, 8.6e-9, 250e-12)["height"] == pytest.approx(0.3)
+    assert divider.first_pulse(*full_first, 0.5, 8.6e-9, 250e-12)["height"] == pytest.approx(1.0)
+    assert divider.first_pulse(*runt_first, 0.5, 9.3e-9, 250e-12)["height"] == pytest.approx(1.0)
+
+
+def test_first_pulse_ignores_fb_a_period_after_the_opening():
+    time, sel, node, fb = first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 0.2), (9.3e-9, 1.0)])
+    assert divider.first_pulse(time, sel, node, fb, 0.5, 8.6e-9, 250e-12)["height"] == pytest.approx(0.2)
+
+
+def test_first_pulse_refuses_a_missing_window_or_a_short_run():
+    time, sel, node, fb = first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 1.0)])
+    with pytest.raises(MeasureError):
+        divider.first_pulse(time, sel, node, fb, 0.5, 9.5e-9, 250e-12)
+    cut = time < 9.2e-9
+    with pytest.raises(MeasureError):
+        divider.first_pulse(time[cut], sel[cut], node[cut], fb[cut], 0.5, 8.6e-9, 250e-12)
+
+
+@pytest.mark.parametrize("period", [0.0, -250e-12, math.nan, None, "T"])
+def test_first_pulse_refuses_a_garbled_period(period):
+    with pytest.raises(MeasureError):
+        divider.first_pulse(*first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 1.0)]), 0.5, 8.6e-9, period)
+
+
+def test_first_pulse_refuses_unpaired_samples():
+    time, sel, node, fb = first_case([(9.0e-9, 9.06e-9)], [(9.097e-9, 1.0)])
+    with pytest.raises(MeasureError):
+        divider.first_pulse(time, sel[:-5], node, fb, 0.5, 8.6e-9, 250e-12)
+    with pytest.raises(MeasureError):
+        divider.first_pulse(time, sel, node, fb[:-5], 0.5, 8.6e-9, 250e-12)

@@ -162,3 +162,116 @@ def test_calibration_with_two_steps_in_time_fails():
 def test_a_step_off_the_low_phase_fails():
     with pytest.raises(MeasureError):
         loop.step_cycle_of(144e-9 + 0.5e-9)
+
+
+# settling run
+
+def test_settling_run_figures():
+    wave = waveform()
+    wave["v(xdut.vctrl)"] = np.full_like(wave["time"], 0.334)
+    result = loop.analyse_settle(SETUP, wave, STEP_CYCLE)
+    assert result["lock_pp_ps"] == pytest.approx(0.8, abs=0.02)
+    assert result["start_err_ps"] == pytest.approx(60.0, abs=0.05)
+    assert result["vctrl_v"] == pytest.approx(0.334)
+    assert result["after"][0] == pytest.approx(-20e-12, abs=0.05e-12)
+
+
+def test_settling_run_without_feedback_fails():
+    wave = waveform(drop_fb_cycle=STEP_CYCLE - 5)
+    wave["v(xdut.vctrl)"] = np.full_like(wave["time"], 0.334)
+    with pytest.raises(MeasureError):
+        loop.analyse_settle(SETUP, wave, STEP_CYCLE)
+
+
+def test_trim_bits_are_sign_and_magnitude():
+    assert loop.trim_bits(-5) == {"trim5": 1, "trim4": 0, "trim3": 0, "trim2": 1, "trim1": 0, "trim0": 1}
+    assert loop.trim_bits(18) == {"trim5": 0, "trim4": 1, "trim3": 0, "trim2": 0, "trim1": 1, "trim0": 0}
+    for bad in (32, -32, 1.5, True):
+        with pytest.raises(ValueError):
+            loop.trim_bits(bad)
+
+
+def test_tuning_table_passes_through_the_points():
+    voltages = (0.15, 0.25, 0.35, 0.45, 0.55)
+    frequencies = [2e9 * np.exp(3.0 * (v - 0.15)) for v in voltages]
+    text, curve = loop.tuning_subckt(voltages, frequencies, 0.7)
+    vctrl = loop.vctrl_for(curve, 0.0)
+    numbers = [float(word) for word in text.replace("(", " ").replace(")", " ").replace(",", " ").split()
+               if word.replace(".", "", 1).isdigit()]
+    table = dict(zip(numbers[0::2], numbers[1::2]))
+    assert table[0.25] == pytest.approx(frequencies[1] / 1e9, rel=1e-5)
+    assert table[0.55] == pytest.approx(frequencies[4] / 1e9, rel=1e-5)
+    assert min(table) == 0.0 and max(table) == pytest.approx(0.7)
+    assert vctrl == pytest.approx(0.15 + np.log(4e9 / 2e9) / 3.0, abs=1e-6)
+
+
+def test_tuning_table_needs_positive_points():
+    with pytest.raises(MeasureError):
+        loop.tuning_subckt((0.15, 0.55), (2e9, -1.0), 0.7)
+
+
+# ten cycles on transistors
+
+def cycles_wave(errors, gain_v_per_s=5e7, extra_edge_cycle=None):
+    """Ten compared cycles after the restart: fb off by `errors`, vctrl stepping by gain x error at each edge."""
+    stop = loop.cycle_time(loop.INJ_CYCLE + 2 + len(errors)) - loop.T_REF / 4
+    time = np.arange(0.0, stop, 1e-12)
+    ref_rises = [loop.cycle_time(cycle) for cycle in range(int(stop / loop.T_REF) + 1)
+                 if loop.cycle_time(cycle) < stop - 1e-9]
+    first = loop.INJ_CYCLE + 2
+    fb_rises = [loop.cycle_time(first + k) + error for k, error in enumerate(errors)]
+
+    vctrl = np.full_like(time, 0.33)
+    for k, error in enumerate(errors):
+        vctrl[time > loop.cycle_time(first + k) + 0.2e-9] += gain_v_per_s * error
+
+    period = loop.T_REF / loop.N
+    ck0_rises = []
+    for cycle, start in enumerate(ref_rises):
+        ck0_rises += [start + 50e-12 + period * step + (2e-12 if step == 0 else 0.0) for step in range(loop.N)]
+        if cycle == extra_edge_cycle:
+            ck0_rises.append(start + 50e-12 + period / 2)
+    ck0_rises = sorted(rise for rise in ck0_rises if 0 < rise < stop - 1e-9)
+    return {"time": time, "v(xdut.ref)": square(time, ref_rises, loop.T_REF / 2),
+            "v(xdut.fb)": square(time, fb_rises, 80e-12), "v(ck0)": square(time, ck0_rises, 100e-12),
+            "v(xdut.vctrl)": vctrl, "i(vdd)": np.full_like(time, -2e-3)}
+
+
+ERRORS = [12e-12 * 0.7 ** k for k in range(loop.CYCLES)]
+
+
+def test_cycles_show_the_count_and_the_correction():
+    result = loop.analyse_cycles(SETUP, cycles_wave(ERRORS))
+    assert result["slips"] == 0
+    assert result["first_ps"] == pytest.approx(12.0, abs=0.05)
+    assert result["correction_mv_per_ps"] == pytest.approx(0.05, rel=0.02)
+    assert result["wrong_sign"] == 0
+    assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert result["inj_err_ps"] == pytest.approx(2.0 * loop.N / (loop.N - 1) + 0.0, abs=0.3)
+
+
+def test_cycles_with_a_pump_of_the_wrong_sign():
+    result = loop.analyse_cycles(SETUP, cycles_wave(ERRORS, gain_v_per_s=-5e7))
+    assert result["correction_mv_per_ps"] == pytest.approx(-0.05, rel=0.02)
+    assert result["wrong_sign"] == result["telling"]
+
+
+def test_cycles_with_a_slip_give_no_injected_cycle():
+    result = loop.analyse_cycles(SETUP, cycles_wave(ERRORS, extra_edge_cycle=loop.INJ_CYCLE + 4))
+    assert result["slips"] == 1
+    assert "inj_err_ps" not in result and "power_mw" not in result
+
+
+def test_cycles_with_a_missing_fb_still_count():
+    wave = cycles_wave(ERRORS)
+    late = wave["time"] > loop.cycle_time(loop.INJ_CYCLE + 2) + 0.5e-9
+    wave["v(xdut.fb)"] = np.where(late, wave["v(xdut.fb)"], 0.0)
+    result = loop.analyse_cycles(SETUP, wave)
+    assert result["missing_fb"] == 1
+    assert result["slips"] == 0
+    assert result["first_ps"] == pytest.approx(12.0 * 0.7, abs=0.05)
+
+
+def test_cycles_cut_short_fail():
+    with pytest.raises(MeasureError):
+        loop.analyse_cycles(SETUP, cycles_wave(ERRORS[:6]))

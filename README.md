@@ -43,7 +43,9 @@ outside it.
 | Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.35 ns (0.39 ns with doubled wires) | schematic, start-up bench, sign-off run |
 | Quadrature error at 4 GHz, eight seeds | ≤ 5° | 8.9° (tt), not met | schematic, quadrature bench, sign-off run |
 | Duty error at 4 GHz, eight seeds | ≤ 2 % | 2.01 % (ss), not met; 1.86 to 1.95 % with doubled wires | schematic, quadrature bench, sign-off run |
-| Lock at tt, N = 16 | ≤ 1 ps | not locked: vctrl ran to the rail | schematic, `make lock` (outside CI), seed 21 |
+| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.000 (tt), 0.004 (ff), 0.054 (tt, doubled wires), 3.6 ps (ss), not met at ss | settling run of the loop bench (transistor detector, pump and filter, behavioural oscillator fitted at the corner), seed 21, run outside CI before the sign-off run |
+| Model against the settling run, 20 ps step | ≤ 20 % | 15.0 (tt), 12.9 (ff), 45.5 % (ss), not met at ss | loop bench, same runs |
+| Ten cycles on transistors: slips, power at tt | 0, ≤ 6 mW | 0 at every corner, 0.30 mW | whole transistor deck, loop bench, runs started from the fitted ring's 4 GHz vctrl |
 | Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.57 µs (ss) | model and RTL, model bench, sign-off run |
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench, sign-off run |
 | Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.8 (ss) to 41.9 MHz (ff), not met at tt and ff | model, model bench, sign-off run |
@@ -52,14 +54,16 @@ outside it.
 | Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.358 ns, 0.018 ns, 0 | routed logic, flow bench |
 | Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 6.4 ps (tt), 6.8 ps (ss), not met; ff stopped | schematic, mux and sampler bench |
 
-The loop does not lock yet. The repairs of the first loop's review are in: the pump's up and down currents
-match within 11 % over eight seeds (the worst static error is a fifth of the trim range), the select window is
-centred on the replaced edge at the ring node with T/5 on either side at every corner, bb samples the ring node
-and refp at the live mux, and each output buffer switches at its ring pair's crossings. In the whole loop the
-divider's first fb after its restart was a runt, so the detector paired each reference edge with the next
-cycle's fb and vctrl ran to the rail (`doc/img/lock_tt.png`; the design notes give the details). The whole loop
-now takes 85 minutes at tt, so it runs in `make lock`, outside CI, until the specification's two shorter runs
-exist. `signoff/pending` lists every open row with its reason, and `doc/datasheet.md` holds every row.
+The whole loop takes over an hour a corner, so the loop bench runs the specification's two shorter runs at
+every corner in CI. The settling run keeps the transistor reference buffer, detector, pump and filter around a
+behavioural oscillator and divider fitted to their own decks at the corner, and locks at tt, ff and with doubled
+wires (`doc/img/settle_tt.png`). At ss it is still pulling in when the held cycles begin, because the pump drives
+vctrl up for about 40 reference cycles after it is enabled, whatever the error. The same drift dominates the ten
+cycles on transistors, which count 16 output cycles in every reference cycle but do not yet show the pump's
+correction. The loop model, fitted to the same corner's block decks, follows the settling run's response to a
+20 ps step within 15 % at tt and ff. The divider's first fb after its restart, which stopped the first whole
+loop, is now a full pulse at every corner (row first_fb). `signoff/pending` lists every open row with its reason,
+and `doc/datasheet.md` holds every row.
 
 ## Tools
 
@@ -73,8 +77,10 @@ means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the typical lock on transistors (85 minutes) and writes `doc/img/lock_tt.png` |
+| `make` | Runs the whole loop on transistors at tt (over an hour) and writes `doc/img/lock_tt.png` |
 | `make lock_step` | The same with the 20 ps reference step and 16 cycles after it |
+| `make loop CORNER=ss` | The loop bench's two shorter runs at one corner, as CI runs them |
+| `make crossings` | Each block's shortest bench at the four crossing corners, outside CI |
 | `make test` | The unit tests, then `signoff run signoff/mist_quad.toml` whole (what CI runs) |
 | `make presets` | The model bench at tt, ss and ff, and the loop's preset codes from its band search (`bench/presets.json`) |
 | `make latch_sweep` | The start-up bench at every corner for latch ratios 1 to 4 |

@@ -17,15 +17,16 @@ the README (ring bench) and the design notes.
 
 ## Divider
 
-The divider (`ip/divider.sp`, 204 transistors) makes the select window, the fb edge and fb_slow. It reads
+The divider (`ip/divider.sp`, 226 transistors) makes the select window, the fb edge and fb_slow. It reads
 the stage 1 pair (s1p, s1n) directly through its own crossing latch, and counts on the buffered s4n (`ck`) and
 s2p (`ck_count`). A TSPC flip-flop on ck_count divides by 2, and four TSPC flip-flops on that output form a
 Johnson counter for 6, 7 or 8 as set by nsel. Its feedback corrects any illegal state within a few cycles in
 every mode, so the counter needs no power-on reset. The register `gate` is loaded in the last ring cycle of N.
 The window is the high phase of the stage 1 pair in that cycle, 3T/8 before to T/8 after the replaced edge,
 and a slowed closing pull-up (one 80 nm fin) stretches it to about half a period. sel has one inverter stage
-and seln two. fb is ck AND not ck_count AND the window enable, so it pulses about T/4 and never while the
-window is forced.
+and seln two. fb is ck AND a request set by the window enable while ck is low and cleared after one ck high
+phase, so it pulses about T/2, ends on ck's fall and never pulses while the window is forced. If an early
+reference swallows the ring's own edge in a window, the request waits and fb comes on the next s4n edge.
 
 An early reference clamped at the window's opening holds the mux output high until the close, and the mux
 then hands back to a ring node that has already fallen. The reset therefore lands half a period before the

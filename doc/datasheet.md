@@ -52,9 +52,23 @@ open items in the project (`signoff/pending`) gives each one's reason.
 In that run two of the nine ring-bench points with doubled wire loads (ff at -40 and 25 °C) did not finish in
 the bench's 20 minutes next to the other benches, so rows range_cover_w2 and range_overlap_w2 have no figure
 there; the other seven points give a worst cover of 8.5 % (ss, 105 °C) and a worst overlap of 99.06 %. The
-bench now has 45 minutes. The loop rows are not measured in CI, because the whole loop takes 85 minutes at tt.
-Its run outside CI (`make lock`) did not lock: the divider's first fb after the restart was a runt, and vctrl
-ran to the rail (design notes, section Loop).
+bench now has 45 minutes. The loop rows were not measured in that run. The loop bench now runs the
+specification's two shorter runs at every corner; its runs outside CI just before the next sign-off run
+(`python -m bench.loop --corner C`, seed 21, schematic) gave the figures below. The settling run has the
+transistor reference buffer, detector, pump and filter around the behavioural oscillator, and the ten cycles
+run the whole transistor deck.
+
+| Figure | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| lock_pp_ps (settling run) | 0.000 | 3.575, not met | 0.004 | 0.054 |
+| start_err_ps (settling run) | 58.5 | 41.8 | 52.9 | 59.5 |
+| model_err_pct (settling run and model) | 15.0 | 45.5, not met | 12.9 | 10.3 |
+| calibrated trim (settling run, 20 decisions) | -20 | -20 | -20 | -7 |
+| slips (ten cycles) | 0 | 0 | 0 | 0 |
+| power_mw (ten cycles) | 0.30 | 0.22 | 0.44 | 0.32 |
+
+The slips and power come from ten-cycle runs started at the fitted ring's 4 GHz vctrl with trim 0; the bench's
+own ten cycles start from the settling run's vctrl and trim, and were still running when this was written.
 
 ## Pins
 
@@ -100,10 +114,26 @@ ratio latched the ring in any way.
 
 ## Doubled wire loads
 
-The `_w2` rows run with 0.30 fF on every local net. The table of how each margin moves is not built yet.
+The `_w2` rows run with 0.30 fF on every local net, which stands in for the layout that the kit can't draw.
+The table gives each row's worst margin at the corners where both loads ran, and how far it moves.
+
+<!-- wire loads: written by bench/datasheet.py from the sign-off run's values -->
+| Row | Limit | Margin, 0.15 fF | Margin, 0.30 fF | Change | Run |
+|---|---|---|---|---|---|
+| range_cover | ≥ 0 % | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| range_overlap | ≥ 10 % | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| start | ≤ 10 ns | +9.65 | +9.61 | -0.0413 | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| quad | ≤ 5 deg | -3.86 | -2.84 | +1.02 | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| duty | ≤ 2 % | -0.008 | +0.052 | +0.06 | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| lock | ≤ 1 ps | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| inj | ≤ 5 ps | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| power | ≤ 6 mW | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| jitter | ≤ 4 ps | +2.49 | +2.87 | +0.382 | sign-off run of commit 33bdb95 (CI on a clean clone) |
+<!-- end of wire loads -->
 
 ## Plots
 
 - `doc/img/tuning_tt.png`: tuning curves at tt (ring bench).
-- `doc/img/lock_tt.png`: vctrl and the per-cycle error of the typical lock (loop bench).
+- `doc/img/lock_tt.png`: vctrl and the per-cycle error of the whole loop at tt (`make lock`, did not lock).
+- `doc/img/settle_tt.png`: vctrl and the per-cycle error of the settling run at tt (loop bench).
 - `doc/img/logic_routed.png`: the routed control logic (flow bench).

@@ -57,6 +57,21 @@ long. In the window cycle s4n rises about 6 ps early, because the live mux takes
 sel is high. The divider bench failed its operating point at ss (trouble at vssr) even from a supply ramp,
 and starts with `uic`.
 
+### The first fb after the restart was cut by ck_count
+
+fb was ck AND not ck_count AND the window enable, so it ended when s2p rose, about T/4 after s4n. In the
+first window after the restart the ring runs a few percent off, and the reference reaches the mux before the
+ring's own edge and is injected at once. The injected edge brings s2p, and so ck_count, forward by as much,
+which cut fb to 0.20 V with the reference 75 ps early (N = 16, tt). With the reference ahead of the window's
+opening (about 100 ps early at N = 16), the injected edge reaches s3 before s4n has finished rising, so the
+ring's own edge is swallowed and ck does not rise in that window at all. This is the runt that stopped the
+whole loop. fb is now ck AND hold. hold is set by the window enable while ck is low and cleared after one ck
+high phase has passed with it, so fb ends on ck's fall. When the edge is swallowed, fb waits for the next s4n
+edge, 100 to 300 ps after the opening, which keeps the detector's pairing but marks a later edge. The divider
+bench runs the restart with the ring 1 % and 2.5 % slow and prints first_fb_pct (99.9, 100 and 100 % at tt,
+ss and ff, nominal devices; row first_fb). A plain latch without the done stage mended the 1 % case but still
+gave no fb at 2.5 % slow. The bench now takes 17 to 20 minutes a corner, against 8.5 before.
+
 ### fb_slow lost its state at ff and 105 C
 
 The first fb_slow used TSPC flip-flops. With a slow ring their stage outputs float for 8 ns or more, and at ff
@@ -115,6 +130,24 @@ this run both the reference buffer and the bench were new: the seeds after the f
 seed's ring period, three at a time, where before each seed started from the one before it. Which of the two
 broke the offset map at ff is not known yet.
 
+### A replica reference buffer for the mux (branch refbuf-replica)
+
+With the top level's dummy buffers added to the mux deck, the fixed reference buffer gave skews of -2.4 and
+-7.6 ps on seeds 1 and 4 at tt, about +5 ps at ss, and the bench stopped at ff. The stop was in the bench:
+each later search run used offsets a few tenths of a ps apart and alternating in sign, so a fit on that run
+alone could not tell the gain from the intercept, and seed 7 fitted -0.59 ps per commanded ps. Only the first,
+wide run now fits the gain, and later runs refit the intercept. Two copies of ring_stage on vctrl and the band
+code then gave refp and refn the ring's own shape, with a mean skew of -0.6 ps at tt and +0.1 ps at ss, but the
+spread stayed, because the ring's mismatch sets the lag of s4p behind s4n (2 to 13 ps between seeds) and the
+sampler sees s4n alone. Splitting the replica's devices and giving each replica pair the top level's loads
+left the injected edge early (residual -0.3 to -6.5 ps over seven seeds). A third replica stage, so that the
+second sees ring-shaped inputs, and a 3-fin load on refn brought row mux_residual to 3.96 ps at tt (eight
+seeds), with the finished seeds inside 4.5 ps at ss (six) and ff (seven). ref now comes through a copy of the
+divider's fb gate, so it lags refp by about 48 ps as fb lags s4n. The buffer draws about 14 uW at tt. The change
+needs new refbuf ports (vctrl and the band code) in the top level, the loop's decks and the jitter estimate's
+reference deck, none of which were changed or rerun, so it is kept on the branch refbuf-replica and main keeps
+the fixed buffer. The mux deck's ring ran at 3.75 to 3.86 GHz rather than 4.0 GHz at the bench's vctrl.
+
 ## Loop
 
 ### The first whole loop did not lock: a limit cycle beyond the select window
@@ -163,6 +196,54 @@ restart must be a full pulse (its enable rises too close to ck there), or the de
 one cycle later. The divider bench checks one fb per window in a free-running ring and does not look at the
 pulse's height in the first window, so it missed this.
 
+### The loop bench runs the specification's two shorter runs
+
+The whole loop takes over an hour a corner, so the loop bench now runs the two shorter runs in its place, and
+the whole loop stays in `make lock`. The settling run keeps the transistor reference buffer, detector, pump and
+filter and replaces the ring, its mux and the divider with a behavioural oscillator (`bench/behavioural/`). Its
+tuning is the ring's own deck in the preset band at the run's corner, and its fb delay and window reach come
+from the divider's deck at the same corner, so nothing in it is a hand estimate. It starts with vctrl set where
+the fitted ring misses the first edge by 50 ps (late at tt and ff, early at ss), calibrates from cycle 24 with
+a decision every two cycles, settles 16 cycles, and holds 16 before the 20 ps step. The loop model, fitted to
+this corner's pump, filter, detector, ring and divider decks, runs the same step for row model_agree. The second run is the whole transistor deck for ten reference cycles,
+started from the settling run's vctrl and trim, and shows the output count, the sign of the pump's correction,
+the injected cycle and the power.
+
+### What the two shorter runs show
+
+The settling runs (loop bench outside CI, seed 21, schematic) lock at tt, ff and tt with doubled wires, with
+0.000, 0.004 and 0.054 ps peak to peak over the held cycles, and the model fitted to the same corner's block
+decks follows their response to the 20 ps step within 15.0, 12.9 and 10.3 %. At ss the pump's drift after cp_en
+lasts about 40 cycles, the error reaches -525 ps, and the loop is still pulling in when the held cycles begin
+(3.6 ps, and 45.5 % against the model). The calibration, from cycle 24, runs during that pull-in at ss and ends
+on its 20th decision at -20 at tt, ss and ff without a reversal, so its search is cut short (review case V6).
+The ten transistor cycles count 16 output cycles in every reference cycle at every corner, but the same drift
+makes vctrl rise in every cycle while fb comes 150 to 330 ps early, so they show no correction of the right
+sign yet. The transistor ring at the fitted ring's 4 GHz vctrl runs about 3.7 % fast at tt; the fit's deck
+has the top level's loads but not its mismatch draws or its pump and filter on vctrl.
+
+### The behavioural oscillator's first versions
+
+Three faults showed in a small check deck (the oscillator alone with a fixed frequency input) before the
+oscillator went into the loop. ngspice pastes a parameter into a B-source expression as text, so
+`1e-12/{5*tau}` became `1e-12/5*(2e-13)`; every such divisor is now a parameter of its own. The integrator
+that had just run was reset at the falling reference edge before the turn flag had flipped, so the two
+integrators started half a cycle late; an integrator is now reset only when the next turn agrees. With a
+0.2 ps reset time constant, trap rang and gear stopped with "Timestep too small" on the reference input; the
+time constant is now 10 ps, which the two-nanosecond low phase allows. At a 5 ps step the oscillator's fb
+lands 0.6 ps early, the same in every cycle, against 0.04 ps at 2 ps. At 5 ps the settling run also stopped
+with "Timestep too small" on the reference input at tt and ff after 10 to 15 minutes, even with a 100 fF pad
+on it, so it runs at 2 ps (1 ps on a retry), which costs about 16 CPU-seconds a reference cycle.
+
+### The pump drives vctrl up for about 16 cycles after release
+
+In the first settling runs at tt the detector's pulses were right (DN wider while fb came early), yet vctrl
+rose by 1.9 mV every reference cycle for 16 cycles after cp_en, as if about 0.47 uA flowed into the filter
+whatever the error, and only then turned. The loop pulled in once that had passed, about 30 cycles after
+release. The pump's block bench measures it in steady state and never sees its first cycles after enable. This
+is not mended yet, and the replica amplifier's settling (review case V10) is the first suspect. The settling
+run therefore starts its calibration at cycle 24.
+
 ## Model
 
 ### The model's bandwidth is too high at tt and ff
@@ -173,6 +254,15 @@ the steep part of the tuning curve, where Kvco/f is 3.2 to 6.2 /V. The gain coun
 and 0.65 vdd, where the curve is flatter, takes the gain as low and picks code 2 or 3. The fix belongs to the
 bands or the gain count: bands that reach 3 to 4 GHz near vdd/2, or a gain-count tap below the lock point
 (cases C1 and L4).
+
+### The model's ring deck lacked the top level's loads
+
+The model's ring deck carried the four pair buffers and two dummies but not the dummy on the s2 and s4 pairs
+or the sampler's input copies, which the top level and the ring and quadrature benches carry. In band 0 at tt it
+read 4.27 GHz at vctrl 0.35 V, against 3.95 GHz with the loads (`bench/ring_loads.sp`), so the settling run's
+first fit put the transistor loop's start about 160 ps off. The deck now includes the same loads, so the model
+bench's fit, the presets it picks and the loop bench's tuning table all move. bench/presets.json was not
+regenerated after this change.
 
 ### A scaled number inside a B-source expression was misread
 
@@ -229,6 +319,23 @@ of the ring stage, run outside CI), because each stage's delay rests on single i
 in the ring's core, or a quadrature corrector, are the next step. This is the first of the three attempts
 that the specification asks for before the row can be called out of reach.
 
+### Second and third attempts at the quadrature row
+
+Mismatch on one group of devices at a time (quadrature bench at tt, eight seeds) showed the delay inverters as
+the largest share of the ring's spacing error (1.6 degrees rms), then the starving fingers (1.3) and the latch
+(1.1); the mux gave 0.3. The second attempt split each 8-fin delay inverter into eight one-fin instances, each
+latch inverter into instances of 2/ratio fins and the base finger into four one-fin instances, with the total
+widths unchanged. The ring's own error fell from 3.1 to 1.1 degrees rms, and row quad read 4.41, 5.33 and 3.93
+degrees at tt, ss and ff, still a miss at ss. The third attempt drew the base finger as eight one-fin instances
+at 80 nm: row quad read 4.60, 4.99 and 4.52 degrees at tt, ss and ff (4.49 to 4.91 with doubled wires) and
+duty 1.43 to 1.50 % (1.37 to 1.45 % doubled), with the bands 1.6 to 5.3 % higher and range_cover still 45.7 %
+at tt. The ss figure passes by 0.01 degree, and the output buffer's input stage now sets most of the error (up
+to 3.9 degrees in one seed at ss). The stage grows from 28 to 75 devices, the ring from 112 to 300 and the whole
+loop by about 16 %, and the ring and quadrature benches take 1.5 to 2 times as long, which CI's time can't hold
+next to the loop bench this time. The change is kept on the branch quad-attempt and is not on main, so rows
+quad and quad_w2 stay open with the first attempt's figures. The start-up bench, the latch sweep and the loop
+were not rerun with it.
+
 ## Benches
 
 ### Two seed options: ngspice keeps the first
@@ -273,6 +380,37 @@ first reference edge after start-up whenever the select output could switch. Wit
 The loop was therefore closed first with behavioural reference buffer, pump and filter around the transistor
 ring, divider and PFD, and then each of those was swapped for transistors.
 
+## Crossings
+
+Each block's shortest bench ran once outside CI at the four crossings of the specification's ranges
+(`make crossings`, bench/crossings.py; corners ss_cold_high: SS, 0.735 V, -40 C, R and C x1.2;
+ff_hot_low: FF, 0.665 V, 105 C, x0.8; ss_passives_low: SS, 0.665 V, -40 C, x0.8; ff_passives_high: FF,
+0.735 V, 105 C, x1.2). The ring, quadrature, pump and PFD ran on commit e87cb62's circuits, and the divider
+and start-up benches on a copy of that commit, before the divider's new fb gate. The mux ran only at
+ff_hot_low, and on the replica reference buffer that is kept on the branch refbuf-replica. Every figure is
+from the schematic.
+
+| Block (row) | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| ring (range_cover / range_overlap, %) | 52.1 / 99.96 | 34.8 / 98.9 | 52.3 / 99.95 | 27.0 / 99.1 |
+| quad (phase, deg / duty, %) | 9.54, missed / 1.88 | 7.91, missed / 1.92 | 9.34, missed / 2.006, missed | 7.70, missed / 1.86 |
+| cp (pump_trim_room) | 6.79 | 8.44 | 5.91 | 7.39 |
+| pfd (reset overlap, ps; every functional check met) | 41.1 | 35.1 | 41.2 | 35.2 |
+| divider (window_margin, ps) | 8.12 | 7.62 | 6.26 | 6.16 |
+| ring_start (start, ns, bands 0 and 15) | 0.256 | 0.209 | no operating point | 0.186 |
+| refbuf (ref lag behind refp, ps) | 25.6 | 23.8 | 25.1 | 23.9 |
+| mux (mux_residual, ps, replica buffer) | not run | 3.49 | not run | not run |
+
+Quadrature and duty miss at the crossings for the reason they miss at the corners. The start-up deck for
+band 15, seed 42, started from ring_en at ss_passives_low found no operating point ("trouble with node
+xrefbuf.refin_n"): at zero supply every device sits at Vds = 0, SS at -40 C leaves such nodes with almost no
+conductance and the kit adds no gmin. The same deck with `uic` (every node at zero, which is the zero-supply
+state) ran, and the ring started 0.135 ns after ring_en. The start-up bench does not retry with `uic` yet, so
+this case is listed as open. The loop bench now starts every deck with `uic`, because at ss the operating point
+dropped its initial vctrl in the same way. The pump bench takes the nearest corner's reset overlap (47.3 or
+31.5 ps) where the PFD gives 41 and 35 ps at the crossings; the trim room hardly moves, since the static error
+and the trim step both scale with it. The mux ran at one crossing only, because one corner takes 44 minutes.
+
 ## CPU time
 
 Measured on this machine with one thread per ngspice run. Before the repairs of the first loop, the ring
@@ -292,7 +430,7 @@ specification's two shorter runs are built.
 | Bench, one corner | Simulations | CPU time |
 |---|---|---|
 | Pump (eight seeds) | 9 | 4.5 to 6 minutes |
-| Divider (N = 12, 14, 16) | 4 to 6 | 9 to 15 minutes wall on the shared machine |
+| Divider (N = 12, 14, 16, and six restarts) | 11 to 13 | 17 to 20 minutes wall on the shared machine |
 | Mux and sampler (eight seeds, three decks at once) | 24 | 26 minutes at tt |
 | Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
 | Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | 25 minutes wall with two decks at once |
