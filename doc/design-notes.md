@@ -424,8 +424,8 @@ machine it ran at 24 to 29 CPU-seconds a simulated nanosecond, so even the short
 cycles (calibration from cycle 12, 28 settling cycles after release, 16 held cycles, no reference step) takes
 75 to 90 minutes at tt. That is far past the 30 minutes a corner that the specification allows for the whole
 loop, and CI could not hold it next to the other benches. The whole loop therefore runs in `make lock` (and
-with the 20 ps step in `make lock_step`), its result is recorded below, and the loop rows stay open until the
-specification's two shorter runs are built.
+with the 20 ps step in `make lock_step`), and the loop bench runs the specification's two shorter runs in
+its place.
 
 | Bench, one corner | Simulations | CPU time |
 |---|---|---|
@@ -434,6 +434,7 @@ specification's two shorter runs are built.
 | Mux and sampler (eight seeds, three decks at once) | 24 | 26 minutes at tt |
 | Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
 | Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | 25 minutes wall with two decks at once |
+| Loop (ring and divider decks, settling run at 2 ps, pump, filter and PFD decks, ten transistor cycles) | 7 | about 30 minutes for the settling run and 25 to 30 for the ten cycles, a corner |
 | Model (fit, nine cold starts) | about 30 | 17.6 to 27.6 minutes, plus 4 to 6 for the jitter estimate at ss |
 | Flow (routed logic) | | 3.8 to 4.7 minutes wall |
 | Logic (RTL cases) | | 14 seconds |
