@@ -374,13 +374,18 @@ def two_runs(setup, preset):
     tuning, curve = tuning_subckt(voltages, frequencies, setup.vdd)
     timing = divider_timing(setup, preset["band"], vctrl_for(curve, 0.0))
     start = vctrl_for(curve, START_SIGN.get(setup.corner, 1) * START_ERROR_PS * 1e-12)
-    cal, settle = run_settle(setup, preset, tuning, timing, start)
+
+    # The behavioural loop locks where the fitted ring runs at N f_ref, so the ten cycles start there and
+    # run beside the settling run to halve the bench's time. Their trim stays at zero, because the
+    # calibration's code is known only when the settling run ends.
+    (cal, settle), cycles = common.run_pool(
+        [(run_settle, (setup, preset, tuning, timing, start)),
+         (run_cycles, (setup, preset, vctrl_for(curve, 0.0), 0))], workers=2)
     transistor = np.concatenate([settle["before"], settle["after"]]) * 1e12
     modelled = model_step(model_params(setup, voltages, frequencies, timing), preset, cal["trim"])
     model_err = measure.step_response_error(transistor, modelled, HOLD_CYCLES)
     np.savetxt(setup.folder / "step_errors.txt", np.column_stack([transistor, modelled]),
                header="16 cycles before and 16 after the 20 ps step: settling run (ps), model (ps)")
-    cycles = run_cycles(setup, preset, settle["vctrl_v"], cal["trim"])
     np.savetxt(setup.folder / "pd_errors_settle.txt", np.column_stack([settle["used"], settle["errors"]]),
                header="settling run: reference edge (s), phase-detector error (s)")
     if "change" in cycles:

@@ -67,8 +67,8 @@ run the whole transistor deck.
 | slips (ten cycles) | 0 | 0 | 0 | 0 |
 | power_mw (ten cycles) | 0.30 | 0.22 | 0.44 | 0.32 |
 
-The slips and power come from ten-cycle runs started at the fitted ring's 4 GHz vctrl with trim 0; the bench's
-own ten cycles start from the settling run's vctrl and trim, and were still running when this was written.
+The slips and power come from ten-cycle runs started at the fitted ring's 4 GHz vctrl with trim 0, as the
+bench now runs them beside the settling run.
 
 ## Pins
 

@@ -206,7 +206,9 @@ from the divider's deck at the same corner, so nothing in it is a hand estimate.
 the fitted ring misses the first edge by 50 ps (late at tt and ff, early at ss), calibrates from cycle 24 with
 a decision every two cycles, settles 16 cycles, and holds 16 before the 20 ps step. The loop model, fitted to
 this corner's pump, filter, detector, ring and divider decks, runs the same step for row model_agree. The second run is the whole transistor deck for ten reference cycles,
-started from the settling run's vctrl and trim, and shows the output count, the sign of the pump's correction,
+started at the fitted ring's 4 GHz vctrl, where the settling run locks, and run beside the settling run with
+trim at zero so that the bench takes about 40 minutes rather than 70 (its doubled-wire point starts late in
+CI). It shows the output count, the sign of the pump's correction,
 the injected cycle and the power.
 
 ### What the two shorter runs show
