@@ -364,7 +364,7 @@ def run_cycles(setup, preset, vctrl, trim):
     log = spice.run_ngspice(deck(setup, folder, preset, 0, extra=extra, **overrides), folder, "loop")
     cal = calibration(log)
     if cal["trim"] != trim:
-        raise measure.MeasureError(f"the transistor run held trim {cal['trim']}, not the settled {trim}")
+        raise measure.MeasureError(f"the transistor run held trim {cal['trim']}, not the {trim} it was given")
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
     return analyse_cycles(setup, wave)
 
