@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -118,3 +119,133 @@ def test_deck_fills_with_its_params():
 def test_overlap_for_every_corner():
     assert set(cp.OVERLAP_PS) == {"tt", "ss", "ff"}
     assert cp.OVERLAP_PS["ss"] > cp.OVERLAP_PS["tt"] > cp.OVERLAP_PS["ff"]
+
+
+# charge of each reference cycle
+
+def test_cycle_charges_known_answer():
+    # 15 uA for 40 ps in every 4 ns cycle: 0.6 fC a cycle, three whole cycles from 0.3 ns
+    time = [0.0]
+    current = [0.0]
+    for cycle in range(3):
+        start = 0.3e-9 + 4e-9 * cycle + 1e-9
+        time += [start, start + 1e-12, start + 40e-12, start + 41e-12]
+        current += [0.0, 15e-6, 15e-6, 0.0]
+    time.append(12.5e-9)
+    current.append(0.0)
+    starts, charges = cp.cycle_charges(time, current)
+    assert starts == pytest.approx([0.3, 4.3, 8.3])
+    assert charges == pytest.approx([0.6] * 3, rel=0.03)
+
+
+def test_cycle_charges_keeps_sign():
+    time = [0.0, 1e-9, 1.001e-9, 1.04e-9, 1.041e-9, 5e-9]
+    _, charges = cp.cycle_charges(time, [0.0, 0.0, -15e-6, -15e-6, 0.0, 0.0])
+    assert charges[0] == pytest.approx(-0.6, rel=0.03)
+
+
+def test_cycle_charges_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        cp.cycle_charges([0.0, 2e-9], [0.0, 1e-6])
+    with pytest.raises(MeasureError):
+        cp.cycle_charges([0.0, 5e-9, 4e-9], [0.0, 0.0, 0.0])
+    with pytest.raises(MeasureError):
+        cp.cycle_charges([0.0, 5e-9], [0.0, float("nan")])
+    with pytest.raises(MeasureError):
+        cp.cycle_charges([0.0, 5e-9], [0.0])
+
+
+# settling time
+
+def settling(first_ps, tau_cycles, count=100):
+    starts = 0.3 + 4.0 * np.arange(count)
+    return starts, -0.3 + first_ps * np.exp(-np.arange(count) / tau_cycles)
+
+
+def test_settle_time_known_answer():
+    # 100 ps decaying with 5 cycles: inside 0.2 ps once exp(-k/5) < 0.002, so from cycle 32
+    starts, charges = settling(100.0, 5.0)
+    assert cp.settle_time(starts, charges, -0.3, 0.2) == pytest.approx(0.3 + 4.0 * 32)
+    # a twice slower decay takes twice as long
+    starts, charges = settling(100.0, 10.0)
+    assert cp.settle_time(starts, charges, -0.3, 0.2) == pytest.approx(0.3 + 4.0 * 63)
+
+
+def test_settle_time_from_below_and_last_excursion():
+    starts, charges = settling(-100.0, 5.0)
+    assert cp.settle_time(starts, charges, -0.3, 0.2) == pytest.approx(0.3 + 4.0 * 32)
+    charges[50] += 0.5
+    assert cp.settle_time(starts, charges, -0.3, 0.2) == pytest.approx(0.3 + 4.0 * 51)
+
+
+def test_settle_time_already_settled():
+    starts, charges = settling(0.1, 5.0)
+    assert cp.settle_time(starts, charges, -0.3, 0.2) == pytest.approx(0.3)
+
+
+def test_settle_time_never_settling_fails():
+    # a steady drift of 0.05 ps a cycle passes the reference but leaves it within 8 cycles
+    starts = 0.3 + 4.0 * np.arange(100)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, -2.0 + 0.05 * np.arange(100), 0.0, 0.2)
+    # a settled value away from the reference
+    starts, charges = settling(100.0, 5.0)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, charges, 0.3, 0.2)
+    # settling only in the last cycles of the run
+    starts, charges = settling(100.0, 20.0)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, charges, -0.3, 0.2)
+
+
+def test_settle_time_rejects_garbled_input():
+    starts, charges = settling(100.0, 5.0)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, charges[:-1], -0.3, 0.2)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts[::-1], charges, -0.3, 0.2)
+    bad = charges.copy()
+    bad[3] = float("nan")
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, bad, -0.3, 0.2)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, charges, None, 0.2)
+    with pytest.raises(MeasureError):
+        cp.settle_time(starts, charges, -0.3, 0.0)
+    with pytest.raises(MeasureError):
+        cp.settle_time([], [], -0.3, 0.2)
+
+
+def settle_runs(first_fc, reference_fc, count=100):
+    starts = 0.3 + 4.0 * np.arange(count)
+    powerup = reference_fc + first_fc * np.exp(-np.arange(count) / 5.0)
+    return {"powerup": (starts, powerup), "reference": (starts[:10], np.full(10, reference_fc))}
+
+
+def test_settle_figures_known_answer():
+    # 1.5 fC at 15 uA is 100 ps, the reference -0.0045 fC is -0.3 ps, a quarter of a 0.8 ps step is 0.2 ps
+    figures = cp.settle_figures(settle_runs(1.5, -0.0045), 15.0, 0.8, stop_ns=400)
+    assert figures["reference_ps"] == pytest.approx(-0.3)
+    assert figures["tolerance_ps"] == pytest.approx(0.2)
+    assert figures["first_ps"] == pytest.approx(100.0)
+    assert figures["settle_ns"] == pytest.approx(0.3 + 4.0 * 32)
+
+
+def test_settle_figures_short_or_missing_run_fails():
+    with pytest.raises(MeasureError):
+        cp.settle_figures(settle_runs(1.5, -0.0045, count=50), 15.0, 0.8, stop_ns=400)
+    runs = settle_runs(1.5, -0.0045)
+    del runs["reference"]
+    with pytest.raises(KeyError):
+        cp.settle_figures(runs, 15.0, 0.8, stop_ns=400)
+    with pytest.raises(MeasureError):
+        cp.settle_figures(settle_runs(1.5, -0.0045), 15.0, -0.8, stop_ns=400)
+
+
+def test_settle_deck_fills_with_its_params():
+    header = "* corner ss, test\n.option seed=1\n"
+    text = common.fill_deck(cp.SETTLE_TEMPLATE, header, {"overlap": "47.3p", "stop": "400n", "max_step": "50p",
+                                                         "reference_stop": "40.3n"})
+    assert ".param stop=400n" in text
+    assert "7nm_TT.pm" not in text
+    assert "uic" in text

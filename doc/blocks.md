@@ -109,6 +109,15 @@ The reset overlap is the PFD table's (38.0 ps at tt, 47.3 at ss, 31.5 at ff). Th
 is within a fifth of the trim range at every corner, so the calibration has room. Codes 0, 1 and 3 give 7.6,
 10.6 and 20.6 µA at tt. The figures come from `.venv/bin/python -m bench.cp --corner C` on the schematic.
 
+The pump needs time to settle after power-up. The replica amplifier slews bias_n across Ccomp, so for
+the first 100 ns or so the down source is weak and each cycle delivers about 70 to 110 ps of net up charge.
+`bench/cp_settle_tb.sp` ramps the supply in 0.2 ns with every node at zero (uic). The pump runs at code 2 with
+en high, and the filter holds vctrl at the vdd/2 tap, as in the band search. Equal up and down pulses of one
+reset overlap arrive every 4 ns. settle_ns is the start of the cycle after which every cycle's net charge
+stays within a quarter of a trim step of the charge that the same deck gives when started from its operating
+point. The nominal run (no mismatch draws) reads 116 ns at tt and 192 ns at ss. The logic holds cp_en low for
+at least 3.37 µs after reset.
+
 ## Loop filter
 
 C1 is 1 pF to vssr. While preset is high, a pass gate ties vctrl to a 72 kΩ / 72 kΩ divider, and psel adds
