@@ -1,7 +1,4 @@
-"""Jitter estimate at 4 GHz: the ring's kicks and .noise, the reference buffer and the pump, then the MDLL's transfer.
-
-A development entry point. The model bench calls model.jitter.estimate, which runs simulate() below.
-"""
+"""Jitter estimate at 4 GHz: the decks for the ring's kicks and .noise, the reference buffer and the pump."""
 
 import json
 import math
@@ -231,10 +228,9 @@ def isf(setup, wave, kicks, charges, period, single_count):
 
     single = slice(0, single_count)
     order = np.argsort(phases[single])
-    doubled = sensitivity[single_count:]
-    expected = model.periodic_interp(phases[single][order], sensitivity[single][order], phases[single_count:])
-    # Summed over the doubled kicks, so that the interpolation across a narrow lobe of the ISF cancels.
-    linearity = float(abs(np.sum(doubled - expected)) / np.sum(np.abs(expected)))
+    linearity = model.kick_linearity(np.concatenate([phases[single][order], phases[single_count:]]),
+                                     np.concatenate([sensitivity[single][order], sensitivity[single_count:]]),
+                                     single_count)
     if linearity > LINEARITY_LIMIT:
         raise measure.MeasureError(f"doubled kicks move the ring {linearity:.0%} more or less for each coulomb than "
                                    "single ones, so the kicks are not small")
@@ -452,9 +448,8 @@ def reference_noise(setup):
             flicker.setdefault(name, []).append(value**2)
 
     _check_points(white, "reference path")
-    step = REF_OFFSETS[1] - REF_OFFSETS[0]
-    edge_variance = float(np.sum(white) / 2 * step)
-    delay = sum((np.sum(np.sqrt(np.array(rows)), axis=0) * step) ** 2 for rows in flicker.values())
+    edge_variance, delay = model.reference_timing(white, {name: np.array(rows) for name, rows in flicker.items()},
+                                                  REF_OFFSETS[1] - REF_OFFSETS[0])
     k, gamma = model.fit_power_law(frequency, delay, *FLICKER_FIT_BAND)
     return {"ref_edge_variance": edge_variance, "ref_delay_k": k, "ref_delay_gamma": gamma,
             "ref_sensitivity": sensitivity}
@@ -543,13 +538,25 @@ def simulate(setup):
     f_out = point["frequency"]
     capacitance = LOOP_CAPACITANCE_F * _cspread(setup)
     beta = model.loop_beta(point["kvco"], pump["icp"], capacitance, f_out, FREF_HZ)
-    gain = point["kvco"] / FREF_HZ / (f_out * capacitance)
+    gain = model.pump_gain(point["kvco"], capacitance, f_out, FREF_HZ)
     return {
         "band": point["band"], "vctrl": point["vctrl"], "frequency": f_out, "kvco": point["kvco"],
         "isf_linearity": shape["linearity"], "isf_phases": shape["phases"], "isf": shape["isf"],
         **ring, **reference, **pump, "beta": beta, "pump_gain_s_per_c": gain, "fref": FREF_HZ,
         "sims": point["runs"] + 2 + BIAS_POINTS + 1 + len(REF_OFFSETS) + 2 * PUMP_CODES + 1,
     }
+
+
+def estimate(setup):
+    """Integrated random jitter (ps) at 4 GHz, 10 kHz to 125 MHz, at the setup's corner, by source.
+
+    Returns total_ps, ring_ps, ref_ps and pump_ps, and the figures behind them.
+    """
+    from model import jitter as model
+
+    figures = simulate(setup)
+    _, _, result = model.combine(figures)
+    return {**result, "figures": figures}
 
 
 def plot(f, spectra, f_out, output, title):
@@ -578,7 +585,7 @@ def main(argv=None):
     from model import jitter as model
 
     setup = common.setup("jitter", argv, seed=SEED, cells=CELLS)
-    result = model.estimate(setup)
+    result = estimate(setup)
     figures = result["figures"]
     f, spectra, _ = model.combine(figures)
     summary = {name: value for name, value in figures.items() if np.ndim(value) == 0}

@@ -26,10 +26,10 @@ CP_TEMPLATE = common.ROOT / "bench/model_cp_tb.sp"
 LF_TEMPLATE = common.ROOT / "bench/model_lf_tb.sp"
 PFD_TEMPLATE = common.ROOT / "bench/pfd_tb.sp"
 
-# Ring plateaus. The shape bands run vctrl 0.15 and 0.25 V, the two preset taps and 0.55 V, and the
-# others only the taps, where the band search and the gain count read the ring, and take their shape
-# from the fit. Each window starts once the ring has followed its step and ends before the next one.
-# The first allows for start-up, and the low end runs near 1.4 GHz at the slow corner, so it is the longest.
+# Ring plateaus. The model bench runs only the shape bands, at vctrl 0.15 and 0.25 V, the two preset
+# taps and 0.55 V. A deck for any other band runs only the taps (the loop bench's tuning table).
+# Each window starts once the ring has followed its step and ends before the next one. The first
+# allows for start-up, and the low end runs near 1.4 GHz at the slow corner, so it is the longest.
 SHAPE_BANDS = (0, 5, 10, 15)
 RING_STEPS_NS = (4.3, 6.7, 8.5, 9.8)
 RING_STOP_NS = 11.1
@@ -111,14 +111,15 @@ def ring_band(setup, band, first=0):
     return points, attempt, attempt - first + 1
 
 
-def ring_points(setup):
-    """Every band in turn, with the number of decks run and of bands that needed the finer step.
+def ring_points(setup, bands=SHAPE_BANDS):
+    """The shape bands in turn, with the number of decks run and of bands that needed the finer step.
 
-    Once a band has needed the finer step the rest start with it, because at such a corner the coarse
-    attempt mostly fails again and costs a deck each time.
+    The fit takes the other bands across band index from these (model.fit.fit_ring). Once a band has
+    needed the finer step the rest start with it, because at such a corner the coarse attempt mostly
+    fails again and costs a deck each time.
     """
     points, first, decks, fine = [], 0, 0, 0
-    for band in range(16):
+    for band in bands:
         found, first, run = ring_band(setup, band, first)
         points += found
         decks += run
@@ -321,7 +322,6 @@ def main(argv=None):
     spice.emit("window_close_delay_ps", params.window_close_delay_ps)
     spice.emit("capacitance_pf", params.capacitance_f * 1e12)
     spice.emit("cold_start_failures", sum(records[name]["failures"] for name in COLD_STARTS))
-    spice.emit("sims", ring_decks + 3 + len(NS))
     spice.emit("ring_bands_at_1ps", fine)
 
     spice.emit("band_n16", picks[16]["band"])
@@ -336,16 +336,19 @@ def main(argv=None):
         spice.emit(figure, max(values))
 
     # jitter, where its rows stand
+    sims = ring_decks + 3 + len(NS)
     if setup.corner in JITTER_CORNERS:
         from dataclasses import replace
 
-        from model import jitter as jitter_model
+        from . import jitter
 
-        estimate = jitter_model.estimate(replace(setup, folder=setup.folder / "jitter"))
+        estimate = jitter.estimate(replace(setup, folder=setup.folder / "jitter"))
         spice.emit("jitter_ps", estimate["total_ps"])
         spice.emit("jitter_ring_ps", estimate["ring_ps"])
         spice.emit("jitter_ref_ps", estimate["ref_ps"])
         spice.emit("jitter_pump_ps", estimate["pump_ps"])
+        sims += estimate["figures"]["sims"]
+    spice.emit("sims", sims)
     return 0
 
 

@@ -97,9 +97,11 @@ def _pchip_slopes(x, y):
 def fit_ring(points):
     """Fit every band from measured points (band, vctrl in V, frequency in Hz).
 
-    Bands measured at every vctrl of the grid (the union of all measured voltages) set the curve's shape.
-    A band measured at fewer voltages takes the shape of its neighbours, interpolated by band index, and
-    an offset and a scale in ln f fitted to its own points.
+    Bands measured at every vctrl of the grid (the union of all measured voltages) are taken as they are.
+    A band measured at a few voltages takes the shape of its neighbours, interpolated by band index, and
+    an offset and a scale in ln f fitted to its own points. A band with no points at all, between two
+    measured ones, takes ln f at each grid voltage from a polynomial in band index (cubic at most) through
+    the fully measured bands, because the finger width and so ln f move smoothly from band to band.
     """
     by_band = {}
     for point in points:
@@ -116,14 +118,20 @@ def fit_ring(points):
             raise ValueError(f"band {band} has two points at {vctrl} V")
         by_band[int(band)][vctrl] = math.log(frequency)
 
-    missing = [band for band in range(BANDS) if len(by_band.get(band, {})) < 2]
-    if missing:
-        raise ValueError(f"bands {missing} have fewer than two measured points")
+    single = [band for band, measured in by_band.items() if len(measured) == 1]
+    if single:
+        raise ValueError(f"bands {sorted(single)} have a single measured point")
+    if not by_band:
+        raise ValueError("no ring points")
 
     grid = sorted({vctrl for measured in by_band.values() for vctrl in measured})
-    shape_bands = [band for band in range(BANDS) if len(by_band[band]) == len(grid)]
+    shape_bands = [band for band in range(BANDS) if len(by_band.get(band, {})) == len(grid)]
     if not shape_bands:
         raise ValueError("no band is measured at every vctrl of the grid, so the curve has no shape")
+    outside = [band for band in range(BANDS)
+               if band not in by_band and not shape_bands[0] < band < shape_bands[-1]]
+    if outside:
+        raise ValueError(f"bands {outside} have no points and lie outside the fully measured bands")
 
     # shape of each measured band, 0 at the grid's first point and 1 at its last
     shapes = {}
@@ -134,10 +142,21 @@ def fit_ring(points):
             raise ValueError(f"band {band} does not rise from {grid[0]} to {grid[-1]} V")
         shapes[band] = (row - row[0]) / span
 
+    # unmeasured bands, across band index
+    measured_rows = np.array([[by_band[band][vctrl] for vctrl in grid] for band in shape_bands])
+    degree = min(3, len(shape_bands) - 1)
+    across = [np.polyfit(shape_bands, measured_rows[:, k], degree) for k in range(len(grid))]
+
     table = []
     for band in range(BANDS):
         if band in shapes:
             table.append(tuple(by_band[band][vctrl] for vctrl in grid))
+            continue
+        if band not in by_band:
+            row = tuple(float(np.polyval(coefficients, band)) for coefficients in across)
+            if np.any(np.diff(row) <= 0):
+                raise ValueError(f"band {band}, interpolated across bands, does not rise with vctrl")
+            table.append(row)
             continue
         below = max((b for b in shape_bands if b < band), default=None)
         above = min((b for b in shape_bands if b > band), default=None)

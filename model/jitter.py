@@ -126,6 +126,23 @@ def kick_phases(kick_times, reference_edges, period):
     return np.mod((kicks - reference[index]) / period, 1.0)
 
 
+def kick_linearity(phases, sensitivity, single_count):
+    """Relative change of the ISF (s/C) between the doubled kicks and the single ones at the same phases.
+
+    The first single_count kicks are single, in increasing phase, and the rest doubled. The difference is
+    summed over the doubled kicks, so that the interpolation across a narrow lobe of the ISF cancels.
+    """
+    phases = _array(phases, "phases", least=3)
+    sensitivity = _array(sensitivity, "sensitivity", least=3)
+    if phases.size != sensitivity.size or not 2 <= single_count < phases.size:
+        raise JitterError(f"{phases.size} phases, {sensitivity.size} sensitivities and {single_count} single kicks")
+    expected = periodic_interp(phases[:single_count], sensitivity[:single_count], phases[single_count:])
+    scale = np.sum(np.abs(expected))
+    if not scale > 0:
+        raise JitterError("the single kicks leave no sensitivity at the doubled kicks' phases")
+    return float(abs(np.sum(sensitivity[single_count:] - expected)) / scale)
+
+
 def periodic_interp(phases, values, grid):
     """Values at grid phases, interpolated around the cycle."""
     phases = np.mod(_array(phases, "phases", least=2), 1.0)
@@ -152,14 +169,19 @@ def rate_flicker(weighted_flicker):
     flicker is one slow source whose strength follows the bias, so its effect is the cycle mean of the
     amplitude. The signs of the amplitudes are not known, so this is an upper bound.
     """
-    if not isinstance(weighted_flicker, dict) or not weighted_flicker:
+    return _sum_by_device(weighted_flicker, lambda amplitude: np.mean(amplitude, axis=0) ** 2)
+
+
+def _sum_by_device(flicker, combine):
+    """Sum over devices of combine(amplitudes), each device's table holding PSDs, rows by frequencies."""
+    if not isinstance(flicker, dict) or not flicker:
         raise JitterError("flicker noise by device is missing")
     total = None
-    for name, table in weighted_flicker.items():
+    for name, table in flicker.items():
         table = _array(table, f"flicker of {name}", least=2, ndim=2)
         if np.any(table < 0):
             raise JitterError(f"flicker of {name} is negative")
-        part = np.mean(np.sqrt(table), axis=0) ** 2
+        part = combine(np.sqrt(table))
         if total is not None and part.shape != total.shape:
             raise JitterError(f"flicker of {name} has {part.size} frequencies, others {total.size}")
         total = part if total is None else total + part
@@ -177,6 +199,21 @@ def fit_power_law(f, psd, f_low, f_high):
         raise JitterError(f"fewer than 3 points between {f_low:g} and {f_high:g} Hz")
     slope, intercept = np.polyfit(np.log(f[inside]), np.log(psd[inside]), 1)
     return float(math.exp(intercept)), float(-slope)
+
+
+def reference_timing(white, flicker, step):
+    """White jitter of each injected edge (s^2) and the slow delay spectrum (s^2/Hz) of the reference path.
+
+    white holds the weighted white noise density at each offset, and flicker maps each device to its weighted
+    flicker PSD, offsets by frequencies, the offsets being `step` seconds apart. A device's flicker is one
+    slow source, so its amplitudes add across the offsets before they are squared.
+    """
+    white = _array(white, "white noise per offset", least=2)
+    step = _positive(step, "offset step")
+    if np.any(white < 0):
+        raise JitterError("a white noise density is negative")
+    delay = _sum_by_device(flicker, lambda amplitude: (np.sum(amplitude, axis=0) * step) ** 2)
+    return float(np.sum(white) / 2 * step), delay
 
 
 # MDLL transfer
@@ -306,6 +343,12 @@ def loop_beta(kvco_hz_per_v, icp_a, capacitance_f, f_out_hz, fref=FREF_HZ):
             / _positive(fref, "fref") / _positive(capacitance_f, "C"))
 
 
+def pump_gain(kvco_hz_per_v, capacitance_f, f_out_hz, fref=FREF_HZ):
+    """Timing (s) that one coulomb on the filter adds over a reference cycle, Kvco Tref / (f C)."""
+    return (_positive(kvco_hz_per_v, "Kvco") / _positive(fref, "fref")
+            / (_positive(f_out_hz, "f") * _positive(capacitance_f, "C")))
+
+
 # estimate
 
 def combine(figures, f=None):
@@ -339,16 +382,3 @@ def combine(figures, f=None):
     parts = {name: integrated_rms(f, psd) * 1e12 for name, psd in spectra.items()}
     total = math.sqrt(sum(value**2 for value in parts.values()))
     return f, spectra, {"total_ps": total, **{f"{name}_ps": value for name, value in parts.items()}}
-
-
-def estimate(setup):
-    """Integrated random jitter (ps) at 4 GHz, 10 kHz to 125 MHz, at the setup's corner, by source.
-
-    Runs the ring's kick transient and the .noise decks of the ring stage, the reference buffer and the pump
-    (bench.jitter), and returns total_ps, ring_ps, ref_ps and pump_ps with the figures behind them.
-    """
-    from bench import jitter as jitter_bench
-
-    figures = jitter_bench.simulate(setup)
-    _, _, result = combine(figures)
-    return {**result, "figures": figures}

@@ -234,3 +234,60 @@ def test_a_broken_noise_point_fails():
     bench_jitter._check_points([1e-15, 2e-15, 3e-15], "ring stage")
     with pytest.raises(SimulationError):
         bench_jitter._check_points([1e-15, 1e-9, 3e-15], "reference path")
+
+
+# arithmetic moved from the bench
+
+def test_kick_linearity_known_answer():
+    phases = np.linspace(0, 1, 8, endpoint=False)
+    single = 1e6 * (1 + np.sin(2 * np.pi * phases))
+    doubled_phases = np.array([0.125, 0.375])
+    expected = jitter.periodic_interp(phases, single, doubled_phases)
+    doubled = expected * 1.2
+    linearity = jitter.kick_linearity(np.concatenate([phases, doubled_phases]), np.concatenate([single, doubled]), 8)
+    assert linearity == pytest.approx(0.2, rel=1e-9)
+    smaller = jitter.kick_linearity(np.concatenate([phases, doubled_phases]),
+                                    np.concatenate([single, expected * 0.9]), 8)
+    assert smaller == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["nan", "count", "no doubled"])
+def test_kick_linearity_rejects_garbled_input(case):
+    phases, values, count = np.linspace(0, 1, 10, endpoint=False), np.ones(10), 8
+    if case == "nan":
+        values[3] = math.nan
+    elif case == "count":
+        values = values[:9]
+    else:
+        count = 10
+    with pytest.raises(JitterError):
+        jitter.kick_linearity(phases, values, count)
+
+
+def test_reference_timing_known_answer():
+    # two offsets 5 ps apart, one device whose amplitudes add before squaring
+    white = [2e-24, 4e-24]
+    flicker = {"m1": np.array([[1e-22, 4e-22], [4e-22, 16e-22]])}
+    variance, delay = jitter.reference_timing(white, flicker, 5e-12)
+    assert variance == pytest.approx(6e-24 / 2 * 5e-12, rel=1e-12)
+    assert delay == pytest.approx([(3e-11 * 5e-12) ** 2, (6e-11 * 5e-12) ** 2], rel=1e-12)
+
+
+@pytest.mark.parametrize("case", ["negative", "empty flicker", "step"])
+def test_reference_timing_rejects_garbled_input(case):
+    white, flicker, step = [1e-24, 1e-24], {"m1": np.ones((2, 3))}, 5e-12
+    if case == "negative":
+        white = [1e-24, -1e-24]
+    elif case == "empty flicker":
+        flicker = {}
+    else:
+        step = 0.0
+    with pytest.raises(JitterError):
+        jitter.reference_timing(white, flicker, step)
+
+
+def test_pump_gain_known_answer():
+    # 12 GHz/V at 4 GHz on 1 pF: Kvco Tref / (f C) = 12e9 * 4e-9 / (4e9 * 1e-12) = 1.2e4 s/C
+    assert jitter.pump_gain(12e9, 1e-12, 4e9, 250e6) == pytest.approx(1.2e4, rel=1e-12)
+    with pytest.raises(JitterError):
+        jitter.pump_gain(12e9, 0.0, 4e9)

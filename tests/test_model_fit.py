@@ -36,6 +36,26 @@ def test_two_point_band_takes_its_neighbours_shape():
             assert fit.frequency(band, vctrl) == pytest.approx(known_frequency(band, vctrl), rel=1e-9)
 
 
+def test_unmeasured_bands_come_from_the_shape_bands():
+    points = [(band, vctrl, known_frequency(band, vctrl)) for band in SHAPE_BANDS for vctrl in GRID]
+    fit = fit_ring(points)
+    for band in (1, 3, 8, 11, 14):
+        for vctrl in GRID:
+            assert fit.frequency(band, vctrl) == pytest.approx(known_frequency(band, vctrl), rel=2e-3)
+
+    # bands follow their index, so an order swap of two shape bands shows
+    swapped = [(7 if band == 15 else 15 if band == 7 else band, vctrl, f) for band, vctrl, f in points]
+    assert fit_ring(swapped).frequency(11, 0.35) != pytest.approx(known_frequency(11, 0.35), rel=2e-3)
+
+
+def test_unmeasured_band_needs_a_rising_interpolation():
+    points = [(band, vctrl, known_frequency(band, vctrl)) for band in (0, 15) for vctrl in GRID]
+    points += [(7, vctrl, known_frequency(7, 0.3) * (1 + 0.01 * k)) for k, vctrl in enumerate(GRID)]
+    points = [(band, vctrl, f if band != 0 or vctrl > 0.4 else f * 3) for band, vctrl, f in points]
+    with pytest.raises(ValueError):
+        fit_ring(points)
+
+
 def test_fit_between_points_and_kvco():
     fit = fit_ring(known_points())
     for vctrl in (0.2, 0.3, 0.4):
@@ -68,7 +88,8 @@ def test_scaled_fit():
 def test_fit_rejects_bad_points(case):
     points = known_points()
     if case == "missing band":
-        points = [point for point in points if point[0] != 4]
+        # band 0 gone, so bands 0 to 6 lie below every fully measured band
+        points = [point for point in points if point[0] != 0]
     elif case == "one point":
         points = [point for point in points if not (point[0] == 4 and point[1] == 0.55)]
     elif case == "negative":

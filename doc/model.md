@@ -20,8 +20,14 @@ The ring runs at f(band, vctrl). For each band we keep ln f at a grid of vctrl p
 monotone cubic (Fritsch and Carlson), extended in straight lines past the grid. Kvco is the slope of the same
 curve. `fit_ring` builds this from measured (band, vctrl, frequency) points. Bands measured at every grid
 voltage set the curve's shape, and a band measured at fewer voltages takes the shape of its neighbours and is
-scaled to its own points. The model bench measures every band at five voltages: 0.15 and 0.25 V, the two
-preset taps (vdd/2 and 0.65 vdd, where the band search and the gain count read the ring) and 0.55 V.
+scaled to its own points. A band with no points takes ln f at each grid voltage from a cubic in band index
+through the fully measured bands, because the finger width, and with it ln f, moves smoothly from band to
+band. A band outside the measured ones is refused. The model bench measures bands 0, 5, 10 and 15 at five
+voltages: 0.15 and 0.25 V, the two preset taps (vdd/2 and 0.65 vdd, where the band search and the gain count
+read the ring) and 0.55 V.
+
+At tt (model bench run `modelfit_before_tt`, schematic) the other twelve bands' own decks at the two taps
+lie within 0.7 % of the four-band fit (the worst is band 4 at 0.35 V, where the fit reads 0.66 % low).
 
 The curve is an S. The floor finger holds the low end and the pull-up limits the top, so nearly all the tuning
 sits between 0.2 and 0.45 V.
@@ -80,7 +86,7 @@ one deck at a time:
 
 | Deck | What it gives | Read as |
 |---|---|---|
-| `bench/model_ring_tb.sp`, once a band | the ring with its buffers and loads, vctrl stepped through five plateaus in one run | ring points, from the mean period of ck0 on each plateau |
+| `bench/model_ring_tb.sp`, once for each of bands 0, 5, 10 and 15 | the ring with its buffers and loads, vctrl stepped through five plateaus in one run | ring points, from the mean period of ck0 on each plateau |
 | `bench/model_cp_tb.sp` | the pump's DC currents with each switch held on, codes 0 to 3 at 0.15 to 0.55 V, and full trim either way | Iup and Idn tables, trim step |
 | `bench/model_lf_tb.sp` | the filter's preset from 0 V and from vdd, psel low and high | taps, preset time constants |
 | PFD block deck (`bench/pfd_tb.sp`) | up minus down width over the error, reset width, near edges and bb threshold | PFD parameters |
@@ -171,7 +177,8 @@ This is the design review's case C1 measured on the fitted model.
 ## Jitter
 
 At ss the model bench also estimates the integrated random jitter at 4 GHz from 10 kHz to 125 MHz
-(`model/jitter.py`). It is an estimate, not a noise transient. The ring's impulse sensitivity comes from 40
+(`model/jitter.py` for the arithmetic and the transfer, `bench/jitter.py` for the decks). It is an estimate, not
+a noise transient. The ring's impulse sensitivity comes from 40
 small charge kicks (20 aC) and 8 doubled ones in one transient of the free-running ring at 4 GHz, fitted
 jointly with the period. Device noise, white and flicker, comes from `.noise` at 64 frozen points of the cycle
 with the sparse solver, and the two combine into the ring's phase noise (Hajimiri's model). The MDLL's
