@@ -123,6 +123,21 @@ def rising_edges(setup, wave, names):
     return [measure.crossings(wave["time"], wave[name], setup.vdd / 2, "rise") for name in names]
 
 
+def injected_cycle(out_edges, ref_edges):
+    """The injected-cycle error in ps, anchored half an output period after the launched edge.
+
+    A run whose launched edges wander too far for one anchor gives no figure, and says why, so that the
+    rows that need it fail while the rest of the run is still reported.
+    """
+    try:
+        offset = measure.launch_anchor_offset(out_edges, ref_edges, N)
+        error = measure.injected_cycle_error(out_edges, ref_edges, N, phase_offset=offset)[1]
+    except measure.MeasureError as reason:
+        print(f"loop bench: no injected-cycle figure: {reason}", file=sys.stderr)
+        return {}
+    return {"inj_err_ps": error * 1e12, "launch_offset_ps": offset * 1e12}
+
+
 def analyse(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
     vdd = setup.vdd
     time = wave["time"]
@@ -154,7 +169,7 @@ def analyse(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
     # The injected cycle and the power at 4 GHz need exactly N output cycles in every held reference cycle.
     if hold_slips == 0:
         hold_ck0 = ck0[(ck0 > hold_refs[0] - T_REF) & (ck0 < hold_refs[-1] + T_REF)]
-        result["inj_err_ps"] = measure.injected_cycle_error(hold_ck0, hold_refs, N)[1] * 1e12
+        result.update(injected_cycle(hold_ck0, hold_refs))
         result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, hold_refs[0], hold_refs[-1]) * 1e3
     return result
 
@@ -335,7 +350,7 @@ def analyse_cycles(setup, wave, cycles=CYCLES):
     result = {"slips": slips}
     if slips == 0:
         window = ck0[(ck0 > released[0] - T_REF) & (ck0 < released[-1] + T_REF)]
-        result["inj_err_ps"] = measure.injected_cycle_error(window, released, N)[1] * 1e12
+        result.update(injected_cycle(window, released))
         result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, compared[0], compared[-1]) * 1e3
 
     used, errors = measure.pd_errors(compared, fb, T_REF / 4)

@@ -1,7 +1,7 @@
 MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 
 * corner
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=21
 .temp 25
 .param vdd=0.7

@@ -193,7 +193,8 @@ def injected_cycle_error(out_edges, ref_edges, n, phase_offset=0.0):
     Choose phase_offset so that the anchor falls about half an output period
     after the output edge that the reference edge launches. Output buffers
     delay that edge, and an anchor right on it would pick the cycle before
-    whenever the edge lands a little late.
+    whenever the edge lands a little late. launch_anchor_offset finds that
+    offset from the same edges.
 
     Returns (array of errors, one per interval between successive reference
     edges, and the worst of them).
@@ -218,6 +219,49 @@ def injected_cycle_error(out_edges, ref_edges, n, phase_offset=0.0):
 
     errors = np.array(errors)
     return errors, float(np.max(errors))
+
+
+LAUNCH_SPREAD = 0.25
+
+
+def launch_anchor_offset(out_edges, ref_edges, n):
+    """phase_offset (s) for injected_cycle_error, found from the run's own edges.
+
+    Each reference edge launches the first rising output edge at or after it.
+    The offset is the median of those launch delays plus half the mean output
+    period, taken between the first and the last launched edge. Raises
+    MeasureError when n output periods do not make one reference period (the
+    edges swapped or n wrong), when a reference edge finds no output edge
+    within one output period, or when the launch delays spread over more than
+    LAUNCH_SPREAD of an output period, since the anchor then can't sit in the
+    same cycle for every reference edge.
+    """
+    output = _edges(out_edges, "output edges", least=2)
+    reference = _edges(ref_edges, "reference edges", least=2)
+    n = _count(n, "n", least=2)
+
+    launched = np.searchsorted(output, reference, side="left")
+    if launched[-1] >= output.size:
+        late = reference[launched >= output.size][0]
+        raise MeasureError(f"no output edge follows the reference edge at t = {late:.6g} s")
+    if launched[-1] == launched[0]:
+        raise MeasureError("every reference edge launches the same output edge")
+
+    period = (output[launched[-1]] - output[launched[0]]) / (launched[-1] - launched[0])
+    ratio = n * period * (reference.size - 1) / (reference[-1] - reference[0])
+    if abs(ratio - 1) > 0.1:
+        raise MeasureError(f"{n} output periods last {ratio:.4g} reference periods instead of one, "
+                           "so the edges may be swapped or n wrong")
+
+    delays = output[launched] - reference
+    if np.any(delays >= period):
+        late = reference[delays >= period][0]
+        raise MeasureError(f"no output edge lies within one output period after the reference edge at t = {late:.6g} s")
+    spread = float(np.max(delays) - np.min(delays))
+    if spread > LAUNCH_SPREAD * period:
+        raise MeasureError(f"the launch delays spread over {spread:.4g} s, more than {LAUNCH_SPREAD} of "
+                           f"the {period:.4g} s output period")
+    return float(np.median(delays) + period / 2)
 
 
 # supply power

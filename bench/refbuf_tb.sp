@@ -1,7 +1,7 @@
 * refbuf_tb: reference buffer bench
 
 * corner, tt (ss: 7nm_SS.pm, -40, 0.665, 1.2; ff: 7nm_FF.pm, 105, 0.735, 0.8)
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
 .include ../ip/refbuf.sp

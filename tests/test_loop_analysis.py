@@ -52,7 +52,7 @@ def waveform(extra_edge_cycle=None, drop_fb_cycle=None, sign=1.0):
     period = loop.T_REF / loop.N
     ck0_rises = []
     for cycle, start in enumerate(ref_rises):
-        edge = start - 100e-12
+        edge = start + 100e-12  # launched edge, after the mux and the output buffer
         ck0_rises.append(edge)
         ck0_rises.append(edge + period + INJ_EXTRA)
         rest = (loop.T_REF - period - INJ_EXTRA) / (loop.N - 1)

@@ -294,6 +294,103 @@ def test_injected_cycle_error_rejects_garbled_input():
         measure.injected_cycle_error(out, ref, 16, phase_offset=np.nan)
 
 
+# anchor from the launch delay
+
+def launched_edges(extra_ps, delays, n=16, t_ref=4 * NS, lead=4):
+    """Output edges launched delays[k] after reference edge k, the first period after each longer by extra_ps[k].
+
+    delays holds one value per reference edge, one more than extra_ps. `lead` plain periods run before the
+    first launched edge and after the last one.
+    """
+    delays = np.broadcast_to(np.asarray(delays, dtype=float), (len(extra_ps) + 1,))
+    edges = []
+    for k, extra in enumerate(extra_ps):
+        start = k * t_ref + delays[k]
+        span = t_ref + delays[k + 1] - delays[k]
+        injected = span / n + extra * PS * (n - 1) / n
+        other = (span - injected) / (n - 1)
+        edges += [start] + list(start + injected + other * np.arange(n - 1))
+    last = len(extra_ps) * t_ref + delays[-1]
+    period = t_ref / n
+    before = edges[0] - period * np.arange(lead, 0, -1)
+    after = last + period * np.arange(lead + 1)
+    return np.concatenate((before, edges, after))
+
+
+@pytest.mark.parametrize("fraction, naive_right", [(0.3, True), (0.7, False)])
+def test_launch_anchor_offset_picks_the_injected_cycle(fraction, naive_right):
+    period = 250 * PS
+    ref = np.arange(7) * 4 * NS
+    out = launched_edges([3] * 6, fraction * period)
+
+    offset = measure.launch_anchor_offset(out, ref, 16)
+    assert offset == pytest.approx((fraction + 0.5) * period, abs=0.01 * PS)
+    errors, worst = measure.injected_cycle_error(out, ref, 16, phase_offset=offset)
+    assert errors == pytest.approx(np.full(6, 3 * PS), abs=1e-16)
+    assert worst == pytest.approx(3 * PS, abs=1e-16)
+
+    # on the reference edge the anchor takes the cycle before the launched edge, and half a period after
+    # it only while the launch delay is under half a period
+    on_edge, _ = measure.injected_cycle_error(out, ref, 16)
+    assert np.all(on_edge < 0.5 * PS)
+    naive, _ = measure.injected_cycle_error(out, ref, 16, phase_offset=period / 2)
+    assert np.all(naive > 2.9 * PS) == naive_right
+    assert np.all(naive < 0.5 * PS) != naive_right
+
+
+@pytest.mark.parametrize("delays, extra", [
+    ([80, 70, 90, 75, 80], [1, 3, -4, 2]),
+    ([80, 75, 90, 70, 80], [2, -4, 3, 1]),
+])
+def test_launch_anchor_offset_unequal_delays_in_either_order(delays, extra):
+    ref = np.arange(5) * 4 * NS
+    out = launched_edges(extra, np.array(delays) * PS)
+    offset = measure.launch_anchor_offset(out, ref, 16)
+    assert offset == pytest.approx(80 * PS + 125 * PS, abs=0.01 * PS)
+    errors, worst = measure.injected_cycle_error(out, ref, 16, phase_offset=offset)
+    assert errors == pytest.approx(np.abs(extra) * PS, abs=1e-16)
+    assert worst == pytest.approx(4 * PS, abs=1e-16)
+
+
+def test_launch_anchor_offset_rejects_swapped_edges():
+    # n says how many output periods make a reference period, so swapped edges can't pass
+    ref = np.arange(5) * 4 * NS
+    out = launched_edges([3] * 4, 75 * PS)
+    with pytest.raises(MeasureError):
+        measure.launch_anchor_offset(ref, out, 16)
+    inside = out[(out >= ref[0]) & (out <= ref[-1])]
+    with pytest.raises(MeasureError, match="swapped"):
+        measure.launch_anchor_offset(ref, inside, 16)
+    with pytest.raises(MeasureError, match="swapped"):
+        measure.launch_anchor_offset(out, ref, 8)
+
+
+def test_launch_anchor_offset_rejects_an_inconsistent_launch():
+    ref = np.arange(5) * 4 * NS
+    spread = launched_edges([3] * 4, np.array([75, 75, 150, 75, 75]) * PS)
+    with pytest.raises(MeasureError, match="spread"):
+        measure.launch_anchor_offset(spread, ref, 16)
+
+    out = launched_edges([3] * 4, 75 * PS)
+    launched = np.searchsorted(out, ref[2])
+    with pytest.raises(MeasureError, match="within one output period"):
+        measure.launch_anchor_offset(np.delete(out, launched), ref, 16)
+    with pytest.raises(MeasureError, match="no output edge follows"):
+        measure.launch_anchor_offset(out[out < ref[-1]], ref, 16)
+    with pytest.raises(MeasureError, match="within one output period"):
+        measure.launch_anchor_offset(out[out > ref[0] + 1 * NS], ref, 16)
+
+
+def test_launch_anchor_offset_rejects_garbled_input():
+    ref = np.arange(5) * 4 * NS
+    out = launched_edges([3] * 4, 75 * PS)
+    for bad_out, bad_ref, n in [(None, ref, 16), (out, None, 16), ([], ref, 16), (out, ref[:1], 16),
+                                (out[::-1], ref, 16), (out, ref[::-1], 16), (np.append(out, np.nan), ref, 16),
+                                (out, ref, 1), (out, ref, 16.0), (out, ref, True)]:
+        with pytest.raises(MeasureError):
+            measure.launch_anchor_offset(bad_out, bad_ref, n)
+
+
 # supply power
 
 def test_power_constant_current_sign():
