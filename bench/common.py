@@ -15,9 +15,9 @@ KIT_CDL = spice.PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
 # The sign-off tool already runs one bench point per core, so a bench runs its decks one at a time there.
-# Development runs use a small pool.
+# Development runs use a small pool, one deck at a time with MIST_QUAD_WORKERS=1 when runs share the machine.
 SIGNOFF_WORKERS = 1
-LOCAL_WORKERS = 4
+LOCAL_WORKERS = int(os.environ.get("MIST_QUAD_WORKERS", "4"))
 
 
 @dataclass

@@ -33,7 +33,7 @@ class Block:
 # (0 and 15), which its own --scope option allows. The others run as CI runs them.
 BLOCKS = {
     "ring": Block("ring", "bench.ring", (), ("ip/ring.sp", "ip/ring_stage.sp", "ip/outbuf.sp", "bench/ring.py",
-                                            "bench/ring_loads.sp", "bench/nextstage.sp")),
+                                            "bench/ring_tb.sp", "bench/ring_loads.sp", "bench/nextstage.sp")),
     "ring_start": Block("ring_start", "bench.ring_start", ("--scope", "ends"),
                         ("ip/mist_quad.sp", "ip/ring_stage.sp", "ip/outbuf.sp", "ip/divider.sp", "ip/refbuf.sp",
                          "bench/ring_start.py", "bench/ring_start_tb.sp")),

@@ -21,6 +21,19 @@ STAIR_START, STAIR_STEP, STAIR_LEVELS, STAIR = 0.15, 0.05, 9, 1.5e-9
 SETTLE = 0.3e-9
 BANDS = (0, 15)
 
+# Band and vctrl near lock at each N, from earlier runs of this bench at the nominal wire load. A listed corner
+# takes a short staircase over these values instead of the full one, with steps of 20 mV at most, from 20 mV
+# below the lowest (room for the slowed runs) to 15 mV above the highest. It starts after the first reference
+# edge, and its 1.2 ns levels still hold two edges of a 2.3 GHz ring. A target it misses falls back to the
+# full staircase, so a stale entry costs one deck and never a figure.
+KNOWN = {
+    "tt_w0.15": {12: (0, 0.2837), 14: (0, 0.3118), 16: (0, 0.3353)},
+    "ss_w0.15": {12: (0, 0.3289), 14: (0, 0.3498), 16: (0, 0.3675)},
+    "ff_w0.15": {12: (0, 0.2223), 14: (0, 0.2590), 16: (0, 0.2925)},
+}
+FINE_BELOW, FINE_ABOVE, FINE_STEP, FINE_STAIR = 0.02, 0.015, 0.02, 1.2e-9
+FINE_FROM = 1e-9
+
 # timeline of the deck: ref rises at 1, 5, 9 and 13 ns, inj_en at 2 ns, the handover at 6 ns
 IDLE = (1.5e-9, 2.9e-9)
 FREE = (6.5e-9, 8.5e-9)
@@ -38,15 +51,17 @@ SLOW_STOP = "9.6n"
 VECTORS = ["v(s4n)", "v(t4n)", "v(sel)", "v(seln)", "v(ref)", "v(fb)", "v(vctrl)", "i(vmeter)"]
 
 
-def level_frequencies(time, node, level, stair=STAIR, levels=STAIR_LEVELS, settle=SETTLE):
+def level_frequencies(time, node, level, stair=STAIR, levels=STAIR_LEVELS, settle=SETTLE, start=0.0):
     """Ring frequency on each step of a vctrl staircase, from the rising edges of one node.
 
-    A step with fewer than two edges, a ring too slow to matter here, reads NaN.
+    Step k is read from start + k stair + settle to start + (k + 1) stair. A step with fewer than two
+    edges, a ring too slow to matter here, reads NaN.
     """
     rises = measure.crossings(time, node, level, "rise")
     frequencies = []
     for step in range(levels):
-        inside = rises[(rises >= step * stair + settle) & (rises < (step + 1) * stair)]
+        begin = start + step * stair
+        inside = rises[(rises >= begin + settle) & (rises < begin + stair)]
         frequencies.append(1.0 / float(np.mean(np.diff(inside))) if len(inside) >= 2 else math.nan)
     return np.array(frequencies)
 
@@ -71,6 +86,20 @@ def vctrl_for(target_hz, vctrl_levels, frequencies):
     nearest = np.sort(np.argsort(np.abs(frequencies - target_hz))[:3])
     fit = np.polyfit(frequencies[nearest] / target_hz, vctrl_levels[nearest], 2)
     return float(np.polyval(fit, 1.0))
+
+
+def fine_staircase(vctrls):
+    """First level, step and level count of the short staircase over known vctrl values."""
+    values = [measure._number(vctrl, "known vctrl") for vctrl in vctrls]
+    if not values:
+        raise measure.MeasureError("no known vctrl to span")
+    low = min(values) - FINE_BELOW
+    span = max(values) + FINE_ABOVE - low
+    steps = max(2, math.ceil(span / FINE_STEP - 1e-9))
+    if steps >= STAIR_LEVELS:
+        raise measure.MeasureError(f"the known vctrl values spread over {span * 1e3:.0f} mV, too far for one "
+                                   f"staircase of {STAIR_LEVELS} levels")
+    return low, span / steps, steps + 1
 
 
 def retuned(vctrl, measured_hz, target_hz, vctrl_levels, frequencies):
@@ -185,6 +214,20 @@ def calibrate(setup, band):
     return levels, frequencies
 
 
+def calibrate_fine(setup, band, vctrls):
+    """The short staircase over known vctrl values, ended after its last level."""
+    start, step, count = fine_staircase(vctrls)
+    folder = setup.folder / f"fine_b{band:02d}"
+    params = {"band": band, "vctrl_start": f"{start:.5f}", "vctrl_step": f"{step:.5f}", "t_inj": "100n",
+              "nsel1_bit": 1, "nsel0_bit": 0, "stair": f"{FINE_STAIR * 1e9:g}n",
+              "stair_start": f"{FINE_FROM * 1e9:g}n", "t_stop": f"{(FINE_FROM + count * FINE_STAIR) * 1e9:g}n"}
+    wave = run_deck(setup, folder, params)
+    frequencies = level_frequencies(wave["time"], wave["v(s4n)"], setup.vdd / 2, stair=FINE_STAIR, levels=count,
+                                    start=FINE_FROM)
+    levels = round(start, 5) + round(step, 5) * np.arange(count)
+    return levels, frequencies
+
+
 def restart_times(time, sel, fb, ref, vdd, n):
     """The forced window's start and end and r0, after checking that sel and fb keep still around it."""
     mid = vdd / 2
@@ -280,63 +323,101 @@ def run_slow(setup, n, band, vctrl, name):
     }
 
 
-def main(argv=None):
-    setup = common.setup("divider", argv, seed=SEED, cells=CELLS)
-    points = sorted(CODES)
-    sims = 0
-    settings = {}
-    staircases = {}
-    for band in BANDS:
-        levels, frequencies = calibrate(setup, band)
-        staircases[band] = (levels, frequencies)
+def settle_codes(setup, points):
+    """Band, vctrl and the staircase behind it for each N, and the decks run to find them.
+
+    The short staircase serves where the corner's band and vctrl are known and it holds both the target
+    and the 2.5 % slowed one. The other N take the full staircase, in band 0 and then band 15.
+    """
+    settings, curves, sims = {}, {}, 0
+    slowest = min(SLOW.values())
+    known = KNOWN.get(f"{setup.corner}_w{setup.wire_ff:g}", {})
+    for band in sorted({known[n][0] for n in points if n in known}):
+        chosen = [n for n in points if n in known and known[n][0] == band]
+        levels, frequencies = calibrate_fine(setup, band, [known[n][1] for n in chosen])
         sims += 1
-        for n in points:
+        if np.count_nonzero(np.isfinite(frequencies)) < 3:
+            continue
+        for n in chosen:
+            vctrl = vctrl_for(n * REF_HZ, levels, frequencies)
+            if vctrl is not None and vctrl_for(n * REF_HZ * (1 + slowest), levels, frequencies) is not None:
+                settings[n] = (band, vctrl)
+                curves[n] = (levels, frequencies)
+
+    missing = [n for n in points if n not in settings]
+    if missing and known:
+        print(f"divider: N = {missing} outside the short staircase, running the full one", file=sys.stderr)
+    for band in BANDS if missing else ():
+        levels, frequencies = calibrate(setup, band)
+        sims += 1
+        for n in missing:
             if n not in settings:
                 vctrl = vctrl_for(n * REF_HZ, levels, frequencies)
                 if vctrl is not None:
                     settings[n] = (band, vctrl)
-        if len(settings) == len(points):
+                    curves[n] = (levels, frequencies)
+        if all(n in settings for n in missing):
             break
     missing = [n for n in points if n not in settings]
     if missing:
         raise measure.MeasureError(f"no band reaches the ring frequency for N = {missing}")
+    return settings, curves, sims
 
-    results = {}
-    for n in points:
-        band, vctrl = settings[n]
-        target = n * REF_HZ
+
+def locked_point(setup, n, band, vctrl, curve):
+    """run_point at N, run once more with vctrl retuned when the ring is more than 1 % off."""
+    target = n * REF_HZ
+    values = run_point(setup, n, band, vctrl)
+    sims = 1
+    measured = 1e12 / values["period_ps"]
+    if abs(measured / target - 1) > RETUNE:
+        vctrl = retuned(vctrl, measured, target, *curve)
         values = run_point(setup, n, band, vctrl)
         sims += 1
         measured = 1e12 / values["period_ps"]
-        if abs(measured / target - 1) > RETUNE:
-            vctrl = retuned(vctrl, measured, target, *staircases[band])
-            settings[n] = (band, vctrl)
-            values = run_point(setup, n, band, vctrl)
-            sims += 1
-            measured = 1e12 / values["period_ps"]
-        if abs(measured / target - 1) > PERIOD_TOLERANCE:
-            raise measure.MeasureError(f"N = {n}: the ring ran at {measured / 1e9:.3f} GHz, "
-                                       f"not {target / 1e9:.3f} GHz")
-        results[n] = values
+    if abs(measured / target - 1) > PERIOD_TOLERANCE:
+        raise measure.MeasureError(f"N = {n}: the ring ran at {measured / 1e9:.3f} GHz, not {target / 1e9:.3f} GHz")
+    return vctrl, values, sims
 
+
+def slowed_point(setup, n, name, band, vctrl, locked_hz, curve):
+    """run_slow at N with the ring slowed by SLOW[name], run once more when it lands off."""
+    offset = SLOW[name]
+    target = n * REF_HZ * (1 + offset)
+    slow_vctrl = retuned(vctrl, locked_hz, target, *curve)
+    values = run_slow(setup, n, band, slow_vctrl, name)
+    sims = 1
+    if abs(1e12 / values["period_ps"] / (n * REF_HZ) - 1 - offset) > SLOW_TOLERANCE:
+        slow_vctrl = retuned(slow_vctrl, 1e12 / values["period_ps"], target, *curve)
+        values = run_slow(setup, n, band, slow_vctrl, name)
+        sims += 1
+    error = 1e12 / values["period_ps"] / (n * REF_HZ) - 1
+    if abs(error - offset) > 2 * SLOW_TOLERANCE:
+        raise measure.MeasureError(f"N = {n}, {name}: the ring ran {100 * error:+.2f} % off, "
+                                   f"not {100 * offset:+.1f} %")
+    return values, sims
+
+
+def main(argv=None):
+    setup = common.setup("divider", argv, seed=SEED, cells=CELLS)
+    points = sorted(CODES)
+    settings, curves, sims = settle_codes(setup, points)
+
+    # locked points, then the slowed restarts around them
+    found = common.run_pool([(locked_point, (setup, n, *settings[n], curves[n])) for n in points])
+    results = {}
+    for n, (vctrl, values, count) in zip(points, found):
+        settings[n] = (settings[n][0], vctrl)
+        results[n] = values
+        sims += count
+
+    cases = [(n, name) for n in points for name in SLOW]
+    found = common.run_pool([(slowed_point, (setup, n, name, *settings[n], 1e12 / results[n]["period_ps"], curves[n]))
+                             for n, name in cases])
     slow = {}
-    for n in points:
-        band, vctrl = settings[n]
-        locked_hz = 1e12 / results[n]["period_ps"]
-        for name, offset in SLOW.items():
-            target = n * REF_HZ * (1 + offset)
-            slow_vctrl = retuned(vctrl, locked_hz, target, *staircases[band])
-            values = run_slow(setup, n, band, slow_vctrl, name)
-            sims += 1
-            if abs(1e12 / values["period_ps"] / (n * REF_HZ) - 1 - offset) > SLOW_TOLERANCE:
-                slow_vctrl = retuned(slow_vctrl, 1e12 / values["period_ps"], target, *staircases[band])
-                values = run_slow(setup, n, band, slow_vctrl, name)
-                sims += 1
-            error = 1e12 / values["period_ps"] / (n * REF_HZ) - 1
-            if abs(error - offset) > 2 * SLOW_TOLERANCE:
-                raise measure.MeasureError(f"N = {n}, {name}: the ring ran {100 * error:+.2f} % off, "
-                                           f"not {100 * offset:+.1f} %")
-            slow[n, name] = values
+    for case, (values, count) in zip(cases, found):
+        slow[case] = values
+        sims += count
 
     sides = {}
     for n in points:

@@ -20,11 +20,13 @@ MIST-QUAD divider bench, select window against the replaced edge on the transist
 .param nsel1_bit=1
 .param nsel0_bit=0
 
-* vctrl, a staircase of eight steps when vctrl_step is not zero
+* vctrl, a staircase of eight steps from stair_start when vctrl_step is not zero
+* A short staircase ends at t_stop, before its last steps.
 .param band=0
 .param vctrl_start=0.32
 .param vctrl_step=0
 .param stair=1.5n
+.param stair_start=0
 
 * reference edges rise at 1, 5, 9 and 13 ns, so r0 is the edge at 5 ns
 .param ref_period=4n
@@ -43,9 +45,11 @@ rgnd vssr vss {1*rspread}
 cw_vssr vssr vss {wire_ff*cspread*1e-15}
 
 * control voltage against the ring ground, through 100 ohm
-bvctrl vctrl_source vssr v={vctrl_start} + {vctrl_step/2}*(8 + tanh((time - 1*stair)/20p) + tanh((time - 2*stair)/20p)
-+ + tanh((time - 3*stair)/20p) + tanh((time - 4*stair)/20p) + tanh((time - 5*stair)/20p) + tanh((time - 6*stair)/20p)
-+ + tanh((time - 7*stair)/20p) + tanh((time - 8*stair)/20p))
+bvctrl vctrl_source vssr v={vctrl_start} + {vctrl_step/2}*(8 + tanh((time - stair_start - 1*stair)/20p)
++ + tanh((time - stair_start - 2*stair)/20p) + tanh((time - stair_start - 3*stair)/20p)
++ + tanh((time - stair_start - 4*stair)/20p) + tanh((time - stair_start - 5*stair)/20p)
++ + tanh((time - stair_start - 6*stair)/20p) + tanh((time - stair_start - 7*stair)/20p)
++ + tanh((time - stair_start - 8*stair)/20p))
 rvctrl vctrl_source vctrl 100
 
 * codes

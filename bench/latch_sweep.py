@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--fins", default="", help="comma-separated latch fin counts, every whole count when empty")
     parser.add_argument("--scope", default="full", choices=["full", "ends"])
     parser.add_argument("--wire-ff", type=float, default=spice.WIRE_FF)
-    parser.add_argument("--workers", type=int, default=ring_start.LOCAL_WORKERS)
+    parser.add_argument("--workers", type=int, default=common.LOCAL_WORKERS)
     parser.add_argument("--folder", default=str(common.ROOT / "build/run/latch_sweep"))
     options = parser.parse_args(argv)
 

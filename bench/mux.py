@@ -24,8 +24,8 @@ SPREAD_PS = [-30, -18, -10, -6, -4, -2.5, -1.5, -0.5, 0.5, 1.5, 2.5, 4, 6, 10, 1
 RESOLUTION_PS = 0.2
 MAX_RUNS = 3
 
-# decks at once, also under the sign-off tool: the bench is one of the longest of a corner
-WORKERS = 3
+# A refining run spaces its offsets this share of the resolution apart, so one run usually reaches it.
+REFINE_SHARE = 0.7
 
 # edges at the mux inputs whose 10 to 90 % times are printed, ring node against its reference twin
 EDGES = [("s4n", "rise"), ("refp", "rise"), ("s4p", "fall"), ("refn", "fall")]
@@ -139,6 +139,22 @@ def next_offsets(low, high, shift_ps, count=DECISIONS):
     return [low + step * (index + 1) - measure._number(shift_ps, "offset shift") for index in range(count)]
 
 
+def refine_count(low, high, resolution=RESOLUTION_PS, share=REFINE_SHARE, most=DECISIONS):
+    """Decisions a refining run needs to narrow the bracket (low, high) to the resolution, at least two."""
+    width = abs(measure._number(high, "bracket high") - measure._number(low, "bracket low"))
+    step = measure._positive(resolution, "resolution") * measure._positive(share, "share")
+    return int(min(max(np.ceil(width / step) - 1, 2), measure._count(most, "decision count", least=2)))
+
+
+def refit_intercept(commanded_ps, delta_ps, gain):
+    """Intercept (ps) of the offset map at a gain fitted before, from a run too narrow to fit the gain."""
+    commanded = measure._array(commanded_ps, "commanded offsets", least=1)
+    delta = measure._array(delta_ps, "measured offsets", least=1)
+    if commanded.size != delta.size:
+        raise measure.MeasureError(f"{commanded.size} commanded offsets but {delta.size} measured")
+    return float(np.mean(delta - measure._positive(gain, "gain") * commanded))
+
+
 def seed_figures(delta_ps, decisions, ref_delay_ps, ring_delay_ps, near_ps=NEAR_FLIP_PS):
     """Decision offset, its bracket width, and the mux skew (delay from refp minus delay from the ring node)
     taken at decisions within near_ps of the flip. Their sum is the injected edge's error after a trim that
@@ -231,6 +247,7 @@ def measure_seed(setup, seed, cycle):
     columns = {"delta_ps": [], "bb": [], "ref_delay_ps": [], "ring_delay_ps": []}
     runs = 0
     retimed = False
+    slope = None
     next_cycle = None
     edges = {}
     while True:
@@ -252,7 +269,12 @@ def measure_seed(setup, seed, cycle):
         if not edges:
             edges = {f"{node}_{edge}_ps": transition_ps(data["time"], data[node], setup.vdd, edge, FIRST)
                      for node, edge in EDGES}
-        slope, intercept = offset_map(offsets, result["delta_ps"])
+        # Only the first, wide run can tell the gain from the intercept. Later runs are a fraction of a ps
+        # wide, so they refit the intercept alone.
+        if slope is None:
+            slope, intercept = offset_map(offsets, result["delta_ps"])
+        else:
+            intercept = refit_intercept(offsets, result["delta_ps"], slope)
         if next_cycle is None:
             next_cycle = cycle - 1e-12 * intercept / slope
         try:
@@ -264,7 +286,9 @@ def measure_seed(setup, seed, cycle):
             continue
         if abs(high - low) <= RESOLUTION_PS or runs >= MAX_RUNS:
             break
-        targets = next_offsets(min(low, high), max(low, high), 0.0)
+        # The last run allowed takes every decision, as a short one could leave the bracket wider.
+        count = DECISIONS if runs + 1 >= MAX_RUNS else refine_count(low, high)
+        targets = next_offsets(min(low, high), max(low, high), 0.0, count)
         offsets = interleave([(target - intercept) / slope for target in targets])
     figures = seed_figures(columns["delta_ps"], columns["bb"], columns["ref_delay_ps"], columns["ring_delay_ps"])
     figures.update(edges)
@@ -283,10 +307,10 @@ def main(argv=None):
     cycle = CYCLE
     sims = 0
     table = {}
-    # The first seed finds the ring period; the others start from it, a few at a time.
+    # The first seed finds the ring period and the others start from it.
     first, runs, cycle = measure_seed(setup, seeds[0], cycle)
     results = [(first, runs, cycle)]
-    results += common.run_pool([(measure_seed, (setup, seed, cycle)) for seed in seeds[1:]], workers=WORKERS)
+    results += common.run_pool([(measure_seed, (setup, seed, cycle)) for seed in seeds[1:]])
     for seed, (figures, runs, _) in zip(seeds, results):
         sims += runs
         table[seed] = figures

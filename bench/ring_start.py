@@ -50,10 +50,9 @@ SETTLED_PERIODS = 4
 SETTLED_SPREAD = 0.02
 SAVED = ["v(ck0)", "v(ck90)", "v(ring_en)", "v(refp)", "v(sel)"]
 
-# The sign-off tool runs one process a corner, and this bench may hold three decks at once there.
+# Under the sign-off tool this bench still holds three decks at once. Its 144 or more decks take about
+# 50 CPU-minutes at ss, one at a time past the bench's time limit, until they stop once measured.
 SIGNOFF_WORKERS = 3
-LOCAL_WORKERS = 2
-
 
 @dataclass
 class Start:
@@ -208,6 +207,11 @@ def nominal_trigger(way):
     return {ENABLE: ENABLE_AT, SUPPLY: SUPPLY_RAMP, RELEASE: RELEASE_AT}[way]
 
 
+# Run folders whose decks have needed the finer step. Once one deck at a corner has, the rest start at it,
+# because the coarse attempt mostly fails there again and costs a deck each time.
+FINE = set()
+
+
 def simulate(setup, band, seed, way, ratio, length):
     folder = setup.folder / f"r{ratio:g}_b{band:02d}_s{seed}_w{way}"
     spice.spiceinit(folder)
@@ -218,7 +222,8 @@ def simulate(setup, band, seed, way, ratio, length):
               "ramp": SUPPLY_RAMP if way == SUPPLY else RAMP, "enable_at": ENABLE_AT, "release_at": RELEASE_AT,
               "ref_rise": REF_RISE[way],
               "stop": nominal_trigger(way) + length, **band_params(band)}
-    for attempt, step in enumerate(STEPS):
+    first = len(STEPS) - 1 if str(setup.folder) in FINE else 0
+    for attempt, step in enumerate(STEPS[first:], start=first):
         params["step"] = step
         try:
             spice.run_ngspice(common.fill_deck(TEMPLATE, header, params), folder, "start")
@@ -226,7 +231,8 @@ def simulate(setup, band, seed, way, ratio, length):
         except spice.SimulationError as error:
             if attempt == len(STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
-    return spice.read_wrdata(folder / "start.txt", SAVED), attempt + 1
+            FINE.add(str(setup.folder))
+    return spice.read_wrdata(folder / "start.txt", SAVED), attempt - first + 1
 
 
 def run_start(setup, band, seed, way, ratio):
@@ -253,8 +259,8 @@ def plan(scope):
 
 
 def run_bench(setup, ratio=LATCH_RATIO, scope="full", workers=None):
-    if workers is None:
-        workers = SIGNOFF_WORKERS if setup.signoff else LOCAL_WORKERS
+    if workers is None and setup.signoff:
+        workers = SIGNOFF_WORKERS
     jobs = [(run_start, (setup, band, seed, way, ratio)) for band, seed, way in plan(scope)]
     return common.run_pool(jobs, workers=workers)
 

@@ -327,3 +327,73 @@ the last column says so.
      - Pump bench: up/down mismatch over vctrl 0.15 to 0.55 V at every corner (13.6 % worst at ss over eight
        seeds). The amplifier's phase margin is not measured yet. The settling run shows the pump driving vctrl
        up for about 16 cycles after cp_en whatever the error, which the amplifier's settling may explain; open.
+
+Review of the corners
+---------------------
+
+The corners' landing was read again against the same requirements, with the CPU time of every bench in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The loop bench releases the pump 13 ns after a supply ramp run with uic, and vctrl drifts up by 1 to
+       1.5 mV a cycle for 20 to 40 cycles whatever the error. It fails lock and model_agree at ss.
+     - blocker
+     - Every bias settles before cp_en, as in the logic's sequence. A pre-run with the ring held off hands the
+       settled nodes to the run.
+     - Pump bench: cp.settle_ns, 116 ns at tt and 192 ns at ss against 3368 ns of logic before cp_en (row
+       pump_settle). The pre-run is not on main: the whole deck, and the reference buffer with the detector,
+       runs to NaN above a step of a few ps (design notes, Loop), so lock and model_agree at ss stay open.
+   * - K2
+     - Quadrature is set by single-instance mismatch in the ring and the buffers' input stage.
+     - blocker
+     - The third attempt on main, then rows in the buffers' input stage.
+     - Not built yet (rows quad, quad_w2, duty pending).
+   * - K3
+     - CI took 111 of its 120 minutes, which kept two repairs off main.
+     - blocker
+     - The model fitted from a few bands, decks as short as their figures allow, faults on short benches.
+     - Model bench from four ring bands, ring bench with measured stop times, shorter divider staircase and
+       mux search (design notes, CPU time). CI's wall time is in the design notes.
+   * - K4
+     - The injected-cycle measure is called with its anchor on the reference edge.
+     - major
+     - Anchor half an output period after the launched edge, found from the run's own edges.
+     - Unit tests of launch_anchor_offset with the launch on either side of a naive anchor and swapped edges
+       (tests/test_measure.py), and the loop analysis test with a realistic launch delay. Not yet checked on
+       a run in lock (open item inj_measure).
+   * - K5
+     - The gain count reads the tuning curve above the lock point and under-reads Kvco.
+     - major
+     - Bands that put each target in the middle half of a band, and taps that bracket the lock point.
+     - Not built yet (row bw_high pending).
+   * - K6
+     - The transistor run starts at the fitted ring's vctrl, 3.7 % fast at tt.
+     - major
+     - Find the start vctrl on the whole deck's own free-running ring at the run's seed.
+     - Built with the pre-run on a branch of its own and not on main, because it starts from the pre-run's
+       state (K1). Open (loop_correction).
+   * - K7
+     - Ten transistor cycles can't hold a calibration nor the 16-cycle rows inj and power.
+     - blocker
+     - One transistor run: predicted trim, the calibration's rule until bb toggles, 16 held cycles.
+     - Not built yet; it needs the settled start of K1 (row inj pending).
+   * - K8
+     - Splitting every multi-fin device grows the whole loop from about 1160 to 1860 devices.
+     - major
+     - Rows only where the measured share calls for them, with the device count and CPU time recorded.
+     - Not changed this round (no rows added to the ring or buffers on main).
+   * - K9
+     - Benches killed at their own time limits inside a loaded CI.
+     - blocker
+     - Limits at twice the wall time inside CI, the simulations within the cores.
+     - Time limits raised for quad, pump, mux and start-up. Every bench but the loop (two runs) and the
+       start-up bench (three decks) runs one deck at a time under the sign-off tool. CI's wall time is in the
+       design notes.

@@ -40,7 +40,7 @@ def test_judge_missing_figure_is_missed():
 
 def test_rows_come_from_the_ci_config():
     assert crossings.rows_for("quad") == [("quad", "phase_err_deg", None, 5), ("duty", "duty_err_pct", None, 2)]
-    assert crossings.rows_for("cp") == [("pump_trim_room", "trim_room", 3, None)]
+    assert crossings.rows_for("cp") == [("pump_trim_room", "trim_room", 3, None), ("pump_settle", "settle_ns", None, 3300)]
     assert crossings.rows_for("nokit") == []
 
 

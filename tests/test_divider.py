@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -92,9 +93,10 @@ def test_retuned_refuses_a_flat_staircase():
 
 # staircase frequencies
 
-def staircase(frequencies, stair=1.5e-9, step=1e-12):
-    time = np.arange(0, stair * len(frequencies), step)
-    rate = np.asarray(frequencies)[np.minimum((time // stair).astype(int), len(frequencies) - 1)]
+def staircase(frequencies, stair=1.5e-9, step=1e-12, start=0.0):
+    time = np.arange(0, start + stair * len(frequencies), step)
+    level = np.clip(((time - start) // stair).astype(int), 0, len(frequencies) - 1)
+    rate = np.asarray(frequencies)[level]
     phase = np.cumsum(rate) * step
     return time, 0.5 + 0.5 * np.tanh(20 * np.sin(2 * np.pi * phase))
 
@@ -111,6 +113,48 @@ def test_level_frequencies_marks_a_step_with_one_edge():
     found = divider.level_frequencies(time, wave, 0.5, levels=3)
     assert math.isnan(found[1])
     assert found[0] == pytest.approx(3e9, rel=2e-3)
+
+
+def test_level_frequencies_after_a_late_start():
+    wanted = [2.6e9, 3.1e9, 3.6e9, 4.1e9]
+    time, wave = staircase(wanted, stair=1.2e-9, start=1e-9)
+    found = divider.level_frequencies(time, wave, 0.5, stair=1.2e-9, levels=len(wanted), start=1e-9)
+    assert found == pytest.approx(wanted, rel=2e-3)
+    # read from time zero, every step would straddle two levels
+    shifted = divider.level_frequencies(time, wave, 0.5, stair=1.2e-9, levels=len(wanted))
+    assert not shifted[1:] == pytest.approx(wanted[1:], rel=2e-2)
+
+
+# short staircase over known vctrl
+
+def test_fine_staircase_spans_the_known_values_with_room_below():
+    start, step, count = divider.fine_staircase([0.3353, 0.2837, 0.3118])
+    levels = start + step * np.arange(count)
+    assert start == pytest.approx(0.2837 - 0.02)
+    assert levels[-1] == pytest.approx(0.3353 + 0.015)
+    assert step <= 0.02 + 1e-12
+    assert count == 6
+    assert divider.fine_staircase([0.3118, 0.3353, 0.2837]) == pytest.approx((start, step, count))
+
+
+def test_fine_staircase_of_one_value_has_three_levels():
+    start, step, count = divider.fine_staircase([0.30])
+    assert count == 3
+    assert start + step * (count - 1) == pytest.approx(0.315)
+
+
+@pytest.mark.parametrize("vctrls", [[], [0.3, math.nan], [0.3, None], [0.1, 0.5]])
+def test_fine_staircase_refuses_garbled_or_spread_values(vctrls):
+    with pytest.raises(MeasureError):
+        divider.fine_staircase(vctrls)
+
+
+def test_known_codes_are_complete():
+    for corner, codes in divider.KNOWN.items():
+        assert sorted(codes) == sorted(divider.CODES), corner
+        for band, vctrl in codes.values():
+            assert 0 <= band <= 15 and 0.15 <= vctrl <= 0.55
+        divider.fine_staircase([vctrl for _, vctrl in codes.values()])
 
 
 def test_vctrl_for_skips_unmeasured_levels_but_needs_three():
@@ -243,3 +287,57 @@ def test_first_pulse_refuses_unpaired_samples():
         divider.first_pulse(time, sel[:-5], node, fb, 0.5, 8.6e-9, 250e-12)
     with pytest.raises(MeasureError):
         divider.first_pulse(time, sel, node, fb[:-5], 0.5, 8.6e-9, 250e-12)
+
+
+# choice of staircase
+
+def ring_curve(vctrl):
+    """A smooth tuning curve through 3 GHz at 0.28 V and 4 GHz at 0.335 V."""
+    return 3e9 + (np.asarray(vctrl) - 0.28) * 1e9 / 0.055
+
+
+def fake_setup(corner):
+    return SimpleNamespace(corner=corner, wire_ff=0.15)
+
+
+def fake_staircases(monkeypatch, known_offset=0.0):
+    runs = []
+
+    def fine(setup, band, vctrls):
+        start, step, count = divider.fine_staircase([vctrl + known_offset for vctrl in vctrls])
+        levels = start + step * np.arange(count)
+        runs.append(("fine", band))
+        return levels, ring_curve(levels)
+
+    def full(setup, band):
+        levels = divider.STAIR_START + divider.STAIR_STEP * np.arange(divider.STAIR_LEVELS)
+        runs.append(("full", band))
+        return levels, ring_curve(levels)
+
+    monkeypatch.setattr(divider, "calibrate_fine", fine)
+    monkeypatch.setattr(divider, "calibrate", full)
+    monkeypatch.setitem(divider.KNOWN, "xx_w0.15", {12: (0, 0.28), 14: (0, 0.3075), 16: (0, 0.335)})
+    return runs
+
+
+def test_settle_codes_takes_the_short_staircase_where_known(monkeypatch):
+    runs = fake_staircases(monkeypatch)
+    settings, curves, sims = divider.settle_codes(fake_setup("xx"), [12, 14, 16])
+    assert runs == [("fine", 0)] and sims == 1
+    for n, vctrl in ((12, 0.28), (14, 0.3075), (16, 0.335)):
+        assert settings[n] == (0, pytest.approx(vctrl, abs=1e-4))
+        assert len(curves[n][0]) == 6
+
+
+def test_settle_codes_falls_back_when_the_known_values_are_stale(monkeypatch):
+    runs = fake_staircases(monkeypatch, known_offset=0.04)
+    settings, _, sims = divider.settle_codes(fake_setup("xx"), [12, 14, 16])
+    assert runs == [("fine", 0), ("full", 0)] and sims == 2
+    assert settings[12] == (0, pytest.approx(0.28, abs=1e-3))
+
+
+def test_settle_codes_runs_the_full_staircase_at_an_unknown_corner(monkeypatch):
+    runs = fake_staircases(monkeypatch)
+    settings, _, sims = divider.settle_codes(fake_setup("ss_cold_high"), [12, 14, 16])
+    assert runs == [("full", 0)] and sims == 1
+    assert sorted(settings) == [12, 14, 16]

@@ -188,3 +188,24 @@ def test_transition_times():
     assert mux.transition_ps(t, slow, VDD, "rise") == pytest.approx(40.0, abs=0.05)
     with pytest.raises(MeasureError, match="complete"):
         mux.transition_ps(t, slow, VDD, "rise", start=1.5e-9)
+
+
+def test_refine_count_reaches_the_resolution():
+    assert mux.refine_count(-0.5, 0.5) == 7
+    assert mux.refine_count(0.5, -0.5) == 7
+    assert mux.refine_count(1.0, 3.0) == 14
+    assert mux.refine_count(0.0, 0.1) == 2
+    assert mux.refine_count(-30.0, 30.0) == mux.DECISIONS
+    with pytest.raises(MeasureError):
+        mux.refine_count(0.0, float("nan"))
+
+
+def test_refit_intercept_at_a_known_gain():
+    commanded = [0.9, 1.0, 1.1, 1.2]
+    delta = [1.25 * value - 2.0 for value in commanded]
+    assert mux.refit_intercept(commanded, delta, 1.25) == pytest.approx(-2.0)
+    assert mux.refit_intercept(commanded, delta, 1.0) == pytest.approx(-2.0 + 0.25 * 1.05)
+    with pytest.raises(MeasureError):
+        mux.refit_intercept(commanded, delta[:-1], 1.25)
+    with pytest.raises(MeasureError):
+        mux.refit_intercept(commanded, delta, -1.0)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -242,3 +243,27 @@ def test_sweep_table_rows_and_missing_points():
     assert lines[0] == "| Latch fins | Ratio | ss | ff |"
     assert lines[2] == "| 8 | 1.00 | 0.50 ns (band 3, seed 41, ring_en) | not run |"
     assert lines[3] == "| 2 | 4.00 | failed: no log | not run |"
+
+
+# step choice
+
+def test_a_deck_that_needed_the_finer_step_moves_the_rest_to_it(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from bench import spice
+
+    steps = []
+
+    def run(text, folder, name):
+        step = re.search(r"^\.param step=(\S+)$", text, re.MULTILINE)[1]
+        steps.append(step)
+        if step == ring_start.STEPS[0]:
+            raise spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run_ngspice", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: {})
+    monkeypatch.setattr(ring_start, "FINE", set())
+    setup = SimpleNamespace(folder=tmp_path, header_for=lambda seed: f".option seed={seed}\n")
+    assert ring_start.simulate(setup, 0, 41, ENABLE, 2.0, 2 * NS)[1] == 2
+    assert ring_start.simulate(setup, 1, 41, ENABLE, 2.0, 2 * NS)[1] == 1
+    assert steps == ["2.5p", "1p", "1p"]

@@ -50,6 +50,7 @@ outside it.
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench, sign-off run |
 | Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.8 (ss) to 41.9 MHz (ff), not met at tt and ff | model, model bench, sign-off run |
 | Jitter at ss, 10 kHz to 125 MHz | ≤ 4 ps | 1.51 ps (1.13 ps with doubled wires) | estimate from ISF and .noise, model bench, sign-off run |
+| Pump settling from power-up (the project's row from review case K1) | ≤ 3300 ns | 116 (tt), 192 ns (ss) | schematic, pump bench, runs cpsettle_after_tt and _ss outside CI |
 | Logic bench failures, cases, reset X | 0, ≥ 6, 0 | 0, 12, 0 | RTL in Icarus, logic bench |
 | Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.358 ns, 0.018 ns, 0 | routed logic, flow bench |
 | Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 6.4 ps (tt), 6.8 ps (ss), not met; ff stopped | schematic, mux and sampler bench |
@@ -64,6 +65,10 @@ correction. The loop model, fitted to the same corner's block decks, follows the
 20 ps step within 15 % at tt and ff. The divider's first fb after its restart, which stopped the first whole
 loop, is now a full pulse at every corner (row first_fb). `signoff/pending` lists every open row with its reason,
 and `doc/datasheet.md` holds every row.
+
+The loop bench still releases the pump about 13 ns after power-up, which is what drives vctrl up in its first
+cycles. The pump itself settles in 116 to 192 ns from power-up against 3.4 µs of logic before cp_en, but a
+settled pre-run is not on main yet (design notes, section Loop), so rows lock and model_agree at ss stay open.
 
 ## Tools
 

@@ -70,7 +70,10 @@ high phase has passed with it, so fb ends on ck's fall. When the edge is swallow
 edge, 100 to 300 ps after the opening, which keeps the detector's pairing but marks a later edge. The divider
 bench runs the restart with the ring 1 % and 2.5 % slow and prints first_fb_pct (99.9, 100 and 100 % at tt,
 ss and ff, nominal devices; row first_fb). A plain latch without the done stage mended the 1 % case but still
-gave no fb at 2.5 % slow. The bench now takes 17 to 20 minutes a corner, against 8.5 before.
+gave no fb at 2.5 % slow. The bench then took 17 to 20 minutes a corner, against 8.5 before. Where the band
+and vctrl of a corner are known, it now runs a short staircase of at most 20 mV steps over them instead of
+the full one, which sets each N within 0.1 % of its target without a retune (10 decks and 10.6 minutes at tt,
+one deck at a time, run injdiv_after_tt; a stale entry falls back to the full staircase).
 
 ### fb_slow lost its state at ff and 105 C
 
@@ -246,6 +249,27 @@ release. The pump's block bench measures it in steady state and never sees its f
 is not mended yet, and the replica amplifier's settling (review case V10) is the first suspect. The settling
 run therefore starts its calibration at cycle 24.
 
+### A settled start stops ngspice at a coarse step
+
+The loop bench must power up with the ring held off and let every bias settle before cp_en, as the logic
+does (review case K1). The pump's own settling from power-up is now measured on its bench: 116 ns at tt and
+192 ns at ss (`cp.settle_ns`, nominal devices, runs cpsettle_after_tt and _ss), while its bias_n slews at
+about 1.6 mV/ns. The logic holds cp_en low for at least 3368 ns after reset (842 reference cycles of windows
+in rtl/mist_quad_ctrl.sv), so the pump has 17 times the time it needs. The drift of the first loop cycles is
+therefore the bench's start, not the design.
+
+The first attempt pre-ran the whole deck for 50 reference cycles with the ring and the loop idle at a 20 ps
+step and handed its nodes to the run with `wrnodev` (branch settled-start). ngspice stopped after a few
+steps with every node at NaN ("trouble with node refin") at tt and ss, from power-up and from a state
+settled at 1 ps alike. Cutting the deck down showed that the idle ring (floating mux and source nodes) runs to
+NaN above about 2 ps, and that the reference buffer with the detector does so from power-up at ss, while the
+pump and filter alone run at 20 ps. At 2 ps the idle whole deck costs 5.4 CPU-seconds a nanosecond, so 200 ns
+of settling would cost 18 minutes a corner, and at 10 ps the loop side stopped after 17 ns. The next attempt
+pre-runs the pump and filter alone at 20 ps. They must then come first in the top level, because ngspice
+draws each instance's mismatch in netlist order and only then do the pre-run and the whole deck draw alike.
+That reorder gives the loop a new mismatch sample at seed 21, so it lands with a rerun of the loop bench at
+every corner.
+
 ## Model
 
 ### The model's bandwidth is too high at tt and ff
@@ -265,6 +289,15 @@ read 4.27 GHz at vctrl 0.35 V, against 3.95 GHz with the loads (`bench/ring_load
 first fit put the transistor loop's start about 160 ps off. The deck now includes the same loads, so the model
 bench's fit, the presets it picks and the loop bench's tuning table all move. bench/presets.json was not
 regenerated after this change.
+
+### The ring is fitted from four bands
+
+The model bench runs the ring deck for bands 0, 5, 10 and 15 only, and the fit takes the other bands from a
+cubic in band index at each grid voltage. At tt the other twelve bands' own decks at the two preset taps
+(model bench run modelfit_before_tt, schematic) lie within 0.7 % of the four-band fit, the worst being band 4
+at 0.35 V (0.66 % low). The run with the four-band fit (modelfit_after_tt) gives the same lock_us (3.552),
+cal_us (1.924), bw_min_mhz (12.96), bw_max_mhz (19.63) and band and pump picks as the 16-band run, because the
+logic picks band 0 at every N there.
 
 ### A scaled number inside a B-source expression was misread
 
@@ -431,15 +464,19 @@ its place.
 
 | Bench, one corner | Simulations | CPU time |
 |---|---|---|
-| Pump (eight seeds) | 9 | 4.5 to 6 minutes |
-| Divider (N = 12, 14, 16, and six restarts) | 11 to 13 | 17 to 20 minutes wall on the shared machine |
-| Mux and sampler (eight seeds, three decks at once) | 24 | 26 minutes at tt |
+| Pump (eight seeds and the settling deck) | 10 | 4.8 minutes at tt, 5.2 at ss (runs cpsettle_after_tt and _ss) |
+| Divider (N = 12, 14, 16, and six restarts) | 10 at tt | 10.6 minutes at tt (run injdiv_after_tt; 11 decks and 12.1 minutes before) |
+| Mux and sampler (eight seeds) | 24 or fewer | 26 minutes at tt before the shorter refining runs; not measured whole since |
 | Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
-| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | 25 minutes wall with two decks at once |
+| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once |
 | Loop (ring and divider decks, settling run at 2 ps, pump, filter and PFD decks, ten transistor cycles) | 7 | about 30 minutes for the settling run and 25 to 30 for the ten cycles, a corner |
-| Model (fit, nine cold starts) | about 30 | 17.6 to 27.6 minutes, plus 4 to 6 for the jitter estimate at ss |
+| Model (fit from four ring bands, nine cold starts) | 10, and 119 at ss with the jitter estimate | 11.0 minutes at tt (16.5 with 16 bands), 15.1 at ss with the jitter estimate (runs modelfit_before_tt, modelfit_after_tt and _ss) |
+| Ring (16 bands at vctrl 0.15 and 0.55 V) | 32 to 34 | 3.0 minutes at tt 25 C (4.9 before), 5.6 at ff -40 C (10.9 before) (runs ringshort_before and _after) |
 | Flow (routed logic) | | 3.8 to 4.7 minutes wall |
 | Logic (RTL cases) | | 14 seconds |
+
+Each figure is from one run of the bench alone, one deck at a time, with other simulations on the machine.
+The model bench's PFD deck (5 minutes) and divider decks (about 4) are now most of its time.
 
 ### A 2.5 ps step is not enough in the whole loop
 
@@ -457,6 +494,9 @@ point at ss failed with en low, and drives vctrl through 100 ohm.
 
 The finger nodes inside each stage (vt, the base and band finger nodes) had no wire load either, and the kit's
 models carry no junction capacitance, so those nodes had almost none. With their wire loads added, decks at
-tt and ff at -40 C and at ff 25 C still stopped at a 2.5 ps step, and ran at 1 ps. The ring bench runs each
-deck at 2.5 ps and again at 1 ps where ngspice stops with "timestep too small", and prints how many decks
-needed the second run (retries_at_1ps). At those three points 23 to 32 of the 32 decks needed it.
+tt and ff at -40 C and at ff 25 C still stopped at a 2.5 ps step, and ran at 1 ps. The ring bench runs a
+deck at 2.5 ps and again at 1 ps where ngspice stops with "timestep too small". At ff and -40 C every one of
+the 32 decks needed 1 ps (run ringshort_before_ff_m40), and at tt 2 of 32. Once two decks of a run have needed
+it, and they are three quarters of the 2.5 ps attempts, the rest start at 1 ps. Band 0, the slowest band,
+runs 5 ns at vctrl 0.15 V and 2.5 ns at 0.55 V, and the other bands stop half a period after band 0's sixth
+rising edge; a band that comes up short runs again at the full length (full_stop_reruns).

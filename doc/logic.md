@@ -10,8 +10,9 @@ through a two-flop synchroniser. fb_slow, near and bb each pass their own two-fl
 Out of reset the ring runs (ring_en high), vctrl is preset to vdd/2, the band is 8 (the middle), and inj_en and
 cp_en are low. We then pick the band by counting fb_slow edges, both rising and falling, in windows of
 reference cycles with injection off. fb_slow is the ring divided by 8N, so at the target frequency it runs at
-fref/8 and gives one edge every four reference cycles. Every change of band or tap is followed by 8 cycles of
-settling before a window starts.
+fref/8 and gives one edge every four reference cycles. Every change of band is followed by 8 cycles of
+settling before a window starts, the first window after reset by 32 and the gain window after the tap
+change by 16.
 
 1. Coarse search. Bits 3, 2 and 1 of the band are found by successive approximation with 64-cycle windows
    (16 edges at the target). A trial bit is kept unless the count exceeds 16, because a higher band is faster.
@@ -20,7 +21,7 @@ settling before a window starts.
 3. Gain count. psel moves the preset to 0.65 vdd and the same band is counted again over 256 cycles. The
    difference between the two counts measures Kvco over 0.15 vdd relative to the target frequency, which is
    what sets the loop gain whatever N is, and it picks the pump code in the table below.
-4. psel falls, and after 8 cycles inj_en rises, which restarts the divider on a reference edge. One cycle
+4. psel falls, and after 64 cycles, while vctrl returns to vdd/2, inj_en rises, which restarts the divider on a reference edge. One cycle
    later cp_en rises and preset falls. Lock is declared after 32 consecutive cycles of near.
 5. In lock the calibration steps the signed trim once every 32 cycles. It ignores bb for 16 cycles after a
    step, while the loop settles, and counts bb over the next 16. A majority of ring-early decisions lowers
