@@ -24,7 +24,7 @@ sforce vctrl force hold 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e16
 
 .option method=trap
-.tran 5p 40n 0 5p
+.tran 5p 120n 0 5p
 
 .control
 op

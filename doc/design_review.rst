@@ -350,7 +350,9 @@ The corners' landing was read again against the same requirements, with the CPU 
        settled nodes to the run.
      - Pump bench: cp.settle_ns, 116 ns at tt and 192 ns at ss against 3368 ns of logic before cp_en (row
        pump_settle). The pre-run is not on main: the whole deck, and the reference buffer with the detector,
-       runs to NaN above a step of a few ps (design notes, Loop), so lock and model_agree at ss stay open.
+       runs to NaN above a step of a few ps (design notes, Loop). The pump and filter pre-run alone on the
+       branch settled-start, where the settling run at ss holds 0.055 ps; until the loop bench runs whole
+       there, lock and model_agree at ss stay open on main.
    * - K2
      - Quadrature is set by single-instance mismatch in the ring and the buffers' input stage.
      - blocker

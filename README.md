@@ -34,7 +34,8 @@ of wire load on every local net (0.30 fF for the doubled-load rows) and a 10 mV 
 (named seeds). None is from a layout. The model figures come from the loop model fitted at each corner to
 block decks that the model bench runs there, with the logic's RTL closed around it. The sign-off run is
 `signoff run signoff/mist_quad.toml` on a clean clone (CI) at commit 33bdb95, 78 minutes wall next to two runs
-outside it.
+outside it. The last whole CI, on a clean clone of commit c25285c, took 86 minutes and gave the same loop
+and model figures (design notes, section CPU time).
 
 | Row of the specification | Limit | Figure | Source, run |
 |---|---|---|---|

@@ -268,7 +268,22 @@ of settling would cost 18 minutes a corner, and at 10 ps the loop side stopped a
 pre-runs the pump and filter alone at 20 ps. They must then come first in the top level, because ngspice
 draws each instance's mismatch in netlist order and only then do the pre-run and the whole deck draw alike.
 That reorder gives the loop a new mismatch sample at seed 21, so it lands with a rerun of the loop bench at
-every corner.
+every corner. The order rule was checked on a deck of two inverters at seed 21: swapping the two instance
+lines swaps their output voltages exactly, and removing the second leaves the first's unchanged.
+
+The second attempt is on the same branch. The pump and filter come first in the top level and in the settling
+run's top, and the pre-run holds them alone, with the detector's outputs tied at rest, for 50 reference cycles
+at 20 ps. At ss it took 48 CPU-seconds and left the replica node at 0.396 V against vctrl 0.400 V with bias_n at
+0.330 V, where the power-up deck of the first loop had bias_n at 0.01 V 4 ns in. A free-running whole-deck run
+from those nodes (the rest of the deck powering up in it) ran at 4.745 GHz at vctrl 0.40 V, band 4, in 88
+CPU-seconds. The run's only .ic lines are the pump's and the filter's nodes. The settling run and the
+transistor cycles on the branch start from them, and the cycles' vctrl comes from that free-running run and
+the fitted curve's slope. The settling run at ss from the settled pump and filter (branch settled-start,
+run settle4_ss outside CI, schematic, seed 21) pulls in smoothly from -44.7 ps with no upward drift and holds
+0.055 ps peak to peak over its 16 held cycles, against 3.6 ps from the old start, so row lock at ss is met
+there. Its calibration still steps trim down on every one of its 20 decisions to -20, as before. The loop
+bench has not run whole on the branch yet, so its figures at tt, ff and with doubled wires, the transistor
+cycles from the new start and row model_agree are not known, and the branch stays off main until they are.
 
 ## Model
 
@@ -477,6 +492,32 @@ its place.
 
 Each figure is from one run of the bench alone, one deck at a time, with other simulations on the machine.
 The model bench's PFD deck (5 minutes) and divider decks (about 4) are now most of its time.
+
+### Inside CI
+
+`.ci/run` on a clean clone of commit c25285c with an empty HOME took 86 minutes (5145 s), 80 of them in the
+rows and 5.5 in the faults. One other simulation ran beside it, at the lowest priority, for its last 50
+minutes. It ended SIGNOFF FAIL on the new filter-capacitor fault alone, whose bench then stopped on the filter
+deck's measure instead of giving a bandwidth. The deck now runs 120 ns, with the same figures at tt, ss
+and ff, and the faulted model bench at ss gives bw_min_mhz 2.52 (run outside CI). Wall times of each bench inside that
+run, from its run folder (minutes):
+
+| Bench | Points | Wall a point | Started after |
+|---|---|---|---|
+| Loop | tt, ss, ff, tt with doubled wires | 45, 45, 45, 34 | 7, 7, 8, 42 |
+| Model | tt, ss, ff, ss with doubled wires | 19, 25, 21, 21 | 8, 8, 8, 42 |
+| Start-up (three decks at once) | ss, ss with doubled wires | 39, 34 | 4, 34 |
+| Mux (one deck at a time) | tt, ss, ff | 21, 22, 17 | 55, 58, 63 |
+| Divider | tt, ss, ff | 15, 14, 15 | 52 |
+| Ring | 18 points | 3 to 9 | 0 to 33 |
+| Quadrature | six points | 4 to 5 | 4 to 40 |
+| Pump | tt, ss, ff | 7 | 45 to 51 |
+| Flow, logic | one each | 4.6, 0.2 | 43 |
+
+The tool keeps about eight bench points running, and the loop's two runs and the start-up bench's three
+decks come on top, so the load stood at 10 to 14 on eight cores. The loop's doubled-wire point and the mux
+bench start late and set the run's length. Every bench's `minutes` in the configuration is at least twice its wall
+time above (loop 100, model 50, start-up 90, mux 60, divider 35, ring 45, quadrature 20, pump 20, flow 15).
 
 ### A 2.5 ps step is not enough in the whole loop
 
