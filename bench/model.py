@@ -146,6 +146,10 @@ PRESET_NAMES = [f"{name}_psel{select}_{unit}" for select in (0, 1)
                 for name, unit in (("tap", "v"), ("rise", "ns"), ("fall_tau", "ns"))]
 PFD_NAMES = ["reset_ps", "updn_gain_at_zero", "updn_offset_ps", "near_lo_ps", "near_hi_ps", "bb_offset_ps"]
 
+# The fit reads only the sweep and the three edges, so the refining runs share cycles and stop after
+# cycle 11 (read at 44.5 ns). The deck's own default keeps the full runs for its other users.
+PFD_SETTINGS = {"sigma_vt": 0, "refine_shared": 1, "refine_stop": "44.6n"}
+
 
 def window_setting(ring, n, vdd):
     """Band and vctrl at which the fitted ring runs at N fref, with vctrl nearest the middle of its range."""
@@ -161,15 +165,44 @@ def window_setting(ring, n, vdd):
     return best
 
 
+# The divider deck stops after the first window that follows the restart (near 8.7 ns), where the divider
+# bench runs on to a second one at 12.4 ns. Both windows gave the same edges to within 0.02 ps at tt and ss.
+DIVIDER_STOP = "9.4n"
+
+
 def divider_window(setup, n, band, vctrl):
-    """The select window at the ring node from the divider block bench's own deck and measurement."""
+    """The select window at the ring node in the divider block bench's deck, measured as that bench does."""
     from . import divider
 
-    values = divider.run_point(setup, n, band, vctrl)
-    spice.emit(f"n{n}_open_before_ps", values["open_before_ps"])
-    spice.emit(f"n{n}_close_after_ps", values["close_after_ps"])
-    return {"window_open_ps": -values["open_before_ps"], "window_close_ps": values["close_after_ps"],
-            "ring_period_ps": values["period_ps"]}
+    nsel1, nsel0 = divider.CODES[n]
+    wave = divider.run_deck(setup, setup.folder / f"n{n}", {"band": band, "vctrl_start": f"{vctrl:.5f}",
+                                                           "nsel1_bit": nsel1, "nsel0_bit": nsel0,
+                                                           "t_stop": DIVIDER_STOP})
+    time, mid = wave["time"], setup.vdd / 2
+    sel, fb, node = wave["v(sel)"], wave["v(fb)"], wave["v(s4n)"]
+
+    rises = measure.crossings(time, node, mid, "rise")
+    free = rises[(rises > divider.FREE[0]) & (rises < divider.FREE[1])]
+    period = float(np.mean(np.diff(free)))
+    _, _, t_r0, t_release = divider.restart_times(time, sel, fb, wave["v(ref)"], setup.vdd, n)
+
+    found = divider.windows(time, sel, node, wave["v(t4n)"], fb, mid, t_release)
+    if len(found) != 1:
+        raise measure.MeasureError(f"N = {n}: {len(found)} windows after the restart before "
+                                   f"{DIVIDER_STOP}s, expected one")
+    fb_rises = measure.crossings(time, fb, mid, "rise")
+    if len(fb_rises[fb_rises > t_release]) != 1:
+        raise measure.MeasureError(f"N = {n}: fb pulsed outside the window")
+    window = found[0]
+    restart = (window["node"] - t_r0) / period
+    if abs(restart - n) > 0.5:
+        raise measure.MeasureError(f"N = {n}: the window came {restart:.2f} cycles after r0")
+
+    open_before_ps = (window["node"] - window["open"]) * 1e12
+    close_after_ps = (window["close"] - window["node"]) * 1e12
+    spice.emit(f"n{n}_open_before_ps", open_before_ps)
+    spice.emit(f"n{n}_close_after_ps", close_after_ps)
+    return {"window_open_ps": -open_before_ps, "window_close_ps": close_after_ps, "ring_period_ps": period * 1e12}
 
 
 def netlist_text(setup):
@@ -285,7 +318,7 @@ def main(argv=None):
     tuning, ring_decks, fine = ring_points(setup)
     pump = run_block(setup, CP_TEMPLATE, "cp", {}, pump_names())
     preset = run_block(setup, LF_TEMPLATE, "lf", {}, PRESET_NAMES)
-    pfd = run_block(setup, PFD_TEMPLATE, "pfd", {"sigma_vt": 0}, PFD_NAMES)
+    pfd = run_block(setup, PFD_TEMPLATE, "pfd", PFD_SETTINGS, PFD_NAMES)
     ring = fit_ring(tuning)
     windows = {n: divider_window(setup, n, *window_setting(ring, n, setup.vdd)) for n in NS}
     capacitance = filter_capacitance(netlist_text(setup), cspread(setup), setup.wire_ff)

@@ -12,6 +12,16 @@
 .param sigma_vt=0
 .csparam vdd={vdd}
 
+* refining runs
+* With refine_shared=1 the near_hi points move to cycles 8 to 11, beside the bb points in cycles 7 to 10,
+* and each refining run stops at refine_stop. The model bench uses this, as it reads only the edges here.
+* Cycle 7 then takes the error of cycle 10, which comes before near_hi in the full runs, because near_hi
+* moved by 0.3 ps when its points followed the near_lo points directly.
+.param refine_shared=0
+.param refine_stop=60.6n
+.csparam refine_shared={refine_shared}
+.csparam refine_stop={refine_stop}
+
 * phase error of fb against ref in each reference cycle (ps)
 * Cycles 1 and 2 come before the enable, cycles 3 to 15 are the sweep.
 .param e1=20 e2=-20
@@ -292,7 +302,7 @@ set hi_1 = "$&value"
 let value = bracket_hi[2]
 set hi_2 = "$&value"
 
-* refine: each run puts four points inside each bracket (cycles 3 to 14)
+* refine: each run puts four points inside each bracket (cycles 3 to 14, or 3 to 11 when shared)
 if found_all eq 1
 repeat 3
   let bracket_lo = vector(3) * 0
@@ -309,7 +319,7 @@ repeat 3
     let target = floor(j / 4)
     let step = (bracket_hi[target] - bracket_lo[target]) / 5
     let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
-    let cycle = j + 3
+    let cycle = j + 3 - 3 * refine_shared * (target eq 2)
     let point = points[j]
     if target eq 1
       alterparam b$&cycle = $&point
@@ -318,8 +328,15 @@ repeat 3
     end
     let j = j + 1
   end
+  if refine_shared eq 1
+    alterparam e7 = 3
+  end
   reset
-  run
+  if refine_shared eq 1
+    tran 1p $&refine_stop 0 1p uic
+  else
+    run
+  end
 
 * levels after each cycle, then the new brackets
   let bracket_lo = vector(3) * 0
@@ -339,7 +356,7 @@ repeat 3
     let target = floor(j / 4)
     let step = (bracket_hi[target] - bracket_lo[target]) / 5
     let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
-    let t_read = 1n + (j + 2) * period + 3.5n
+    let t_read = 1n + (j + 2 - 3 * refine_shared * (target eq 2)) * period + 3.5n
     meas tran near_level find v(near) at=$&t_read
     meas tran bb_level find v(bb) at=$&t_read
     if target eq 1

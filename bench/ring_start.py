@@ -37,6 +37,7 @@ REF_RISE = {ENABLE: 0.3e-9, SUPPLY: 0.6 * SUPPLY_RAMP, RELEASE: RELEASE_AT}
 # Run lengths after the trigger. The first holds the start and enough settled cycles in every band at
 # vctrl = vdd/2 and latch ratio 2, the second a slower ring (ratio 1 runs near 450 ps at ss). A ring that
 # has not started by the end of the last is reported at its run length, past the 10 ns of the start row.
+# A deck ends sooner once its last cycles pass the start rule, so each length is only an upper bound.
 RUNS = (2e-9, 4e-9, 12e-9)
 
 # Decks run at 2.5 ps and again at 1 ps where ngspice stops with "timestep too small".
@@ -50,8 +51,8 @@ SETTLED_PERIODS = 4
 SETTLED_SPREAD = 0.02
 SAVED = ["v(ck0)", "v(ck90)", "v(ring_en)", "v(refp)", "v(sel)"]
 
-# Under the sign-off tool this bench still holds three decks at once. Its 144 or more decks take about
-# 50 CPU-minutes at ss, one at a time past the bench's time limit, until they stop once measured.
+# Under the sign-off tool this bench still holds three decks at once. Its 144 or more decks stop once
+# measured, at about 0.78 of their run lengths, and still took 63 CPU-minutes at ss on a loaded machine.
 SIGNOFF_WORKERS = 3
 
 @dataclass
@@ -212,7 +213,19 @@ def nominal_trigger(way):
 FINE = set()
 
 
-def simulate(setup, band, seed, way, ratio, length):
+SETTLED_LINE = re.compile(r"^settled_at\s+(\S+)\s*$", re.MULTILINE)
+
+
+def settled_at(log):
+    """Time (s) at which the deck stopped on settled cycles, or None if it ran to its stop time."""
+    found = SETTLED_LINE.findall(log)
+    if len(found) > 1:
+        raise measure.MeasureError(f"the deck stopped on settled cycles {len(found)} times")
+    return measure._number(float(found[0]), "settled stop") if found else None
+
+
+def simulate(setup, band, seed, way, ratio, length, early=True):
+    """Waveform of one start, the number of ngspice runs it took and whether it stopped on settled cycles."""
     folder = setup.folder / f"r{ratio:g}_b{band:02d}_s{seed}_w{way}"
     spice.spiceinit(folder)
     core = folder / "ring_core.sp"
@@ -221,27 +234,35 @@ def simulate(setup, band, seed, way, ratio, length):
     params = {"way": way, "sigma_vt": SIGMA_VT, "ratio": repr(float(ratio)),
               "ramp": SUPPLY_RAMP if way == SUPPLY else RAMP, "enable_at": ENABLE_AT, "release_at": RELEASE_AT,
               "ref_rise": REF_RISE[way],
-              "stop": nominal_trigger(way) + length, **band_params(band)}
+              "stop": nominal_trigger(way) + length, "stop_settled": int(early), "swing": repr(float(setup.vdd)),
+              **band_params(band)}
     first = len(STEPS) - 1 if str(setup.folder) in FINE else 0
     for attempt, step in enumerate(STEPS[first:], start=first):
         params["step"] = step
         try:
-            spice.run_ngspice(common.fill_deck(TEMPLATE, header, params), folder, "start")
+            log = spice.run_ngspice(common.fill_deck(TEMPLATE, header, params), folder, "start")
             break
         except spice.SimulationError as error:
             if attempt == len(STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
             FINE.add(str(setup.folder))
-    return spice.read_wrdata(folder / "start.txt", SAVED), attempt - first + 1
+    return spice.read_wrdata(folder / "start.txt", SAVED), attempt - first + 1, settled_at(log) is not None
 
 
 def run_start(setup, band, seed, way, ratio):
     sims = 0
     for length in RUNS:
-        wave, runs = simulate(setup, band, seed, way, ratio, length)
-        sims += runs
-        trigger = trigger_time(way, wave, setup.vdd)
-        t_start, period = start_after(wave["time"], wave["v(ck0)"], wave["v(ck90)"], setup.vdd, trigger)
+        early = True
+        while True:
+            wave, runs, stopped = simulate(setup, band, seed, way, ratio, length, early)
+            sims += runs
+            trigger = trigger_time(way, wave, setup.vdd)
+            t_start, period = start_after(wave["time"], wave["v(ck0)"], wave["v(ck90)"], setup.vdd, trigger)
+            # The deck's check follows start_after. If rounding ever lets it stop on cycles the rule rejects,
+            # the same length runs again to its end.
+            if t_start is not None or not stopped:
+                break
+            early = False
         if t_start is not None:
             return Start(band, seed, way, t_start, True, period, sims)
     return Start(band, seed, way, float(wave["time"][-1] - trigger), False, period or 0.0, sims)

@@ -31,6 +31,22 @@ MIST-QUAD ring start-up bench, no initial condition
 .param step=2.5p
 .param stop=4n
 
+* early stop, run by the control section below
+.param stop_settled=1
+.param swing=0.665
+.param check_from=0.2n
+.param check_every=25p
+.csparam cs_way={way}
+.csparam cs_ramp={ramp}
+.csparam cs_enable_at={enable_at}
+.csparam cs_release_at={release_at}
+.csparam cs_stop={stop}
+.csparam cs_step={step}
+.csparam cs_stop_settled={stop_settled}
+.csparam cs_swing={swing}
+.csparam cs_check_from={check_from}
+.csparam cs_check_every={check_every}
+
 * supply
 * A raised-cosine ramp has no corner for the solver to land on while the ring is already turning.
 bvdd vdd 0 v = {vdd}*0.5*(1 - cos(pi*min(time, {ramp})/{ramp}))
@@ -107,7 +123,154 @@ cclk_ref clk_ref vss {2e-15*cspread}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The run pauses every check_every from check_from after the trigger and ends once the bench's start rule
+* would accept its end: the last five ck0 rises after the trigger give four full-swing periods within 10 %
+* of their median, at most one of them 2 % off, and ck90 lags those rises by a quarter period. The script
+* then finds the start in the saved waveform. A ring that never gets there runs to stop.
+let level = cs_swing/2
+let trigger = cs_ramp
+let watching = cs_stop_settled
+let t_first = cs_check_from
+if cs_way eq 1
+  let t_first = t_first + cs_enable_at
+end
+if cs_way eq 2
+  let t_first = t_first + cs_ramp
+end
+if cs_way eq 3
+  let t_first = t_first + cs_release_at
+end
+if t_first ge cs_stop
+  let watching = 0
+end
+
+* Pauses count time points rather than compare time, because a stop on time places a breakpoint there
+* and changes the waveform. The step never exceeds the deck's step, so a pause never lands past t_next.
+let t_next = t_first
+let points = ceil(t_next/cs_step)
+if watching
+  stop after $&points
+end
 run
+
+while watching
+  let n = length(time)
+  let reached = time[n - 1]
+  if reached ge cs_stop - cs_step/2
+    let watching = 0
+  end
+  * a run that stopped short ends the deck, so the script can rerun it at a finer step
+  if watching and (n lt points)
+    echo run_stalled at $&reached
+    quit 1
+  end
+  let good = watching and (reached ge t_first)
+
+  * rising crossings of level, interpolated as the script does, zero elsewhere
+  if good
+    let t0 = time[0, n - 2]
+    let span = time[1, n - 1] - t0
+    let v0 = v(ck0)[0, n - 2]
+    let v1 = v(ck0)[1, n - 1]
+    let up = (v0 lt level)*(v1 ge level)
+    let ck0_rises = up*(t0 + (level - v0)/(v1 - v0 + 1 - up)*span)
+    let v0 = v(ck90)[0, n - 2]
+    let v1 = v(ck90)[1, n - 1]
+    let up = (v0 lt level)*(v1 ge level)
+    let ck90_rises = up*(t0 + (level - v0)/(v1 - v0 + 1 - up)*span)
+  end
+
+  * trigger: ring_en's first rise, the ramp's end or refp's first rise at the release
+  if good and (cs_way eq 1)
+    let v0 = v(ring_en)[0, n - 2]
+    let v1 = v(ring_en)[1, n - 1]
+    let up = (v0 lt level)*(v1 ge level)
+    let edges = up*(t0 + (level - v0)/(v1 - v0 + 1 - up)*span)
+    let trigger = vecmin(edges + (edges le 0))
+  end
+  if good and (cs_way eq 3)
+    let v0 = v(refp)[0, n - 2]
+    let v1 = v(refp)[1, n - 1]
+    let up = (v0 lt level)*(v1 ge level)
+    let edges = up*(t0 + (level - v0)/(v1 - v0 + 1 - up)*span)
+    let trigger = vecmin(edges + (edges le cs_release_at - 0.3e-9))
+  end
+
+  * last five ck0 rises after the trigger, oldest first
+  if good
+    let rises = ck0_rises*(ck0_rises ge trigger)*(trigger lt 1)
+    let last = vector(5)
+    let limit = 1
+    let index = 4
+    while index ge 0
+      let limit = vecmax(rises*(rises lt limit))
+      let last[index] = limit
+      let index = index - 1
+    end
+    let good = last[0] gt 0
+  end
+
+  * settled periods
+  if good
+    let periods = last[1, 4] - last[0, 3]
+    let median = (periods[0] + periods[1] + periods[2] + periods[3] - vecmax(periods) - vecmin(periods))/2
+    let drift = abs(periods - median)
+    let off = drift gt 0.02*median
+    let good = (off[0] + off[1] + off[2] + off[3] le 1) and (vecmax(drift) le 0.1*median)
+  end
+
+  * full swing in each of the four cycles
+  let index = 0
+  while good and (index lt 4)
+    let inside = (time ge last[index])*(time le last[index + 1])
+    let high = vecmax(v(ck0)*inside)
+    let low = vecmin(v(ck0)*inside + (1 - inside))
+    let good = (high ge cs_swing - 0.1*cs_swing) and (low le 0.1*cs_swing)
+    let index = index + 1
+  end
+
+  * fundamental mode, ck90 a quarter period behind the last four rises
+  if good
+    let lags = 0
+    let count = 0
+    let index = 1
+    while index le 4
+      let next = vecmin(ck90_rises*(ck90_rises gt last[index]) + (ck90_rises le last[index]))
+      if next lt 1
+        let lags = lags + (next - last[index])/median
+        let count = count + 1
+      end
+      let index = index + 1
+    end
+    let good = count gt 0
+  end
+  if good
+    let good = (lags/count gt 0.125) and (lags/count lt 0.375)
+  end
+
+  if good
+    let watching = 0
+    echo settled_at $&reached
+  end
+  if watching
+    let t_next = t_next + cs_check_every
+    delete all
+    if t_next lt cs_stop
+      let gap = ceil((t_next - reached)/cs_step)
+      if gap lt 1
+        let gap = 1
+      end
+      let points = n + gap
+      stop after $&points
+    else
+      let watching = 0
+    end
+    resume
+  end
+end
+
 wrdata start.txt v(ck0) v(ck90) v(ring_en) v(refp) v(sel)
+quit
 .endc
 .end

@@ -309,3 +309,45 @@ def test_garbled_model_arguments_raise():
         Mdll(params).step(object())
     with pytest.raises(ValueError):
         Mdll(params).phase_jump(math.inf)
+
+
+# model bench decks
+
+HEADER = "* corner tt\n.include /models/tt.pm\n.temp 25\n"
+
+
+def deck_parameters(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param ") and line.count("=") == 1:
+            name, value = line[len(".param "):].split("=")
+            found[name.strip()] = value.strip()
+    return found
+
+
+def test_pfd_deck_keeps_its_full_refining_runs_by_default():
+    from bench import common, model
+
+    plain = deck_parameters(common.fill_deck(model.PFD_TEMPLATE, HEADER, {"sigma_vt": 0}))
+    assert plain["refine_shared"] == "0" and plain["refine_stop"] == "60.6n"
+    assert ".tran 1p 60.6n 0 1p uic" in model.PFD_TEMPLATE.read_text()
+
+
+def test_model_pfd_settings_stop_after_the_last_shared_cycle():
+    from bench import common, model
+
+    filled = deck_parameters(common.fill_deck(model.PFD_TEMPLATE, HEADER, model.PFD_SETTINGS))
+    assert filled["refine_shared"] == "1" and filled["sigma_vt"] == "0"
+
+    # the shared runs read cycle 11 last, 3.5 ns after its reference edge at 1 ns + 10 periods
+    last_read_ns = 1 + 10 * 4 + 3.5
+    stop_ns = float(filled["refine_stop"].rstrip("n"))
+    assert last_read_ns < stop_ns < last_read_ns + 0.5
+
+
+def test_divider_stop_lies_between_the_first_and_second_window():
+    from bench import model
+
+    # at tt the windows after the restart hold the ring edge at 8.7 to 8.75 ns and 12.4 to 12.5 ns
+    stop_ns = float(model.DIVIDER_STOP.rstrip("n"))
+    assert 9.2 < stop_ns < 12.0

@@ -263,7 +263,76 @@ def test_a_deck_that_needed_the_finer_step_moves_the_rest_to_it(tmp_path, monkey
     monkeypatch.setattr(spice, "run_ngspice", run)
     monkeypatch.setattr(spice, "read_wrdata", lambda path, names: {})
     monkeypatch.setattr(ring_start, "FINE", set())
-    setup = SimpleNamespace(folder=tmp_path, header_for=lambda seed: f".option seed={seed}\n")
+    setup = SimpleNamespace(folder=tmp_path, vdd=VDD, header_for=lambda seed: f".option seed={seed}\n")
     assert ring_start.simulate(setup, 0, 41, ENABLE, 2.0, 2 * NS)[1] == 2
     assert ring_start.simulate(setup, 1, 41, ENABLE, 2.0, 2 * NS)[1] == 1
     assert steps == ["2.5p", "1p", "1p"]
+
+
+# early stop
+
+def test_settled_at_reads_the_deck_line():
+    assert ring_start.settled_at("Note: ...\nsettled_at 1.67528E-09\n") == pytest.approx(1.67528 * NS)
+    assert ring_start.settled_at("No. of Data Rows : 2608\n") is None
+    with pytest.raises(MeasureError, match="2 times"):
+        ring_start.settled_at("settled_at 1e-9\nsettled_at 2e-9\n")
+
+
+def test_simulate_turns_the_early_stop_on_and_off(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    from bench import spice
+
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        return "settled_at 1.5e-09\n" if "stop_settled=1" in text else "ok"
+
+    monkeypatch.setattr(spice, "run_ngspice", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, names: {})
+    monkeypatch.setattr(ring_start, "FINE", set())
+    setup = SimpleNamespace(folder=tmp_path, vdd=VDD, header_for=lambda seed: f".option seed={seed}\n")
+    assert ring_start.simulate(setup, 0, 41, ENABLE, 2.0, 2 * NS)[2] is True
+    assert ring_start.simulate(setup, 0, 41, ENABLE, 2.0, 2 * NS, early=False)[2] is False
+    assert re.search(r"^\.param stop_settled=1$", decks[0], re.MULTILINE)
+    assert re.search(r"^\.param stop_settled=0$", decks[1], re.MULTILINE)
+    assert re.search(rf"^\.param swing={VDD}$", decks[0], re.MULTILINE)
+
+
+def fake_runs(monkeypatch, stopped, accepted):
+    """run_start on stand-in decks: `stopped(length, early)` and `accepted(length, early)` per run."""
+    calls = []
+
+    def simulate(setup, band, seed, way, ratio, length, early=True):
+        calls.append((length, early))
+        end = ring_start.nominal_trigger(way) + length
+        wave = {"time": np.array([0.0, end]), "v(ck0)": None, "v(ck90)": None}
+        return wave, 1, stopped(length, early)
+
+    def start_after(time, ck0, ck90, vdd, trigger):
+        length, early = calls[-1]
+        return (0.3 * NS, T) if accepted(length, early) else (None, None)
+
+    monkeypatch.setattr(ring_start, "simulate", simulate)
+    monkeypatch.setattr(ring_start, "trigger_time", lambda way, wave, vdd: ring_start.nominal_trigger(way))
+    monkeypatch.setattr(ring_start, "start_after", start_after)
+    return calls
+
+
+def test_a_deck_that_stopped_on_cycles_the_rule_rejects_runs_again_to_its_end(monkeypatch):
+    from types import SimpleNamespace
+
+    calls = fake_runs(monkeypatch, stopped=lambda length, early: early, accepted=lambda length, early: not early)
+    start = ring_start.run_start(SimpleNamespace(vdd=VDD), 0, 41, ENABLE, 2.0)
+    assert calls == [(ring_start.RUNS[0], True), (ring_start.RUNS[0], False)]
+    assert start.started and start.sims == 2
+
+
+def test_a_ring_that_never_settles_runs_every_length_to_its_end(monkeypatch):
+    from types import SimpleNamespace
+
+    calls = fake_runs(monkeypatch, stopped=lambda length, early: False, accepted=lambda length, early: False)
+    start = ring_start.run_start(SimpleNamespace(vdd=VDD), 0, 41, SUPPLY, 2.0)
+    assert calls == [(length, True) for length in ring_start.RUNS]
+    assert not start.started and start.sims == len(ring_start.RUNS)
+    assert start.t_start == pytest.approx(ring_start.RUNS[-1])
