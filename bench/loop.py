@@ -1,4 +1,4 @@
-"""Closed-loop bench at N = 16: the settling run and ten cycles on transistors, or the whole loop (--whole)."""
+"""Closed-loop bench at N = 16: the settling run and one run on transistors, or the whole loop (--whole)."""
 
 import json
 import re
@@ -15,13 +15,15 @@ FIRST_EDGE = 1e-9
 N = 16
 SEED = 21
 TEMPLATE = common.ROOT / "bench/loop_tb.sp"
+PRERUN_TEMPLATE = common.ROOT / "bench/loop_prerun_tb.sp"
+LOOP_SIDE = "bench/behavioural/loop_side.sp"
 WHOLE_TOP = ("ip/ring.sp", "ip/mist_quad.sp")
 SETTLE_TOP = ("bench/behavioural/oscillator.sp", "bench/behavioural/mist_quad.sp")
 
 # Reference cycles: injection on at INJ_CYCLE, pump on and preset off one cycle later. The calibration
 # starts CAL_FIRST cycles in, near the end of the pull-in, and its decisions come from the deck's control
 # section, which stops once a cycle to read bb and set trim.
-INJ_CYCLE = 2
+INJ_CYCLE = 1
 CAL_FIRST = 12
 CAL_BLANK = 1
 CAL_SPAN = 1
@@ -35,22 +37,34 @@ MODEL_SETTLE_CYCLES = 200
 
 # The whole loop takes over an hour a corner (bench/loop.py --whole, make lock), so CI runs the two
 # shorter runs in its place: the settling run with the behavioural oscillator fitted to the ring's deck at
-# the run's corner, and ten reference cycles on transistors started from the settled vctrl and trim.
+# the run's corner, and one run of the whole deck on transistors started near lock.
 SETTLE_STEPS = ("2p", "1p")
 
-# The pump takes about 20 reference cycles after release to settle at tt (its first cycles drive vctrl up
-# whatever the error), so the settling run calibrates after the pull-in, one decision every two cycles,
-# and settles 16 cycles before the held ones.
-SETTLE_CAL = {"cal_first": 24, "cal_blank": 1, "cal_span": 1, "cal_decisions": 20, "cal_settle": 16,
-              "settle_min": 0, "preset_on": 0}
+# Both runs start from the pump and filter settled in a pre-run with the loop open, as the logic's
+# sequence has them after its band search. The pump needs up to 192 ns from power-up (its bench, ss).
+PRERUN_NS = 300
+PRERUN_KEEP = re.compile(r"^\.ic\s+v\((xdut\.(?:xcp\.|xlf\.)[^)]+|xdut\.vssr)\)\s*=\s*(\S+)\s*$",
+                         re.IGNORECASE | re.MULTILINE)
+
+# The settling run pulls in from START_ERROR_PS, then runs the calibration's rule with a decision every
+# reference cycle until bb toggles, settles 16 cycles and holds 16 before the step.
+SETTLE_CAL = {"cal_first": 20, "cal_blank": 0, "cal_span": 1, "cal_decisions": 31, "cal_until_toggle": 1,
+              "cal_settle": 16, "settle_min": 0, "preset_on": 0}
 
 # The settling run starts with vctrl set where the fitted ring's first edge misses by START_ERROR_PS, late
 # at some corners and early at others, so that the runs start from both signs of vctrl offset.
 START_ERROR_PS = 50.0
 START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 TABLE_STEP_V = 0.005
-CYCLES = 10
-CYCLES_STEP = "1p"
+
+# The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. A
+# probe of the same deck up to its first compared edge, at the fitted ring's lock vctrl, gives that edge's
+# error, and the fitted curve's Kvco/f moves vctrl from there. The run then takes the calibration's rule on
+# its own bb, a decision every cycle from the first compared edge, until bb toggles or for
+# TRANSISTOR_DECISIONS at most, settles one cycle and holds 16 at the code reached.
+TRANSISTOR_START_PS = 15.0
+TRANSISTOR_DECISIONS = 4
+TRANSISTOR_STEP = "1p"
 WHOLE_LOOP_CORNERS = ("tt",)
 PRESETS_FILE = common.ROOT / "bench/presets.json"
 NSEL = (1, 0)
@@ -124,7 +138,7 @@ def rising_edges(setup, wave, names):
 
 
 def injected_cycle(out_edges, ref_edges):
-    """The injected-cycle error in ps, anchored half an output period after the launched edge.
+    """The injected-cycle error in ps, anchored in the middle of the output period that holds the forced edge.
 
     A run whose launched edges wander too far for one anchor gives no figure, and says why, so that the
     rows that need it fail while the rest of the run is still reported.
@@ -268,13 +282,14 @@ def divider_timing(setup, band, vctrl):
                        "ring_period_ps": period}}
 
 
-def run_settle(setup, preset, tuning, timing, start):
+def run_settle(setup, preset, tuning, timing, start, settled):
     folder = setup.folder / "settle"
     spice.spiceinit(folder)
     extra = (f".param osc_n={N} osc_fb_delay={timing['fb_delay']:.5f} osc_window_open={timing['window_open']:.5f}\n"
-             f".ic v(xdut.vctrl)={start:.6f}\n" + tuning)
+             + tuning)
     for attempt, step in enumerate(SETTLE_STEPS):
-        text = deck(setup, folder, preset, STEP_CYCLES, top=SETTLE_TOP, extra=extra, tstep=step, **SETTLE_CAL)
+        text = settled_deck(setup, folder, preset, settled, start, STEP_CYCLES, top=SETTLE_TOP, extra=extra,
+                            tstep=step, **SETTLE_CAL)
         try:
             log = spice.run_ngspice(text, folder, "loop")
             break
@@ -295,7 +310,7 @@ def model_params(setup, voltages, frequencies, timing):
 
     pump = model.run_block(setup, model.CP_TEMPLATE, "cp", {}, model.pump_names())
     preset = model.run_block(setup, model.LF_TEMPLATE, "lf", {}, model.PRESET_NAMES)
-    pfd = model.run_block(setup, model.PFD_TEMPLATE, "pfd", {"sigma_vt": 0}, model.PFD_NAMES)
+    pfd = model.run_block(setup, model.PFD_TEMPLATE, "pfd", model.PFD_SETTINGS, model.PFD_NAMES)
     points = [(band, vctrl, frequency) for band in range(BANDS) for vctrl, frequency in zip(voltages, frequencies)]
     capacitance = filter_capacitance(model.netlist_text(setup), model.cspread(setup), setup.wire_ff)
     return fitted_params(setup.corner, setup.vdd, points, pump, pfd, {N: timing["window"]}, preset, capacitance)
@@ -325,33 +340,85 @@ def model_step(params, preset, trim, settle=MODEL_SETTLE_CYCLES):
     return errors
 
 
-# ten cycles on transistors
+# pre-run of the pump and filter, and the probe of the first compared edge
 
-def analyse_cycles(setup, wave, cycles=CYCLES):
-    """Figures of the transistor run started in lock: count, correction, injected cycle and power.
+def prerun(setup, preset, vctrl):
+    """.ic lines of the pump's and filter's nodes, settled from power-up with the loop open at vctrl."""
+    folder = setup.folder / "prerun"
+    spice.spiceinit(folder)
+    params = {"icp1": preset["icp"] >> 1, "icp0": preset["icp"] & 1, "vctrl_start": f"{vctrl:.6f}",
+              "tstop": f"{PRERUN_NS}n", **trim_bits(0)}
+    header = setup.header + common.include(LOOP_SIDE)
+    log = spice.run_ngspice(common.fill_deck(PRERUN_TEMPLATE, header, params), folder, "prerun")
+    drift = spice.read_measures(log, ["prerun_vctrl_end"])["prerun_vctrl_end"] - vctrl
+    lines = initial_conditions((folder / "prerun.ic").read_text())
+    print(f"loop bench: pre-run kept {len(lines)} pump and filter nodes, vctrl moved {drift * 1e3:+.2f} mV "
+          f"in {PRERUN_NS} ns", file=sys.stderr)
+    return lines
 
-    The compared cycles are the `cycles` reference edges from cycle INJ_CYCLE + 2. The count comes from ck0
-    alone, so a cycle whose fb is missing still counts. vctrl is read a quarter reference period either side
-    of each edge, outside the pump's pulses, and the correction is the slope of its change against the
-    phase-detector error (positive: a late ring speeds up).
+
+def initial_conditions(text):
+    """The pump's and filter's .ic lines from a pre-run's node file; vctrl is left to each run."""
+    lines = [f".ic v({node})={value}" for node, value in PRERUN_KEEP.findall(text)]
+    if not any(".xcp." in line for line in lines) or not any(".xlf." in line for line in lines):
+        raise measure.MeasureError("the pre-run wrote no node of the pump or of the filter")
+    return lines
+
+
+def settled_deck(setup, folder, preset, settled, vctrl, step_cycles=0, top=WHOLE_TOP, extra="", **overrides):
+    """A loop deck that starts with the supply up and the pump and filter as the pre-run left them."""
+    text = "\n".join(settled + [f".ic v(xdut.vctrl)={vctrl:.6f}"]) + "\n" + extra
+    return deck(setup, folder, preset, step_cycles, top=top, extra=text, vdd_start=setup.vdd, **overrides)
+
+
+def probe(setup, preset, settled, vctrl):
+    """Phase-detector error (s) of the transistor deck's first compared edge, started at vctrl."""
+    folder = setup.folder / "probe"
+    spice.spiceinit(folder)
+    first = INJ_CYCLE + 2
+    overrides = {"cal_first": 1, "cal_decisions": 0, "cal_settle": 0, "settle_min": first + 1, "hold": 0,
+                 "preset_on": 0, "tstep": TRANSISTOR_STEP}
+    spice.run_ngspice(settled_deck(setup, folder, preset, settled, vctrl, **overrides), folder, "loop")
+    wave = spice.read_wrdata(folder / "loop.txt", SAVED)
+    ref, fb = rising_edges(setup, wave, ("v(xdut.ref)", "v(xdut.fb)"))
+    edge = ref[np.abs(ref - cycle_time(first)) < T_REF / 4]
+    used, errors = measure.pd_errors(edge, fb, T_REF / 4)
+    if len(used) != 1:
+        raise measure.MeasureError(f"the probe's first compared reference edge has {len(used)} fb edges near it")
+    return float(errors[0])
+
+
+# one run on transistors
+
+def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
+    """Figures of the transistor run: count and correction over the run, injected cycle and power held.
+
+    The compared cycles run from cycle INJ_CYCLE + 2 to the last before step_cycle. The count comes from
+    ck0 alone, so a cycle whose fb is missing still counts, and runs from the restart edge. vctrl is read a
+    quarter reference period either side of each edge, outside the pump's pulses, and the correction is the
+    slope of its change against the phase-detector error (positive: a late ring speeds up). The injected
+    cycle and the power come from the last `held` reference cycles.
     """
     vdd = setup.vdd
     time = wave["time"]
     ref, fb, ck0 = rising_edges(setup, wave, ("v(xdut.ref)", "v(xdut.fb)", "v(ck0)"))
 
+    cycles = step_cycle - (INJ_CYCLE + 2)
     first = cycle_time(INJ_CYCLE + 2) - 0.5e-9
     compared = ref[ref > first][:cycles]
-    if len(compared) < cycles or compared[-1] + T_REF / 4 > time[-1]:
-        raise measure.MeasureError(f"the run holds {len(compared)} compared reference edges, expected {cycles}")
+    if cycles < held or len(compared) < cycles or compared[-1] + T_REF / 4 > time[-1]:
+        raise measure.MeasureError(f"the run holds {len(compared)} compared reference edges, expected {cycles}"
+                                   f" with {held} held")
 
-    # intervals from the restart edge to the last compared edge
     released = ref[(ref > cycle_time(INJ_CYCLE + 1) - 0.5e-9) & (ref <= compared[-1])]
     slips = measure.count_slips(released, ck0[ck0 > released[0] - T_REF / 2], N)
     result = {"slips": slips}
-    if slips == 0:
-        window = ck0[(ck0 > released[0] - T_REF) & (ck0 < released[-1] + T_REF)]
-        result.update(injected_cycle(window, released))
-        result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, compared[0], compared[-1]) * 1e3
+    hold_refs = compared[-(held + 1):]
+    hold_slips = measure.count_slips(hold_refs, ck0[ck0 > hold_refs[0] - T_REF / 2], N)
+    if hold_slips == 0:
+        window = ck0[(ck0 > hold_refs[0] - T_REF) & (ck0 < hold_refs[-1] + T_REF)]
+        result.update(injected_cycle(window, hold_refs))
+        result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, hold_refs[0], hold_refs[-1]) * 1e3
 
     used, errors = measure.pd_errors(compared, fb, T_REF / 4)
     result.update({"errors": errors, "used": used, "missing_fb": len(compared) - len(used)})
@@ -359,57 +426,78 @@ def analyse_cycles(setup, wave, cycles=CYCLES):
         return result
     vctrl = wave["v(xdut.vctrl)"]
     change = np.interp(used + T_REF / 4, time, vctrl) - np.interp(used - T_REF / 4, time, vctrl)
-    telling = np.abs(errors) * 1e12 >= SIGN_FLOOR_PS
-    result.update({"change": change, "pp_ps": measure.peak_to_peak(errors) * 1e12, "first_ps": errors[0] * 1e12,
-                   "telling": int(np.count_nonzero(telling))})
+    telling = np.abs(errors - errors[-1]) * 1e12 >= SIGN_FLOOR_PS
+    held_errors = errors[used >= hold_refs[1] - T_REF / 4]
+    result.update({"change": change, "first_ps": errors[0] * 1e12, "telling": int(np.count_nonzero(telling)),
+                   "held_pp_ps": measure.peak_to_peak(held_errors) * 1e12})
+    # The pump balances where its static error is cancelled, so the correction is the fitted line's slope
+    # and the balance is where that line crosses zero change.
     if result["telling"] >= 2:
-        slope = np.polyfit(errors[telling] * 1e12, change[telling] * 1e3, 1)[0]
+        slope, intercept = np.polyfit(errors[telling] * 1e12, change[telling] * 1e3, 1)
         result["correction_mv_per_ps"] = float(slope)
-        result["wrong_sign"] = int(np.count_nonzero(np.sign(change[telling]) != np.sign(errors[telling])))
+        if slope != 0:
+            result["balance_ps"] = float(-intercept / slope)
     return result
 
 
-def run_cycles(setup, preset, vctrl, trim):
-    folder = setup.folder / "cycles"
+def run_transistor(setup, preset, settled, vctrl, trim):
+    folder = setup.folder / "transistor"
     spice.spiceinit(folder)
-    overrides = {"cal_first": INJ_CYCLE + 1, "cal_decisions": 0, "cal_settle": 0, "settle_min": INJ_CYCLE + 2,
-                 "hold": CYCLES, "trim_start": trim, "preset_on": 0, "tstep": CYCLES_STEP}
+    overrides = {"cal_first": INJ_CYCLE + 3, "cal_blank": 0, "cal_span": 1, "cal_decisions": TRANSISTOR_DECISIONS,
+                 "cal_until_toggle": 1, "cal_settle": 1, "settle_min": 0, "hold": HOLD_CYCLES, "trim_start": trim,
+                 "preset_on": 0, "tstep": TRANSISTOR_STEP}
     overrides.update(trim_bits(trim))
-    extra = f".ic v(xdut.vctrl)={vctrl:.6f}\n"
-    log = spice.run_ngspice(deck(setup, folder, preset, 0, extra=extra, **overrides), folder, "loop")
+    log = spice.run_ngspice(settled_deck(setup, folder, preset, settled, vctrl, **overrides), folder, "loop")
     cal = calibration(log)
-    if cal["trim"] != trim:
-        raise measure.MeasureError(f"the transistor run held trim {cal['trim']}, not the {trim} it was given")
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
-    return analyse_cycles(setup, wave)
+    return cal, analyse_transistor(setup, wave, step_cycle_of(cal["step_at"]))
+
+
+def transistor_chain(setup, preset, settled, curve, fit_vctrl):
+    """The probe at the fit's lock vctrl, then the transistor run started near lock from what it found."""
+    probed = probe(setup, preset, settled, fit_vctrl)
+    error_per_volt = -T_REF * curve.kvco(0, fit_vctrl) / curve.frequency(0, fit_vctrl)
+    start = fit_vctrl + (-TRANSISTOR_START_PS * 1e-12 - probed) / error_per_volt
+    cal, result = run_transistor(setup, preset, settled, start, 0)
+    result.update({"probe_ps": probed * 1e12, "start_vctrl_v": start})
+    return cal, result
+
+
+def codes_visited(cal):
+    return " ".join(f"{trim:+d}@{cycle}" for cycle, trim in cal["steps"]) or "none"
 
 
 def two_runs(setup, preset):
     voltages, frequencies = ring_fit(setup, preset["band"])
     tuning, curve = tuning_subckt(voltages, frequencies, setup.vdd)
-    timing = divider_timing(setup, preset["band"], vctrl_for(curve, 0.0))
+    fit_vctrl = vctrl_for(curve, 0.0)
     start = vctrl_for(curve, START_SIGN.get(setup.corner, 1) * START_ERROR_PS * 1e-12)
+    settled = prerun(setup, preset, fit_vctrl)
 
-    # The behavioural loop locks where the fitted ring runs at N f_ref, so the ten cycles start there and
-    # run beside the settling run to halve the bench's time. Their trim stays at zero, because the
-    # calibration's code is known only when the settling run ends.
-    (cal, settle), cycles = common.run_pool(
-        [(run_settle, (setup, preset, tuning, timing, start)),
-         (run_cycles, (setup, preset, vctrl_for(curve, 0.0), 0))], workers=2)
+    # The transistor chain is the longer, so the divider's and the model's decks go with the settling run.
+    def settling_chain():
+        timing = divider_timing(setup, preset["band"], fit_vctrl)
+        cal, settle = run_settle(setup, preset, tuning, timing, start, settled)
+        return timing, cal, settle, model_params(setup, voltages, frequencies, timing)
+
+    (timing, cal, settle, params), (run_cal, run) = common.run_pool(
+        [(settling_chain, ()), (transistor_chain, (setup, preset, settled, curve, fit_vctrl))], workers=2)
     transistor = np.concatenate([settle["before"], settle["after"]]) * 1e12
-    modelled = model_step(model_params(setup, voltages, frequencies, timing), preset, cal["trim"])
+    modelled = model_step(params, preset, cal["trim"])
     model_err = measure.step_response_error(transistor, modelled, HOLD_CYCLES)
     np.savetxt(setup.folder / "step_errors.txt", np.column_stack([transistor, modelled]),
                header="16 cycles before and 16 after the 20 ps step: settling run (ps), model (ps)")
     np.savetxt(setup.folder / "pd_errors_settle.txt", np.column_stack([settle["used"], settle["errors"]]),
                header="settling run: reference edge (s), phase-detector error (s)")
-    if "change" in cycles:
-        np.savetxt(setup.folder / "pd_errors_cycles.txt",
-                   np.column_stack([cycles["used"], cycles["errors"], cycles["change"]]),
+    if "change" in run:
+        np.savetxt(setup.folder / "pd_errors_transistor.txt",
+                   np.column_stack([run["used"], run["errors"], run["change"]]),
                    header="transistor run: reference edge (s), phase-detector error (s), vctrl change (V)")
-    visited = " ".join(f"{trim:+d}@{cycle}" for cycle, trim in cal["steps"]) or "none"
-    print(f"loop bench: settling run calibration steps (trim@cycle) {visited}, ended by {cal['end']}, "
+    print(f"loop bench: settling run calibration steps (trim@cycle) {codes_visited(cal)}, ended by {cal['end']}, "
           f"trim {cal['trim']:+d}")
+    print(f"loop bench: transistor run calibration steps (trim@cycle) {codes_visited(run_cal)}, ended by "
+          f"{run_cal['end']}, trim {run_cal['trim']:+d}; probe {run['probe_ps']:+.1f} ps at {fit_vctrl:.4f} V, "
+          f"start at {run['start_vctrl_v']:.4f} V")
 
     # settling run
     spice.emit("band", preset["band"])
@@ -420,24 +508,30 @@ def two_runs(setup, preset):
     spice.emit("window_open_cycles", timing["window_open"])
     spice.emit("cal_trim", cal["trim"])
     spice.emit("cal_steps", len(cal["steps"]))
+    spice.emit("cal_toggled", int(cal["end"] == "toggled"))
     spice.emit("start_vctrl_v", start)
     spice.emit("settle_vctrl_v", settle["vctrl_v"])
     spice.emit("start_err_ps", settle["start_err_ps"])
     spice.emit("lock_pp_ps", settle["lock_pp_ps"])
     spice.emit("model_err_pct", model_err)
 
-    # ten cycles on transistors; a figure that can't be measured is left out, so its row fails
-    spice.emit("slips", cycles["slips"])
-    spice.emit("cycles_missing_fb", cycles["missing_fb"])
-    for name, label in (("first_ps", "cycles_first_err_ps"), ("pp_ps", "cycles_pp_ps"), ("telling", "cycles_telling"),
-                        ("correction_mv_per_ps", "correction_mv_per_ps"), ("wrong_sign", "wrong_sign"),
-                        ("inj_err_ps", "inj_err_ps"), ("power_mw", "power_mw")):
-        if name in cycles:
-            spice.emit(label, cycles[name])
+    # transistor run; a figure that can't be measured is left out, so its row fails
+    spice.emit("probe_err_ps", run["probe_ps"])
+    spice.emit("transistor_start_vctrl_v", run["start_vctrl_v"])
+    spice.emit("transistor_trim", run_cal["trim"])
+    spice.emit("transistor_cal_steps", len(run_cal["steps"]))
+    spice.emit("transistor_toggled", int(run_cal["end"] == "toggled"))
+    spice.emit("slips", run["slips"])
+    spice.emit("transistor_missing_fb", run["missing_fb"])
+    for name, label in (("first_ps", "transistor_first_err_ps"), ("held_pp_ps", "transistor_held_pp_ps"),
+                        ("telling", "transistor_telling"), ("correction_mv_per_ps", "correction_mv_per_ps"),
+                        ("balance_ps", "balance_ps"), ("inj_err_ps", "inj_err_ps"), ("power_mw", "power_mw")):
+        if name in run:
+            spice.emit(label, run[name])
         else:
-            print(f"loop bench: {label} is not measured in the transistor run ({cycles['slips']} slips, "
-                  f"{cycles['missing_fb']} reference edges without fb)", file=sys.stderr)
-    spice.emit("sims", 7)
+            print(f"loop bench: {label} is not measured in the transistor run ({run['slips']} slips, "
+                  f"{run['missing_fb']} reference edges without fb)", file=sys.stderr)
+    spice.emit("sims", 9)
     return 0
 
 
@@ -448,8 +542,8 @@ def whole(setup, preset, step_cycles):
     wave, cal, result = run_loop(setup, preset, step_cycles)
     np.savetxt(setup.folder / "pd_errors.txt", np.column_stack([result["used"], result["errors"]]),
                header="reference edge (s), phase-detector error (s)")
-    visited = " ".join(f"{trim:+d}@{cycle}" for cycle, trim in cal["steps"]) or "none"
-    print(f"loop bench: calibration steps (trim@cycle) {visited}, ended by {cal['end']}, trim {cal['trim']:+d}")
+    print(f"loop bench: calibration steps (trim@cycle) {codes_visited(cal)}, ended by {cal['end']}, "
+          f"trim {cal['trim']:+d}")
     spice.emit("band", preset["band"])
     spice.emit("icp_code", preset["icp"])
     spice.emit("cal_trim", cal["trim"])

@@ -61,6 +61,8 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .param step=20p
 .param tstep=1p
 .param tstop=600n
+.param vdd_start=0
+.param cal_until_toggle=0
 .csparam cs_vdd={vdd}
 .csparam cs_tref={tref}
 .csparam cs_first_edge={first_edge}
@@ -73,10 +75,12 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .csparam cs_hold={hold}
 .csparam cs_after={after}
 .csparam cs_trim_start={trim_start}
+.csparam cs_cal_until_toggle={cal_until_toggle}
 
 * supplies, ramped from zero so that the run starts from power-up; uic starts every node at zero, as at
-* power-up, and keeps an initial vctrl that the operating point at -40 C may drop
-vdd vdd 0 pwl(0 0 0.2n {vdd})
+* power-up, and keeps an initial vctrl that the operating point at -40 C may drop. A run that starts from
+* the pre-run's settled pump and filter (.ic lines) starts with the supply already up (vdd_start = vdd).
+vdd vdd 0 pwl(0 {vdd_start} 0.2n {vdd})
 vss vss 0 0
 
 * reference through 50 ohm into a 100 fF pad
@@ -139,9 +143,9 @@ set wr_vecnames
 * decision of the last edge. From cycle cal_first it runs the logic's calibration rule on bb with
 * shorter spans: after each step it ignores cal_blank samples and counts the next cal_span; a majority
 * of ring-early decisions (bb high) lowers trim, ring-late raises it. The first reversal hands the search
-* over to tracking without a step, and tracking steps on every decision. A rail restores the starting
-* code (trim_start, whose sign and magnitude bits are trim5 to trim0) and ends it, and so does the last of
-* cal_decisions decisions. With no decisions the trim stays at its starting code. The loop then settles
+* over to tracking without a step, and tracking steps on every decision; with cal_until_toggle set, the
+* first reversal (bb has toggled) ends it instead. A rail restores the starting code (trim_start, whose
+* sign and magnitude bits are trim5 to trim0) and ends it, and so does the last of cal_decisions decisions. With no decisions the trim stays at its starting code. The loop then settles
 * cal_settle cycles, and at least until cycle settle_min, and holds hold cycles. With after above zero it
 * then takes the reference step and runs after cycles more.
 let cycle = cs_cal_first
@@ -184,6 +188,10 @@ while calibrating
       if ask*direction lt 0
         let tracking = 1
         let stepping = 0
+        if cs_cal_until_toggle
+          let calibrating = 0
+          echo cal_end toggled
+        end
       end
     end
     if stepping

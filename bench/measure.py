@@ -190,11 +190,11 @@ def injected_cycle_error(out_edges, ref_edges, n, phase_offset=0.0):
     slipped there. Its first period, out[j_k+1] - out[j_k], is the injected
     cycle, and the error is |injected period - mean of the other n - 1|.
 
-    Choose phase_offset so that the anchor falls about half an output period
-    after the output edge that the reference edge launches. Output buffers
-    delay that edge, and an anchor right on it would pick the cycle before
-    whenever the edge lands a little late. launch_anchor_offset finds that
-    offset from the same edges.
+    Choose phase_offset so that the anchor falls in the middle of the output
+    period that holds the forced edge, which ends at the first rising output
+    edge after the reference edge. An anchor near an output edge would pick
+    the neighbouring cycle whenever that edge moves a little.
+    launch_anchor_offset finds that offset from the same edges.
 
     Returns (array of errors, one per interval between successive reference
     edges, and the worst of them).
@@ -227,14 +227,14 @@ LAUNCH_SPREAD = 0.25
 def launch_anchor_offset(out_edges, ref_edges, n):
     """phase_offset (s) for injected_cycle_error, found from the run's own edges.
 
-    Each reference edge launches the first rising output edge at or after it.
-    The offset is the median of those launch delays plus half the mean output
-    period, taken between the first and the last launched edge. Raises
-    MeasureError when n output periods do not make one reference period (the
-    edges swapped or n wrong), when a reference edge finds no output edge
-    within one output period, or when the launch delays spread over more than
-    LAUNCH_SPREAD of an output period, since the anchor then can't sit in the
-    same cycle for every reference edge.
+    The injection forces one ring edge, so the output period that ends at the first rising output edge at or
+    after each reference edge holds it, whether the forced edge is that rising edge or the falling edge half a
+    period before it. The offset is the median delay of that rising edge after the reference edge less half
+    the mean output period, which puts the anchor in the middle of the injected period. The period is taken
+    between the first and the last of those edges. Raises MeasureError when n output periods do not make one
+    reference period (the edges swapped or n wrong), when a reference edge finds no output edge within one
+    output period, or when the delays spread over more than LAUNCH_SPREAD of an output period, since the
+    anchor then can't sit in the same cycle for every reference edge.
     """
     output = _edges(out_edges, "output edges", least=2)
     reference = _edges(ref_edges, "reference edges", least=2)
@@ -261,7 +261,7 @@ def launch_anchor_offset(out_edges, ref_edges, n):
     if spread > LAUNCH_SPREAD * period:
         raise MeasureError(f"the launch delays spread over {spread:.4g} s, more than {LAUNCH_SPREAD} of "
                            f"the {period:.4g} s output period")
-    return float(np.median(delays) + period / 2)
+    return float(np.median(delays) - period / 2)
 
 
 # supply power

@@ -43,7 +43,7 @@ LOG_ERROR = re.compile(
     re.IGNORECASE,
 )
 DATA_ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)", re.MULTILINE)
-OUTPUT_COMMAND = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+OUTPUT_COMMAND = re.compile(r"^\s*(?:wrdata|write|wrnodev)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 NAME = re.compile(r"[A-Za-z_][\w.]*")
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\S+[ \t]*$", re.MULTILINE | re.IGNORECASE)
 

@@ -285,7 +285,7 @@ the last column says so.
      - Derive the detector's ref through copies of the same buffer and gate, make that skew a row, size the
        trim range to 1.5 times the skew plus the pre-trim error, and judge R4 with the loss-of-lock rule.
      - Open. The loop bench prints the settling run's calibrated trim and its end at every corner. A reference
-       buffer whose ref passes a copy of the fb gate is on the branch refbuf-replica, not on main.
+       buffer whose ref passes a copy of the fb gate was built on a branch that the repository no longer holds, and is not on main.
    * - V5
      - The ring and quadrature benches left out the top level's dummy buffers and the divider's latch, and
        the latch on s1 loads it only in the last ring cycle of N.
@@ -349,10 +349,12 @@ The corners' landing was read again against the same requirements, with the CPU 
      - Every bias settles before cp_en, as in the logic's sequence. A pre-run with the ring held off hands the
        settled nodes to the run.
      - Pump bench: cp.settle_ns, 116 ns at tt and 192 ns at ss against 3368 ns of logic before cp_en (row
-       pump_settle). The pre-run is not on main: the whole deck, and the reference buffer with the detector,
-       runs to NaN above a step of a few ps (design notes, Loop). The pump and filter pre-run alone on the
-       branch settled-start, where the settling run at ss holds 0.055 ps; until the loop bench runs whole
-       there, lock and model_agree at ss stay open on main.
+       pump_settle). The whole deck, and the reference buffer with the detector, runs to NaN above a step
+       of a few ps, so the loop bench pre-runs the pump and filter alone for 300 ns at 20 ps with the loop
+       open (they come first in the top level, so they draw as in the whole deck) and both runs start from
+       their nodes. Row lock: 0.067, 0.246, 0.003 and 0.203 ps at tt, ss, ff and with doubled wires (runs
+       me2_loop_*, design notes, Loop). Row model_agree is still open (23.7, 23.8 and 20.7 % at tt, ss
+       and ff).
    * - K2
      - Quadrature is set by single-instance mismatch in the ring and the buffers' input stage.
      - blocker
@@ -368,9 +370,11 @@ The corners' landing was read again against the same requirements, with the CPU 
      - The injected-cycle measure is called with its anchor on the reference edge.
      - major
      - Anchor half an output period after the launched edge, found from the run's own edges.
-     - Unit tests of launch_anchor_offset with the launch on either side of a naive anchor and swapped edges
-       (tests/test_measure.py), and the loop analysis test with a realistic launch delay. Not yet checked on
-       a run in lock (open item inj_measure).
+     - In the transistor runs ck0 falls at the injection, so the anchor half a period after the first rise
+       read the plain cycle after the injected one. The anchor now lies in the middle of the period that
+       ends at the first rise after the reference edge (262 against 249.2 ps at tt, run me_loop_tt). Unit
+       tests in tests/test_measure.py with the forced edge a rise or a fall, the old anchors reading a
+       plain cycle, and swapped edges failing.
    * - K5
      - The gain count reads the tuning curve above the lock point and under-reads Kvco.
      - major
@@ -380,13 +384,17 @@ The corners' landing was read again against the same requirements, with the CPU 
      - The transistor run starts at the fitted ring's vctrl, 3.7 % fast at tt.
      - major
      - Find the start vctrl on the whole deck's own free-running ring at the run's seed.
-     - Built with the pre-run on a branch of its own and not on main, because it starts from the pre-run's
-       state (K1). Open (loop_correction).
+     - A probe of the whole deck's first compared edge at the run's seed sets the start for a -15 ps first
+       error: -21.5, +1.5, -13.5 and -11.0 ps at tt, ss, ff and with doubled wires. No slip, and the
+       correction's slope is positive at every corner (runs me2_loop_*).
    * - K7
      - Ten transistor cycles can't hold a calibration nor the 16-cycle rows inj and power.
      - blocker
      - One transistor run: predicted trim, the calibration's rule until bb toggles, 16 held cycles.
-     - Not built yet; it needs the settled start of K1 (row inj pending).
+     - Built: the rule on the run's own bb until it toggles (four decisions at most), then 16 held cycles.
+       bb reads "ring early" on every decision at every corner, and the settling run's rule reaches -31
+       without a toggle at tt, ss and ff, so no short deck predicts a code inside the range and the run
+       starts at 0 (open items transistor_run and loop_balance; row inj pending).
    * - K8
      - Splitting every multi-fin device grows the whole loop from about 1160 to 1860 devices.
      - major

@@ -1,11 +1,17 @@
 * mist_quad: top level of the quadrature MDLL
 .subckt mist_quad vdd vss refin ck0 ck90 ck180 ck270 ring_en preset psel cp_en inj_en band3 band2 band1 band0 icp1 icp0 nsel1 nsel0 trim5 trim4 trim3 trim2 trim1 trim0 clk_ref fb_slow bb near
+* Pump and filter come first, then the reference buffer and detector. ngspice draws each instance's
+* mismatch in netlist order, so the loop bench's pre-run of the pump and filter alone and its settling
+* run, which has the same four blocks first, draw them exactly as this top level does.
+xcp up upb dn dnb cp_en icp1 icp0 trim5 trim4 trim3 trim2 trim1 trim0 vctrl vdd vss cp
+xlf vctrl preset psel vdd vssr lf
+rgnd vssr vss {1*rspread} $ ground-routing estimate of the ring's own ground
+Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 xrefbuf refin ref refp refn clk_ref vdd vss refbuf
+xpfd ref fb s4n refp cp_en up upb dn dnb bb near vdd vss pfd
 
 * oscillator
 xring refp refn sel seln vctrl band3 band2 band1 band0 ring_en s1p s1n s2p s2n s3p s3n s4p s4n vdd vss vssr ring
-rgnd vssr vss {1*rspread} $ ground-routing estimate of the ring's own ground
-Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 
 * quadrature outputs
 xb1 s1p s1n ck0 ck180 vdd vss outbuf
@@ -21,11 +27,8 @@ xd2 s2p s2n d2p d2n vdd vss outbuf
 xd3 s3p s3n d3p d3n vdd vss outbuf
 xd4 s4p s4n d4p d4n vdd vss outbuf
 
-* divider, detector, pump and filter
+* divider
 xdiv t4n s1p s1n t2p ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss divider
-xpfd ref fb s4n refp cp_en up upb dn dnb bb near vdd vss pfd
-xcp up upb dn dnb cp_en icp1 icp0 trim5 trim4 trim3 trim2 trim1 trim0 vctrl vdd vss cp
-xlf vctrl preset psel vdd vssr lf
 
 * sampler input copies, so that every ring node and refn carries the load bb puts on s4n and refp
 Nsampler_s1p_p sampler_s1p s1p vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ same as the pfd's ring_node inverter

@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import loop  # noqa: E402
 from bench.measure import MeasureError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+
 VDD = 0.7
 EDGE = 10e-12
 SETTLED = 28
@@ -52,11 +54,10 @@ def waveform(extra_edge_cycle=None, drop_fb_cycle=None, sign=1.0):
     period = loop.T_REF / loop.N
     ck0_rises = []
     for cycle, start in enumerate(ref_rises):
-        edge = start + 100e-12  # launched edge, after the mux and the output buffer
-        ck0_rises.append(edge)
-        ck0_rises.append(edge + period + INJ_EXTRA)
+        # the forced edge, after the mux and the output buffer, ends the injected period
+        edge = start + 100e-12
         rest = (loop.T_REF - period - INJ_EXTRA) / (loop.N - 1)
-        ck0_rises += [edge + period + INJ_EXTRA + rest * step for step in range(1, loop.N - 1)]
+        ck0_rises += [edge + rest * step for step in range(loop.N)]
         if cycle == extra_edge_cycle:
             ck0_rises.append(edge + period / 2)
     ck0_rises = sorted(rise for rise in ck0_rises if 0 < rise < STOP - 1e-9)
@@ -210,10 +211,10 @@ def test_tuning_table_needs_positive_points():
         loop.tuning_subckt((0.15, 0.55), (2e9, -1.0), 0.7)
 
 
-# ten cycles on transistors
+# one run on transistors
 
-def cycles_wave(errors, gain_v_per_s=5e7, extra_edge_cycle=None):
-    """Ten compared cycles after the restart: fb off by `errors`, vctrl stepping by gain x error at each edge."""
+def transistor_wave(errors, gain_v_per_s=5e7, extra_edge_cycle=None):
+    """Compared cycles after the restart: fb off by `errors`, vctrl stepping by gain x error at each edge."""
     stop = loop.cycle_time(loop.INJ_CYCLE + 2 + len(errors)) - loop.T_REF / 4
     time = np.arange(0.0, stop, 1e-12)
     ref_rises = [loop.cycle_time(cycle) for cycle in range(int(stop / loop.T_REF) + 1)
@@ -237,41 +238,105 @@ def cycles_wave(errors, gain_v_per_s=5e7, extra_edge_cycle=None):
             "v(xdut.vctrl)": vctrl, "i(vdd)": np.full_like(time, -2e-3)}
 
 
-ERRORS = [12e-12 * 0.7 ** k for k in range(loop.CYCLES)]
+ERRORS = [12e-12 * 0.7 ** k for k in range(22)]
+STEP = loop.INJ_CYCLE + 2 + len(ERRORS)
 
 
-def test_cycles_show_the_count_and_the_correction():
-    result = loop.analyse_cycles(SETUP, cycles_wave(ERRORS))
+def test_transistor_run_shows_the_count_and_the_correction():
+    result = loop.analyse_transistor(SETUP, transistor_wave(ERRORS), STEP)
     assert result["slips"] == 0
     assert result["first_ps"] == pytest.approx(12.0, abs=0.05)
     assert result["correction_mv_per_ps"] == pytest.approx(0.05, rel=0.02)
-    assert result["wrong_sign"] == 0
+    assert result["balance_ps"] == pytest.approx(0.0, abs=0.05)
     assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
     assert result["inj_err_ps"] == pytest.approx(2.0 * loop.N / (loop.N - 1) + 0.0, abs=0.3)
+    held = ERRORS[-loop.HOLD_CYCLES:]
+    assert result["held_pp_ps"] == pytest.approx((max(held) - min(held)) * 1e12, abs=0.05)
 
 
-def test_cycles_with_a_pump_of_the_wrong_sign():
-    result = loop.analyse_cycles(SETUP, cycles_wave(ERRORS, gain_v_per_s=-5e7))
+def test_transistor_run_with_a_pump_of_the_wrong_sign():
+    result = loop.analyse_transistor(SETUP, transistor_wave(ERRORS, gain_v_per_s=-5e7), STEP)
     assert result["correction_mv_per_ps"] == pytest.approx(-0.05, rel=0.02)
-    assert result["wrong_sign"] == result["telling"]
 
 
-def test_cycles_with_a_slip_give_no_injected_cycle():
-    result = loop.analyse_cycles(SETUP, cycles_wave(ERRORS, extra_edge_cycle=loop.INJ_CYCLE + 4))
+def test_transistor_run_finds_the_pump_balance():
+    # a pump whose static error holds the loop 6 ps early moves vctrl by gain x (error + 6 ps)
+    errors = [-6e-12 + 18e-12 * 0.7 ** k for k in range(22)]
+    wave = transistor_wave(errors)
+    first = loop.INJ_CYCLE + 2
+    wave["v(xdut.vctrl)"] = np.full_like(wave["time"], 0.33)
+    for k, error in enumerate(errors):
+        wave["v(xdut.vctrl)"][wave["time"] > loop.cycle_time(first + k) + 0.2e-9] += 5e7 * (error + 6e-12)
+    result = loop.analyse_transistor(SETUP, wave, STEP)
+    assert result["correction_mv_per_ps"] == pytest.approx(0.05, rel=0.02)
+    assert result["balance_ps"] == pytest.approx(-6.0, abs=0.05)
+
+
+def test_a_slip_in_the_held_cycles_gives_no_injected_cycle():
+    result = loop.analyse_transistor(SETUP, transistor_wave(ERRORS, extra_edge_cycle=STEP - 4), STEP)
     assert result["slips"] == 1
     assert "inj_err_ps" not in result and "power_mw" not in result
 
 
-def test_cycles_with_a_missing_fb_still_count():
-    wave = cycles_wave(ERRORS)
+def test_a_slip_before_the_held_cycles_still_counts():
+    result = loop.analyse_transistor(SETUP, transistor_wave(ERRORS, extra_edge_cycle=loop.INJ_CYCLE + 3), STEP)
+    assert result["slips"] == 1
+    assert "inj_err_ps" in result and "power_mw" in result
+
+
+def test_transistor_run_with_a_missing_fb_still_counts():
+    wave = transistor_wave(ERRORS)
     late = wave["time"] > loop.cycle_time(loop.INJ_CYCLE + 2) + 0.5e-9
     wave["v(xdut.fb)"] = np.where(late, wave["v(xdut.fb)"], 0.0)
-    result = loop.analyse_cycles(SETUP, wave)
+    result = loop.analyse_transistor(SETUP, wave, STEP)
     assert result["missing_fb"] == 1
     assert result["slips"] == 0
     assert result["first_ps"] == pytest.approx(12.0 * 0.7, abs=0.05)
 
 
-def test_cycles_cut_short_fail():
+def test_transistor_run_cut_short_fails():
     with pytest.raises(MeasureError):
-        loop.analyse_cycles(SETUP, cycles_wave(ERRORS[:6]))
+        loop.analyse_transistor(SETUP, transistor_wave(ERRORS[:10]), loop.INJ_CYCLE + 2 + 10)
+    wave = transistor_wave(ERRORS)
+    keep = wave["time"] < loop.cycle_time(STEP - 3)
+    with pytest.raises(MeasureError):
+        loop.analyse_transistor(SETUP, {name: values[keep] for name, values in wave.items()}, STEP)
+
+
+# the pre-run's nodes and the tops' order
+
+NODES = """* Intermediate Transient Solution
+* Recorded at simulation time: 3e-07
+.ic v(vdd) = 0.665
+.ic v(xdut.xcp.bias_n) = 0.330083
+.ic v(xdut.vctrl) = 0.400174
+.ic v(xdut.xlf.tap) = 0.3325
+.ic v(xdut.vssr) = 1.2e-09
+.ic v(xdut.up) = 0
+"""
+
+
+def test_initial_conditions_keep_the_pump_and_filter_alone():
+    lines = loop.initial_conditions(NODES)
+    assert lines == [".ic v(xdut.xcp.bias_n)=0.330083", ".ic v(xdut.xlf.tap)=0.3325", ".ic v(xdut.vssr)=1.2e-09"]
+
+
+def test_initial_conditions_without_the_pump_fail():
+    with pytest.raises(MeasureError):
+        loop.initial_conditions(NODES.replace("xdut.xcp.bias_n", "xdut.bias_n"))
+
+
+def first_lines(path, count):
+    lines = [line.split("$")[0].split() for line in (ROOT / path).read_text().splitlines()]
+    return [words for words in lines if words and words[0][0] in "xXrRcCnN" and not words[0].startswith("*")][:count]
+
+
+def test_pre_run_and_settling_tops_draw_as_the_top_level():
+    # ngspice draws each instance's mismatch in netlist order, so the blocks the three tops share come
+    # first in each, in one order
+    top = first_lines("ip/mist_quad.sp", 6)
+    assert [words[0] for words in top] == ["xcp", "xlf", "rgnd", "Cw_vssr", "xrefbuf", "xpfd"]
+    assert first_lines("bench/behavioural/loop_side.sp", 4) == top[:4]
+    settle = first_lines("bench/behavioural/mist_quad.sp", 6)
+    assert settle[:5] == top[:5]
+    assert settle[5][0] == "xpfd" and settle[5][-1] == "pfd"

@@ -297,45 +297,51 @@ def test_injected_cycle_error_rejects_garbled_input():
 # anchor from the launch delay
 
 def launched_edges(extra_ps, delays, n=16, t_ref=4 * NS, lead=4):
-    """Output edges launched delays[k] after reference edge k, the first period after each longer by extra_ps[k].
+    """Output edges whose first rising edge after reference edge k lies delays[k] after it.
 
-    delays holds one value per reference edge, one more than extra_ps. `lead` plain periods run before the
-    first launched edge and after the last one.
+    The forced edge makes the period that ends there longer than the other n - 1 periods of its interval by
+    extra_ps[k]. delays holds one value per reference edge, one more than extra_ps. `lead` plain periods run
+    before the first interval and after the last.
     """
-    delays = np.broadcast_to(np.asarray(delays, dtype=float), (len(extra_ps) + 1,))
+    count = len(extra_ps)
+    delays = np.broadcast_to(np.asarray(delays, dtype=float), (count + 1,))
+    launched = np.arange(count + 1) * t_ref + delays
+    injected = np.empty(count + 1)
+    other = np.empty(count)
+    injected[count] = t_ref / n
+    for k in range(count - 1, -1, -1):
+        other[k] = (launched[k + 1] - injected[k + 1] - launched[k]) / (n - 1)
+        injected[k] = other[k] + extra_ps[k] * PS
     edges = []
-    for k, extra in enumerate(extra_ps):
-        start = k * t_ref + delays[k]
-        span = t_ref + delays[k + 1] - delays[k]
-        injected = span / n + extra * PS * (n - 1) / n
-        other = (span - injected) / (n - 1)
-        edges += [start] + list(start + injected + other * np.arange(n - 1))
-    last = len(extra_ps) * t_ref + delays[-1]
+    for k in range(count):
+        edges += [launched[k] - injected[k]] + list(launched[k] + other[k] * np.arange(n - 1))
     period = t_ref / n
     before = edges[0] - period * np.arange(lead, 0, -1)
-    after = last + period * np.arange(lead + 1)
+    after = launched[count] - injected[count] + period * np.arange(lead + 2)
     return np.concatenate((before, edges, after))
 
 
-@pytest.mark.parametrize("fraction, naive_right", [(0.3, True), (0.7, False)])
+@pytest.mark.parametrize("fraction, naive_right", [(0.3, False), (0.7, True)])
 def test_launch_anchor_offset_picks_the_injected_cycle(fraction, naive_right):
+    # The forced edge may be the rising edge itself (a short delay) or the falling edge half a period before
+    # it (the circuit's ck0 falls on the injection, so its first rise comes about 0.7 of a period late).
     period = 250 * PS
     ref = np.arange(7) * 4 * NS
     out = launched_edges([3] * 6, fraction * period)
 
     offset = measure.launch_anchor_offset(out, ref, 16)
-    assert offset == pytest.approx((fraction + 0.5) * period, abs=0.01 * PS)
+    assert offset == pytest.approx((fraction - 0.5) * period, abs=0.01 * PS)
     errors, worst = measure.injected_cycle_error(out, ref, 16, phase_offset=offset)
-    assert errors == pytest.approx(np.full(6, 3 * PS), abs=1e-16)
-    assert worst == pytest.approx(3 * PS, abs=1e-16)
+    assert errors == pytest.approx(np.full(6, 3 * PS), abs=1e-15)
+    assert worst == pytest.approx(3 * PS, abs=1e-15)
 
-    # on the reference edge the anchor takes the cycle before the launched edge, and half a period after
-    # it only while the launch delay is under half a period
-    on_edge, _ = measure.injected_cycle_error(out, ref, 16)
-    assert np.all(on_edge < 0.5 * PS)
+    # Half a period after the reference edge finds it only for the late rise, and half a period after the
+    # first rise never does: both read a plain cycle.
     naive, _ = measure.injected_cycle_error(out, ref, 16, phase_offset=period / 2)
     assert np.all(naive > 2.9 * PS) == naive_right
     assert np.all(naive < 0.5 * PS) != naive_right
+    after_rise, _ = measure.injected_cycle_error(out, ref, 16, phase_offset=(fraction + 0.5) * period)
+    assert np.all(after_rise < 0.5 * PS)
 
 
 @pytest.mark.parametrize("delays, extra", [
@@ -346,10 +352,10 @@ def test_launch_anchor_offset_unequal_delays_in_either_order(delays, extra):
     ref = np.arange(5) * 4 * NS
     out = launched_edges(extra, np.array(delays) * PS)
     offset = measure.launch_anchor_offset(out, ref, 16)
-    assert offset == pytest.approx(80 * PS + 125 * PS, abs=0.01 * PS)
+    assert offset == pytest.approx(80 * PS - 125 * PS, abs=0.01 * PS)
     errors, worst = measure.injected_cycle_error(out, ref, 16, phase_offset=offset)
-    assert errors == pytest.approx(np.abs(extra) * PS, abs=1e-16)
-    assert worst == pytest.approx(4 * PS, abs=1e-16)
+    assert errors == pytest.approx(np.abs(extra) * PS, abs=1e-15)
+    assert worst == pytest.approx(4 * PS, abs=1e-15)
 
 
 def test_launch_anchor_offset_rejects_swapped_edges():

@@ -2,7 +2,13 @@
 * behavioural oscillator (bench only). The deck sets osc_n, osc_fb_delay and osc_window_open and holds
 * the subcircuit tuning, the ring's frequency in GHz against vctrl.
 .subckt mist_quad vdd vss refin ck0 ck90 ck180 ck270 ring_en preset psel cp_en inj_en band3 band2 band1 band0 icp1 icp0 nsel1 nsel0 trim5 trim4 trim3 trim2 trim1 trim0 clk_ref fb_slow bb near
+* the top level's first four blocks, in its order, so that their mismatch draws are the same
+xcp up upb dn dnb cp_en icp1 icp0 trim5 trim4 trim3 trim2 trim1 trim0 vctrl vdd vss cp
+xlf vctrl preset psel vdd vssr lf
+rgnd vssr vss {1*rspread}
+Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 xrefbuf refin ref refp refn clk_ref vdd vss refbuf
+xpfd ref fb ring_node refp cp_en up upb dn dnb bb near vdd vss pfd
 
 * the live mux's reference inputs and the sampler copy on refn
 crefp refp vss {0.6e-15*cspread}
@@ -13,13 +19,6 @@ Cw_sampler_refn sampler_refn vss {wire_ff*cspread*1e-15}
 
 xtuning vctrl freq vss tuning
 xosc refp freq inj_en fb ring_node vdd vss oscillator n={osc_n} fb_delay={osc_fb_delay} window_open={osc_window_open}
-
-* detector, pump and filter
-xpfd ref fb ring_node refp cp_en up upb dn dnb bb near vdd vss pfd
-xcp up upb dn dnb cp_en icp1 icp0 trim5 trim4 trim3 trim2 trim1 trim0 vctrl vdd vss cp
-xlf vctrl preset psel vdd vssr lf
-rgnd vssr vss {1*rspread}
-Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 
 * the behavioural ring has no quadrature outputs
 rck0 ck0 vss 1k

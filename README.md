@@ -44,9 +44,10 @@ and model figures (design notes, section CPU time).
 | Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.35 ns (0.39 ns with doubled wires) | schematic, start-up bench, sign-off run |
 | Quadrature error at 4 GHz, eight seeds | ≤ 5° | 8.9° (tt), not met | schematic, quadrature bench, sign-off run |
 | Duty error at 4 GHz, eight seeds | ≤ 2 % | 2.01 % (ss), not met; 1.86 to 1.95 % with doubled wires | schematic, quadrature bench, sign-off run |
-| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.000 (tt), 0.004 (ff), 0.054 (tt, doubled wires), 3.6 ps (ss), not met at ss | settling run of the loop bench (transistor detector, pump and filter, behavioural oscillator fitted at the corner), seed 21, run outside CI before the sign-off run |
-| Model against the settling run, 20 ps step | ≤ 20 % | 15.0 (tt), 12.9 (ff), 45.5 % (ss), not met at ss | loop bench, same runs |
-| Ten cycles on transistors: slips, power at tt | 0, ≤ 6 mW | 0 at every corner, 0.30 mW | whole transistor deck, loop bench, runs started from the fitted ring's 4 GHz vctrl |
+| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.067 (tt), 0.246 (ss), 0.003 (ff), 0.203 ps (tt, doubled wires) | settling run of the loop bench (transistor detector, pump and filter, behavioural oscillator fitted at the corner) from the pre-run's settled pump and filter, runs me2_loop_* outside CI (schematic, seed 21) |
+| Model against the settling run, 20 ps step | ≤ 20 % | 23.7 (tt), 23.8 (ss), 20.7 (ff), 17.8 % (tt, doubled wires), not met at tt, ss and ff | loop bench, same runs |
+| Injected cycle after the calibration's rule, worst of 16 held cycles | ≤ 5 ps | 18.5 (tt), 21.2 (ss), 8.1 (ff), 17.1 ps (tt, doubled wires), not met: bb never toggles inside the trim range | transistor run of the loop bench, same runs, from the committed analysis of their waveforms |
+| One run on transistors: slips, power at tt | 0, ≤ 6 mW | 0 at every corner, 0.315 mW | whole transistor deck, loop bench, runs me2_loop_* outside CI (schematic, seed 21) |
 | Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.57 µs (ss) | model and RTL, model bench, sign-off run |
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench, sign-off run |
 | Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.8 (ss) to 41.9 MHz (ff), not met at tt and ff | model, model bench, sign-off run |

@@ -52,23 +52,26 @@ open items in the project (`signoff/pending`) gives each one's reason.
 In that run two of the nine ring-bench points with doubled wire loads (ff at -40 and 25 °C) did not finish in
 the bench's 20 minutes next to the other benches, so rows range_cover_w2 and range_overlap_w2 have no figure
 there; the other seven points give a worst cover of 8.5 % (ss, 105 °C) and a worst overlap of 99.06 %. The
-bench now has 45 minutes. The loop rows were not measured in that run. The loop bench now runs the
-specification's two shorter runs at every corner; its runs outside CI just before the next sign-off run
-(`python -m bench.loop --corner C`, seed 21, schematic) gave the figures below. The settling run has the
-transistor reference buffer, detector, pump and filter around the behavioural oscillator, and the ten cycles
-run the whole transistor deck.
+bench now has 45 minutes. The loop rows were not measured in that run. The loop bench runs the
+specification's two shorter runs at every corner from the pump and filter settled in a pre-run. Its runs
+outside CI before this landing's sign-off run (`python -m bench.loop --corner C`, runs me2_loop_*, seed 21,
+schematic) gave the figures below. The settling run has the transistor reference buffer, detector, pump and
+filter around the behavioural oscillator, and the transistor run is the whole deck. The injected-cycle figures
+come from the committed analysis run again on those runs' waveforms.
 
 | Figure | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|
-| lock_pp_ps (settling run) | 0.000 | 3.575, not met | 0.004 | 0.054 |
-| start_err_ps (settling run) | 58.5 | 41.8 | 52.9 | 59.5 |
-| model_err_pct (settling run and model) | 15.0 | 45.5, not met | 12.9 | 10.3 |
-| calibrated trim (settling run, 20 decisions) | -20 | -20 | -20 | -7 |
-| slips (ten cycles) | 0 | 0 | 0 | 0 |
-| power_mw (ten cycles) | 0.30 | 0.22 | 0.44 | 0.32 |
+| lock_pp_ps (settling run) | 0.067 | 0.246 | 0.003 | 0.203 |
+| start_err_ps (settling run) | 57.7 | 42.2 | 56.3 | 55.1 |
+| model_err_pct (settling run and model) | 23.7, not met | 23.8, not met | 20.7, not met | 17.8 |
+| trim reached (settling run, until bb toggles) | -31, no toggle | -31, no toggle | -31, no toggle | -27 |
+| slips (transistor run) | 0 | 0 | 0 | 0 |
+| inj_err_ps (transistor run, trim -4) | 18.5, not met | 21.2, not met | 8.1, not met | 17.1, not met |
+| power_mw (transistor run) | 0.315 | 0.227 | 0.469 | 0.341 |
 
-The slips and power come from ten-cycle runs started at the fitted ring's 4 GHz vctrl with trim 0, as the
-bench now runs them beside the settling run.
+The transistor run's rule reads "ring early" on all four of its decisions at every corner, so its held cycles
+run at trim -4. The detector's balance lies 20 ps or more from the injected cycle's null (design notes,
+Loop), which the trim barely reaches.
 
 ## Pins
 

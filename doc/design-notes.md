@@ -133,7 +133,7 @@ this run both the reference buffer and the bench were new: the seeds after the f
 seed's ring period, three at a time, where before each seed started from the one before it. Which of the two
 broke the offset map at ff is not known yet.
 
-### A replica reference buffer for the mux (branch refbuf-replica)
+### A replica reference buffer for the mux (not on main)
 
 With the top level's dummy buffers added to the mux deck, the fixed reference buffer gave skews of -2.4 and
 -7.6 ps on seeds 1 and 4 at tt, about +5 ps at ss, and the bench stopped at ff. The stop was in the bench:
@@ -148,7 +148,7 @@ second sees ring-shaped inputs, and a 3-fin load on refn brought row mux_residua
 seeds), with the finished seeds inside 4.5 ps at ss (six) and ff (seven). ref now comes through a copy of the
 divider's fb gate, so it lags refp by about 48 ps as fb lags s4n. The buffer draws about 14 uW at tt. The change
 needs new refbuf ports (vctrl and the band code) in the top level, the loop's decks and the jitter estimate's
-reference deck, none of which were changed or rerun, so it is kept on the branch refbuf-replica and main keeps
+reference deck, none of which were changed or rerun, so it was kept on a branch of its own (no longer in the repository) and main keeps
 the fixed buffer. The mux deck's ring ran at 3.75 to 3.86 GHz rather than 4.0 GHz at the bench's vctrl.
 
 ## Loop
@@ -201,22 +201,23 @@ pulse's height in the first window, so it missed this.
 
 ### The loop bench runs the specification's two shorter runs
 
-The whole loop takes over an hour a corner, so the loop bench now runs the two shorter runs in its place, and
+The whole loop takes over an hour a corner, so the loop bench runs the two shorter runs in its place, and
 the whole loop stays in `make lock`. The settling run keeps the transistor reference buffer, detector, pump and
 filter and replaces the ring, its mux and the divider with a behavioural oscillator (`bench/behavioural/`). Its
 tuning is the ring's own deck in the preset band at the run's corner, and its fb delay and window reach come
 from the divider's deck at the same corner, so nothing in it is a hand estimate. It starts with vctrl set where
-the fitted ring misses the first edge by 50 ps (late at tt and ff, early at ss), calibrates from cycle 24 with
-a decision every two cycles, settles 16 cycles, and holds 16 before the 20 ps step. The loop model, fitted to
-this corner's pump, filter, detector, ring and divider decks, runs the same step for row model_agree. The second run is the whole transistor deck for ten reference cycles,
-started at the fitted ring's 4 GHz vctrl, where the settling run locks, and run beside the settling run with
-trim at zero so that the bench takes about 40 minutes rather than 70 (its doubled-wire point starts late in
-CI). It shows the output count, the sign of the pump's correction,
-the injected cycle and the power.
+the fitted ring misses the first edge by 50 ps (late at tt and ff, early at ss), runs the calibration's rule
+from cycle 20 with a decision every cycle until bb toggles (31 decisions at most), settles 16 cycles, and holds
+16 before the 20 ps step. The loop model, fitted to this corner's pump, filter, detector, ring and divider
+decks, runs the same step for row model_agree. The second run is the whole transistor deck (below). Both start
+from the pump and filter as a pre-run with the loop open left them, and run side by side.
 
-### What the two shorter runs show
+The first version of this bench (until this landing) calibrated from cycle 24 with a decision every two
+cycles and ran ten transistor cycles from the fitted ring's 4 GHz vctrl at trim zero instead.
 
-The settling runs (loop bench outside CI, seed 21, schematic) lock at tt, ff and tt with doubled wires, with
+### What the two shorter runs showed in the first version
+
+The settling runs of the first version (loop bench outside CI, seed 21, schematic) lock at tt, ff and tt with doubled wires, with
 0.000, 0.004 and 0.054 ps peak to peak over the held cycles, and the model fitted to the same corner's block
 decks follows their response to the 20 ps step within 15.0, 12.9 and 10.3 %. At ss the pump's drift after cp_en
 lasts about 40 cycles, the error reaches -525 ps, and the loop is still pulling in when the held cycles begin
@@ -245,9 +246,9 @@ on it, so it runs at 2 ps (1 ps on a retry), which costs about 16 CPU-seconds a 
 In the first settling runs at tt the detector's pulses were right (DN wider while fb came early), yet vctrl
 rose by 1.9 mV every reference cycle for 16 cycles after cp_en, as if about 0.47 uA flowed into the filter
 whatever the error, and only then turned. The loop pulled in once that had passed, about 30 cycles after
-release. The pump's block bench measures it in steady state and never sees its first cycles after enable. This
-is not mended yet, and the replica amplifier's settling (review case V10) is the first suspect. The settling
-run therefore starts its calibration at cycle 24.
+release. The pump's block bench measures it in steady state and never sees its first cycles after enable. The
+cause was the bench's start: the pump's bias had settled for only 13 ns after a supply ramp. The settled
+start below mends it.
 
 ### A settled start stops ngspice at a coarse step
 
@@ -271,9 +272,13 @@ That reorder gives the loop a new mismatch sample at seed 21, so it lands with a
 every corner. The order rule was checked on a deck of two inverters at seed 21: swapping the two instance
 lines swaps their output voltages exactly, and removing the second leaves the first's unchanged.
 
-The second attempt is on the same branch. The pump and filter come first in the top level and in the settling
-run's top, and the pre-run holds them alone, with the detector's outputs tied at rest, for 50 reference cycles
-at 20 ps. At ss it took 48 CPU-seconds and left the replica node at 0.396 V against vctrl 0.400 V with bias_n at
+The second attempt was built on that branch and, after the branch was lost, built again on main the same way.
+The pump and filter come first in the top level, then the reference buffer and the detector, and the
+settling run's top has the same four first, so the settling run draws their mismatch exactly as the whole
+deck does. The pre-run (`bench/loop_prerun_tb.sp` with `bench/behavioural/loop_side.sp`) holds the pump and
+filter alone, with the detector's outputs tied at rest, cp_en and preset low and vctrl starting at the fitted
+ring's lock point, for 300 ns at 20 ps, and its `wrnodev` file gives the runs their `.ic` lines (88 nodes).
+On the branch the pre-run ran 50 reference cycles. At ss it took 48 CPU-seconds and left the replica node at 0.396 V against vctrl 0.400 V with bias_n at
 0.330 V, where the power-up deck of the first loop had bias_n at 0.01 V 4 ns in. A free-running whole-deck run
 from those nodes (the rest of the deck powering up in it) ran at 4.745 GHz at vctrl 0.40 V, band 4, in 88
 CPU-seconds. The run's only .ic lines are the pump's and the filter's nodes. The settling run and the
@@ -281,9 +286,82 @@ transistor cycles on the branch start from them, and the cycles' vctrl comes fro
 the fitted curve's slope. The settling run at ss from the settled pump and filter (branch settled-start,
 run settle4_ss outside CI, schematic, seed 21) pulls in smoothly from -44.7 ps with no upward drift and holds
 0.055 ps peak to peak over its 16 held cycles, against 3.6 ps from the old start, so row lock at ss is met
-there. Its calibration still steps trim down on every one of its 20 decisions to -20, as before. The loop
-bench has not run whole on the branch yet, so its figures at tt, ff and with doubled wires, the transistor
-cycles from the new start and row model_agree are not known, and the branch stays off main until they are.
+there. Its calibration still steps trim down on every one of its 20 decisions to -20, as before. 
+
+On main the pre-run takes 60 CPU-seconds at ss and leaves the replica at 0.396 V against vctrl 0.400 V, as on
+the branch, with vctrl 0.24 mV above its start after 300 ns (run me_pre_ss). Each run then starts with the
+supply already up, the pump and filter at those nodes and vctrl set apart, and the rest of the deck at zero.
+The settling runs pull in smoothly from 58, 42, 56 and 55 ps at tt, ss, ff and tt with doubled wires, with
+no upward drift, and hold 0.067, 0.246, 0.003 and 0.203 ps peak to peak over their 16 held cycles (runs
+me2_loop_tt, _ss, _ff and _w2, schematic, seed 21), so row lock is met at every corner.
+
+### One run on transistors
+
+The transistor run is the whole deck from the pre-run's nodes, with injection from cycle 1, cp_en from
+cycle 2 and the first compared reference edge at cycle 3. A probe of the same deck up to that edge, at the
+fitted ring's lock vctrl, gives the edge's phase-detector error, and the fitted curve's Kvco/f moves vctrl from
+there so that the run's first error is -15 ps. The run then takes the calibration's rule on its own bb, a
+decision every cycle from the first compared edge, until bb toggles or for four decisions, settles one cycle
+and holds 16 at the code reached. It prints the slips over the whole run, the first error, the correction (the
+slope of each cycle's vctrl change against its error) and the pump's balance (where that slope's line crosses
+zero change), the codes visited, and the injected cycle and the power over the held cycles.
+
+| Figure (runs me2_loop_*, schematic, seed 21) | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| probe error at the fit's lock vctrl (ps) | +7.1 | -110.5 | +4.0 | -48.7 |
+| first error of the run (ps) | -21.5 | +1.5 | -13.5 | -11.0 |
+| slips | 0 | 0 | 0 | 0 |
+| correction (mV of vctrl a ps) | 0.015 | 0.008 | 0.017 | 0.013 |
+| pump balance (ps) | -8.3 | -15.2 | -1.7 | -7.2 |
+| codes visited | -1 to -4 | -1 to -4 | -1 to -4 | -1 to -4 |
+| held cycles, peak to peak (ps) | 5.3 | 1.8 | 0.9 | 3.6 |
+| injected cycle (ps) | 18.5 | 21.2 | 8.1 | 17.1 |
+| power (mW) | 0.315 | 0.227 | 0.469 | 0.341 |
+
+The correction has the right sign at every corner, and the loop settles towards the pump's balance, which lies
+at a negative error because of the pump's static error at trim -4. At ss the fitted Kvco/f under-reads the
+transistor ring's, so the run starts at +1.5 ps and not at -15 ps. bb reads "ring early" on every decision, so
+the rule steps down four times without a toggle, and the held cycles are still settling at tt and with doubled
+wires. The injected-cycle and power figures above come from the committed analysis run again on these runs'
+waveforms, because the runs printed the injected cycle with the earlier anchor, which the next section
+corrects. Each point took 65 to
+66 CPU-minutes and 47 minutes wall with two runs side by side and a load of about 10 on eight cores.
+
+### The injected cycle ends at the first rise after the reference edge
+
+In the transistor run at tt the ck0 period that spans each reference edge is 262 ps, against 249.2 ps for the
+other fifteen, and the first ck0 rise after the reference edge comes 173 ps after it (run me_loop_tt). ck0 falls
+at the injection, so its first rise after it comes half a period later, and the stretched period is the one
+that ends at that rise. The anchor placed half an output period after that rise (review case K4) took the
+plain period after it and read 0.84 ps. The anchor now lies half an output period before the first rise after
+the reference edge, in the middle of the injected period, whichever ck0 edge the injection forces. The unit
+tests build edges with the injected period ending at a rise that comes 0.3 and 0.7 of a period after the
+reference edge, and check that both the old anchor and one half a period after the reference edge read a
+plain cycle where they should.
+
+### The detector balances 20 ps or more from the injected cycle's null
+
+bb reads "ring early" at every decision of every run at every corner: the settling run's rule steps trim
+from 0 to -31 in 31 decisions at tt, ss and ff without a toggle, and toggles at -27 only with doubled wires
+(runs me2_loop_*). The settling run's balance at tt lies at -8.2 ps with trim +1 (run me_loop_tt) and at
++13.5 ps with trim -31, about 0.68 ps a code. The transistor run's injected cycle is 17 to 21 ps long at
+trim -4 at tt and ss, so the detector's balance lies about 20 to 25 ps from the injected cycle's null, which
+the trim (about 21 ps of balance on either side) barely reaches, and bb adds the mux and sampler residual on
+top. The plan has both detector inputs lag
+the mux by one buffer, but fb also carries the divider's delay after its tap buffer (0.14 to 0.17 of a ring
+period, 36 to 42 ps, from the divider's deck at each corner), while ref lags refp by about 7 ps. Delaying ref
+into the detector by a replica of that path, so that the balance falls on the injected cycle's null at every
+corner and the trim is left to mismatch, is the next repair (with the replica reference buffer of the mux
+residual). It is not built yet.
+
+### The model's step response with trim at -31
+
+Row model_agree read 15.0, 45.5 and 12.9 % at tt, ss and ff with the old start, and reads 23.7, 23.8, 20.7 and
+17.8 % at tt, ss, ff and with doubled wires now (runs me2_loop_*). At ss the settled start removed the pull-in
+that spoilt the baseline, but at tt and ff the settling run now holds at trim -31, where the 20 ps step moves
+the detector's error by only 5 to 11 ps in the first cycle and the injection takes up most of it. The model
+runs the same trim and misses that response by a fifth. Where the model's pump trim or the injection's clamp
+departs from the transistors at the end of the trim range is not found yet.
 
 ## Model
 
@@ -324,6 +402,17 @@ three-line check deck, and the first model ring deck read 6.1 GHz on every plate
 
 Band 0 runs at 1.74 GHz at 0.25 V at ss, so a 1.4 ns plateau held only two edges. The plateaus were
 lengthened (steps at 4.3, 6.7, 8.5 and 9.8 ns, stop at 11.1 ns).
+
+### The block decks run only as long as their figures need
+
+At tt the model bench spent 384 CPU-seconds in the PFD deck (a sweep and three refining runs of 60.6 ns each)
+and 305 in the three divider decks (run h_model/before_tt). The refining runs now read the near window's upper
+edge in cycles 8 to 11, beside the bb points, and stop at 44.6 ns, and each divider deck stops at 9.4 ns after
+the first window past the restart. The PFD deck keeps its full runs for its other users by default. The
+bandwidths, lock and calibration times and the PFD sweep's figures are unchanged at tt and ss, the near
+window's upper edge moves by one 0.08 ps step of the deck's resolution (29.56 to 29.48 ps at tt), and the
+window edges by at most 0.012 ps (runs h_model/after2_tt and after_ss). The loop bench's own PFD deck takes
+the same settings.
 
 ### The jitter estimate
 
@@ -382,7 +471,7 @@ duty 1.43 to 1.50 % (1.37 to 1.45 % doubled), with the bands 1.6 to 5.3 % higher
 at tt. The ss figure passes by 0.01 degree, and the output buffer's input stage now sets most of the error (up
 to 3.9 degrees in one seed at ss). The stage grows from 28 to 75 devices, the ring from 112 to 300 and the whole
 loop by about 16 %, and the ring and quadrature benches take 1.5 to 2 times as long, which CI's time can't hold
-next to the loop bench this time. The change is kept on the branch quad-attempt and is not on main, so rows
+next to the loop bench this time. The change was kept on a branch of its own, which the repository no longer holds, and is not on main, so rows
 quad and quad_w2 stay open with the first attempt's figures. The start-up bench, the latch sweep and the loop
 were not rerun with it.
 
@@ -437,7 +526,7 @@ Each block's shortest bench ran once outside CI at the four crossings of the spe
 ff_hot_low: FF, 0.665 V, 105 C, x0.8; ss_passives_low: SS, 0.665 V, -40 C, x0.8; ff_passives_high: FF,
 0.735 V, 105 C, x1.2). The ring, quadrature, pump and PFD ran on commit e87cb62's circuits, and the divider
 and start-up benches on a copy of that commit, before the divider's new fb gate. The mux ran only at
-ff_hot_low, and on the replica reference buffer that is kept on the branch refbuf-replica. Every figure is
+ff_hot_low, and on the replica reference buffer of the section above, which is not on main. Every figure is
 from the schematic.
 
 | Block (row) | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high |
@@ -483,15 +572,29 @@ its place.
 | Divider (N = 12, 14, 16, and six restarts) | 10 at tt | 10.6 minutes at tt (run injdiv_after_tt; 11 decks and 12.1 minutes before) |
 | Mux and sampler (eight seeds) | 24 or fewer | 26 minutes at tt before the shorter refining runs; not measured whole since |
 | Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
-| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once |
-| Loop (ring and divider decks, settling run at 2 ps, pump, filter and PFD decks, ten transistor cycles) | 7 | about 30 minutes for the settling run and 25 to 30 for the ten cycles, a corner |
-| Model (fit from four ring bands, nine cold starts) | 10, and 119 at ss with the jitter estimate | 11.0 minutes at tt (16.5 with 16 bands), 15.1 at ss with the jitter estimate (runs modelfit_before_tt, modelfit_after_tt and _ss) |
+| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once; with decks that stop once measured, 0.78 of the time points (63 CPU-minutes at a load of 4 to 10, run h_start/after_full) |
+| Loop (ring and divider decks, pre-run, settling run at 2 ps, pump, filter and PFD decks, probe and transistor run) | 9 | 65 to 66 minutes a corner, 47 minutes wall with two runs side by side (runs me2_loop_tt, _ss, _ff, _w2; the transistor chain of probe and run about 45 of them) |
+| Model (fit from four ring bands, nine cold starts) | 10, and 119 at ss with the jitter estimate | 11.0 minutes at tt (16.5 with 16 bands), 15.1 at ss with the jitter estimate (runs modelfit_before_tt, modelfit_after_tt and _ss); with the shorter PFD refining runs and divider decks, 13.9 to 11.0 minutes at tt and 13.9 at ss with the jitter estimate (runs h_model/before_tt, after2_tt, after_ss, with a load of about 4) |
 | Ring (16 bands at vctrl 0.15 and 0.55 V) | 32 to 34 | 3.0 minutes at tt 25 C (4.9 before), 5.6 at ff -40 C (10.9 before) (runs ringshort_before and _after) |
 | Flow (routed logic) | | 3.8 to 4.7 minutes wall |
 | Logic (RTL cases) | | 14 seconds |
 
 Each figure is from one run of the bench alone, one deck at a time, with other simulations on the machine.
 The model bench's PFD deck (5 minutes) and divider decks (about 4) are now most of its time.
+
+### Start-up decks that stop once measured
+
+Each start-up deck now pauses every 25 ps from 0.2 ns after its trigger and quits once the bench's start rule
+would accept the waveform so far (the last five ck0 rises give four full-swing periods within 10 % of their
+median, at most one 2 % off, and ck90 a quarter period behind). The pauses are set by a count of time points,
+because a stop at a set time adds a solver point there and changed the waveform in the first version. Every
+start time of the end bands' 18 decks at ss is the same to the last bit as before, and each new waveform is the
+first part of the old one (runs h_start/before_ends, after_ends, after_full). The full bench at ss simulates
+0.78 of the time points it did, because every deck must still run to its trigger (up to 2 ns) and four settled
+cycles after the start. Its worst start is 0.343 ns (band 0, seed 43, from ring_en). The script checks the
+deck's stop against its own rule and reruns the deck to its full length if they disagree, which no deck did.
+The check that the divider's window stays shut after the trigger now covers each deck up to its stop, which
+holds the cycles that the start figure reads. The doubled-wire point was not run with this change before CI.
 
 ### Inside CI
 
