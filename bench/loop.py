@@ -63,7 +63,7 @@ TABLE_STEP_V = 0.005
 # its own bb, a decision every cycle from the first compared edge, until bb toggles or for
 # TRANSISTOR_DECISIONS at most, settles one cycle and holds 16 at the code reached.
 TRANSISTOR_START_PS = 15.0
-TRANSISTOR_DECISIONS = 4
+TRANSISTOR_DECISIONS = 2
 TRANSISTOR_STEP = "1p"
 WHOLE_LOOP_CORNERS = ("tt",)
 PRESETS_FILE = common.ROOT / "bench/presets.json"

@@ -18,6 +18,8 @@ PARAMS_VARIABLE = "MIST_QUAD_MODEL_PARAMS"
 PARAMS_FILE = "model_params.json"
 PRESETS_FILE = "presets.json"
 
+BLOCK_WORKERS = 3
+
 # The specification states jitter at the slow corner.
 JITTER_CORNERS = ("ss",)
 
@@ -314,13 +316,20 @@ def main(argv=None):
 
     setup = common.setup("model", argv, seed=SEED)
 
-    # block decks, one at a time
-    tuning, ring_decks, fine = ring_points(setup)
-    pump = run_block(setup, CP_TEMPLATE, "cp", {}, pump_names())
-    preset = run_block(setup, LF_TEMPLATE, "lf", {}, PRESET_NAMES)
-    pfd = run_block(setup, PFD_TEMPLATE, "pfd", PFD_SETTINGS, PFD_NAMES)
-    ring = fit_ring(tuning)
-    windows = {n: divider_window(setup, n, *window_setting(ring, n, setup.vdd)) for n in NS}
+    # Block decks, BLOCK_WORKERS at a time: the ring's and then the divider's, which need the ring's fit, beside
+    # the PFD's (the longest) and the pump's and filter's. After the rows the sign-off tool runs a fault's
+    # corners two at a time, so this bench's length there sets the faults' length.
+    def ring_and_windows():
+        tuning, ring_decks, fine = ring_points(setup)
+        ring = fit_ring(tuning)
+        windows = {n: divider_window(setup, n, *window_setting(ring, n, setup.vdd)) for n in NS}
+        return tuning, ring_decks, fine, windows
+
+    (tuning, ring_decks, fine, windows), pfd, pump, preset = common.run_pool(
+        [(ring_and_windows, ()),
+         (run_block, (setup, PFD_TEMPLATE, "pfd", PFD_SETTINGS, PFD_NAMES)),
+         (run_block, (setup, CP_TEMPLATE, "cp", {}, pump_names())),
+         (run_block, (setup, LF_TEMPLATE, "lf", {}, PRESET_NAMES))], workers=BLOCK_WORKERS)
     capacitance = filter_capacitance(netlist_text(setup), cspread(setup), setup.wire_ff)
 
     params = fitted_params(setup.corner, setup.vdd, tuning, pump, pfd, windows, preset, capacitance)

@@ -391,7 +391,7 @@ The corners' landing was read again against the same requirements, with the CPU 
      - Ten transistor cycles can't hold a calibration nor the 16-cycle rows inj and power.
      - blocker
      - One transistor run: predicted trim, the calibration's rule until bb toggles, 16 held cycles.
-     - Built: the rule on the run's own bb until it toggles (four decisions at most), then 16 held cycles.
+     - Built: the rule on the run's own bb until it toggles (two decisions at most), then 16 held cycles.
        bb reads "ring early" on every decision at every corner, and the settling run's rule reaches -31
        without a toggle at tt, ss and ff, so no short deck predicts a code inside the range and the run
        starts at 0 (open items transistor_run and loop_balance; row inj pending).
@@ -405,5 +405,5 @@ The corners' landing was read again against the same requirements, with the CPU 
      - blocker
      - Limits at twice the wall time inside CI, the simulations within the cores.
      - Time limits raised for quad, pump, mux and start-up. Every bench but the loop (two runs) and the
-       start-up bench (three decks) runs one deck at a time under the sign-off tool. CI's wall time is in the
+       start-up bench (three decks) and the model bench (three block decks, so that the faults after the rows run shorter) runs one deck at a time under the sign-off tool. CI's wall time is in the
        design notes.

@@ -34,8 +34,10 @@ of wire load on every local net (0.30 fF for the doubled-load rows) and a 10 mV 
 (named seeds). None is from a layout. The model figures come from the loop model fitted at each corner to
 block decks that the model bench runs there, with the logic's RTL closed around it. The sign-off run is
 `signoff run signoff/mist_quad.toml` on a clean clone (CI) at commit 33bdb95, 78 minutes wall next to two runs
-outside it. The last whole CI, on a clean clone of commit c25285c, took 86 minutes and gave the same loop
-and model figures (design notes, section CPU time).
+outside it. The loop and transistor-run rows come from the loop bench runs named in their rows, whose figures
+the whole CI on a clean clone of commit f5518e3 gave again. That CI took 127 minutes, over CI's 120-minute
+stop, and the commit after it shortens the model bench and the transistor run for it (design notes, section
+CPU time).
 
 | Row of the specification | Limit | Figure | Source, run |
 |---|---|---|---|

@@ -69,8 +69,8 @@ come from the committed analysis run again on those runs' waveforms.
 | inj_err_ps (transistor run, trim -4) | 18.5, not met | 21.2, not met | 8.1, not met | 17.1, not met |
 | power_mw (transistor run) | 0.315 | 0.227 | 0.469 | 0.341 |
 
-The transistor run's rule reads "ring early" on all four of its decisions at every corner, so its held cycles
-run at trim -4. The detector's balance lies 20 ps or more from the injected cycle's null (design notes,
+The transistor run's rule read "ring early" on all four of its decisions at every corner in those runs, so
+its held cycles ran at trim -4. The bench now takes two decisions at most, to save CI time. The detector's balance lies 20 ps or more from the injected cycle's null (design notes,
 Loop), which the trim barely reaches.
 
 ## Pins

@@ -301,7 +301,7 @@ The transistor run is the whole deck from the pre-run's nodes, with injection fr
 cycle 2 and the first compared reference edge at cycle 3. A probe of the same deck up to that edge, at the
 fitted ring's lock vctrl, gives the edge's phase-detector error, and the fitted curve's Kvco/f moves vctrl from
 there so that the run's first error is -15 ps. The run then takes the calibration's rule on its own bb, a
-decision every cycle from the first compared edge, until bb toggles or for four decisions, settles one cycle
+decision every cycle from the first compared edge, until bb toggles or for two decisions (four in the runs below), settles one cycle
 and holds 16 at the code reached. It prints the slips over the whole run, the first error, the correction (the
 slope of each cycle's vctrl change against its error) and the pump's balance (where that slope's line crosses
 zero change), the codes visited, and the injected cycle and the power over the held cycles.
@@ -621,6 +621,37 @@ The tool keeps about eight bench points running, and the loop's two runs and the
 decks come on top, so the load stood at 10 to 14 on eight cores. The loop's doubled-wire point and the mux
 bench start late and set the run's length. Every bench's `minutes` in the configuration is at least twice its wall
 time above (loop 100, model 50, start-up 90, mux 60, divider 35, ring 45, quadrature 20, pump 20, flow 15).
+
+The landing of 3e638de took 115 minutes in the after-stop CI, near its 120-minute stop.
+
+`.ci/run` on a clean clone of commit f5518e3 with an empty HOME, alone on the machine, took 127 minutes
+(19:47 to 21:54): 101.6 minutes in the rows (6095 s) and 25 in the faults (1495 s). It ended SIGNOFF OPEN
+with every failure on the pending list and the four faults caught, but past CI's 120-minute stop. Wall times
+inside it (minutes, from each point's log):
+
+| Bench | Points | Wall a point | Started after |
+|---|---|---|---|
+| Loop | tt, ss, ff, tt with doubled wires | 70, 68, 72, 56 | 7, 8, 9, 44 |
+| Model | tt, ss, ff, ss with doubled wires | 17, 23, 20, 25 | 10, 10, 10, 46 |
+| Start-up (three decks at once) | ss, ss with doubled wires | 37, 40 | 4, 37 |
+| Mux (one deck at a time) | tt, ss, ff | 22, 24, 20 | 77, 77, 78 |
+| Divider | tt, ss, ff | 18, 16, 15 | 65, 70, 72 |
+| Ring | 18 points | 3 to 11 | 0 to 34 |
+| Quadrature | six points | 5 to 7 | 4 to 44 |
+| Pump | tt, ss, ff | 9 to 10 | 51 to 61 |
+| Flow, logic | one each | 6, 0 | 49 |
+| Faults: filter capacitor (model) | tt, ss, then ff | 11, 14, 11 | 102, 102, 113 |
+| Faults: outbuf latch (quadrature) | tt, ss, then ff with doubled wires | 3 | 102, 102, 105 |
+
+Two things set its length. The rows end with the loop's doubled-wire point and the mux bench, which the tool
+starts late (the project's own rows come last), while the machine's other cores have little left to run. The
+tool runs a fault's corners two at a time, so the filter-capacitor fault runs the model bench twice in a row
+after the rows. The commit after it runs the model bench's block decks three at a time (its figures at tt are
+identical, 6.5 minutes wall against 11, run me_model_tt), which shortens both its points in the rows and the
+faults, and takes two calibration decisions in the transistor run where it took four. No whole CI of that
+commit was run in this session. Every bench's `minutes` is at least twice its wall time above but the
+loop's 150, which stands above CI's own stop (loop 150, model 50, start-up 90, mux 60, divider 40, ring 45,
+quadrature 20, pump 20, flow 15).
 
 ### A 2.5 ps step is not enough in the whole loop
 
