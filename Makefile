@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/mist_quad.toml
 CORNER ?= tt
 
-.PHONY: all venv test unit signoff lock lock_step loop crossings ring tuning flow latch_sweep presets clean
+.PHONY: all venv limiter test unit signoff lock lock_step loop crossings ring tuning flow latch_sweep presets clean
 
 all: doc/img/lock_tt.png
 
@@ -15,23 +15,30 @@ venv: .venv/stamp
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-test: venv unit signoff
+# Newton limiting for the kit's OSDI model, preloaded into the whole loop's runs above a 1 ps step
+limiter: build/osdi_limit.so
 
-unit: venv
+build/osdi_limit.so: bench/osdi_limit.c
+	mkdir -p build
+	$(CC) -O2 -Wall -fPIC -shared -o $@ $< -ldl
+
+test: venv limiter unit signoff
+
+unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv limiter
 	signoff run $(CONFIG)
 
 # the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
-lock: venv
+lock: venv limiter
 	$(PYTHON) -m bench.loop --whole --corner tt --folder build/run/lock_tt
 
-lock_step: venv
+lock_step: venv limiter
 	$(PYTHON) -m bench.loop --whole --step --corner tt --folder build/run/lock_step_tt
 
 # the loop bench's two shorter runs at one corner, as CI runs them
-loop: venv
+loop: venv limiter
 	$(PYTHON) -m bench.loop --corner $(CORNER) --folder build/run/loop_$(CORNER)
 
 doc/img/settle_tt.png:

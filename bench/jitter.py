@@ -319,7 +319,7 @@ def ring_noise(setup, wave, shape, band, vctrl):
 # reference path
 
 REF_NODES = ("refin", "refin_n", "refp_mid", "refp", "refn_mid", "refn")
-REF_HELD = ("ref_a", "ref_b", "ref", "clk_ref")
+REF_HELD = ("tap_p", "tap_n", "ref_bar", "ref", "clk_ref")
 REF_KICK_HZ = 1e9
 REF_EDGE_S = 50e-12
 REF_KICK_CHARGE = 10e-18

@@ -3,6 +3,8 @@
 import json
 import re
 import sys
+import threading
+import time
 from types import SimpleNamespace
 
 import numpy as np
@@ -59,12 +61,19 @@ TABLE_STEP_V = 0.005
 
 # The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. A
 # probe of the same deck up to its first compared edge, at the fitted ring's lock vctrl, gives that edge's
-# error, and the fitted curve's Kvco/f moves vctrl from there. The run then takes the calibration's rule on
-# its own bb, a decision every cycle from the first compared edge, until bb toggles or for
+# error, and the fitted curve's Kvco/f moves vctrl from there. Its trim starts at the code where the settling
+# run's calibration ended, which has the same reference buffer, detector and pump draws. Once it has pulled
+# in, the run takes the calibration's rule on its own bb, a decision every cycle, until bb toggles or for
 # TRANSISTOR_DECISIONS at most, settles one cycle and holds 16 at the code reached.
 TRANSISTOR_START_PS = 15.0
 TRANSISTOR_DECISIONS = 2
-TRANSISTOR_STEP = "1p"
+
+# The run pulls in from its start with a time constant of about four reference cycles, so its decisions
+# begin TRANSISTOR_PULL_IN cycles after the first compared edge, where the error left is about a ps.
+TRANSISTOR_PULL_IN = 11
+# The whole deck runs at 2.5 ps with the OSDI limiter and a charge tolerance down at the devices' sub-fC
+# charges, so that the truncation test sets the step at the edges. A run that still stops runs at 1 ps.
+TRANSISTOR_STEPS = (("2.5p", ".option chgtol=1e-16\n"), ("1p", ""))
 WHOLE_LOOP_CORNERS = ("tt",)
 PRESETS_FILE = common.ROOT / "bench/presets.json"
 NSEL = (1, 0)
@@ -72,7 +81,14 @@ NSEL = (1, 0)
 # cycles whose error is smaller than this say nothing about the sign of the pump's correction
 SIGN_FLOOR_PS = 2.0
 
-SAVED = ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb)", "v(near)"]
+SAVED = ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb)", "v(near)", "v(xdut.refp)",
+         "v(xdut.s4n)"]
+
+# ref lags refp and fb lags the ring node by tens of ps, well inside half a ring period
+PATH_LAG_MAX = 100e-12
+
+# plateaus either side of the fitted lock point (V)
+LOCK_PLATEAU_V = 0.02
 CAL_LINE = re.compile(r"^cal_(decision|step|end|trim)\b(.*)$", re.MULTILINE)
 STEP_LINE = re.compile(r"^step_at\s+(\S+)\s*$", re.MULTILINE)
 
@@ -185,6 +201,9 @@ def analyse(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
         hold_ck0 = ck0[(ck0 > hold_refs[0] - T_REF) & (ck0 < hold_refs[-1] + T_REF)]
         result.update(injected_cycle(hold_ck0, hold_refs))
         result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, hold_refs[0], hold_refs[-1]) * 1e3
+        residual = path_residual(setup, wave, hold_refs[0] - T_REF / 4, hold_refs[-1])
+        if residual is not None:
+            result["path_residual_ps"] = residual
     return result
 
 
@@ -207,12 +226,10 @@ def run_loop(setup, preset, step_cycles=STEP_CYCLES):
 
 # settling run
 
-def ring_fit(setup, band):
-    """The ring's frequency against vctrl in the preset band at the run's corner, from its own deck."""
-    folder = setup.folder / "ring"
+def ring_plateaus(setup, folder, band, params, windows):
+    """Frequencies of the ring's own deck on the plateaus of one vctrl schedule, in the preset band."""
     spice.spiceinit(folder)
-    params, voltages, windows = model.ring_schedule(model.SHAPE_BANDS[0], setup.vdd)
-    params.update({f"band{bit}_bit": (band >> bit) & 1 for bit in range(4)})
+    params = dict(params, **{f"band{bit}_bit": (band >> bit) & 1 for bit in range(4)})
     for attempt, step in enumerate(model.RING_TIME_STEPS):
         params["tstep"] = step
         text = common.fill_deck(model.RING_TEMPLATE, setup.header + common.kit_buffer(folder), params)
@@ -223,7 +240,26 @@ def ring_fit(setup, band):
             if attempt == len(model.RING_TIME_STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
     wave = spice.read_wrdata(folder / "ring.txt", ["v(ck0)"])
-    return voltages, model.plateau_frequencies(wave["time"], wave["v(ck0)"], setup.vdd / 2, windows)
+    return model.plateau_frequencies(wave["time"], wave["v(ck0)"], setup.vdd / 2, windows)
+
+
+def ring_fit(setup, band):
+    """The ring's frequency against vctrl in the preset band at the run's corner, from its own deck.
+
+    The lock point falls between two of the shape plateaus, where their spline can miss the ring's local
+    gain by a third, so a second deck adds a plateau LOCK_PLATEAU_V either side of it.
+    """
+    params, voltages, windows = model.ring_schedule(model.SHAPE_BANDS[0], setup.vdd)
+    frequencies = ring_plateaus(setup, setup.folder / "ring", band, params, windows)
+    _, curve = tuning_subckt(voltages, frequencies, setup.vdd)
+    lock = vctrl_for(curve, 0.0)
+    sides = (round(lock - LOCK_PLATEAU_V, 4), round(lock + LOCK_PLATEAU_V, 4))
+    params, _, windows = model.two_plateau_schedule(*sides)
+    near = ring_plateaus(setup, setup.folder / "ring_lock", band, params, windows)
+    points = sorted(zip(voltages, frequencies)) + [point for point in zip(sides, near)
+                                                   if all(abs(point[0] - v) > 1e-3 for v in voltages)]
+    points.sort()
+    return tuple(v for v, _ in points), [f for _, f in points]
 
 
 def tuning_subckt(voltages, frequencies, vdd, step=TABLE_STEP_V):
@@ -252,6 +288,20 @@ def vctrl_for(curve, error_s, low=0.0, high=None):
     return curve.vctrl_at(0, N / (T_REF + error_s), low, high)
 
 
+def path_residual(setup, wave, t0, t1):
+    """ref's lag behind refp minus fb's lag behind the ring node s4n (ps), over edges from t0 to t1 (s).
+
+    The figure is printed, not judged, so a run whose edges give none says why and goes on.
+    """
+    ref, refp, fb, ring = [edges[(edges >= t0) & (edges <= t1)] for edges in
+                           rising_edges(setup, wave, ("v(xdut.ref)", "v(xdut.refp)", "v(xdut.fb)", "v(xdut.s4n)"))]
+    try:
+        return measure.lag_residual(ref, refp, fb, ring, PATH_LAG_MAX) * 1e12
+    except measure.MeasureError as reason:
+        print(f"loop bench: no path residual: {reason}", file=sys.stderr)
+        return None
+
+
 def analyse_settle(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
     """Figures of the settling run: first error, held peak-to-peak, vctrl held, errors around the step."""
     time = wave["time"]
@@ -268,7 +318,8 @@ def analyse_settle(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
     return {"errors": errors, "used": used, "before": before, "after": after,
             "start_err_ps": abs(errors[0]) * 1e12,
             "lock_pp_ps": measure.peak_to_peak(before) * 1e12,
-            "vctrl_v": float(np.mean(wave["v(xdut.vctrl)"][inside]))}
+            "vctrl_v": float(np.mean(wave["v(xdut.vctrl)"][inside])),
+            "path_residual_ps": path_residual(setup, wave, held[0] - T_REF / 4, held[-1])}
 
 
 def divider_timing(setup, band, vctrl):
@@ -282,9 +333,39 @@ def divider_timing(setup, band, vctrl):
                        "ring_period_ps": period}}
 
 
-def run_settle(setup, preset, tuning, timing, start, settled):
+class SettledTrim:
+    """The code that the settling run's calibration reaches, read while that run goes on."""
+
+    POLL_S = 2.0
+
+    def __init__(self, folder):
+        self.path = folder / "cal_trim.txt"
+        self.ended = threading.Event()
+
+    def clear(self):
+        self.path.unlink(missing_ok=True)
+
+    def wait(self):
+        while True:
+            text = self.path.read_text().strip() if self.path.is_file() else ""
+            if text:
+                try:
+                    trim = int(float(text))
+                except ValueError:
+                    raise measure.MeasureError(f"the settling run wrote a garbled trim: {text!r}") from None
+                if not -31 <= trim <= 31:
+                    raise measure.MeasureError(f"the settling run wrote trim {text}, outside -31 to 31")
+                return trim
+            if self.ended.is_set():
+                raise measure.MeasureError("the settling run ended without a calibrated code")
+            time.sleep(self.POLL_S)
+
+
+def run_settle(setup, preset, tuning, timing, start, settled, handed=None):
     folder = setup.folder / "settle"
     spice.spiceinit(folder)
+    handed = handed or SettledTrim(folder)
+    handed.clear()
     extra = (f".param osc_n={N} osc_fb_delay={timing['fb_delay']:.5f} osc_window_open={timing['window_open']:.5f}\n"
              + tuning)
     for attempt, step in enumerate(SETTLE_STEPS):
@@ -371,14 +452,27 @@ def settled_deck(setup, folder, preset, settled, vctrl, step_cycles=0, top=WHOLE
     return deck(setup, folder, preset, step_cycles, top=top, extra=text, vdd_start=setup.vdd, **overrides)
 
 
-def probe(setup, preset, settled, vctrl):
+def run_whole_deck(setup, folder, preset, settled, vctrl, overrides):
+    """Run a settled whole-deck run at the first of TRANSISTOR_STEPS that gets through; returns its log."""
+    for attempt, (step, options) in enumerate(TRANSISTOR_STEPS):
+        text = settled_deck(setup, folder, preset, settled, vctrl, extra=options, tstep=step, **overrides)
+        try:
+            return spice.run_ngspice(text, folder, "loop", limit=True)
+        except spice.SimulationError as error:
+            if attempt == len(TRANSISTOR_STEPS) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"loop bench: {folder.name} stopped at {step}, running again at {TRANSISTOR_STEPS[attempt + 1][0]}",
+                  file=sys.stderr)
+
+
+def probe(setup, preset, settled, vctrl, name="probe"):
     """Phase-detector error (s) of the transistor deck's first compared edge, started at vctrl."""
-    folder = setup.folder / "probe"
+    folder = setup.folder / name
     spice.spiceinit(folder)
     first = INJ_CYCLE + 2
     overrides = {"cal_first": 1, "cal_decisions": 0, "cal_settle": 0, "settle_min": first + 1, "hold": 0,
-                 "preset_on": 0, "tstep": TRANSISTOR_STEP}
-    spice.run_ngspice(settled_deck(setup, folder, preset, settled, vctrl, **overrides), folder, "loop")
+                 "preset_on": 0}
+    run_whole_deck(setup, folder, preset, settled, vctrl, overrides)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
     ref, fb = rising_edges(setup, wave, ("v(xdut.ref)", "v(xdut.fb)"))
     edge = ref[np.abs(ref - cycle_time(first)) < T_REF / 4]
@@ -419,6 +513,9 @@ def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
         window = ck0[(ck0 > hold_refs[0] - T_REF) & (ck0 < hold_refs[-1] + T_REF)]
         result.update(injected_cycle(window, hold_refs))
         result["power_mw"] = measure.power(time, wave["i(vdd)"], vdd, hold_refs[0], hold_refs[-1]) * 1e3
+        residual = path_residual(setup, wave, hold_refs[0] - T_REF / 4, hold_refs[-1])
+        if residual is not None:
+            result["path_residual_ps"] = residual
 
     used, errors = measure.pd_errors(compared, fb, T_REF / 4)
     result.update({"errors": errors, "used": used, "missing_fb": len(compared) - len(used)})
@@ -443,23 +540,37 @@ def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
 def run_transistor(setup, preset, settled, vctrl, trim):
     folder = setup.folder / "transistor"
     spice.spiceinit(folder)
-    overrides = {"cal_first": INJ_CYCLE + 3, "cal_blank": 0, "cal_span": 1, "cal_decisions": TRANSISTOR_DECISIONS,
-                 "cal_until_toggle": 1, "cal_settle": 1, "settle_min": 0, "hold": HOLD_CYCLES, "trim_start": trim,
-                 "preset_on": 0, "tstep": TRANSISTOR_STEP}
+    overrides = {"cal_first": INJ_CYCLE + 2 + TRANSISTOR_PULL_IN, "cal_blank": 0, "cal_span": 1,
+                 "cal_decisions": TRANSISTOR_DECISIONS, "cal_until_toggle": 1, "cal_settle": 1, "settle_min": 0,
+                 "hold": HOLD_CYCLES, "trim_start": trim, "preset_on": 0}
     overrides.update(trim_bits(trim))
-    log = spice.run_ngspice(settled_deck(setup, folder, preset, settled, vctrl, **overrides), folder, "loop")
+    log = run_whole_deck(setup, folder, preset, settled, vctrl, overrides)
     cal = calibration(log)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
     return cal, analyse_transistor(setup, wave, step_cycle_of(cal["step_at"]))
 
 
-def transistor_chain(setup, preset, settled, curve, fit_vctrl):
-    """The probe at the fit's lock vctrl, then the transistor run started near lock from what it found."""
-    probed = probe(setup, preset, settled, fit_vctrl)
+def transistor_chain(setup, preset, settled, curve, fit_vctrl, handed):
+    """Two probes that find the start vctrl, then the transistor run started near lock from there.
+
+    The first probe runs at the fit's lock vctrl and the fitted curve's Kvco/f moves vctrl from there. The
+    whole deck's gain differs from the ring deck's by a fifth or so, so a second probe at that vctrl gives
+    the measured slope, and the run starts where the line through both probes puts the target error.
+    """
+    target = -TRANSISTOR_START_PS * 1e-12
+    first = probe(setup, preset, settled, fit_vctrl)
     error_per_volt = -T_REF * curve.kvco(0, fit_vctrl) / curve.frequency(0, fit_vctrl)
-    start = fit_vctrl + (-TRANSISTOR_START_PS * 1e-12 - probed) / error_per_volt
-    cal, result = run_transistor(setup, preset, settled, start, 0)
-    result.update({"probe_ps": probed * 1e12, "start_vctrl_v": start})
+    guess = fit_vctrl + (target - first) / error_per_volt
+    second = probe(setup, preset, settled, guess, "probe2")
+    slope = (second - first) / (guess - fit_vctrl)
+    if not slope < 0:
+        raise measure.MeasureError(f"the probes' error rises with vctrl ({first * 1e12:+.1f} ps at {fit_vctrl:.4f} V, "
+                                   f"{second * 1e12:+.1f} ps at {guess:.4f} V)")
+    start = guess + (target - second) / slope
+    trim = handed.wait()
+    cal, result = run_transistor(setup, preset, settled, start, trim)
+    result.update({"probe_ps": first * 1e12, "probe2_ps": second * 1e12, "start_vctrl_v": start,
+                   "start_trim": trim})
     return cal, result
 
 
@@ -475,13 +586,20 @@ def two_runs(setup, preset):
     settled = prerun(setup, preset, fit_vctrl)
 
     # The transistor chain is the longer, so the divider's and the model's decks go with the settling run.
+    # The transistor run waits for the settling run's calibrated code, which comes early in that run.
+    handed = SettledTrim(setup.folder / "settle")
+    handed.clear()
+
     def settling_chain():
-        timing = divider_timing(setup, preset["band"], fit_vctrl)
-        cal, settle = run_settle(setup, preset, tuning, timing, start, settled)
+        try:
+            timing = divider_timing(setup, preset["band"], fit_vctrl)
+            cal, settle = run_settle(setup, preset, tuning, timing, start, settled, handed)
+        finally:
+            handed.ended.set()
         return timing, cal, settle, model_params(setup, voltages, frequencies, timing)
 
     (timing, cal, settle, params), (run_cal, run) = common.run_pool(
-        [(settling_chain, ()), (transistor_chain, (setup, preset, settled, curve, fit_vctrl))], workers=2)
+        [(settling_chain, ()), (transistor_chain, (setup, preset, settled, curve, fit_vctrl, handed))], workers=2)
     transistor = np.concatenate([settle["before"], settle["after"]]) * 1e12
     modelled = model_step(params, preset, cal["trim"])
     model_err = measure.step_response_error(transistor, modelled, HOLD_CYCLES)
@@ -496,8 +614,8 @@ def two_runs(setup, preset):
     print(f"loop bench: settling run calibration steps (trim@cycle) {codes_visited(cal)}, ended by {cal['end']}, "
           f"trim {cal['trim']:+d}")
     print(f"loop bench: transistor run calibration steps (trim@cycle) {codes_visited(run_cal)}, ended by "
-          f"{run_cal['end']}, trim {run_cal['trim']:+d}; probe {run['probe_ps']:+.1f} ps at {fit_vctrl:.4f} V, "
-          f"start at {run['start_vctrl_v']:.4f} V")
+          f"{run_cal['end']}, trim {run_cal['trim']:+d}; probes {run['probe_ps']:+.1f} ps at {fit_vctrl:.4f} V and "
+          f"{run['probe2_ps']:+.1f} ps, start at {run['start_vctrl_v']:.4f} V")
 
     # settling run
     spice.emit("band", preset["band"])
@@ -514,10 +632,14 @@ def two_runs(setup, preset):
     spice.emit("start_err_ps", settle["start_err_ps"])
     spice.emit("lock_pp_ps", settle["lock_pp_ps"])
     spice.emit("model_err_pct", model_err)
+    if settle["path_residual_ps"] is not None:
+        spice.emit("settle_path_residual_ps", settle["path_residual_ps"])
 
     # transistor run; a figure that can't be measured is left out, so its row fails
     spice.emit("probe_err_ps", run["probe_ps"])
+    spice.emit("probe2_err_ps", run["probe2_ps"])
     spice.emit("transistor_start_vctrl_v", run["start_vctrl_v"])
+    spice.emit("transistor_start_trim", run["start_trim"])
     spice.emit("transistor_trim", run_cal["trim"])
     spice.emit("transistor_cal_steps", len(run_cal["steps"]))
     spice.emit("transistor_toggled", int(run_cal["end"] == "toggled"))
@@ -525,13 +647,14 @@ def two_runs(setup, preset):
     spice.emit("transistor_missing_fb", run["missing_fb"])
     for name, label in (("first_ps", "transistor_first_err_ps"), ("held_pp_ps", "transistor_held_pp_ps"),
                         ("telling", "transistor_telling"), ("correction_mv_per_ps", "correction_mv_per_ps"),
-                        ("balance_ps", "balance_ps"), ("inj_err_ps", "inj_err_ps"), ("power_mw", "power_mw")):
+                        ("balance_ps", "balance_ps"), ("path_residual_ps", "path_residual_ps"),
+                        ("inj_err_ps", "inj_err_ps"), ("power_mw", "power_mw")):
         if name in run:
             spice.emit(label, run[name])
         else:
             print(f"loop bench: {label} is not measured in the transistor run ({run['slips']} slips, "
                   f"{run['missing_fb']} reference edges without fb)", file=sys.stderr)
-    spice.emit("sims", 9)
+    spice.emit("sims", 11)
     return 0
 
 

@@ -131,7 +131,7 @@ cbb bb vss {1e-15*cspread}
 cnear near vss {1e-15*cspread}
 
 * ngspice holds every node of a long run in memory, so only what the script reads is kept
-.save v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
+.save v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near) v(xdut.refp) v(xdut.s4n)
 .option method=trap
 .tran {tstep} {tstop} uic
 
@@ -247,6 +247,9 @@ if cs_cal_decisions eq 0
 end
 echo cal_trim $&trim
 
+* the code reached, for a run that waits on it while this one goes on
+echo $&trim > cal_trim.txt
+
 * settle, hold, step
 let hold_start = cycle + cs_cal_settle
 if hold_start lt cs_settle_min
@@ -267,6 +270,6 @@ if cs_after gt 0
   stop when time > $t_stop
   resume
 end
-wrdata loop.txt v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near)
+wrdata loop.txt v(xdut.ref) v(xdut.fb) v(ck0) v(xdut.vctrl) i(vdd) v(bb) v(near) v(xdut.refp) v(xdut.s4n)
 .endc
 .end

@@ -140,6 +140,30 @@ def pd_errors(ref_edges, fb_edges, max_offset):
     return reference[kept], error[kept]
 
 
+def lag_after(edges, sources, max_lag):
+    """Lag (s) of each edge behind the last source edge before it; edges with none within max_lag are left out."""
+    edges = _edges(edges, "edges")
+    sources = _edges(sources, "source edges")
+    max_lag = _positive(max_lag, "max_lag")
+    before = np.searchsorted(sources, edges, side="right") - 1
+    found = before >= 0
+    lag = edges[found] - sources[before[found]]
+    return lag[lag <= max_lag]
+
+
+def lag_residual(ref_edges, refp_edges, fb_edges, ring_edges, max_lag):
+    """Median lag of ref behind refp minus median lag of fb behind the ring node (s).
+
+    The detector balances at the injected cycle's null when the two paths lag alike, so a positive
+    residual means ref's path is the slower one.
+    """
+    ref_lag = lag_after(ref_edges, refp_edges, max_lag)
+    fb_lag = lag_after(fb_edges, ring_edges, max_lag)
+    if ref_lag.size == 0 or fb_lag.size == 0:
+        raise MeasureError("no ref or fb edge follows its source within max_lag")
+    return float(np.median(ref_lag) - np.median(fb_lag))
+
+
 def pd_errors_strict(ref_edges, fb_edges, max_offset, t0=None, t1=None):
     """As pd_errors, but every reference edge in [t0, t1] must find its feedback edge.
 

@@ -3,6 +3,8 @@
 import json
 import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import cocotb
@@ -64,15 +66,22 @@ def ring_schedule(band, vdd):
         steps = times = RING_STEPS_NS
         stop = RING_STOP_NS
     else:
-        low, high = tap_voltages(vdd)
-        voltages, levels = (low, high), (low, low, low, high, high)
-        steps, stop = (TAPS_STEP_NS,), TAPS_STOP_NS
-        # only the third step has any height
-        times = (1.0, 2.0, TAPS_STEP_NS, TAPS_STOP_NS + 1.0)
+        return two_plateau_schedule(*tap_voltages(vdd))
     params = {f"v{k + 1}": value for k, value in enumerate(levels)}
     params.update({f"t{k + 1}": f"{value}n" for k, value in enumerate(times)})
     params["tstop"] = f"{stop}n"
     return params, voltages, ring_windows(steps, stop)
+
+
+def two_plateau_schedule(low, high):
+    """Deck parameters, plateau voltages and measuring windows of a deck that holds low and then high."""
+    levels = (low, low, low, high, high)
+    # only the third step has any height
+    times = (1.0, 2.0, TAPS_STEP_NS, TAPS_STOP_NS + 1.0)
+    params = {f"v{k + 1}": value for k, value in enumerate(levels)}
+    params.update({f"t{k + 1}": f"{value}n" for k, value in enumerate(times)})
+    params["tstop"] = f"{TAPS_STOP_NS}n"
+    return params, (low, high), ring_windows((TAPS_STEP_NS,), TAPS_STOP_NS)
 
 
 def plateau_frequencies(time, wave, level, windows, least=RING_MIN_RISES):
@@ -113,20 +122,37 @@ def ring_band(setup, band, first=0):
     return points, attempt, attempt - first + 1
 
 
-def ring_points(setup, bands=SHAPE_BANDS):
-    """The shape bands in turn, with the number of decks run and of bands that needed the finer step.
+def ring_points(setup, bands=SHAPE_BANDS, side_by_side=None):
+    """The shape bands, with the number of decks run and of bands that needed the finer step.
 
     The fit takes the other bands across band index from these (model.fit.fit_ring). Once a band has
     needed the finer step the rest start with it, because at such a corner the coarse attempt mostly
-    fails again and costs a deck each time.
+    fails again and costs a deck each time. side_by_side, a function that runs a list of (function,
+    arguments) jobs at once, lets the bands after the first run together from the step it ended on.
     """
-    points, first, decks, fine = [], 0, 0, 0
-    for band in bands:
-        found, first, run = ring_band(setup, band, first)
-        points += found
-        decks += run
-        fine += first > 0
-    return points, decks, fine
+    def one(band, first):
+        return side_by_side([(ring_band, (setup, band, first))])[0] if side_by_side else ring_band(setup, band, first)
+
+    found, first, decks = one(bands[0], 0)
+    runs = [(0, found, first, decks)]
+    if side_by_side:
+        runs += [(first, *run) for run in side_by_side([(ring_band, (setup, band, first)) for band in bands[1:]])]
+
+    # A band that started coarser than the step its predecessor ended on runs again from that step, so
+    # the points are those of the bands in turn. None of the sign-off corners needs this.
+    points, total, fine = [], 0, 0
+    for index, band in enumerate(bands):
+        if index == len(runs):
+            runs.append((runs[-1][2], *one(band, runs[-1][2])))
+        started, found, last, decks = runs[index]
+        if index and started != runs[index - 1][2]:
+            started = runs[index - 1][2]
+            found, last, more = one(band, started)
+            runs[index] = (started, found, last, decks + more)
+        points += runs[index][1]
+        total += runs[index][3]
+        fine += runs[index][2] > 0
+    return points, total, fine
 
 
 # pump, filter, PFD and divider
@@ -202,8 +228,6 @@ def divider_window(setup, n, band, vctrl):
 
     open_before_ps = (window["node"] - window["open"]) * 1e12
     close_after_ps = (window["close"] - window["node"]) * 1e12
-    spice.emit(f"n{n}_open_before_ps", open_before_ps)
-    spice.emit(f"n{n}_close_after_ps", close_after_ps)
     return {"window_open_ps": -open_before_ps, "window_close_ps": close_after_ps, "ring_period_ps": period * 1e12}
 
 
@@ -310,41 +334,8 @@ def bandwidths(params, picks):
     return {n: operating_point(params, n, picks[n]["band"], picks[n]["icp"]) for n in sorted(picks)}
 
 
-def main(argv=None):
-    from model import fit_ring, fitted_params
-    from model.fit import filter_capacitance
-
-    setup = common.setup("model", argv, seed=SEED)
-
-    # Block decks, BLOCK_WORKERS at a time: the ring's and then the divider's, which need the ring's fit, beside
-    # the PFD's (the longest) and the pump's and filter's. After the rows the sign-off tool runs a fault's
-    # corners two at a time, so this bench's length there sets the faults' length.
-    def ring_and_windows():
-        tuning, ring_decks, fine = ring_points(setup)
-        ring = fit_ring(tuning)
-        windows = {n: divider_window(setup, n, *window_setting(ring, n, setup.vdd)) for n in NS}
-        return tuning, ring_decks, fine, windows
-
-    (tuning, ring_decks, fine, windows), pfd, pump, preset = common.run_pool(
-        [(ring_and_windows, ()),
-         (run_block, (setup, PFD_TEMPLATE, "pfd", PFD_SETTINGS, PFD_NAMES)),
-         (run_block, (setup, CP_TEMPLATE, "cp", {}, pump_names())),
-         (run_block, (setup, LF_TEMPLATE, "lf", {}, PRESET_NAMES))], workers=BLOCK_WORKERS)
-    capacitance = filter_capacitance(netlist_text(setup), cspread(setup), setup.wire_ff)
-
-    params = fitted_params(setup.corner, setup.vdd, tuning, pump, pfd, windows, preset, capacitance)
-    params_path = setup.folder / PARAMS_FILE
-    params_path.write_text(params.to_json())
-
-    # cold starts and the picks they end on
-    records = run_cold_starts(setup.folder, params_path)
-    picks = {n: {"band": records[f"fitted_cold_start_n{n}"]["band"], "icp": records[f"fitted_cold_start_n{n}"]["icp"]}
-             for n in NS}
-    points = bandwidths(params, picks)
-    (setup.folder / PRESETS_FILE).write_text(json.dumps(
-        {"corner": setup.corner, "wire_ff": setup.wire_ff, "presets": {str(n): picks[n] for n in sorted(picks)}},
-        indent=1) + "\n")
-
+def report(params, records, points, picks, fine):
+    """Print the fitted model's figures; False when a cold start gave no lock or calibration time."""
     for n in NS:
         point = points[n]
         spice.emit(f"n{n}_band", point.band)
@@ -374,22 +365,81 @@ def main(argv=None):
         values = [records[name].get(figure) for name in COLD_STARTS]
         if not all(isinstance(value, (int, float)) for value in values):
             print(f"model bench: a cold start gave no {figure}", file=sys.stderr)
-            return 1
+            return False
         spice.emit(figure, max(values))
+    return True
 
-    # jitter, where its rows stand
-    sims = ring_decks + 3 + len(NS)
-    if setup.corner in JITTER_CORNERS:
-        from dataclasses import replace
 
-        from . import jitter
+def jitter_estimate(setup):
+    from dataclasses import replace
 
-        estimate = jitter.estimate(replace(setup, folder=setup.folder / "jitter"))
-        spice.emit("jitter_ps", estimate["total_ps"])
-        spice.emit("jitter_ring_ps", estimate["ring_ps"])
-        spice.emit("jitter_ref_ps", estimate["ref_ps"])
-        spice.emit("jitter_pump_ps", estimate["pump_ps"])
-        sims += estimate["figures"]["sims"]
+    from . import jitter
+
+    return jitter.estimate(replace(setup, folder=setup.folder / "jitter"))
+
+
+def main(argv=None):
+    from model import fit_ring, fitted_params
+    from model.fit import filter_capacitance
+
+    setup = common.setup("model", argv, seed=SEED)
+
+    # Every simulation holds one of BLOCK_WORKERS slots, the cold starts included. After the rows the
+    # sign-off tool runs a fault's corners two at a time, so this bench's wall time sets the faults' length.
+    slots = threading.BoundedSemaphore(BLOCK_WORKERS)
+
+    def in_slot(function, *arguments):
+        with slots:
+            return function(*arguments)
+
+    def side_by_side(jobs):
+        return common.run_pool([(in_slot, (function, *arguments)) for function, arguments in jobs], workers=len(jobs))
+
+    # The pump and filter decks queue behind the divider decks, because nothing needs them before the fit and
+    # at ss the ring and divider decks share one slot until the PFD deck and the jitter estimate end.
+    def fit_decks():
+        tuning, ring_decks, fine = ring_points(setup, side_by_side=side_by_side)
+        ring = fit_ring(tuning)
+        *found, pump, preset = side_by_side(
+            [(divider_window, (setup, n, *window_setting(ring, n, setup.vdd))) for n in NS]
+            + [(run_block, (setup, CP_TEMPLATE, "cp", {}, pump_names())),
+               (run_block, (setup, LF_TEMPLATE, "lf", {}, PRESET_NAMES))])
+        return tuning, ring_decks, fine, dict(zip(NS, found)), pump, preset
+
+    # The PFD deck and the jitter estimate are the longest chains, so they ask for their slots first. The
+    # jitter estimate needs nothing from the fit and runs on beside the cold starts.
+    with ThreadPoolExecutor(max_workers=2) as threads:
+        pfd_run = threads.submit(in_slot, run_block, setup, PFD_TEMPLATE, "pfd", PFD_SETTINGS, PFD_NAMES)
+        jitter_run = threads.submit(in_slot, jitter_estimate, setup) if setup.corner in JITTER_CORNERS else None
+        tuning, ring_decks, fine, windows, pump, preset = fit_decks()
+        for n in NS:
+            spice.emit(f"n{n}_open_before_ps", -windows[n]["window_open_ps"])
+            spice.emit(f"n{n}_close_after_ps", windows[n]["window_close_ps"])
+        capacitance = filter_capacitance(netlist_text(setup), cspread(setup), setup.wire_ff)
+        params = fitted_params(setup.corner, setup.vdd, tuning, pump, pfd_run.result(), windows, preset, capacitance)
+        params_path = setup.folder / PARAMS_FILE
+        params_path.write_text(params.to_json())
+
+        # cold starts and the picks they end on
+        records = in_slot(run_cold_starts, setup.folder, params_path)
+        picks = {n: {"band": records[f"fitted_cold_start_n{n}"]["band"],
+                     "icp": records[f"fitted_cold_start_n{n}"]["icp"]} for n in NS}
+        points = bandwidths(params, picks)
+        (setup.folder / PRESETS_FILE).write_text(json.dumps(
+            {"corner": setup.corner, "wire_ff": setup.wire_ff, "presets": {str(n): picks[n] for n in sorted(picks)}},
+            indent=1) + "\n")
+        if not report(params, records, points, picks, fine):
+            return 1
+
+        # jitter, where its rows stand
+        sims = ring_decks + 3 + len(NS)
+        if jitter_run:
+            estimate = jitter_run.result()
+            spice.emit("jitter_ps", estimate["total_ps"])
+            spice.emit("jitter_ring_ps", estimate["ring_ps"])
+            spice.emit("jitter_ref_ps", estimate["ref_ps"])
+            spice.emit("jitter_pump_ps", estimate["pump_ps"])
+            sims += estimate["figures"]["sims"]
     spice.emit("sims", sims)
     return 0
 

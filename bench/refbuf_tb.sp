@@ -5,6 +5,7 @@
 .temp 25
 .param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
 .include ../ip/refbuf.sp
+.include ../ip/outbuf.sp
 * end of corner
 
 .param sigma_vt=0
@@ -45,7 +46,8 @@ vfeedback feedback 0 0
 xmux_p refp feedback vdd 0 mux_load
 xmux_n refn feedback vdd 0 mux_load
 
-.tran 0.5p 10n 0 0.5p
+* uic, because the tap buffer copy's latches have no operating point at -40 C
+.tran 0.5p 10n 0 0.5p uic
 
 .control
 run
@@ -57,19 +59,19 @@ set lowv = $&low
 set highv = $&high
 
 * second reference cycle, 5 to 9 ns
-meas tran refin_rise when v(refin)=$halfv rise=2
-meas tran refp_rise when v(refp)=$halfv rise=2
-meas tran refp_fall when v(refp)=$halfv fall=2
-meas tran refn_rise when v(refn)=$halfv rise=2
-meas tran refn_fall when v(refn)=$halfv fall=2
-meas tran ref_rise when v(ref)=$halfv rise=2
-meas tran ref_fall when v(ref)=$halfv fall=2
-meas tran clock_rise when v(clk_ref)=$halfv rise=2
-meas tran refp_tr trig v(refp) val=$lowv rise=2 targ v(refp) val=$highv rise=2
-meas tran refp_tf trig v(refp) val=$highv fall=2 targ v(refp) val=$lowv fall=2
-meas tran refn_tr trig v(refn) val=$lowv rise=2 targ v(refn) val=$highv rise=2
-meas tran refn_tf trig v(refn) val=$highv fall=2 targ v(refn) val=$lowv fall=2
-meas tran ref_tr trig v(ref) val=$lowv rise=2 targ v(ref) val=$highv rise=2
+meas tran refin_rise when v(refin)=$halfv from=4.5n rise=1
+meas tran refp_rise when v(refp)=$halfv from=4.5n rise=1
+meas tran refp_fall when v(refp)=$halfv from=4.5n fall=1
+meas tran refn_rise when v(refn)=$halfv from=4.5n rise=1
+meas tran refn_fall when v(refn)=$halfv from=4.5n fall=1
+meas tran ref_rise when v(ref)=$halfv from=4.5n rise=1
+meas tran ref_fall when v(ref)=$halfv from=4.5n fall=1
+meas tran clock_rise when v(clk_ref)=$halfv from=4.5n rise=1
+meas tran refp_tr trig v(refp) val=$lowv from=4.5n rise=1 targ v(refp) val=$highv from=4.5n rise=1
+meas tran refp_tf trig v(refp) val=$highv from=4.5n fall=1 targ v(refp) val=$lowv from=4.5n fall=1
+meas tran refn_tr trig v(refn) val=$lowv from=4.5n rise=1 targ v(refn) val=$highv from=4.5n rise=1
+meas tran refn_tf trig v(refn) val=$highv from=4.5n fall=1 targ v(refn) val=$lowv from=4.5n fall=1
+meas tran ref_tr trig v(ref) val=$lowv from=4.5n rise=1 targ v(ref) val=$highv from=4.5n rise=1
 meas tran supply avg i(vdd_buffer) from=5n to=9n
 
 let skew_rise = (refp_rise - refn_fall)*1e12

@@ -17,6 +17,11 @@ class SimulationError(MeasureError):
 
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "PDK_ROOT-is-not-set")
+
+# Newton limiting for the OSDI model (bench/osdi_limit.c, built by `make limiter`), for decks that run
+# above a 1 ps step
+OSDI_LIMIT = Path(__file__).resolve().parents[1] / "build/osdi_limit.so"
+OSDI_LIMIT_LOADED = re.compile(r"^osdi_limit: .* iterates clamped to", re.MULTILINE)
 PDK_MODELS = str(PDK_ROOT / "asap7/models/ngspice/7nm_{}.pm")
 BSIMCMG = str(PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi")
 
@@ -150,7 +155,7 @@ def _expected_outputs(deck_text, folder):
     return [folder / path.strip("\"'") for path in OUTPUT_COMMAND.findall(deck_text) if "$" not in path]
 
 
-def run_ngspice(deck_text, folder, name, timeout_steps=None):
+def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
     """Write folder/name.sp, run it in batch with ngspice and return the log text.
 
     Old copies of the log and of every file the deck writes with wrdata or
@@ -158,7 +163,8 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None):
     earlier run. Raises SimulationError when ngspice exits non-zero, when the
     log holds an error line, or when an output file is missing. No wall-clock
     limit applies. timeout_steps, when given, bounds the transient data rows
-    ngspice reports, which catches a run whose time step collapsed.
+    ngspice reports, which catches a run whose time step collapsed. With limit, ngspice runs with the OSDI
+    limiter preloaded, and a run that did not load it fails.
     """
     if not isinstance(deck_text, str) or not deck_text.strip():
         raise ValueError("the deck is empty")
@@ -178,11 +184,19 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None):
         path.unlink(missing_ok=True)
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
 
-    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+    environment = None
+    if limit:
+        if not OSDI_LIMIT.is_file():
+            raise SimulationError(f"the OSDI limiter {OSDI_LIMIT} is not built (make limiter)")
+        environment = os.environ | {"LD_PRELOAD": str(OSDI_LIMIT)}
+    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, env=environment,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
     if not log.is_file():
         raise SimulationError(f"ngspice wrote no log {log} (exit code {done.returncode}): {done.stderr.strip()[-500:]}")
     text = log.read_text(errors="replace")
+    if limit and not OSDI_LIMIT_LOADED.search(done.stderr + "\n" + text):
+        raise SimulationError(f"ngspice ran {deck} without the OSDI limiter")
 
     errors = _log_errors(text) + _log_errors(done.stdout + "\n" + done.stderr)
     if done.returncode != 0:

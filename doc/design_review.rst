@@ -284,8 +284,9 @@ the last column says so.
      - major
      - Derive the detector's ref through copies of the same buffer and gate, make that skew a row, size the
        trim range to 1.5 times the skew plus the pre-trim error, and judge R4 with the loss-of-lock rule.
-     - Open. The loop bench prints the settling run's calibrated trim and its end at every corner. A reference
-       buffer whose ref passes a copy of the fb gate was built on a branch that the repository no longer holds, and is not on main.
+     - ref now passes copies of the divider's tap buffer and fb gate in the reference buffer (section Review
+       of the reference path change). The loop bench prints the residual of the two paths and the settling
+       run's calibrated trim and its end at every corner. The skew as a row and the trim range are open.
    * - V5
      - The ring and quadrature benches left out the top level's dummy buffers and the divider's latch, and
        the latch on s1 loads it only in the last ring cycle of N.
@@ -391,10 +392,11 @@ The corners' landing was read again against the same requirements, with the CPU 
      - Ten transistor cycles can't hold a calibration nor the 16-cycle rows inj and power.
      - blocker
      - One transistor run: predicted trim, the calibration's rule until bb toggles, 16 held cycles.
-     - Built: the rule on the run's own bb until it toggles (two decisions at most), then 16 held cycles.
-       bb reads "ring early" on every decision at every corner, and the settling run's rule reaches -31
-       without a toggle at tt, ss and ff, so no short deck predicts a code inside the range and the run
-       starts at 0 (open items transistor_run and loop_balance; row inj pending).
+     - Built: the run starts at the code where the settling run's calibration ended (same reference
+       buffer, detector and pump draws), which now toggles inside the range (-4 at tt, -8 at ss, runs
+       rb_loop2/tt and ss), then the rule on the run's own bb until it toggles (two decisions at most), then
+       16 held cycles. Its decisions and held cycles still fall in the pull-in from its start (open item
+       transistor_run; row inj pending).
    * - K8
      - Splitting every multi-fin device grows the whole loop from about 1160 to 1860 devices.
      - major
@@ -407,3 +409,64 @@ The corners' landing was read again against the same requirements, with the CPU 
      - Time limits raised for quad, pump, mux and start-up. Every bench but the loop (two runs) and the
        start-up bench (three decks) and the model bench (three block decks, so that the faults after the rows run shorter) runs one deck at a time under the sign-off tool. CI's wall time is in the
        design notes.
+
+Review of the reference path change
+-----------------------------------
+
+ref now leaves refp through a copy of fb's own path (the divider's tap buffer and fb gate) in the reference
+buffer. The changed plan was reviewed by one reviewer who had only the specification and the plan with that
+change, and who ran no simulation. The figures are the reviewer's hand estimates. The cases are numbered P1 to
+P6 here, apart from the second reading's R1 to R4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The divider restarts on ref (request on its fall, armed on its rise), and ref now comes 10 to 35 ps
+       later against the ring. That can use up the centring margin of the first window after a restart, or
+       move the arm edge next to a ring clock edge, so that the count starts a ring cycle late.
+     - major
+     - Take the divider's ref from the tap buffer copy's output, which lags refp as the divider's clock lags
+       the ring node, or show the restart margins at the ring node with the new ref.
+     - Loop bench at every corner: the first fb after the restart, slips over the transistor run (runs
+       rb_loop2_*). No restart bench with the reference buffer over N and phase is built yet.
+   * - P2
+     - The copy loads refp and refn, which can skew them at the mux where bb can't see it, and slows refp.
+     - major
+     - Equal loads on refp and refn, the slews kept near the ring node's.
+     - The copy's input pair loads refp and refn alike (two fins of each type on each). Mux and sampler bench
+       (row mux_residual): 4.43 ps at tt against 6.44 with the old buffer (run rb_mux_tt); ss and ff below.
+   * - P3
+     - That ref tracks fb is the change's whole point, and no figure shows it. The copy sees a fixed-slew
+       edge, a static hold input and lighter output loads than the real path.
+     - major
+     - Print the residual (ref minus refp) minus (fb minus the ring node) at every corner.
+     - The loop bench prints path_residual_ps over the transistor run's held cycles and
+       settle_path_residual_ps over the settling run's, at every corner and with doubled wires. N = 12 and
+       14 and the band ends are not run.
+   * - P4
+     - The copy's own mismatch adds a random static offset (sigma about 1 ps) to the error before trim.
+     - minor
+     - Add it to the error budget before trim and check it against near and the trim range.
+     - Not built: the residual is read at seed 21 only.
+   * - P5
+     - The copy's noise reaches the detector through the loop's low-pass, and the reference allocation was
+       set before the change.
+     - minor
+     - Add the copy and the fb path to the jitter estimate as detector-side sources.
+     - Not built: the jitter estimate holds the ref branch at its clean voltages and counts the injection
+       path alone.
+   * - P6
+     - The model, the settling run's behavioural divider and the decks that predict the start trim must
+       follow the change.
+     - minor
+     - Fit the detector offset from the new path, and predict the start code from decks that hold the copy.
+     - The settling run holds the transistor reference buffer with the copy, and the transistor run starts at
+       the code where the settling run's calibration ended (same draws of the buffer, detector and pump).
+       Row model_agree stays open.

@@ -19,13 +19,19 @@ Nrefp_pass_p refp_mid vss refin_n vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,
 Nrefp_drive_p refp refp_mid vdd vdd pmos_lvt l=40n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ rises in about 22 ps into the mux and 16 delay fins, like s4n
 Nrefp_drive_n refp refp_mid vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
-* ref one stage behind refp, like fb behind the ring node
-Nref_first_p ref_a refin_n vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ long L sets the lag
-Nref_first_n ref_a refin_n vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nref_second_p ref_b ref_a vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nref_second_n ref_b ref_a vss vss nmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nref_drive_p ref ref_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ drives about 6 fins
-Nref_drive_n ref ref_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+* ref through a copy of fb's path
+* fb leaves the ring node s4n through the tap buffer and the divider's fb gate, so ref leaves refp through
+* the same cells with the same loads. The detector then balances where refp and the ring's own edge
+* coincide, which is the injected cycle's null, and the trim is left to mismatch.
+xtap refn refp tap_p tap_n vdd vss outbuf $ the divider's tap buffer xb4, refn and refp in place of s4p and s4n
+Ntap_load_p tap_load tap_n vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ the divider's other ck gates, 3 p fins
+Ntap_load_n tap_load tap_n vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ and 3 n fins
+Nref_bar_n1 ref_bar tap_n ref_node1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ the fb gate, timed input on top
+Nref_bar_n2 ref_node1 vdd vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ hold, always high here
+Nref_bar_p1 ref_bar tap_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
+Nref_bar_p2 ref_bar vdd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ off, kept for the gate's output load
+Nref_p ref ref_bar vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ the fb driver
+Nref_n ref ref_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
 * clk_ref
 Nclock_p clk_ref refin_n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ drives about 2 fins
@@ -37,8 +43,11 @@ Cw_refn_mid refn_mid vss {wire_ff*cspread*1e-15}
 Cw_refn refn vss {wire_ff*cspread*1e-15}
 Cw_refp_mid refp_mid vss {wire_ff*cspread*1e-15}
 Cw_refp refp vss {wire_ff*cspread*1e-15}
-Cw_ref_a ref_a vss {wire_ff*cspread*1e-15}
-Cw_ref_b ref_b vss {wire_ff*cspread*1e-15}
+Cw_tap_p tap_p vss {wire_ff*cspread*1e-15}
+Cw_tap_n tap_n vss {wire_ff*cspread*1e-15}
+Cw_tap_load tap_load vss {wire_ff*cspread*1e-15}
+Cw_ref_bar ref_bar vss {wire_ff*cspread*1e-15}
+Cw_ref_node1 ref_node1 vss {wire_ff*cspread*1e-15}
 Cw_ref ref vss {wire_ff*cspread*1e-15}
 Cw_clk_ref clk_ref vss {wire_ff*cspread*1e-15}
 .ends refbuf

@@ -20,6 +20,8 @@ SETTLED = 28
 STEP_CYCLE = loop.INJ_CYCLE + 2 + SETTLED + loop.HOLD_CYCLES
 STOP = loop.cycle_time(STEP_CYCLE + loop.STEP_CYCLES + 1)
 INJ_EXTRA = 3e-12
+REF_LAG = 35e-12
+FB_LAG = 38e-12
 
 
 def square(time, rises, width):
@@ -67,6 +69,8 @@ def waveform(extra_edge_cycle=None, drop_fb_cycle=None, sign=1.0):
         "v(xdut.ref)": square(time, ref_rises, loop.T_REF / 2),
         "v(xdut.fb)": square(time, fb_rises, 80e-12),
         "v(ck0)": square(time, ck0_rises, 100e-12),
+        "v(xdut.refp)": square(time, [rise - REF_LAG for rise in ref_rises], loop.T_REF / 2),
+        "v(xdut.s4n)": square(time, [rise - FB_LAG for rise in fb_rises], 100e-12),
         "i(vdd)": np.full_like(time, -1.5e-3),
     }
 
@@ -83,6 +87,7 @@ def test_known_figures():
     assert result["power_mw"] == pytest.approx(1.05, rel=1e-3)
     assert len(result["after"]) == loop.STEP_CYCLES
     assert result["after"][0] == pytest.approx(-20e-12, abs=0.05e-12)
+    assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
 
 
 def test_sign_of_the_error_follows_the_feedback_edge():
@@ -175,6 +180,43 @@ def test_settling_run_figures():
     assert result["start_err_ps"] == pytest.approx(60.0, abs=0.05)
     assert result["vctrl_v"] == pytest.approx(0.334)
     assert result["after"][0] == pytest.approx(-20e-12, abs=0.05e-12)
+    assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
+
+
+def test_settled_trim_reads_the_code(tmp_path):
+    handed = loop.SettledTrim(tmp_path)
+    (tmp_path / "cal_trim.txt").write_text("-3\n")
+    assert handed.wait() == -3
+
+
+def test_settled_trim_fails_when_the_run_ends_without_it(tmp_path):
+    handed = loop.SettledTrim(tmp_path)
+    handed.ended.set()
+    with pytest.raises(MeasureError):
+        handed.wait()
+
+
+def test_settled_trim_outside_the_range_fails(tmp_path):
+    handed = loop.SettledTrim(tmp_path)
+    (tmp_path / "cal_trim.txt").write_text("40\n")
+    with pytest.raises(MeasureError):
+        handed.wait()
+
+
+def test_settled_trim_garbled_fails(tmp_path):
+    handed = loop.SettledTrim(tmp_path)
+    (tmp_path / "cal_trim.txt").write_text("trim\n")
+    with pytest.raises(MeasureError):
+        handed.wait()
+
+
+def test_settled_trim_clear_removes_an_old_code(tmp_path):
+    handed = loop.SettledTrim(tmp_path)
+    (tmp_path / "cal_trim.txt").write_text("5\n")
+    handed.clear()
+    handed.ended.set()
+    with pytest.raises(MeasureError):
+        handed.wait()
 
 
 def test_settling_run_without_feedback_fails():
@@ -235,7 +277,9 @@ def transistor_wave(errors, gain_v_per_s=5e7, extra_edge_cycle=None):
     ck0_rises = sorted(rise for rise in ck0_rises if 0 < rise < stop - 1e-9)
     return {"time": time, "v(xdut.ref)": square(time, ref_rises, loop.T_REF / 2),
             "v(xdut.fb)": square(time, fb_rises, 80e-12), "v(ck0)": square(time, ck0_rises, 100e-12),
-            "v(xdut.vctrl)": vctrl, "i(vdd)": np.full_like(time, -2e-3)}
+            "v(xdut.vctrl)": vctrl, "i(vdd)": np.full_like(time, -2e-3),
+            "v(xdut.refp)": square(time, [rise - REF_LAG for rise in ref_rises], loop.T_REF / 2),
+            "v(xdut.s4n)": square(time, [rise - FB_LAG for rise in fb_rises], 100e-12)}
 
 
 ERRORS = [12e-12 * 0.7 ** k for k in range(22)]
@@ -252,6 +296,7 @@ def test_transistor_run_shows_the_count_and_the_correction():
     assert result["inj_err_ps"] == pytest.approx(2.0 * loop.N / (loop.N - 1) + 0.0, abs=0.3)
     held = ERRORS[-loop.HOLD_CYCLES:]
     assert result["held_pp_ps"] == pytest.approx((max(held) - min(held)) * 1e12, abs=0.05)
+    assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
 
 
 def test_transistor_run_with_a_pump_of_the_wrong_sign():

@@ -612,3 +612,41 @@ def test_step_response_error_rejects_garbled_input():
         measure.step_response_error(np.where(np.arange(32) == 20, np.nan, e_tr), e_tr)
     with pytest.raises(MeasureError):
         measure.step_response_error(e_tr, e_tr, pre=0)
+
+
+# lag residual between the reference and feedback paths
+
+def test_lag_residual_known_answer():
+    refp = np.arange(10) * 4 * NS + 1 * NS
+    ring = refp - 3 * PS
+    ref = refp + 40 * PS
+    fb = ring + 36 * PS
+    assert measure.lag_residual(ref, refp, fb, ring, 100 * PS) == pytest.approx(4 * PS, abs=1e-15)
+
+
+def test_lag_residual_sign_follows_the_slower_path():
+    refp = np.arange(8) * 4 * NS
+    faster = measure.lag_residual(refp + 30 * PS, refp, refp + 45 * PS, refp, 100 * PS)
+    slower = measure.lag_residual(refp + 45 * PS, refp, refp + 30 * PS, refp, 100 * PS)
+    assert faster == pytest.approx(-15 * PS, abs=1e-15)
+    assert slower == pytest.approx(15 * PS, abs=1e-15)
+
+
+def test_lag_after_takes_the_last_source_edge_before():
+    sources = np.array([0.0, 250 * PS, 500 * PS])
+    edges = np.array([290 * PS, 520 * PS])
+    assert measure.lag_after(edges, sources, 100 * PS) == pytest.approx([40 * PS, 20 * PS], abs=1e-15)
+
+
+def test_lag_after_leaves_out_edges_beyond_max_lag():
+    assert measure.lag_after(np.array([1 * NS]), np.array([0.5 * NS]), 100 * PS).size == 0
+
+
+def test_lag_residual_without_edges_fails():
+    refp = np.arange(4) * 4 * NS
+    with pytest.raises(MeasureError):
+        measure.lag_residual(refp + 300 * PS, refp, refp + 30 * PS, refp, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_residual(np.array([]), refp, refp + 30 * PS, refp, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_residual(refp + 30 * PS, refp, refp + 30 * PS, refp, -1 * PS)

@@ -351,3 +351,31 @@ def test_divider_stop_lies_between_the_first_and_second_window():
     # at tt the windows after the restart hold the ring edge at 8.7 to 8.75 ns and 12.4 to 12.5 ns
     stop_ns = float(model.DIVIDER_STOP.rstrip("n"))
     assert 9.2 < stop_ns < 12.0
+
+
+@pytest.mark.parametrize("needs_fine", [(), (0,), (5,), (10,), (5, 15), (0, 10)])
+def test_ring_bands_side_by_side_give_the_points_of_the_bands_in_turn(monkeypatch, needs_fine):
+    from bench import model
+
+    def ring_band(setup, band, first=0):
+        # a band in needs_fine fails at the coarse step, and its points carry the step it ended on
+        last = max(first, 1 if band in needs_fine else 0)
+        runs.append(last - first + 1)
+        return [(band, 0.0, last)], last, last - first + 1
+
+    def side_by_side(jobs):
+        return [function(*arguments) for function, arguments in jobs]
+
+    monkeypatch.setattr(model, "ring_band", ring_band)
+    runs = []
+    in_turn = model.ring_points(None)
+    assert in_turn[1] == sum(runs)
+    runs = []
+    together = model.ring_points(None, side_by_side=side_by_side)
+    assert together[0] == in_turn[0] and together[2] == in_turn[2]
+    assert together[1] == sum(runs)
+
+    # the sign-off corners run every band at the coarse step, or need the fine one from band 0
+    if not needs_fine or needs_fine[0] == 0:
+        assert together[1] == in_turn[1]
+

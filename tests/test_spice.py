@@ -401,3 +401,50 @@ def test_run_ngspice_rejects_bad_arguments(run_folder):
 def test_errors_are_value_errors():
     assert issubclass(SimulationError, MeasureError)
     assert issubclass(MeasureError, ValueError)
+
+
+# the OSDI limiter
+
+INVERTERS = f"""kit inverters
+.include {spice.PDK_ROOT}/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+vdd vdd 0 0.7
+vin in 0 pulse(0 0.7 20p 10p 10p 80p 200p)
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
+Nn1 mid in 0 0 nmos_lvt l=20n nfin=2
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=2
+Nn2 out mid 0 0 nmos_lvt l=20n nfin=2
+cload out 0 1f
+.option method=trap
+.tran 1p 400p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata inverters.txt v(out)
+.endc
+.end
+"""
+
+
+def test_limiter_leaves_a_converged_run_unchanged(run_folder):
+    if not spice.OSDI_LIMIT.is_file():
+        pytest.fail("the OSDI limiter is not built (make limiter)")
+    plain = run_folder / "plain"
+    limited = run_folder / "limited"
+    for folder in (plain, limited):
+        spice.spiceinit(folder)
+    spice.run_ngspice(INVERTERS, plain, "inverters")
+    log = spice.run_ngspice(INVERTERS, limited, "inverters", limit=True)
+    assert "iterates clamped to" in log
+    # Newton may take other iterates to the same solution, so the runs agree to within its tolerance
+    first = spice.read_wrdata(plain / "inverters.txt", ["v(out)"])
+    second = spice.read_wrdata(limited / "inverters.txt", ["v(out)"])
+    assert np.array_equal(first["time"], second["time"])
+    assert np.max(np.abs(first["v(out)"] - second["v(out)"])) < 1e-6
+
+
+def test_limiter_missing_fails(run_folder, monkeypatch):
+    monkeypatch.setattr(spice, "OSDI_LIMIT", run_folder / "missing.so")
+    with pytest.raises(SimulationError, match="not built"):
+        spice.run_ngspice(INVERTERS, run_folder, "inverters", limit=True)

@@ -8,7 +8,7 @@ xlf vctrl preset psel vdd vssr lf
 rgnd vssr vss {1*rspread}
 Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 xrefbuf refin ref refp refn clk_ref vdd vss refbuf
-xpfd ref fb ring_node refp cp_en up upb dn dnb bb near vdd vss pfd
+xpfd ref fb s4n refp cp_en up upb dn dnb bb near vdd vss pfd
 
 * the live mux's reference inputs and the sampler copy on refn
 crefp refp vss {0.6e-15*cspread}
@@ -18,7 +18,7 @@ Nsampler_refn_n sampler_refn refn vss vss nmos_lvt l=20n nfin=1 delvtrand={agaus
 Cw_sampler_refn sampler_refn vss {wire_ff*cspread*1e-15}
 
 xtuning vctrl freq vss tuning
-xosc refp freq inj_en fb ring_node vdd vss oscillator n={osc_n} fb_delay={osc_fb_delay} window_open={osc_window_open}
+xosc refp freq inj_en fb s4n vdd vss oscillator n={osc_n} fb_delay={osc_fb_delay} window_open={osc_window_open}
 
 * the behavioural ring has no quadrature outputs
 rck0 ck0 vss 1k

@@ -130,18 +130,29 @@ no bench of its own now.
 
 ## Reference buffer
 
-A 4-fin input inverter drives four paths. refn goes through two inverters, the last one weak so that refn falls
+A 4-fin input inverter drives the paths. refn goes through two inverters, the last one weak so that refn falls
 slowly, as the starved ring node does. refp goes through an always-on pass gate and a 3-fin inverter, so it
-rises in about 22 ps (10 to 90 %) into the live mux, close to s4n. refn crosses about 12 ps after refp, as s4p
-crosses after s4n in the ring. ref goes through three inverters and lags refp by 24.5 ps at tt (29.3 at ss,
-21.3 at ff, reference buffer bench run by hand).
+rises in about 22 ps (10 to 90 %) into the live mux, close to s4n. refn crosses about 13 ps after refp, as s4p
+crosses after s4n in the ring.
 
-| Figure (reference buffer bench, run by hand) | tt | ss | ff |
+ref, for the detector and the divider, leaves refp and refn through a copy of fb's own path: an outbuf with refn
+and refp in place of s4p and s4n (the divider's tap buffer xb4), a dummy for the divider's other clock gates, and
+a copy of the divider's fb gate with its hold input tied high. ref therefore lags refp as fb lags s4n, and the
+detector balances where refp and the ring's own edge coincide, which is the injected cycle's null. In the whole
+deck at tt the two lags are 35.5 and 34.8 ps (run pb_new, the loop's probe deck with refp and s4n saved,
+schematic). With three inverters in that place ref lagged refp by 26 ps against fb's 36 ps (run pb_old), and
+the loop balanced beyond the trim's reach (design notes, Loop).
+
+| Figure (reference buffer bench, run by hand, schematic) | tt | ss | ff |
 |---|---|---|---|
-| refp rise minus refn fall (ps) | -11.8 | -12.4 | -12.1 |
-| ref lag behind refp, rising (ps) | 24.5 | 29.3 | 21.3 |
-| refin to refp delay (ps) | 21.8 | 25.8 | 19.5 |
-| refp 20 to 80 % rise (ps) | 13.7 | 12.5 | 15.9 |
+| refp rise minus refn fall (ps) | -13.5 | -14.2 | -13.8 |
+| ref lag behind refp, rising (ps) | 46.9 | 55.1 | 41.9 |
+| refin to refp delay (ps) | 21.7 | 25.8 | 19.3 |
+| refp 20 to 80 % rise (ps) | 15.1 | 13.9 | 17.1 |
+| supply current (uA) | 3.8 | 3.1 | 5.2 |
+
+The bench's loads are not the top level's, and its lag reads longer than the whole deck's (46.9 against 35.5 ps
+at tt). The bench runs from uic, because the copy's latches have no operating point at -40 C.
 
 ## Output buffer
 

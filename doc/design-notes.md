@@ -354,6 +354,52 @@ into the detector by a replica of that path, so that the balance falls on the in
 corner and the trim is left to mismatch, is the next repair (with the replica reference buffer of the mux
 residual). It is not built yet.
 
+### ref through a copy of fb's path
+
+In the whole deck at tt, ref lagged refp by 26.4 ps through its three inverters while fb lagged s4n by 35.9 ps
+through the tap buffer and the fb gate (run pb_old, the loop's probe deck with refp, s4n and t4n saved). ref now
+passes a copy of that path in the reference buffer (doc/blocks.md), and the two lags read 35.5 and 34.8 ps
+(run pb_new). The settling run's rule now toggles inside the range: at +2 after three decisions at tt with the
+first ring fit (run rb_loop/tt), and at -4 and -8 after five and nine decisions at tt and ss with the ring fit
+below (runs rb_loop2/tt and rb_loop2/ss), where it walked to -31 without a toggle before. The transistor run's
+pump balances at +0.2 to +2.4 ps, against -8 to -15 ps before. The copy also loads refp and refn, which slows
+refp from 21.9 to 23.5 ps and refn's fall from 57.6 to 61.8 ps at tt, nearer the ring's own edges, and the mux
+and sampler bench's residual moved from 6.44 to 4.43 ps at tt, 7.24 to 8.15 ps at ss and 9.52 to 7.92 ps at
+ff (runs rb_mux/tt, ss and ff, eight seeds each). The jitter estimate at ss reads 1.512 ps against 1.511 (run
+rb_jit/ss). The buffer grows from 17 to about 47 devices.
+
+The loop bench prints the residual of the two paths, (ref - refp) - (fb - s4n), over the held cycles of both
+runs. It reads 2.8 and 9.3 ps in the settling runs at tt and ss and 12.7 and 19.0 ps in the transistor runs,
+far from the 0.7 ps of the probe's first compared edge. In the held cycles the loop is still pulling in from
+its start (below), so s4n's last rise before fb is not always the edge that launched it, and the figure does
+not yet show the paths' static residual. Why it differs from the first edge is not found yet.
+
+### The lock point's own plateaus in the ring fit
+
+The transistor run's probe is corrected to the start error through the fitted curve's Kvco/f. The fit's
+plateaus sit at 0.15, 0.25, vdd/2, 0.65 vdd and 0.55 V, and the lock point falls between vdd/2 and 0.65 vdd,
+where their spline read 12.9 GHz/V at tt against about 19 from the whole deck. A second ring deck now adds a
+plateau 20 mV either side of the fitted lock point, which reads 17.4 GHz/V there (run rb_ringfit/tt). The
+settling run's oscillator takes the same curve, so its gain at lock is the ring's.
+
+### The transistor run starts from two probes and the settling run's code
+
+The whole deck's gain still differs from the ring deck's: with one probe the runs started at -30.1 and
+-32.1 ps at tt and ss against the -15 ps aimed at (runs rb_loop2/tt and ss, probe errors +98.6 and +72.5 ps).
+A second probe at the corrected vctrl now gives the measured slope, and the run starts where the line through
+both probes puts -15 ps. The probes run at 2.5 ps with the OSDI limiter (section The kit's BSIM-CMG has no Newton limiting), about
+3 CPU-minutes each.
+
+The run's trim starts at the code where the settling run's calibration ended. That run holds the same
+reference buffer, detector and pump, which come first in both netlists and so draw the same mismatch. It
+writes its code as soon as the rule ends, and the transistor run waits for it after its probes. With its two
+decisions from the cycle after the first compared edge, they came while the run was still pulling in from
+its start, so bb read "ring early" on both and stepped the trim down twice (-4 to -6 at tt, -8 to -10 at ss).
+The held cycles were still settling too (11.7 and 20.2 ps peak to peak), so the injected cycle (20.1 and
+17.3 ps) was read during the pull-in. The pull-in's time constant is about four reference cycles, so the
+decisions now begin eleven cycles after the first compared edge, and the run is 44 ns longer, which the
+limiter's faster step pays for.
+
 ### The model's step response with trim at -31
 
 Row model_agree read 15.0, 45.5 and 12.9 % at tt, ss and ff with the old start, and reads 23.7, 23.8, 20.7 and
@@ -413,6 +459,28 @@ bandwidths, lock and calibration times and the PFD sweep's figures are unchanged
 window's upper edge moves by one 0.08 ps step of the deck's resolution (29.56 to 29.48 ps at tt), and the
 window edges by at most 0.012 ps (runs h_model/after2_tt and after_ss). The loop bench's own PFD deck takes
 the same settings.
+
+The bench also hands out its three slots deck by deck now. Before that, the PFD deck took 4.3 minutes at tt and
+ss, each ring band about 0.4 minutes, each divider deck about 1.0, the pump and filter decks 0.4 together and
+the cold starts 0.2, and at ss the jitter estimate (109 simulations, one at a time) took another 4.5 minutes
+after all of them. The ring's first band now runs alone, because the step it needs sets where the others start,
+and the other three run side by side. So do the three divider decks once the ring is fitted, with the pump and
+filter decks queued behind them. The PFD deck and the jitter estimate take their slots first, and the jitter
+estimate, which needs nothing from the fit, runs on beside the cold starts. A band that started at the coarse
+step after one that needed the finer step would run again at the finer step, so the points stay those of the
+bands in turn. No sign-off corner needs that, because ff needs the finer step from band 0 on.
+
+Every printed figure, the simulation count and their order are unchanged at tt and ss (schematic, runs
+h_model2/before_tt, after3_tt, before_ss and after3_ss, with five to eight other simulations on the machine).
+
+| Corner | Wall before | Wall after | CPU before | CPU after |
+|---|---|---|---|---|
+| tt | 5.0 min | 4.3 min | 9.7 min | 9.2 min |
+| ss, with the jitter estimate | 9.4 min | 4.5 min | 13.9 min | 13.1 min |
+
+At tt the PFD deck is now the whole chain. Its refining runs cannot run side by side, because each one puts its
+points inside the brackets that the run before it left. A deck for each edge would change the cycles ahead of
+each point, and that moved the near window's upper edge by 0.3 ps once before.
 
 ### The jitter estimate
 
@@ -653,11 +721,52 @@ commit was run in this session. Every bench's `minutes` is at least twice its wa
 loop's 150, which stands above CI's own stop (loop 150, model 50, start-up 90, mux 60, divider 40, ring 45,
 quadrature 20, pump 20, flow 15).
 
+### Where CI's time goes
+
+The sign-off tool hands out eight slots, one a bench point, in the order of the specification's rows: the
+ring's 18 points, the start-up bench, quadrature, the loop's three corners and the model come first, the
+doubled-wire points next, and the project's own rows (pump, divider, mux) last. The loop's doubled-wire point
+therefore starts only when the slots ahead of it have cleared, after about 40 minutes in the last runs, and
+the rows end with it. A simple model of that queue (eight slots, each bench's wall time alone, the machine
+shared evenly) gives 106 minutes of rows for the f5518e3 CI against 102 measured. In it the rows end at about
+the loop's doubled-wire start plus its own length, so the loop bench's wall time counts about twice, once in
+the points ahead and once in its own. Giving the tail benches more decks at once made the model's rows longer,
+because they then compete with that last loop point. Halving the model bench and the loop bench's transistor
+chain brings the modelled rows to about 75 minutes, and the faults after them run the model bench twice.
+
 ### A 2.5 ps step is not enough in the whole loop
 
 With a 2.5 ps maximum step the loop stopped with "Timestep too small" at the restart edge r0 (13 ns) or at the
 inj_en edge. A relaxed tolerance, a smaller charge tolerance and a resistor on the ring enable did not help, and
-a 1 ps step got through. The loop bench therefore runs at 1 ps, which doubles its cost.
+a 1 ps step got through. The loop bench therefore ran at 1 ps, which doubles its cost.
+
+### The kit's BSIM-CMG has no Newton limiting
+
+The stops above a 1 or 2 ps step are Newton divergences inside the BSIM-CMG devices. The kit's compiled model
+has no limiting, so nothing bounds a terminal voltage between iterations. A full-size step after a quiet
+stretch lands on a switching edge (the divider's half-rate stage at 2.8 ns in the transistor run at 2.5 ps, the
+detector's fbb at 27 ps in the settling run at 10 ps), an iterate goes to -1.5 or +11 V, the gate tunnelling
+currents there reach 1e10 A and more, and Newton overflows to NaN. ngspice then cuts the step and retries from
+that NaN, because the OSDI interface hands a device the last iterate as it is, and every retry fails down to the
+smallest step. The node ngspice names (refin) is only the first free node in its list. No deck option helps:
+itl4, reltol, abstol, gmin, bypass, klu, rshunt, cshunt, xmu, trtol, gear and maxord only move the stop.
+
+bench/osdi_limit.c, preloaded into ngspice, gives each device's eval and right-hand-side loader a copy of the
+last iterate clamped to -0.7 to 1.4 V and reports limiting while a clamp acts, so ngspice iterates on and
+never accepts a clamped point. The default charge tolerance (10 fC) is far above these devices' charges, so
+the truncation test never acts and the step sits on its cap. With chgtol at 1e-16 the truncation test places
+the steps at the edges. The transistor run of the f5518e3 CI at tt, rerun at 2.5 ps with both,
+took 1161 CPU-seconds against about 1910 at 1 ps, with the same calibration decisions. The injected cycle read
+18.77 against 18.53 ps, the power 0.3162 against 0.3151 mW, the held errors' peak to peak 5.15 against
+5.25 ps, and its 22 detector errors and 781 ck0 edges lie within 0.41 and 0.43 ps of the 1 ps run (runs
+step/t25full and the CI's loop/tt, schematic). A 5 or 10 ps cap costs more, because Newton then fails at most
+edges, and moves the edges by up to 19 ps. The loop bench's probe and transistor run now run at 2.5 ps with the
+limiter, and again at 1 ps if a run still stops. The loop bench at ss with the new reference buffer gave the
+same figures both ways to within 0.6 ps: probe +73.0 against +72.5 ps, first error -31.5 against -32.1 ps,
+injected cycle 17.4 against 17.3 ps, held peak to peak 20.0 against 20.2 ps, power 0.2301 against 0.2295 mW,
+and the same calibration codes. The whole bench took 2483 CPU-seconds and 24.7 minutes wall against 3323 and
+36.4 (runs lim_loop/ss and rb_loop2/ss, with six to nine other simulations on the machine). The other benches
+still run at 1 or 2.5 ps without the limiter.
 
 ### The ring ground had no capacitance
 
