@@ -15,7 +15,7 @@ venv: .venv/stamp
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Newton limiting for the kit's OSDI model, preloaded into the whole loop's runs above a 1 ps step
+# Newton limiting for the kit's OSDI model, preloaded into the loop, ring, start-up and model ring decks
 limiter: build/osdi_limit.so
 
 build/osdi_limit.so: bench/osdi_limit.c
@@ -48,7 +48,7 @@ doc/img/settle_tt.png:
 doc/img/lock_tt.png: lock
 	$(PYTHON) -m bench.plots lock build/run/lock_tt $@
 
-ring: venv
+ring: venv limiter
 	$(PYTHON) -m bench.ring --corner tt
 
 tuning: venv
@@ -61,14 +61,14 @@ doc/img/logic_routed.png: flow
 	klayout -zz -rd gds=build/run/flow/results/asap7/mist_quad_ctrl/base/6_final.gds -rd png=$@ -r flow/render_layout.py
 
 # each block's shortest bench once at the four crossing corners, outside CI
-crossings: venv
+crossings: venv limiter
 	$(PYTHON) -m bench.crossings build/run/crossings/table.md --folder build/run/crossings
 
-latch_sweep: venv
+latch_sweep: venv limiter
 	$(PYTHON) -m bench.latch_sweep doc/latch_sweep.md --scope ends --folder build/run/latch_sweep
 
 # the loop bench's preset codes, from the band search on the model fitted at each corner
-presets: venv
+presets: venv limiter
 	for corner in tt ss ff; do $(PYTHON) -m bench.model --corner $$corner --folder build/run/model_$$corner || exit 1; done
 	$(PYTHON) -m bench.presets build/run/model_tt build/run/model_ss build/run/model_ff
 

@@ -59,13 +59,17 @@ START_ERROR_PS = 50.0
 START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 TABLE_STEP_V = 0.005
 
-# The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. A
-# probe of the same deck up to its first compared edge, at the fitted ring's lock vctrl, gives that edge's
-# error, and the fitted curve's Kvco/f moves vctrl from there. Its trim starts at the code where the settling
-# run's calibration ended, which has the same reference buffer, detector and pump draws. Once it has pulled
-# in, the run takes the calibration's rule on its own bb, a decision every cycle, until bb toggles or for
-# TRANSISTOR_DECISIONS at most, settles one cycle and holds 16 at the code reached.
+# The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. Two
+# probes of the same deck up to its first compared edge, side by side, one at the fitted ring's lock vctrl and
+# one where the fitted curve puts the edge PROBE_SPREAD_PS early, give the whole deck's own error against
+# vctrl, and the run starts where the line through them puts -TRANSISTOR_START_PS. Over the 10 mV or so
+# between them and the start the ring's period is linear in vctrl to well under a ps of error. Its trim
+# starts at the code where the settling run's calibration ended, which has the same reference buffer,
+# detector and pump draws. Once it has pulled in, the run takes the calibration's rule on its own bb, a
+# decision every cycle, until bb toggles or for TRANSISTOR_DECISIONS at most, settles one cycle and holds 16
+# at the code reached.
 TRANSISTOR_START_PS = 15.0
+PROBE_SPREAD_PS = 60.0
 TRANSISTOR_DECISIONS = 2
 
 # The run pulls in from its start with a time constant of about four reference cycles, so its decisions
@@ -234,7 +238,7 @@ def ring_plateaus(setup, folder, band, params, windows):
         params["tstep"] = step
         text = common.fill_deck(model.RING_TEMPLATE, setup.header + common.kit_buffer(folder), params)
         try:
-            spice.run_ngspice(text, folder, "ring")
+            spice.run_ngspice(text, folder, "ring", limit=True)
             break
         except spice.SimulationError as error:
             if attempt == len(model.RING_TIME_STEPS) - 1 or "timestep too small" not in str(error).lower():
@@ -553,15 +557,14 @@ def run_transistor(setup, preset, settled, vctrl, trim):
 def transistor_chain(setup, preset, settled, curve, fit_vctrl, handed):
     """Two probes that find the start vctrl, then the transistor run started near lock from there.
 
-    The first probe runs at the fit's lock vctrl and the fitted curve's Kvco/f moves vctrl from there. The
-    whole deck's gain differs from the ring deck's by a fifth or so, so a second probe at that vctrl gives
-    the measured slope, and the run starts where the line through both probes puts the target error.
+    The probes run side by side, at the fit's lock vctrl and where the fitted curve puts the first compared
+    edge PROBE_SPREAD_PS early. The whole deck's gain and offset differ from the ring deck's, so the run
+    starts where the line through both probes' measured errors puts the target error.
     """
     target = -TRANSISTOR_START_PS * 1e-12
-    first = probe(setup, preset, settled, fit_vctrl)
-    error_per_volt = -T_REF * curve.kvco(0, fit_vctrl) / curve.frequency(0, fit_vctrl)
-    guess = fit_vctrl + (target - first) / error_per_volt
-    second = probe(setup, preset, settled, guess, "probe2")
+    guess = vctrl_for(curve, -PROBE_SPREAD_PS * 1e-12)
+    first, second = common.run_pool([(probe, (setup, preset, settled, fit_vctrl)),
+                                     (probe, (setup, preset, settled, guess, "probe2"))], workers=2)
     slope = (second - first) / (guess - fit_vctrl)
     if not slope < 0:
         raise measure.MeasureError(f"the probes' error rises with vctrl ({first * 1e12:+.1f} ps at {fit_vctrl:.4f} V, "
@@ -569,8 +572,8 @@ def transistor_chain(setup, preset, settled, curve, fit_vctrl, handed):
     start = guess + (target - second) / slope
     trim = handed.wait()
     cal, result = run_transistor(setup, preset, settled, start, trim)
-    result.update({"probe_ps": first * 1e12, "probe2_ps": second * 1e12, "start_vctrl_v": start,
-                   "start_trim": trim})
+    result.update({"probe_ps": first * 1e12, "probe2_ps": second * 1e12, "probe2_vctrl_v": guess,
+                   "start_vctrl_v": start, "start_trim": trim})
     return cal, result
 
 
@@ -615,7 +618,7 @@ def two_runs(setup, preset):
           f"trim {cal['trim']:+d}")
     print(f"loop bench: transistor run calibration steps (trim@cycle) {codes_visited(run_cal)}, ended by "
           f"{run_cal['end']}, trim {run_cal['trim']:+d}; probes {run['probe_ps']:+.1f} ps at {fit_vctrl:.4f} V and "
-          f"{run['probe2_ps']:+.1f} ps, start at {run['start_vctrl_v']:.4f} V")
+          f"{run['probe2_ps']:+.1f} ps at {run['probe2_vctrl_v']:.4f} V, start at {run['start_vctrl_v']:.4f} V")
 
     # settling run
     spice.emit("band", preset["band"])

@@ -111,7 +111,7 @@ def ring_band(setup, band, first=0):
         params["tstep"] = RING_TIME_STEPS[attempt]
         text = common.fill_deck(RING_TEMPLATE, setup.header + common.kit_buffer(folder), params)
         try:
-            spice.run_ngspice(text, folder, "ring")
+            spice.run_ngspice(text, folder, "ring", limit=True)
             break
         except spice.SimulationError as error:
             if attempt == len(RING_TIME_STEPS) - 1 or "timestep too small" not in str(error).lower():

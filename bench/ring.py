@@ -32,9 +32,10 @@ PILOT_BAND = 0
 STOP_LOW_S, STOP_HIGH_S = 5e-9, 2.5e-9
 STOP_MARGIN_PERIODS = 0.5
 
-# A deck runs with a 2.5 ps step and again with 1 ps where ngspice stops with "timestep too small", which some
-# ASAP7 decks do at 2.5 ps. Where most decks of a run need 1 ps (ff at -40 C), the rest start there, because
-# the coarse attempt then costs more than it saves. A few failures, as at tt, leave the coarse step first.
+# A deck runs with a 2.5 ps step and the OSDI Newton limiter, and again with 1 ps where ngspice stops with
+# "timestep too small". Without the limiter every deck at ff and -40 C stopped at 2.5 ps; with it none does.
+# Where most decks of a run need 1 ps, the rest start there, because the coarse attempt then costs more than
+# it saves. A few failures leave the coarse step first.
 COARSE, FINE = "2.5p", "1p"
 FINE_AFTER = 2
 FINE_SHARE = 0.75
@@ -105,7 +106,7 @@ def run_deck(setup, folder, params, runs):
         text = common.fill_deck(TEMPLATE, setup.header + common.kit_buffer(folder), {**params, "tstep": step})
         runs.count(step)
         try:
-            spice.run_ngspice(text, folder, "ring")
+            spice.run_ngspice(text, folder, "ring", limit=True)
             return
         except spice.SimulationError as error:
             if step == FINE or "timestep too small" not in str(error).lower():

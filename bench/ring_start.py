@@ -40,7 +40,8 @@ REF_RISE = {ENABLE: 0.3e-9, SUPPLY: 0.6 * SUPPLY_RAMP, RELEASE: RELEASE_AT}
 # A deck ends sooner once its last cycles pass the start rule, so each length is only an upper bound.
 RUNS = (2e-9, 4e-9, 12e-9)
 
-# Decks run at 2.5 ps and again at 1 ps where ngspice stops with "timestep too small".
+# Decks run at 2.5 ps with the OSDI Newton limiter, and again at 1 ps where ngspice stops with "timestep too
+# small" (without the limiter, the first deck at ss did, and moved the rest to 1 ps).
 STEPS = ("2.5p", "1p")
 
 # time the first reference edge takes to close a window forced at power-up
@@ -240,7 +241,7 @@ def simulate(setup, band, seed, way, ratio, length, early=True):
     for attempt, step in enumerate(STEPS[first:], start=first):
         params["step"] = step
         try:
-            log = spice.run_ngspice(common.fill_deck(TEMPLATE, header, params), folder, "start")
+            log = spice.run_ngspice(common.fill_deck(TEMPLATE, header, params), folder, "start", limit=True)
             break
         except spice.SimulationError as error:
             if attempt == len(STEPS) - 1 or "timestep too small" not in str(error).lower():

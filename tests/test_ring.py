@@ -113,7 +113,7 @@ class FakeSpice:
         self.message = message
         self.decks = []
 
-    def __call__(self, text, folder, name):
+    def __call__(self, text, folder, name, limit=False):
         step = next(line.split("=")[1] for line in text.splitlines() if line.startswith(".param tstep="))
         stop = next(line.split("=")[1] for line in text.splitlines() if line.startswith(".param tstop="))
         vctrl = next(line.split("=")[1] for line in text.splitlines() if line.startswith(".param vctrl_set="))

@@ -253,7 +253,7 @@ def test_a_deck_that_needed_the_finer_step_moves_the_rest_to_it(tmp_path, monkey
 
     steps = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, limit=False):
         step = re.search(r"^\.param step=(\S+)$", text, re.MULTILINE)[1]
         steps.append(step)
         if step == ring_start.STEPS[0]:
@@ -284,7 +284,7 @@ def test_simulate_turns_the_early_stop_on_and_off(tmp_path, monkeypatch):
 
     decks = []
 
-    def run(text, folder, name):
+    def run(text, folder, name, limit=False):
         decks.append(text)
         return "settled_at 1.5e-09\n" if "stop_settled=1" in text else "ok"
 

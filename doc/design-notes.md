@@ -765,8 +765,26 @@ limiter, and again at 1 ps if a run still stops. The loop bench at ss with the n
 same figures both ways to within 0.6 ps: probe +73.0 against +72.5 ps, first error -31.5 against -32.1 ps,
 injected cycle 17.4 against 17.3 ps, held peak to peak 20.0 against 20.2 ps, power 0.2301 against 0.2295 mW,
 and the same calibration codes. The whole bench took 2483 CPU-seconds and 24.7 minutes wall against 3323 and
-36.4 (runs lim_loop/ss and rb_loop2/ss, with six to nine other simulations on the machine). The other benches
-still run at 1 or 2.5 ps without the limiter.
+36.4 (runs lim_loop/ss and rb_loop2/ss, with six to nine other simulations on the machine).
+
+The ring bench, the start-up bench and the ring decks of the model and loop benches now run with the limiter
+too, at their 2.5 ps step and again at 1 ps if a deck still stops; their charge tolerance is left as it was.
+Where a deck ran at 2.5 ps before, the limiter changes nothing (the unit test's converged deck moves by under
+1 uV). Each was run with and without it at the corner where decks had fallen back to 1 ps (schematic, runs
+exp/rf_old and rf_new, rs_old and rs_new, md_old and md_new, four to ten other simulations on the machine):
+
+| Bench, point | Without the limiter | With it |
+|---|---|---|
+| Ring, ff at -40 C, 32 decks | 34 runs, 32 of them at 1 ps; 428 CPU-s | 32 runs at 2.5 ps; 228 CPU-s |
+| Start-up, ss, end bands (18 decks) | 19 runs, 18 at 1 ps; 604 CPU-s | 18 runs at 2.5 ps; 375 CPU-s |
+| Model, ss, with the jitter estimate | 119 runs, no ring band at 1 ps; 991 CPU-s | the same; 983 CPU-s |
+
+The ring's figures at ff -40 C: cover margin 31.47 % both ways, least overlap 99.93 against 99.92 %, band
+frequencies within 0.3 % (band 15 at 0.55 V, 8.174 against 8.150 GHz: the 2.5 ps step's own error on a 122 ps
+period), start 0.3962 against 0.3966 ns. The start-up bench's 18 starts lie within 1 ps of each other both
+ways, with the worst 0.3573 against 0.3577 ns (band 0, seed 43, from ring_en), and the model's figures at ss
+are identical. The divider, mux, quadrature and PFD decks keep their 1 ps step, because their figures are
+edges read to a fraction of a ps, and were not run with the limiter.
 
 ### The ring ground had no capacitance
 
