@@ -53,23 +53,30 @@ PRERUN_KEEP = re.compile(r"^\.ic\s+v\((xdut\.(?:xcp\.|xlf\.)[^)]+|xdut\.vssr)\)\
 SETTLE_CAL = {"cal_first": 20, "cal_blank": 0, "cal_span": 1, "cal_decisions": 31, "cal_until_toggle": 1,
               "cal_settle": 16, "settle_min": 0, "preset_on": 0}
 
+# The transistor run's starting code comes from a short deck of the settling run's circuit started at the
+# fitted ring's lock vctrl, which runs the same rule from its first compared edge until bb toggles and stops
+# there. It runs beside the probes, so the transistor run no longer waits for the settling run's own code.
+SHORT_CAL = {"cal_first": 3, "cal_blank": 0, "cal_span": 1, "cal_decisions": 31, "cal_until_toggle": 1,
+             "cal_settle": 0, "settle_min": 0, "hold": 0, "preset_on": 0}
+
 # The settling run starts with vctrl set where the fitted ring's first edge misses by START_ERROR_PS, late
 # at some corners and early at others, so that the runs start from both signs of vctrl offset.
 START_ERROR_PS = 50.0
 START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 TABLE_STEP_V = 0.005
 
-# The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. Two
-# probes of the same deck up to its first compared edge, side by side, one at the fitted ring's lock vctrl and
-# one where the fitted curve puts the edge PROBE_SPREAD_PS early, give the whole deck's own error against
-# vctrl, and the run starts where the line through them puts -TRANSISTOR_START_PS. Over the 10 mV or so
-# between them and the start the ring's period is linear in vctrl to well under a ps of error. Its trim
-# starts at the code where the settling run's calibration ended, which has the same reference buffer,
+# The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. Three
+# probes of the same deck up to its first compared edge, side by side, where the fitted curve puts that edge
+# PROBE_ERRORS_PS from the reference, give the whole deck's own error against vctrl, and the run starts where
+# the parabola through them puts -TRANSISTOR_START_PS. The whole deck runs 40 to 100 ps slower than the
+# ring's own deck at the fit's lock vctrl, and its error is far from linear in vctrl over that span: at tt a
+# line through two probes missed the start by 6 ps, where the parabola through three misses by about 1. Its trim
+# starts at the code where the short calibration deck's rule ended, which has the same reference buffer,
 # detector and pump draws. Once it has pulled in, the run takes the calibration's rule on its own bb, a
 # decision every cycle, until bb toggles or for TRANSISTOR_DECISIONS at most, settles one cycle and holds 16
 # at the code reached.
 TRANSISTOR_START_PS = 15.0
-PROBE_SPREAD_PS = 60.0
+PROBE_ERRORS_PS = (0.0, -60.0, -120.0)
 TRANSISTOR_DECISIONS = 2
 
 # The run pulls in from its start with a time constant of about four reference cycles, so its decisions
@@ -338,7 +345,7 @@ def divider_timing(setup, band, vctrl):
 
 
 class SettledTrim:
-    """The code that the settling run's calibration reaches, read while that run goes on."""
+    """The code that a calibration deck (the short calibration deck) reaches, read while that deck goes on."""
 
     POLL_S = 2.0
 
@@ -356,31 +363,43 @@ class SettledTrim:
                 try:
                     trim = int(float(text))
                 except ValueError:
-                    raise measure.MeasureError(f"the settling run wrote a garbled trim: {text!r}") from None
+                    raise measure.MeasureError(f"the calibration deck wrote a garbled trim: {text!r}") from None
                 if not -31 <= trim <= 31:
-                    raise measure.MeasureError(f"the settling run wrote trim {text}, outside -31 to 31")
+                    raise measure.MeasureError(f"the calibration deck wrote trim {text}, outside -31 to 31")
                 return trim
             if self.ended.is_set():
-                raise measure.MeasureError("the settling run ended without a calibrated code")
+                raise measure.MeasureError("the calibration deck ended without a calibrated code")
             time.sleep(self.POLL_S)
 
 
-def run_settle(setup, preset, tuning, timing, start, settled, handed=None):
-    folder = setup.folder / "settle"
+def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycles, overrides):
+    """Run the settling run's circuit (behavioural oscillator and divider) at the first of SETTLE_STEPS that
+    gets through, and return its log."""
     spice.spiceinit(folder)
-    handed = handed or SettledTrim(folder)
-    handed.clear()
     extra = (f".param osc_n={N} osc_fb_delay={timing['fb_delay']:.5f} osc_window_open={timing['window_open']:.5f}\n"
              + tuning)
     for attempt, step in enumerate(SETTLE_STEPS):
-        text = settled_deck(setup, folder, preset, settled, start, STEP_CYCLES, top=SETTLE_TOP, extra=extra,
-                            tstep=step, **SETTLE_CAL)
+        text = settled_deck(setup, folder, preset, settled, vctrl, step_cycles, top=SETTLE_TOP, extra=extra,
+                            tstep=step, **overrides)
         try:
-            log = spice.run_ngspice(text, folder, "loop")
-            break
+            return spice.run_ngspice(text, folder, "loop")
         except spice.SimulationError as error:
             if attempt == len(SETTLE_STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
+
+
+def short_calibration(setup, preset, tuning, timing, settled, vctrl):
+    """The calibration's rule from the first compared edge until bb toggles, in a short deck of the settling
+    run's circuit started at the lock vctrl; returns the calibration's record."""
+    folder = setup.folder / "short_cal"
+    SettledTrim(folder).clear()
+    return calibration(settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, 0, SHORT_CAL))
+
+
+def run_settle(setup, preset, tuning, timing, start, settled):
+    folder = setup.folder / "settle"
+    SettledTrim(folder).clear()
+    log = settle_deck(setup, folder, preset, tuning, timing, settled, start, STEP_CYCLES, SETTLE_CAL)
     cal = calibration(log)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
     return cal, analyse_settle(setup, wave, step_cycle_of(cal["step_at"]))
@@ -554,26 +573,46 @@ def run_transistor(setup, preset, settled, vctrl, trim):
     return cal, analyse_transistor(setup, wave, step_cycle_of(cal["step_at"]))
 
 
-def transistor_chain(setup, preset, settled, curve, fit_vctrl, handed):
-    """Two probes that find the start vctrl, then the transistor run started near lock from there.
+def start_vctrl(voltages, errors, target):
+    """vctrl where the parabola through the probes' (vctrl, error) points reaches target, between them.
 
-    The probes run side by side, at the fit's lock vctrl and where the fitted curve puts the first compared
-    edge PROBE_SPREAD_PS early. The whole deck's gain and offset differ from the ring deck's, so the run
-    starts where the line through both probes' measured errors puts the target error.
+    The errors must fall as vctrl rises, and the root is taken within the probes' span widened by half of
+    it, so that a start beyond the probes is found only near them.
+    """
+    order = np.argsort(voltages)
+    v = np.asarray(voltages, dtype=float)[order]
+    e = np.asarray(errors, dtype=float)[order]
+    if len(v) != 3 or np.any(np.diff(v) <= 0) or np.any(np.diff(e) >= 0):
+        listed = ", ".join(f"{error * 1e12:+.1f} ps at {vctrl:.4f} V" for vctrl, error in zip(v, e))
+        raise measure.MeasureError(f"the probes' error does not fall as vctrl rises ({listed})")
+    scale = v[-1] - v[0]
+    x = (v - v[0]) / scale
+    coefficients = np.polyfit(x, e, 2)
+    roots = np.roots(coefficients - np.array([0.0, 0.0, target]))
+    found = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 1.5
+             and np.polyval(np.polyder(coefficients), root.real) < 0]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the probes' parabola reaches {target * 1e12:+.1f} ps {len(found)} times near them")
+    return float(v[0] + found[0] * scale)
+
+
+def transistor_chain(setup, preset, settled, curve, fit_vctrl, handed):
+    """Three probes that find the start vctrl, then the transistor run started near lock from there.
+
+    The probes run side by side where the fitted curve puts the first compared edge PROBE_ERRORS_PS from the
+    reference (the first at the fit's lock vctrl). The whole deck's gain and offset differ from the ring
+    deck's, so the run starts where the parabola through the probes' measured errors puts the target error.
     """
     target = -TRANSISTOR_START_PS * 1e-12
-    guess = vctrl_for(curve, -PROBE_SPREAD_PS * 1e-12)
-    first, second = common.run_pool([(probe, (setup, preset, settled, fit_vctrl)),
-                                     (probe, (setup, preset, settled, guess, "probe2"))], workers=2)
-    slope = (second - first) / (guess - fit_vctrl)
-    if not slope < 0:
-        raise measure.MeasureError(f"the probes' error rises with vctrl ({first * 1e12:+.1f} ps at {fit_vctrl:.4f} V, "
-                                   f"{second * 1e12:+.1f} ps at {guess:.4f} V)")
-    start = guess + (target - second) / slope
+    voltages = [vctrl_for(curve, error * 1e-12) for error in PROBE_ERRORS_PS]
+    names = ["probe"] + [f"probe{index + 1}" for index in range(1, len(voltages))]
+    errors = common.run_pool([(probe, (setup, preset, settled, vctrl, name))
+                              for vctrl, name in zip(voltages, names)], workers=len(voltages))
+    start = start_vctrl(voltages, errors, target)
     trim = handed.wait()
     cal, result = run_transistor(setup, preset, settled, start, trim)
-    result.update({"probe_ps": first * 1e12, "probe2_ps": second * 1e12, "probe2_vctrl_v": guess,
-                   "start_vctrl_v": start, "start_trim": trim})
+    result.update({"probes": list(zip(voltages, np.array(errors) * 1e12)), "start_vctrl_v": start,
+                   "start_trim": trim})
     return cal, result
 
 
@@ -586,22 +625,24 @@ def two_runs(setup, preset):
     tuning, curve = tuning_subckt(voltages, frequencies, setup.vdd)
     fit_vctrl = vctrl_for(curve, 0.0)
     start = vctrl_for(curve, START_SIGN.get(setup.corner, 1) * START_ERROR_PS * 1e-12)
-    settled = prerun(setup, preset, fit_vctrl)
+    # The divider's deck does not need the pre-run, so the two run side by side.
+    settled, timing = common.run_pool([(prerun, (setup, preset, fit_vctrl)),
+                                       (divider_timing, (setup, preset["band"], fit_vctrl))], workers=2)
 
-    # The transistor chain is the longer, so the divider's and the model's decks go with the settling run.
-    # The transistor run waits for the settling run's calibrated code, which comes early in that run.
-    handed = SettledTrim(setup.folder / "settle")
+    # The transistor chain is the longer, so the short calibration deck, the settling run and the model's
+    # decks go in the other chain. The transistor run waits for the short deck's code after its probes.
+    handed = SettledTrim(setup.folder / "short_cal")
     handed.clear()
 
     def settling_chain():
         try:
-            timing = divider_timing(setup, preset["band"], fit_vctrl)
-            cal, settle = run_settle(setup, preset, tuning, timing, start, settled, handed)
+            short = short_calibration(setup, preset, tuning, timing, settled, fit_vctrl)
         finally:
             handed.ended.set()
-        return timing, cal, settle, model_params(setup, voltages, frequencies, timing)
+        cal, settle = run_settle(setup, preset, tuning, timing, start, settled)
+        return short, cal, settle, model_params(setup, voltages, frequencies, timing)
 
-    (timing, cal, settle, params), (run_cal, run) = common.run_pool(
+    (short, cal, settle, params), (run_cal, run) = common.run_pool(
         [(settling_chain, ()), (transistor_chain, (setup, preset, settled, curve, fit_vctrl, handed))], workers=2)
     transistor = np.concatenate([settle["before"], settle["after"]]) * 1e12
     modelled = model_step(params, preset, cal["trim"])
@@ -614,11 +655,13 @@ def two_runs(setup, preset):
         np.savetxt(setup.folder / "pd_errors_transistor.txt",
                    np.column_stack([run["used"], run["errors"], run["change"]]),
                    header="transistor run: reference edge (s), phase-detector error (s), vctrl change (V)")
+    print(f"loop bench: short calibration deck steps (trim@cycle) {codes_visited(short)}, ended by {short['end']}, "
+          f"trim {short['trim']:+d}")
     print(f"loop bench: settling run calibration steps (trim@cycle) {codes_visited(cal)}, ended by {cal['end']}, "
           f"trim {cal['trim']:+d}")
+    probes = ", ".join(f"{error:+.1f} ps at {vctrl:.4f} V" for vctrl, error in run["probes"])
     print(f"loop bench: transistor run calibration steps (trim@cycle) {codes_visited(run_cal)}, ended by "
-          f"{run_cal['end']}, trim {run_cal['trim']:+d}; probes {run['probe_ps']:+.1f} ps at {fit_vctrl:.4f} V and "
-          f"{run['probe2_ps']:+.1f} ps at {run['probe2_vctrl_v']:.4f} V, start at {run['start_vctrl_v']:.4f} V")
+          f"{run_cal['end']}, trim {run_cal['trim']:+d}; probes {probes}, start at {run['start_vctrl_v']:.4f} V")
 
     # settling run
     spice.emit("band", preset["band"])
@@ -630,6 +673,8 @@ def two_runs(setup, preset):
     spice.emit("cal_trim", cal["trim"])
     spice.emit("cal_steps", len(cal["steps"]))
     spice.emit("cal_toggled", int(cal["end"] == "toggled"))
+    spice.emit("short_cal_trim", short["trim"])
+    spice.emit("short_cal_toggled", int(short["end"] == "toggled"))
     spice.emit("start_vctrl_v", start)
     spice.emit("settle_vctrl_v", settle["vctrl_v"])
     spice.emit("start_err_ps", settle["start_err_ps"])
@@ -639,8 +684,8 @@ def two_runs(setup, preset):
         spice.emit("settle_path_residual_ps", settle["path_residual_ps"])
 
     # transistor run; a figure that can't be measured is left out, so its row fails
-    spice.emit("probe_err_ps", run["probe_ps"])
-    spice.emit("probe2_err_ps", run["probe2_ps"])
+    for index, (_, error) in enumerate(run["probes"]):
+        spice.emit("probe_err_ps" if index == 0 else f"probe{index + 1}_err_ps", error)
     spice.emit("transistor_start_vctrl_v", run["start_vctrl_v"])
     spice.emit("transistor_start_trim", run["start_trim"])
     spice.emit("transistor_trim", run_cal["trim"])
@@ -657,7 +702,7 @@ def two_runs(setup, preset):
         else:
             print(f"loop bench: {label} is not measured in the transistor run ({run['slips']} slips, "
                   f"{run['missing_fb']} reference edges without fb)", file=sys.stderr)
-    spice.emit("sims", 11)
+    spice.emit("sims", 13)
     return 0
 
 

@@ -9,6 +9,8 @@ from . import common, measure, spice
 TEMPLATE = common.ROOT / "bench/mux_tb.sp"
 CELLS = ["refbuf", "ring_stage", "pfd", "outbuf"]
 SEEDS = range(1, 9)
+# decks at once under the sign-off tool (its inner seeds are independent)
+SIGNOFF_WORKERS = 2
 
 # deck timing, as in bench/mux_tb.sp
 WARMUP = 3
@@ -307,10 +309,12 @@ def main(argv=None):
     cycle = CYCLE
     sims = 0
     table = {}
-    # The first seed finds the ring period and the others start from it.
+    # The first seed finds the ring period and the others start from it. The tool starts this bench among the
+    # last, where cores are free, so under it the other seeds run SIGNOFF_WORKERS at a time.
     first, runs, cycle = measure_seed(setup, seeds[0], cycle)
     results = [(first, runs, cycle)]
-    results += common.run_pool([(measure_seed, (setup, seed, cycle)) for seed in seeds[1:]])
+    workers = SIGNOFF_WORKERS if setup.signoff else None
+    results += common.run_pool([(measure_seed, (setup, seed, cycle)) for seed in seeds[1:]], workers=workers)
     for seed, (figures, runs, _) in zip(seeds, results):
         sims += runs
         table[seed] = figures

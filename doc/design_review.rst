@@ -385,18 +385,21 @@ The corners' landing was read again against the same requirements, with the CPU 
      - The transistor run starts at the fitted ring's vctrl, 3.7 % fast at tt.
      - major
      - Find the start vctrl on the whole deck's own free-running ring at the run's seed.
-     - A probe of the whole deck's first compared edge at the run's seed sets the start for a -15 ps first
-       error: -21.5, +1.5, -13.5 and -11.0 ps at tt, ss, ff and with doubled wires. No slip, and the
-       correction's slope is positive at every corner (runs me2_loop_*).
+     - Three probes of the whole deck's first compared edge at the run's seed, side by side, and the
+       parabola through their errors set the start for a -15 ps first error: -14.2 ps at tt (run
+       exp/p3_tt). Two probes and a line gave -9.0, -13.3, -15.1 and -12.5 ps at tt, ss, ff and with
+       doubled wires in the CI run of commit af87a23. No slip, and the correction's slope is positive at
+       every corner there.
    * - K7
      - Ten transistor cycles can't hold a calibration nor the 16-cycle rows inj and power.
      - blocker
      - One transistor run: predicted trim, the calibration's rule until bb toggles, 16 held cycles.
-     - Built: the run starts at the code where the settling run's calibration ended (same reference
-       buffer, detector and pump draws), which now toggles inside the range (-4 at tt, -8 at ss, runs
-       rb_loop2/tt and ss), then the rule on the run's own bb until it toggles (two decisions at most), then
-       16 held cycles. Its decisions and held cycles still fall in the pull-in from its start (open item
-       transistor_run; row inj pending).
+     - Built: the run starts at the code where a short deck of the settling run's circuit, started at the
+       lock vctrl, ends the calibration's rule (-6 at tt against the settling run's -4, -11 at ff as the
+       settling run, runs exp/sc_tt and sc_ff), takes the rule on its own bb after its pull-in (two
+       decisions at most), then holds 16 cycles, which settle to 1.1 to 2.3 ps peak to peak (CI run of
+       commit af87a23). The two decisions read ring late at every corner and end without a toggle (open
+       item transistor_run; rows inj and inj_w2 pending, 17.1 to 23.6 and 5.5 ps).
    * - K8
      - Splitting every multi-fin device grows the whole loop from about 1160 to 1860 devices.
      - major

@@ -385,3 +385,31 @@ def test_pre_run_and_settling_tops_draw_as_the_top_level():
     settle = first_lines("bench/behavioural/mist_quad.sp", 6)
     assert settle[:5] == top[:5]
     assert settle[5][0] == "xpfd" and settle[5][-1] == "pfd"
+
+
+# the transistor run's start from three probes
+
+def test_start_vctrl_follows_the_parabola_through_the_probes():
+    # probe errors of the whole deck at tt (seed 21) at three vctrl values, and a fourth point between
+    voltages, errors = [0.3527, 0.3561, 0.3584], [98.06e-12, 24.09e-12, -16.27e-12]
+    start = loop.start_vctrl(voltages, errors, -15e-12)
+    assert start == pytest.approx(0.35832, abs=2e-5)
+    # the order of the probes does not matter
+    assert loop.start_vctrl(voltages[::-1], errors[::-1], -15e-12) == pytest.approx(start, abs=1e-9)
+
+
+def test_start_vctrl_of_an_exact_parabola():
+    v = np.array([0.30, 0.31, 0.32])
+    error = lambda x: (-4000 * (x - 0.30) + 50000 * (x - 0.30) ** 2) * 1e-12 + 20e-12
+    start = loop.start_vctrl(v, error(v), -15e-12)
+    assert error(start) == pytest.approx(-15e-12, abs=1e-16)
+    assert 0.30 < start < 0.32
+
+
+def test_start_vctrl_fails_when_the_error_rises_or_the_target_is_far():
+    with pytest.raises(MeasureError, match="does not fall"):
+        loop.start_vctrl([0.35, 0.36, 0.37], [10e-12, 20e-12, -30e-12], -15e-12)
+    with pytest.raises(MeasureError, match="times near them"):
+        loop.start_vctrl([0.35, 0.36, 0.37], [100e-12, 80e-12, 60e-12], -15e-12)
+    with pytest.raises(MeasureError, match="does not fall"):
+        loop.start_vctrl([0.35, 0.36], [10e-12, -20e-12], -15e-12)

@@ -15,63 +15,60 @@ open items in the project (`signoff/pending`) gives each one's reason.
 <!-- rows: written by bench/datasheet.py from the sign-off run's values -->
 | Row | Limit | Figure | Where | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| range_cover | ≥ 0 % | 21.53 % | ss temp=105 | +21.5 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| range_overlap | ≥ 10 % | 99.07 % | ff temp=105 | +89.1 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| start | ≤ 10 ns | 0.3477 ns | ss | +9.65 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| quad | ≤ 5 deg | 8.86 deg, not met | tt | -3.86 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| duty | ≤ 2 % | 2.008 %, not met | ss | -0.008 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| lock_typ | ≤ 1 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| lock | ≤ 1 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| lock_start | ≥ 20 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| slips | ≤ 0 cycles | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| inj | ≤ 5 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| model_agree | ≤ 20 % | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| power | ≤ 6 mW | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| lock_time | ≤ 5 us | 3.572 us | ss | +1.43 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| bw_low | ≥ 4 MHz | 5.764 MHz | ss | +1.76 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| bw_high | ≤ 16 MHz | 41.93 MHz, not met | ff | -25.9 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| jitter | ≤ 4 ps | 1.511 ps | ss | +2.49 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| range_cover_w2 | ≥ 0 % | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| range_overlap_w2 | ≥ 10 % | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| start_w2 | ≤ 10 ns | 0.389 ns | ss wire_ff=0.3 | +9.61 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| quad_w2 | ≤ 5 deg | 7.837 deg, not met | tt wire_ff=0.3 | -2.84 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| duty_w2 | ≤ 2 % | 1.948 % | ss wire_ff=0.3 | +0.052 | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| lock_w2 | ≤ 1 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| inj_w2 | ≤ 5 ps | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| power_w2 | ≤ 6 mW | not measured | | | schematic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| jitter_w2 | ≤ 4 ps | 1.129 ps | ss wire_ff=0.3 | +2.87 | model | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| range_cover | ≥ 0 % | 21.53 % | ss temp=105 | +21.5 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| range_overlap | ≥ 10 % | 99.06 % | ff temp=105 | +89.1 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| start | ≤ 10 ns | 0.3577 ns | ss | +9.64 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| quad | ≤ 5 deg | 8.86 deg, not met | tt | -3.86 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| duty | ≤ 2 % | 2.008 %, not met | ss | -0.008 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| lock_typ | ≤ 1 ps | 0.0006092 ps | tt | +0.999 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| lock | ≤ 1 ps | 0.08239 ps | ss | +0.918 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| lock_start | ≥ 20 ps | 42.93 ps | tt | +22.9 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| slips | ≤ 0 cycles | 0 cycles | tt | +0 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| inj | ≤ 5 ps | 23.64 ps, not met | ff | -18.6 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| model_agree | ≤ 20 % | 39.35 %, not met | ss | -19.4 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| power | ≤ 6 mW | 0.3184 mW | tt | +5.68 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| lock_time | ≤ 5 us | 3.552 us | tt | +1.45 | model | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| bw_low | ≥ 4 MHz | 5.778 MHz | ss | +1.78 | model | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| bw_high | ≤ 16 MHz | 40.66 MHz, not met | ff | -24.7 | model | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| jitter | ≤ 4 ps | 1.512 ps | ss | +2.49 | model | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| range_cover_w2 | ≥ 0 % | 8.478 % | ss temp=105 wire_ff=0.3 | +8.48 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| range_overlap_w2 | ≥ 10 % | 99.06 % | ff temp=105 wire_ff=0.3 | +89.1 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| start_w2 | ≤ 10 ns | 0.4087 ns | ss wire_ff=0.3 | +9.59 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| quad_w2 | ≤ 5 deg | 7.837 deg, not met | tt wire_ff=0.3 | -2.84 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| duty_w2 | ≤ 2 % | 1.948 % | ss wire_ff=0.3 | +0.052 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| lock_w2 | ≤ 1 ps | 0.2391 ps | tt wire_ff=0.3 | +0.761 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| inj_w2 | ≤ 5 ps | 5.5 ps, not met | tt wire_ff=0.3 | -0.5 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| power_w2 | ≤ 6 mW | 0.3454 mW | tt wire_ff=0.3 | +5.65 | schematic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| jitter_w2 | ≤ 4 ps | 1.13 ps | ss wire_ff=0.3 | +2.87 | model | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
 <!-- end of rows -->
 
-In that run two of the nine ring-bench points with doubled wire loads (ff at -40 and 25 °C) did not finish in
-the bench's 20 minutes next to the other benches, so rows range_cover_w2 and range_overlap_w2 have no figure
-there; the other seven points give a worst cover of 8.5 % (ss, 105 °C) and a worst overlap of 99.06 %. The
-bench now has 45 minutes. The loop rows were not measured in that run. The loop bench runs the
-specification's two shorter runs at every corner from the pump and filter settled in a pre-run. Its runs
-outside CI before this landing's sign-off run (`python -m bench.loop --corner C`, runs me2_loop_*, seed 21,
-schematic) gave the figures below. The settling run has the transistor reference buffer, detector, pump and
-filter around the behavioural oscillator, and the transistor run is the whole deck. The injected-cycle figures
-come from the committed analysis run again on those runs' waveforms.
+Every row was measured in that run, which ended SIGNOFF OPEN with each failure on the list of open items. It
+took longer than CI's 120-minute stop, so the commit did not land on it. The loop bench runs the
+specification's two shorter runs at every corner from the pump and filter settled in a pre-run (seed 21,
+schematic): the settling run has the transistor reference buffer, detector, pump and filter around the
+behavioural oscillator, and the transistor run is the whole deck. Its other figures in that run:
 
 | Figure | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|
-| lock_pp_ps (settling run) | 0.067 | 0.246 | 0.003 | 0.203 |
-| start_err_ps (settling run) | 57.7 | 42.2 | 56.3 | 55.1 |
-| model_err_pct (settling run and model) | 23.7, not met | 23.8, not met | 20.7, not met | 17.8 |
-| trim reached (settling run, until bb toggles) | -31, no toggle | -31, no toggle | -31, no toggle | -27 |
-| slips (transistor run) | 0 | 0 | 0 | 0 |
-| inj_err_ps (transistor run, trim -4) | 18.5, not met | 21.2, not met | 8.1, not met | 17.1, not met |
-| power_mw (transistor run) | 0.315 | 0.227 | 0.469 | 0.341 |
+| start_err_ps (settling run) | 42.9 | 63.8 | 47.6 | 40.9 |
+| trim reached (settling run, until bb toggles) | -4 | -8 | -11 | +5 |
+| first error of the transistor run (ps) | -9.0 | -13.3 | -15.1 | -12.5 |
+| trim held (transistor run, two decisions up, no toggle) | -2 | -6 | -9 | +7 |
+| held cycles, peak to peak (ps) | 1.29 | 2.25 | 1.14 | 1.20 |
+| path residual over the held cycles (ps) | 12.6 | 18.7 | 7.4 | 17.3 |
+| inj_err_ps (transistor run) | 18.0, not met | 17.1, not met | 23.6, not met | 5.5, not met |
+| power_mw (transistor run) | 0.318 | 0.230 | 0.478 | 0.345 |
 
-The transistor run's rule read "ring early" on all four of its decisions at every corner in those runs, so
-its held cycles ran at trim -4. The bench now takes two decisions at most, to save CI time. The detector's balance lies 20 ps or more from the injected cycle's null (design notes,
-Loop), which the trim barely reaches.
+The transistor run's two decisions read "ring late" at every corner and step the code up by two from the
+settling run's, so its held code is not yet where its own bb toggles. With doubled wires the injected cycle
+reads 5.5 ps at a positive code (+7), against 17 to 24 ps at the negative codes of tt, ss and ff.
 
 ## Pins
 
@@ -123,15 +120,15 @@ The table gives each row's worst margin at the corners where both loads ran, and
 <!-- wire loads: written by bench/datasheet.py from the sign-off run's values -->
 | Row | Limit | Margin, 0.15 fF | Margin, 0.30 fF | Change | Run |
 |---|---|---|---|---|---|
-| range_cover | ≥ 0 % | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| range_overlap | ≥ 10 % | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| start | ≤ 10 ns | +9.65 | +9.61 | -0.0413 | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| quad | ≤ 5 deg | -3.86 | -2.84 | +1.02 | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| duty | ≤ 2 % | -0.008 | +0.052 | +0.06 | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| lock | ≤ 1 ps | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| inj | ≤ 5 ps | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| power | ≤ 6 mW | not measured at the same corners | | | sign-off run of commit 33bdb95 (CI on a clean clone) |
-| jitter | ≤ 4 ps | +2.49 | +2.87 | +0.382 | sign-off run of commit 33bdb95 (CI on a clean clone) |
+| range_cover | ≥ 0 % | +21.5 | +8.48 | -13.1 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| range_overlap | ≥ 10 % | +89.1 | +89.1 | +0 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| start | ≤ 10 ns | +9.64 | +9.59 | -0.051 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| quad | ≤ 5 deg | -3.86 | -2.84 | +1.02 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| duty | ≤ 2 % | -0.008 | +0.052 | +0.06 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| lock | ≤ 1 ps | +0.999 | +0.761 | -0.238 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| inj | ≤ 5 ps | -13 | -0.5 | +12.5 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| power | ≤ 6 mW | +5.68 | +5.65 | -0.027 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
+| jitter | ≤ 4 ps | +2.49 | +2.87 | +0.382 | sign-off run of commit af87a23 (CI on a clean clone, past CI's 120-minute stop) |
 <!-- end of wire loads -->
 
 ## Plots

@@ -370,9 +370,10 @@ rb_jit/ss). The buffer grows from 17 to about 47 devices.
 
 The loop bench prints the residual of the two paths, (ref - refp) - (fb - s4n), over the held cycles of both
 runs. It reads 2.8 and 9.3 ps in the settling runs at tt and ss and 12.7 and 19.0 ps in the transistor runs,
-far from the 0.7 ps of the probe's first compared edge. In the held cycles the loop is still pulling in from
-its start (below), so s4n's last rise before fb is not always the edge that launched it, and the figure does
-not yet show the paths' static residual. Why it differs from the first edge is not found yet.
+far from the 0.7 ps of the probe's first compared edge. These held cycles were still pulling in from the
+run's start, but with the decisions after the pull-in (section The transistor run starts from two probes and
+the settling run's code) the held cycles settle to 0.79 ps peak to peak at tt and the residual still reads
+12.6 ps, so the pull-in is not its cause. Why it differs from the first edge is not found yet.
 
 ### The lock point's own plateaus in the ring fit
 
@@ -399,6 +400,73 @@ The held cycles were still settling too (11.7 and 20.2 ps peak to peak), so the 
 17.3 ps) was read during the pull-in. The pull-in's time constant is about four reference cycles, so the
 decisions now begin eleven cycles after the first compared edge, and the run is 44 ns longer, which the
 limiter's faster step pays for.
+
+With the pull-in before the decisions (runs exp/loop_tt, probes one after the other, and exp/loop_ss, probes
+side by side as below; schematic, seed 21):
+
+| Figure | tt | ss |
+|---|---|---|
+| probes (ps at V) | +98.1 at 0.3527, -29.8 at the corrected vctrl | +73.0 at 0.3470, -6.0 at 0.3499 |
+| start vctrl (V), first error of the run (ps) | 0.3584, -16.3 | 0.3502, -13.3 |
+| trim: settling run's code, decisions, code held | -4, up at cycles 14 and 15, -2 | -8, up at cycles 14 and 15, -6 |
+| slips | 0 | 0 |
+| correction (mV a ps), pump balance (ps) | 0.0176, -0.85 | 0.0099, -3.1 |
+| held cycles, peak to peak (ps) | 0.79 | 2.25 |
+| injected cycle (ps) | 17.85 | 17.13 |
+| path residual over the held cycles (ps) | 12.56 | 18.68 |
+| power (mW) | 0.318 | 0.230 |
+| bench, CPU-minutes and minutes wall | 69, 45 | 70, 44 |
+
+The held cycles have now settled (0.79 ps at tt, inside the lock row's 1 ps), and the injected cycle still
+reads 17 to 18 ps. Both decisions read "ring late" and step the trim up by two from the settling run's code,
+and the rule ends by its count without a toggle, so the held code is not yet the one where bb toggles. The
+path residual stays at 12.6 and 18.7 ps with the loop settled, so the reason given for it in section ref
+through a copy of fb's path (a loop still pulling in) does not hold; why it differs from the probe's first
+edge is still not found (review case P3).
+
+The probes then ran side by side, one at the fit's lock vctrl and one where the fitted curve puts the first
+compared edge 60 ps early, with the run started where the line through their errors puts -15 ps. In the CI
+run of commit af87a23 that started the tt run at -9.0 ps, outside the 10 to 20 ps that the run asks for: the
+second probe read +24.1 ps at 0.3561 V, and the line, extrapolated 39 ps beyond it, missed by 6 ps (at ss and
+ff, where the second probe fell near -15 ps, the runs started at -13.3 and -15.1 ps). The whole deck's error
+against vctrl is far from a line there: its slope is -21.8 ps/mV between the first two probes and -14.5
+ps/mV between 0.3579 and 0.3584 V (runs exp/loop_tt and the CI's loop/tt). Nor is it an affine map of the
+ring deck's fitted curve, which missed by 2 and 5 ps at those two points. The probes are now three, side
+by side, where the fitted curve puts the edge 0, 60 and 120 ps early, and the run starts where the parabola
+through their errors puts -15 ps. Through the tt points at 0.3527, 0.3561 and 0.3584 V the parabola gives
+-8.2 ps at 0.3579 V, where the deck gave -9.0, and puts -15 ps at 0.3583 V. With the three probes the tt
+run read +98.1, +24.1 and -39.2 ps at 0.3527, 0.3561 and 0.3597 V and started at 0.3582 V, with its first
+error at -14.2 ps (run exp/p3_tt). The start is taken only within
+the probes' span widened by half of it on either side, so a whole deck 45 ps faster to 150 ps slower than the
+ring's deck at the fit still starts near the probes, and a run whose probes do not fall with vctrl fails.
+
+### The transistor run's code from a short calibration deck
+
+In the CI run of commit af87a23 the transistor runs waited 15 to 26 minutes for the settling run's code
+(the divider's deck, then the settling run to its calibration's end, under a load of 13 to 22 on eight
+cores), and then ran 55 to 65 minutes. The loop bench's points took 78 to 90 minutes each there. The code
+now comes from a short deck of the settling run's circuit, started from the pre-run at the fit's lock
+vctrl, which runs the same rule from its first compared edge, a decision every cycle, until bb toggles and
+stops there. It runs beside the probes, and the divider's deck, which the pre-run does not need, runs beside
+the pre-run. The settling run itself is unchanged and still prints its own code.
+
+| Corner (schematic, seed 21) | short deck: steps, code | settling run: steps, code |
+|---|---|---|
+| tt | 6 down from cycle 3, toggled at -6 | 4 down from cycle 20, toggled at -4 |
+| ff | 11 down from cycle 3, toggled at -11 | 11 down from cycle 20, toggled at -11 |
+
+(runs exp/sc_tt and sc_ff, and the CI's loop/ff.) At tt the short deck walks two codes further, because it
+starts its decisions two cycles after the pump is enabled, while the loop is still moving to the pump's
+balance. Both are the rule's walk at one decision a cycle, which lags the loop: the transistor run at tt read
+"ring late" at -4 and -3 and stepped up to -2. The transistor run now starts at the short deck's code.
+
+With the short deck and three probes the loop bench at tt (run exp/p3_tt, 43.6 minutes wall with one to
+three other loop benches on the machine) started the transistor run at -14.2 ps with trim -6; its two
+decisions read "ring late" again and stepped to -4, its held cycles read 1.29 ps peak to peak, the injected
+cycle 19.6 ps (18.0 at -2 in the CI run of af87a23), the path residual 12.5 ps and the power 0.319 mW, with
+no slip. Every figure of the settling run is unchanged. In every run so far the transistor run's own bb
+wants a higher code than either calibration deck reaches, and with doubled wires, held at +7, its injected
+cycle reads 5.5 ps. The run's two decisions are fewer than the plan's rule (until bb toggles) asks for.
 
 ### The model's step response with trim at -31
 
@@ -640,10 +708,10 @@ its place.
 | Divider (N = 12, 14, 16, and six restarts) | 10 at tt | 10.6 minutes at tt (run injdiv_after_tt; 11 decks and 12.1 minutes before) |
 | Mux and sampler (eight seeds) | 24 or fewer | 26 minutes at tt before the shorter refining runs; not measured whole since |
 | Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
-| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once; with decks that stop once measured, 0.78 of the time points (63 CPU-minutes at a load of 4 to 10, run h_start/after_full) |
-| Loop (ring and divider decks, pre-run, settling run at 2 ps, pump, filter and PFD decks, probe and transistor run) | 9 | 65 to 66 minutes a corner, 47 minutes wall with two runs side by side (runs me2_loop_tt, _ss, _ff, _w2; the transistor chain of probe and run about 45 of them) |
+| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once; with decks that stop once measured, 0.78 of the time points (63 CPU-minutes at a load of 4 to 10, run h_start/after_full); with the limiter every deck at 2.5 ps, 144 decks, and the end bands' 18 decks in 375 CPU-seconds against 604 (runs exp/rs_new and rs_old) |
+| Loop (ring and divider decks, pre-run, settling run at 2 ps, pump, filter and PFD decks, probes and transistor run) | 9 | 65 to 66 minutes a corner, 47 minutes wall with two runs side by side (runs me2_loop_tt, _ss, _ff, _w2; the transistor chain of probe and run about 45 of them); with the limiter, two probes, the pull-in and 145 ns of transistor run, 11 decks, 69 and 70 CPU-minutes and 45 and 44 minutes wall at tt and ss (runs exp/loop_tt and loop_ss) |
 | Model (fit from four ring bands, nine cold starts) | 10, and 119 at ss with the jitter estimate | 11.0 minutes at tt (16.5 with 16 bands), 15.1 at ss with the jitter estimate (runs modelfit_before_tt, modelfit_after_tt and _ss); with the shorter PFD refining runs and divider decks, 13.9 to 11.0 minutes at tt and 13.9 at ss with the jitter estimate (runs h_model/before_tt, after2_tt, after_ss, with a load of about 4) |
-| Ring (16 bands at vctrl 0.15 and 0.55 V) | 32 to 34 | 3.0 minutes at tt 25 C (4.9 before), 5.6 at ff -40 C (10.9 before) (runs ringshort_before and _after) |
+| Ring (16 bands at vctrl 0.15 and 0.55 V) | 32 to 34 | 3.0 minutes at tt 25 C (4.9 before), 5.6 at ff -40 C (10.9 before) (runs ringshort_before and _after); 3.8 at ff -40 C with the limiter, every deck at 2.5 ps (run exp/rf_new) |
 | Flow (routed logic) | | 3.8 to 4.7 minutes wall |
 | Logic (RTL cases) | | 14 seconds |
 
@@ -720,6 +788,41 @@ faults, and takes two calibration decisions in the transistor run where it took 
 commit was run in this session. Every bench's `minutes` is at least twice its wall time above but the
 loop's 150, which stands above CI's own stop (loop 150, model 50, start-up 90, mux 60, divider 40, ring 45,
 quadrature 20, pump 20, flow 15).
+
+`.ci/run` on a clean clone of commit af87a23 with an empty HOME took 143 minutes (04:22 to 06:46, 8605 s):
+129 minutes in the rows (7736 s) and 14 in the faults (840 s). It ended SIGNOFF OPEN with every failure on the
+pending list and the four faults caught, past CI's 120-minute stop, so that commit does not land on it. Loop
+bench runs outside CI shared the machine with it for its last 50 minutes of rows: two from 05:52 and one or two
+more from 06:22 (runs exp/sc_tt, sc_ff, p3_tt and d8_tt), about 120 CPU-minutes in all. Wall times inside it,
+from each point's run folder (minutes):
+
+| Bench | Points | Wall a point | Started after |
+|---|---|---|---|
+| Loop | tt, ss, ff, tt with doubled wires | 90, 87, 105, 78 | 6, 6, 8, 43 |
+| Model | tt, ss, ff, ss with doubled wires | 13, 14, 14, 16 | 11, 13, 13, 47 |
+| Start-up (three decks at once) | ss, ss with doubled wires | 36, 41 | 5, 36 |
+| Mux (one deck at a time) | tt, ss, ff | 40, 37, 34 | 77, 93, 94 |
+| Divider | tt, ss, ff | 24, 23, 24 | 69, 75, 76 |
+| Ring | 18 points | 4 to 10 | 0 to 35 |
+| Quadrature | six points | 8 to 10 | 5 to 43 |
+| Pump | tt, ss, ff | 14 to 16 | 53 to 63 |
+| Flow, logic | one each | 10, 1 | 52, 51 |
+
+Up to 22 simulations ran at once on the eight cores in its first hour (the loop's settling runs, probes and
+divider decks, the model's and the start-up bench's three decks each, and the tool's eight points), so every
+point ran two to three times its time alone: the loop bench's points took 44 to 45 minutes alone at tt and ss
+(runs exp/loop_tt and loop_ss) and 78 to 105 here. Inside each loop point the transistor run waited 15 to 26
+minutes for the settling run's code before it started, and then ran 55 to 65 minutes. The rows ended with the
+mux bench's ss and ff points, which the tool started at 93 minutes and which ran their eight seeds one at a
+time. The commit after it starts the transistor run from a short calibration deck beside its probes (section
+Loop, The transistor run's code from a short calibration deck), runs the divider's deck beside the pre-run,
+and runs the mux bench's seeds two at a time under the tool; no whole CI of it was run. From the loop bench's
+70 CPU-minutes a point alone (about 45 of them the transistor run's 145 ns of the whole deck at 15 to 19
+CPU-seconds a simulated nanosecond), the four loop points alone hold about 280 of the run's 650 to 700
+CPU-minutes, so the rows can't end much before 85 minutes on eight cores however they are ordered, and CI
+within 75 minutes needs the loop bench's cost cut by about half. Every bench's `minutes` is now at least
+twice its wall time above (loop 210, mux 80, divider 50, pump 35, quadrature 25, flow 20; model 50,
+start-up 90 and ring 45 as before), which puts the loop's above CI's own stop.
 
 ### Where CI's time goes
 
