@@ -468,6 +468,16 @@ no slip. Every figure of the settling run is unchanged. In every run so far the 
 wants a higher code than either calibration deck reaches, and with doubled wires, held at +7, its injected
 cycle reads 5.5 ps. The run's two decisions are fewer than the plan's rule (until bb toggles) asks for.
 
+The same bench at tt with up to eight decisions (run exp/d8_tt, a copy of the tree with
+TRANSISTOR_DECISIONS = 8, not committed) stepped the transistor run's trim from -6 to +2, "ring late" on all
+eight, without a toggle. So the whole deck's own bb balances more than eight codes (over 5 ps of pump
+balance) above the code that either deck with the behavioural oscillator and divider reaches. The path
+residual points the same way: 12.5 ps over the transistor run's held cycles against 2.8 ps in the settling
+run at tt, so the behavioural divider and oscillator do not reproduce the delays between the ring node, fb,
+refp and ref that set the detector's balance on transistors (review case P3). A code predicted by those decks
+can't stand for the transistor run's own, and the run's rule would need ten or more decisions, a cycle each,
+to reach its toggle.
+
 ### The model's step response with trim at -31
 
 Row model_agree read 15.0, 45.5 and 12.9 % at tt, ss and ff with the old start, and reads 23.7, 23.8, 20.7 and
