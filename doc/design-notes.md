@@ -476,7 +476,9 @@ residual points the same way: 12.5 ps over the transistor run's held cycles agai
 run at tt, so the behavioural divider and oscillator do not reproduce the delays between the ring node, fb,
 refp and ref that set the detector's balance on transistors (review case P3). A code predicted by those decks
 can't stand for the transistor run's own, and the run's rule would need ten or more decisions, a cycle each,
-to reach its toggle.
+to reach its toggle. Held at +2 the run reads an injected cycle of 15.6 ps (19.6 at -4, 18.0 at -2), 1.47 ps
+peak to peak over the held cycles and a path residual of 12.8 ps; the bench took 82 CPU-minutes and 45 minutes
+wall. The injected cycle falls by about 0.7 ps a code, so the code alone does not bring it to 5 ps at tt.
 
 ### The model's step response with trim at -31
 
@@ -833,6 +835,13 @@ CPU-minutes, so the rows can't end much before 85 minutes on eight cores however
 within 75 minutes needs the loop bench's cost cut by about half. Every bench's `minutes` is now at least
 twice its wall time above (loop 210, mux 80, divider 50, pump 35, quadrature 25, flow 20; model 50,
 start-up 90 and ring 45 as before), which puts the loop's above CI's own stop.
+
+One way to halve the loop bench's cost was tried and failed at tt (run exp/st25, a script outside the tree
+that ran the settling run alone): the settling run at a 2.5 ps step with the OSDI limiter and a charge
+tolerance of 1e-16 took 16.8 minutes wall against about 18 at 2 ps, toggled at -5 against -4, and held
+2.53 ps peak to peak against 0.0006 ps, so the step breaks the lock row's figure and saves little. The same
+script with the limiter on the pump's model deck (bench/model_cp_tb.sp) stopped at its operating point, so
+the limiter is not harmless on every deck; the benches use it only on the decks named above.
 
 ### Where CI's time goes
 
