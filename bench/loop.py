@@ -344,7 +344,7 @@ def divider_timing(setup, band, vctrl):
                        "ring_period_ps": period}}
 
 
-class SettledTrim:
+class HandedTrim:
     """The code that a calibration deck (the short calibration deck) reaches, read while that deck goes on."""
 
     POLL_S = 2.0
@@ -392,13 +392,13 @@ def short_calibration(setup, preset, tuning, timing, settled, vctrl):
     """The calibration's rule from the first compared edge until bb toggles, in a short deck of the settling
     run's circuit started at the lock vctrl; returns the calibration's record."""
     folder = setup.folder / "short_cal"
-    SettledTrim(folder).clear()
+    HandedTrim(folder).clear()
     return calibration(settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, 0, SHORT_CAL))
 
 
 def run_settle(setup, preset, tuning, timing, start, settled):
     folder = setup.folder / "settle"
-    SettledTrim(folder).clear()
+    HandedTrim(folder).clear()
     log = settle_deck(setup, folder, preset, tuning, timing, settled, start, STEP_CYCLES, SETTLE_CAL)
     cal = calibration(log)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
@@ -631,7 +631,7 @@ def two_runs(setup, preset):
 
     # The transistor chain is the longer, so the short calibration deck, the settling run and the model's
     # decks go in the other chain. The transistor run waits for the short deck's code after its probes.
-    handed = SettledTrim(setup.folder / "short_cal")
+    handed = HandedTrim(setup.folder / "short_cal")
     handed.clear()
 
     def settling_chain():

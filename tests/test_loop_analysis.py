@@ -183,35 +183,35 @@ def test_settling_run_figures():
     assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
 
 
-def test_settled_trim_reads_the_code(tmp_path):
-    handed = loop.SettledTrim(tmp_path)
+def test_handed_trim_reads_the_code(tmp_path):
+    handed = loop.HandedTrim(tmp_path)
     (tmp_path / "cal_trim.txt").write_text("-3\n")
     assert handed.wait() == -3
 
 
-def test_settled_trim_fails_when_the_run_ends_without_it(tmp_path):
-    handed = loop.SettledTrim(tmp_path)
+def test_handed_trim_fails_when_the_run_ends_without_it(tmp_path):
+    handed = loop.HandedTrim(tmp_path)
     handed.ended.set()
     with pytest.raises(MeasureError):
         handed.wait()
 
 
-def test_settled_trim_outside_the_range_fails(tmp_path):
-    handed = loop.SettledTrim(tmp_path)
+def test_handed_trim_outside_the_range_fails(tmp_path):
+    handed = loop.HandedTrim(tmp_path)
     (tmp_path / "cal_trim.txt").write_text("40\n")
     with pytest.raises(MeasureError):
         handed.wait()
 
 
-def test_settled_trim_garbled_fails(tmp_path):
-    handed = loop.SettledTrim(tmp_path)
+def test_handed_trim_garbled_fails(tmp_path):
+    handed = loop.HandedTrim(tmp_path)
     (tmp_path / "cal_trim.txt").write_text("trim\n")
     with pytest.raises(MeasureError):
         handed.wait()
 
 
-def test_settled_trim_clear_removes_an_old_code(tmp_path):
-    handed = loop.SettledTrim(tmp_path)
+def test_handed_trim_clear_removes_an_old_code(tmp_path):
+    handed = loop.HandedTrim(tmp_path)
     (tmp_path / "cal_trim.txt").write_text("5\n")
     handed.clear()
     handed.ended.set()

@@ -73,8 +73,8 @@ with its reason, and `doc/datasheet.md` holds every row.
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with the packages in
 `requirements.txt` (installed into `.venv` by `make venv`), a C compiler for the Newton limiter that the loop,
-ring, start-up and model benches preload into ngspice (`make limiter`, bench/osdi_limit.c), and the sign-off command `signoff`, which is the
-project's sign-off. It runs the benches at the typical, slow and fast corners and holds every figure to the
+ring, start-up and model benches preload into ngspice (`make limiter`, bench/osdi_limit.c), and the sign-off
+command `signoff`, which is the project's sign-off. It runs the benches at the typical, slow and fast corners and holds every figure to the
 specification's locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
