@@ -1,10 +1,14 @@
 """Running ngspice for the benches and reading what it writes."""
 
+import fcntl
 import math
 import os
 import re
 import shutil
 import subprocess
+import tempfile
+import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +44,46 @@ CROSSINGS = {
 }
 CORNERS.update(CROSSINGS)
 WIRE_FF = 0.15
+
+# Every ngspice run holds one of a machine-wide set of core slots while it runs. The sign-off tool
+# runs a bench point a core, and a bench that starts decks of its own beside them would load the
+# machine past its cores, so a deck waits here until a core is free, whoever started it.
+SLOT_FOLDER = Path(os.environ.get("MIST_QUAD_SLOTS") or Path(tempfile.gettempdir()) / "mist_quad_slots")
+SLOT_POLL_S = 0.5
+
+
+def core_count():
+    """Cores this process may run on, or MIST_QUAD_CORES where it is set."""
+    setting = os.environ.get("MIST_QUAD_CORES", "")
+    if setting:
+        if not setting.isdigit() or int(setting) < 1:
+            raise ValueError(f"MIST_QUAD_CORES must be a positive whole number, got {setting!r}")
+        return int(setting)
+    return len(os.sched_getaffinity(0))
+
+
+@contextmanager
+def core_slot(folder=None, slots=None):
+    """Hold one free core slot (a locked file in folder) for the duration of the block."""
+    folder = Path(folder or SLOT_FOLDER)
+    slots = core_count() if slots is None else slots
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(slots):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
 
 # "Error = 1" is a figure a deck printed, not an error, hence the look-ahead.
 LOG_ERROR = re.compile(
@@ -189,8 +233,9 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
         if not OSDI_LIMIT.is_file():
             raise SimulationError(f"the OSDI limiter {OSDI_LIMIT} is not built (make limiter)")
         environment = os.environ | {"LD_PRELOAD": str(OSDI_LIMIT)}
-    done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, env=environment,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with core_slot():
+        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
     if not log.is_file():
         raise SimulationError(f"ngspice wrote no log {log} (exit code {done.returncode}): {done.stderr.strip()[-500:]}")

@@ -448,3 +448,51 @@ def test_limiter_missing_fails(run_folder, monkeypatch):
     monkeypatch.setattr(spice, "OSDI_LIMIT", run_folder / "missing.so")
     with pytest.raises(SimulationError, match="not built"):
         spice.run_ngspice(INVERTERS, run_folder, "inverters", limit=True)
+
+
+# core slots
+
+def test_core_slot_holds_runs_to_the_slot_count(tmp_path, monkeypatch):
+    import threading
+    import time as clock
+
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    running = []
+    most = []
+    lock = threading.Lock()
+
+    def job():
+        with spice.core_slot(tmp_path, slots=2):
+            with lock:
+                running.append(1)
+                most.append(len(running))
+            clock.sleep(0.1)
+            with lock:
+                running.pop()
+
+    threads = [threading.Thread(target=job) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(most) == 5
+    assert max(most) == 2
+
+
+def test_core_slot_frees_its_slot_after_an_error(tmp_path):
+    with pytest.raises(RuntimeError):
+        with spice.core_slot(tmp_path, slots=1):
+            raise RuntimeError("deck failed")
+    with spice.core_slot(tmp_path, slots=1) as index:
+        assert index == 0
+
+
+def test_core_count_setting(monkeypatch):
+    monkeypatch.setenv("MIST_QUAD_CORES", "3")
+    assert spice.core_count() == 3
+    for garbled in ("0", "two", "-1", "2.5"):
+        monkeypatch.setenv("MIST_QUAD_CORES", garbled)
+        with pytest.raises(ValueError):
+            spice.core_count()
+    monkeypatch.delenv("MIST_QUAD_CORES")
+    assert spice.core_count() >= 1
