@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/mist_quad.toml
 CORNER ?= tt
 
-.PHONY: all venv limiter test unit signoff lock lock_step loop crossings ring tuning flow latch_sweep presets clean
+.PHONY: all venv limiter test unit signoff lock lock_step loop crossings ring tuning flow latch_sweep presets mux_load clean
 
 all: doc/img/lock_tt.png
 
@@ -66,6 +66,10 @@ crossings: venv limiter
 
 latch_sweep: venv limiter
 	$(PYTHON) -m bench.latch_sweep doc/latch_sweep.md --scope ends --folder build/run/latch_sweep
+
+# stage 1's load on s4n and refp with the select window toggling against held low, at ss and ff
+mux_load: venv limiter
+	for corner in ss ff; do $(PYTHON) -m bench.ring_mux --corner $$corner --folder build/run/mux_load_$$corner || exit 1; done
 
 # the loop bench's preset codes, from the band search on the model fitted at each corner
 presets: venv limiter

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -249,3 +250,35 @@ def test_settle_deck_fills_with_its_params():
     assert ".param stop=400n" in text
     assert "7nm_TT.pm" not in text
     assert "uic" in text
+
+
+# the pump's rows
+
+PUMP = common.ROOT / "ip/cp.sp"
+ROW_FINS = {"bias_ref": 10, "code0": 5, "code1": 2, "code2": 3, "code3": 4, "bias_p": 24, "replica_p": 24,
+            "replica_n": 24, "up_source": 47, "dn_source": 47, **{f"{side}_trim{bit}": 2 ** bit
+                                                                   for side in ("up", "dn") for bit in range(5)}}
+MATCHED_ROWS = ("replica_p", "replica_n", "up_source", "dn_source")
+
+
+def pump_rows(text):
+    """Fins of each instance of every row, by row name."""
+    rows = {}
+    for found in re.finditer(r"^N(\w+?)_(\d\d) .*?nfin=(\d+)", text, re.MULTILINE):
+        rows.setdefault(found[1], []).append(int(found[3]))
+    return rows
+
+
+def test_pump_rows_keep_their_currents():
+    rows = pump_rows(PUMP.read_text())
+    assert {name: sum(rows.get(name, [])) for name in ROW_FINS} == ROW_FINS
+
+
+def test_matched_rows_take_one_draw_a_fin():
+    rows = pump_rows(PUMP.read_text())
+    assert all(rows[name] == [1] * ROW_FINS[name] for name in MATCHED_ROWS)
+
+
+def test_every_pump_device_has_its_draw():
+    devices = [line for line in PUMP.read_text().splitlines() if line.startswith("N")]
+    assert devices and all("delvtrand={agauss(0,sigma_vt,1)}" in line for line in devices)
