@@ -20,7 +20,8 @@ PARAMS_VARIABLE = "MIST_QUAD_MODEL_PARAMS"
 PARAMS_FILE = "model_params.json"
 PRESETS_FILE = "presets.json"
 
-BLOCK_WORKERS = 3
+# Development runs keep to MIST_QUAD_WORKERS when it is smaller.
+BLOCK_WORKERS = 3 if os.environ.get("SIGNOFF_HEADER") else min(3, common.LOCAL_WORKERS)
 
 # The specification states jitter at the slow corner.
 JITTER_CORNERS = ("ss",)
