@@ -97,6 +97,7 @@ SAVED = ["v(xdut.ref)", "v(xdut.fb)", "v(ck0)", "v(xdut.vctrl)", "i(vdd)", "v(bb
 
 # ref lags refp and fb lags the ring node by tens of ps, well inside half a ring period
 PATH_LAG_MAX = 100e-12
+LAG_FIGURES = [f"{path}_lag{stat}_ps" for path in ("ref", "fb") for stat in ("", "_min", "_max")]
 
 # plateaus either side of the fitted lock point (V)
 LOCK_PLATEAU_V = 0.02
@@ -215,6 +216,7 @@ def analyse(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
         residual = path_residual(setup, wave, hold_refs[0] - T_REF / 4, hold_refs[-1])
         if residual is not None:
             result["path_residual_ps"] = residual
+    result.update(path_lags(setup, wave, hold_refs[0] - T_REF / 4, hold_refs[-1] + T_REF / 4))
     return result
 
 
@@ -313,6 +315,30 @@ def path_residual(setup, wave, t0, t1):
         return None
 
 
+def path_lags(setup, wave, t0, t1):
+    """ref's lag behind refp and fb's lag behind the ring node s4n, each as mean, least and greatest (ps),
+    over the edges of ref and fb from t0 to t1 (s).
+
+    The figures are printed, not judged, so a run whose edges give none says why and goes on.
+    """
+    ref, refp, fb, ring = rising_edges(setup, wave, ("v(xdut.ref)", "v(xdut.refp)", "v(xdut.fb)", "v(xdut.s4n)"))
+    ref, fb = [edges[(edges >= t0) & (edges <= t1)] for edges in (ref, fb)]
+    if ref.size != fb.size:
+        print(f"loop bench: no path lags: {ref.size} ref edges and {fb.size} fb edges in the held cycles",
+              file=sys.stderr)
+        return {}
+    try:
+        spreads = {"ref_lag": measure.lag_spread(ref, refp, PATH_LAG_MAX),
+                   "fb_lag": measure.lag_spread(fb, ring, PATH_LAG_MAX)}
+    except measure.MeasureError as reason:
+        print(f"loop bench: no path lags: {reason}", file=sys.stderr)
+        return {}
+    lags = {}
+    for name, (mean, least, greatest) in spreads.items():
+        lags.update({f"{name}_ps": mean * 1e12, f"{name}_min_ps": least * 1e12, f"{name}_max_ps": greatest * 1e12})
+    return lags
+
+
 def analyse_settle(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
     """Figures of the settling run: first error, held peak-to-peak, vctrl held, errors around the step."""
     time = wave["time"]
@@ -326,11 +352,13 @@ def analyse_settle(setup, wave, step_cycle, step_cycles=STEP_CYCLES):
         raise measure.MeasureError(f"the run holds {len(before)} cycles before the step and {len(after)} after it")
     held = used[used < step_at][-HOLD_CYCLES:]
     inside = (time >= held[0]) & (time <= held[-1])
-    return {"errors": errors, "used": used, "before": before, "after": after,
-            "start_err_ps": abs(errors[0]) * 1e12,
-            "lock_pp_ps": measure.peak_to_peak(before) * 1e12,
-            "vctrl_v": float(np.mean(wave["v(xdut.vctrl)"][inside])),
-            "path_residual_ps": path_residual(setup, wave, held[0] - T_REF / 4, held[-1])}
+    result = {"errors": errors, "used": used, "before": before, "after": after,
+              "start_err_ps": abs(errors[0]) * 1e12,
+              "lock_pp_ps": measure.peak_to_peak(before) * 1e12,
+              "vctrl_v": float(np.mean(wave["v(xdut.vctrl)"][inside])),
+              "path_residual_ps": path_residual(setup, wave, held[0] - T_REF / 4, held[-1])}
+    result.update(path_lags(setup, wave, held[0] - T_REF / 4, held[-1] + T_REF / 4))
+    return result
 
 
 def divider_timing(setup, band, vctrl):
@@ -539,6 +567,7 @@ def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
         residual = path_residual(setup, wave, hold_refs[0] - T_REF / 4, hold_refs[-1])
         if residual is not None:
             result["path_residual_ps"] = residual
+    result.update(path_lags(setup, wave, hold_refs[0] - T_REF / 4, hold_refs[-1] + T_REF / 4))
 
     used, errors = measure.pd_errors(compared, fb, T_REF / 4)
     result.update({"errors": errors, "used": used, "missing_fb": len(compared) - len(used)})
@@ -682,6 +711,9 @@ def two_runs(setup, preset):
     spice.emit("model_err_pct", model_err)
     if settle["path_residual_ps"] is not None:
         spice.emit("settle_path_residual_ps", settle["path_residual_ps"])
+    for name in LAG_FIGURES:
+        if name in settle:
+            spice.emit(f"settle_{name}", settle[name])
 
     # transistor run; a figure that can't be measured is left out, so its row fails
     for index, (_, error) in enumerate(run["probes"]):
@@ -702,6 +734,9 @@ def two_runs(setup, preset):
         else:
             print(f"loop bench: {label} is not measured in the transistor run ({run['slips']} slips, "
                   f"{run['missing_fb']} reference edges without fb)", file=sys.stderr)
+    for name in LAG_FIGURES:
+        if name in run:
+            spice.emit(name, run[name])
     spice.emit("sims", 13)
     return 0
 
@@ -726,6 +761,9 @@ def whole(setup, preset, step_cycles):
         else:
             print(f"loop bench: {name} is not measured, because the output slipped "
                   f"{result['hold_slips']} times in the held cycles", file=sys.stderr)
+    for name in LAG_FIGURES:
+        if name in result:
+            spice.emit(name, result[name])
     return 0
 
 

@@ -102,12 +102,6 @@ vicp0 icp0 0 {icp0*vdd}
 vnsel1 nsel1 0 {nsel1*vdd}
 vnsel0 nsel0 0 {nsel0*vdd}
 vpsel psel 0 0
-vtrim5 trim5 0 {trim5*vdd}
-vtrim4 trim4 0 {trim4*vdd}
-vtrim3 trim3 0 {trim3*vdd}
-vtrim2 trim2 0 {trim2*vdd}
-vtrim1 trim1 0 {trim1*vdd}
-vtrim0 trim0 0 {trim0*vdd}
 
 * sequenced codes, smooth 30 ps edges through kit buffers
 bring_en ring_en_src 0 v={vdd/2*(1 + tanh((time - t_ring_en)/8p))}
@@ -118,6 +112,51 @@ bcp_en cp_en_src 0 v={vdd/2*(1 + tanh((time - t_release)/8p))}
 xcp_en cp_en_src vdd vss cp_en BUFx2_ASAP7_75t_R
 bpreset preset_src 0 v={preset_on*vdd/2*(1 - tanh((time - t_release)/8p))}
 xpreset preset_src vdd vss preset BUFx2_ASAP7_75t_R
+
+* trim bits, tanh edges through kit buffers
+* The control section moves a bit by setting its old and new levels (0 or 1) and the edge's time in ns,
+* trim_delay after its stop. An altered DC level through an RC would step the RC's current at the stop,
+* wherever the ring is in its transition, and the truncation test would cut the step there. Here the
+* sources' outputs stay smooth, so the edge adds no breakpoint.
+.param trim_edge=8p
+.param trim_delay=100p
+.csparam cs_trim_delay={trim_delay}
+vtrim_at trim_at 0 0
+vtrim_was5 trim_was5 0 {trim5}
+vtrim_set5 trim_set5 0 {trim5}
+btrim5 trim5_src 0 v={vdd*(v(trim_was5) + (v(trim_set5) - v(trim_was5))*(1 + tanh((time - 1e-9*v(trim_at))/trim_edge))/2)}
+xtrim5 trim5_src vdd vss trim5 BUFx2_ASAP7_75t_R
+vtrim_was4 trim_was4 0 {trim4}
+vtrim_set4 trim_set4 0 {trim4}
+btrim4 trim4_src 0 v={vdd*(v(trim_was4) + (v(trim_set4) - v(trim_was4))*(1 + tanh((time - 1e-9*v(trim_at))/trim_edge))/2)}
+xtrim4 trim4_src vdd vss trim4 BUFx2_ASAP7_75t_R
+vtrim_was3 trim_was3 0 {trim3}
+vtrim_set3 trim_set3 0 {trim3}
+btrim3 trim3_src 0 v={vdd*(v(trim_was3) + (v(trim_set3) - v(trim_was3))*(1 + tanh((time - 1e-9*v(trim_at))/trim_edge))/2)}
+xtrim3 trim3_src vdd vss trim3 BUFx2_ASAP7_75t_R
+vtrim_was2 trim_was2 0 {trim2}
+vtrim_set2 trim_set2 0 {trim2}
+btrim2 trim2_src 0 v={vdd*(v(trim_was2) + (v(trim_set2) - v(trim_was2))*(1 + tanh((time - 1e-9*v(trim_at))/trim_edge))/2)}
+xtrim2 trim2_src vdd vss trim2 BUFx2_ASAP7_75t_R
+vtrim_was1 trim_was1 0 {trim1}
+vtrim_set1 trim_set1 0 {trim1}
+btrim1 trim1_src 0 v={vdd*(v(trim_was1) + (v(trim_set1) - v(trim_was1))*(1 + tanh((time - 1e-9*v(trim_at))/trim_edge))/2)}
+xtrim1 trim1_src vdd vss trim1 BUFx2_ASAP7_75t_R
+vtrim_was0 trim_was0 0 {trim0}
+vtrim_set0 trim_set0 0 {trim0}
+btrim0 trim0_src 0 v={vdd*(v(trim_was0) + (v(trim_set0) - v(trim_was0))*(1 + tanh((time - 1e-9*v(trim_at))/trim_edge))/2)}
+xtrim0 trim0_src vdd vss trim0 BUFx2_ASAP7_75t_R
+
+* A run that starts with the supply up starts the trim buffers at their levels, so the pump sees its
+* starting code from time zero. The rest of the deck (and the buffers' internal drain nodes) still starts
+* at zero, which moves each pin by up to 0.33 V for about 10 ps, never across vdd/2, long before cp_en.
+* From power-up (vdd_start = 0) these lines are zero, as uic is.
+.ic v(trim5)={trim5*vdd_start} v(xtrim5.an)={(1 - trim5)*vdd_start}
+.ic v(trim4)={trim4*vdd_start} v(xtrim4.an)={(1 - trim4)*vdd_start}
+.ic v(trim3)={trim3*vdd_start} v(xtrim3.an)={(1 - trim3)*vdd_start}
+.ic v(trim2)={trim2*vdd_start} v(xtrim2.an)={(1 - trim2)*vdd_start}
+.ic v(trim1)={trim1*vdd_start} v(xtrim1.an)={(1 - trim1)*vdd_start}
+.ic v(trim0)={trim0*vdd_start} v(xtrim0.an)={(1 - trim0)*vdd_start}
 
 * device under test and its loads
 xdut vdd vss refin ck0 ck90 ck180 ck270 ring_en preset psel cp_en inj_en band3 band2 band1 band0 icp1 icp0 nsel1 nsel0 trim5 trim4 trim3 trim2 trim1 trim0 clk_ref fb_slow bb near mist_quad
@@ -150,6 +189,7 @@ set wr_vecnames
 * then takes the reference step and runs after cycles more.
 let cycle = cs_cal_first
 let trim = cs_trim_start
+let held = trim
 let direction = 0
 let since = 0
 let ones = 0
@@ -204,19 +244,22 @@ while calibrating
         let direction = ask
         echo cal_step cycle $&cycle trim $&trim
       end
-      let magnitude = abs(trim)
-      let level = cs_vdd*(trim lt 0)
-      alter vtrim5 dc = $&level
-      let level = cs_vdd*(floor(magnitude/16) - 2*floor(magnitude/32))
-      alter vtrim4 dc = $&level
-      let level = cs_vdd*(floor(magnitude/8) - 2*floor(magnitude/16))
-      alter vtrim3 dc = $&level
-      let level = cs_vdd*(floor(magnitude/4) - 2*floor(magnitude/8))
-      alter vtrim2 dc = $&level
-      let level = cs_vdd*(floor(magnitude/2) - 2*floor(magnitude/4))
-      alter vtrim1 dc = $&level
-      let level = cs_vdd*(magnitude - 2*floor(magnitude/2))
-      alter vtrim0 dc = $&level
+
+      * each bit moves from the held code's level to the new one on an edge trim_delay after this stop
+      let edge_at = (time[last] + cs_trim_delay)*1e9
+      alter vtrim_at dc = $&edge_at
+      let level = held lt 0
+      alter vtrim_was5 dc = $&level
+      let level = trim lt 0
+      alter vtrim_set5 dc = $&level
+      foreach bit 4 3 2 1 0
+        let weight = 2^$bit
+        let level = floor(abs(held)/weight) - 2*floor(abs(held)/(2*weight))
+        alter vtrim_was$bit dc = $&level
+        let level = floor(abs(trim)/weight) - 2*floor(abs(trim)/(2*weight))
+        alter vtrim_set$bit dc = $&level
+      end
+      let held = trim
     end
     if calibrating
       if decisions ge cs_cal_decisions

@@ -164,6 +164,26 @@ def lag_residual(ref_edges, refp_edges, fb_edges, ring_edges, max_lag):
     return float(np.median(ref_lag) - np.median(fb_lag))
 
 
+def lag_spread(edges, sources, max_lag):
+    """Mean, least and greatest lag (s) of each edge behind the last source edge before it.
+
+    Every edge must find a source edge within max_lag before it, so a path whose edge went missing
+    fails rather than leaving a shorter list.
+    """
+    edges = _edges(edges, "edges")
+    sources = _edges(sources, "source edges")
+    max_lag = _positive(max_lag, "max_lag")
+    before = np.searchsorted(sources, edges, side="right") - 1
+    if before[0] < 0:
+        raise MeasureError(f"the edge at t = {edges[0]:.6g} s has no source edge before it")
+    lag = edges - sources[before]
+    late = lag > max_lag
+    if np.any(late):
+        raise MeasureError(f"{np.count_nonzero(late)} of {lag.size} edges lag their last source edge by more than "
+                           f"{max_lag} s, the first at t = {edges[late][0]:.6g} s")
+    return float(np.mean(lag)), float(np.min(lag)), float(np.max(lag))
+
+
 def pd_errors_strict(ref_edges, fb_edges, max_offset, t0=None, t1=None):
     """As pd_errors, but every reference edge in [t0, t1] must find its feedback edge.
 

@@ -88,6 +88,40 @@ def test_known_figures():
     assert len(result["after"]) == loop.STEP_CYCLES
     assert result["after"][0] == pytest.approx(-20e-12, abs=0.05e-12)
     assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
+    for name, lag in (("ref_lag", REF_LAG), ("fb_lag", FB_LAG)):
+        for stat in ("", "_min", "_max"):
+            assert result[f"{name}{stat}_ps"] == pytest.approx(lag * 1e12, abs=0.05)
+
+
+def test_settling_run_lags_come_from_the_held_cycles():
+    wave = waveform()
+    time = wave["time"]
+    first_held = loop.cycle_time(STEP_CYCLE - loop.HOLD_CYCLES)
+    ref_rises = [loop.cycle_time(cycle) for cycle in range(int(STOP / loop.T_REF) + 1)
+                 if loop.cycle_time(cycle) < STOP - 1e-9]
+    # ref's path slows by 14 ps in the held cycles, and by more before them, which must not count
+    lags = [REF_LAG + (14e-12 if rise >= first_held else 30e-12) for rise in ref_rises]
+    lags[STEP_CYCLE - 4] += 2e-12
+    wave["v(xdut.refp)"] = square(time, [rise - lag for rise, lag in zip(ref_rises, lags)], loop.T_REF / 2)
+    wave["v(xdut.vctrl)"] = np.full_like(time, 0.334)
+    result = loop.analyse_settle(SETUP, wave, STEP_CYCLE)
+    held = REF_LAG + 14e-12
+    assert result["ref_lag_min_ps"] == pytest.approx(held * 1e12, abs=0.05)
+    assert result["ref_lag_max_ps"] == pytest.approx((held + 2e-12) * 1e12, abs=0.05)
+    assert result["ref_lag_ps"] == pytest.approx((held + 2e-12 / loop.HOLD_CYCLES) * 1e12, abs=0.05)
+    assert result["fb_lag_ps"] == pytest.approx(FB_LAG * 1e12, abs=0.05)
+
+
+def test_settling_run_with_a_missing_ring_edge_gives_no_lags():
+    wave = waveform()
+    time = wave["time"]
+    errors = errors_by_cycle()
+    ring_rises = [loop.cycle_time(cycle) + error - FB_LAG for cycle, error in errors.items()
+                  if cycle != STEP_CYCLE - 5]
+    wave["v(xdut.s4n)"] = square(time, ring_rises, 100e-12)
+    wave["v(xdut.vctrl)"] = np.full_like(time, 0.334)
+    result = loop.analyse_settle(SETUP, wave, STEP_CYCLE)
+    assert not any(name in result for name in loop.LAG_FIGURES)
 
 
 def test_sign_of_the_error_follows_the_feedback_edge():
@@ -181,6 +215,9 @@ def test_settling_run_figures():
     assert result["vctrl_v"] == pytest.approx(0.334)
     assert result["after"][0] == pytest.approx(-20e-12, abs=0.05e-12)
     assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
+    for name, lag in (("ref_lag", REF_LAG), ("fb_lag", FB_LAG)):
+        for stat in ("", "_min", "_max"):
+            assert result[f"{name}{stat}_ps"] == pytest.approx(lag * 1e12, abs=0.05)
 
 
 def test_handed_trim_reads_the_code(tmp_path):
@@ -297,6 +334,8 @@ def test_transistor_run_shows_the_count_and_the_correction():
     held = ERRORS[-loop.HOLD_CYCLES:]
     assert result["held_pp_ps"] == pytest.approx((max(held) - min(held)) * 1e12, abs=0.05)
     assert result["path_residual_ps"] == pytest.approx((REF_LAG - FB_LAG) * 1e12, abs=0.05)
+    assert result["ref_lag_ps"] == pytest.approx(REF_LAG * 1e12, abs=0.05)
+    assert result["fb_lag_max_ps"] == pytest.approx(FB_LAG * 1e12, abs=0.05)
 
 
 def test_transistor_run_with_a_pump_of_the_wrong_sign():
@@ -413,3 +452,18 @@ def test_start_vctrl_fails_when_the_error_rises_or_the_target_is_far():
         loop.start_vctrl([0.35, 0.36, 0.37], [100e-12, 80e-12, 60e-12], -15e-12)
     with pytest.raises(MeasureError, match="does not fall"):
         loop.start_vctrl([0.35, 0.36], [10e-12, -20e-12], -15e-12)
+
+
+def test_trim_bits_reach_the_pump_through_kit_buffers():
+    # a code that changes during a run goes through a kit buffer from a smooth source, starting at its level
+    lines = [line.split() for line in (ROOT / "bench/loop_tb.sp").read_text().splitlines() if line.strip()]
+    for bit in range(6):
+        pin = f"trim{bit}"
+        drivers = [words for words in lines if (words[0][0] in "vVbB" and words[1] == pin)
+                   or (words[0][0] in "xX" and words[0] != "xdut" and pin in words[1:-1])]
+        assert [words[0] for words in drivers] == [f"xtrim{bit}"]
+        assert drivers[0][1:] == [f"{pin}_src", "vdd", "vss", pin, "BUFx2_ASAP7_75t_R"]
+        source = [words for words in lines if words[0] == f"btrim{bit}"]
+        assert len(source) == 1 and "tanh(" in "".join(source[0]) and source[0][1] == f"{pin}_src"
+        starts = [words for words in lines if words[0] == ".ic" and f"v({pin})={{{pin}*vdd_start}}" in words]
+        assert len(starts) == 1 and f"v(xtrim{bit}.an)={{(1" in " ".join(starts[0])

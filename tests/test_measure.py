@@ -650,3 +650,56 @@ def test_lag_residual_without_edges_fails():
         measure.lag_residual(np.array([]), refp, refp + 30 * PS, refp, 100 * PS)
     with pytest.raises(MeasureError):
         measure.lag_residual(refp + 30 * PS, refp, refp + 30 * PS, refp, -1 * PS)
+
+
+# spread of one path's lag
+
+def test_lag_spread_known_answer():
+    refp = np.arange(6) * 4 * NS + 1 * NS
+    lags = np.array([35.6, 35.8, 48.4, 51.1, 49.0, 50.2]) * PS
+    mean, least, greatest = measure.lag_spread(refp + lags, refp, 100 * PS)
+    assert mean == pytest.approx(np.mean(lags), abs=1e-15)
+    assert least == pytest.approx(35.6 * PS, abs=1e-15)
+    assert greatest == pytest.approx(51.1 * PS, abs=1e-15)
+
+
+def test_lag_spread_picks_the_extremes_in_either_order():
+    refp = np.arange(4) * 4 * NS
+    for lags in ([30.0, 40.0, 45.0, 60.0], [60.0, 45.0, 40.0, 30.0]):
+        _, least, greatest = measure.lag_spread(refp + np.array(lags) * PS, refp, 100 * PS)
+        assert (least, greatest) == pytest.approx((30 * PS, 60 * PS), abs=1e-15)
+
+
+def test_lag_spread_takes_the_last_ring_edge_before():
+    ring = np.arange(40) * 250 * PS
+    fb = ring[[3, 19, 35]] + 36 * PS
+    assert measure.lag_spread(fb, ring, 100 * PS) == pytest.approx((36 * PS,) * 3, abs=1e-15)
+
+
+def test_lag_spread_with_swapped_inputs_fails():
+    refp = np.arange(5) * 4 * NS + 1 * NS
+    with pytest.raises(MeasureError):
+        measure.lag_spread(refp, refp + 40 * PS, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_spread(refp[1:], refp[:-1] + 40 * PS, 100 * PS)
+
+
+def test_lag_spread_with_a_missing_edge_fails():
+    refp = np.arange(5) * 4 * NS + 1 * NS
+    ref = refp + 40 * PS
+    with pytest.raises(MeasureError):
+        measure.lag_spread(ref, np.delete(refp, 2), 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_spread(np.array([]), refp, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_spread(ref, np.array([]), 100 * PS)
+
+
+def test_lag_spread_rejects_garbled_input():
+    refp = np.arange(5) * 4 * NS + 1 * NS
+    with pytest.raises(MeasureError):
+        measure.lag_spread(np.where(np.arange(5) == 2, np.nan, refp + 40 * PS), refp, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_spread(refp[::-1] + 40 * PS, refp, 100 * PS)
+    with pytest.raises(MeasureError):
+        measure.lag_spread(refp + 40 * PS, refp, -1 * PS)
