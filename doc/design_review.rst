@@ -473,3 +473,102 @@ P6 here, apart from the second reading's R1 to R4.
      - The settling run holds the transistor reference buffer with the copy, and the transistor run starts at
        the code where the settling run's calibration ended (same draws of the buffer, detector and pump).
        Row model_agree stays open.
+
+Review of the transistor run and the model's agreement
+------------------------------------------------------
+
+The transistor run and the model's step response were read from the waveforms and step records of a clean-clone
+CI run, each reference edge's two path lags taken from the saved ref, refp, fb and s4n. One fresh reviewer then
+read the plan as changed, and B6 to B10 are that reviewer's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The detector's two paths match only while the mux is idle. With sel high refp drives stage 1's delay
+       gates and slows, so ref lags refp by 48 to 51 ps at tt where fb lags s4n by 36 ps (ss: 58 to 60
+       against 39). The 12.5 ps (18.6 ps at ss) residual sets most of the injected-cycle error and puts the
+       transistors' own null far from the behavioural decks' code.
+     - blocker
+     - A copy of stage 1 with its mux inputs swapped (B10), so that refp and s4n each drive one stage input
+       in both states, and the settling run's top loading refp with the same copy. Built and measured, but
+       not on main, because it breaks row window_margin (B10).
+     - The loop bench prints ref - refp and fb - s4n separately over the held cycles of both runs
+       (ref_lag_ps, fb_lag_ps, settle_ref_lag_ps, settle_fb_lag_ps, with least and greatest) beside the path
+       residual, at every corner and with doubled wires. Row inj. The repair itself is open.
+   * - B2
+     - The model's gain per reference cycle is about 1.37 times the settling run's, so model_agree misses
+       and the bandwidth rows read high.
+     - blocker
+     - Take each factor of the loop gain from a block deck at the corner.
+     - Partly found: a deck of the detector and pump together shows 0.81 to 0.85 of the pump's DC current per
+       ps of error at tt, and the model bench's Kvco at the N = 16 lock point reads a quarter low (design
+       notes, The pump delivers about 0.83 of its DC current per ps of error). Not yet in the model; row
+       model_agree stays open.
+   * - B3
+     - CI took 115 of its 120 minutes with 13 to 18 simulations at once on eight cores.
+     - blocker
+     - Every ngspice run holds one of a machine-wide set of core slots, so the decks that a bench starts
+       count against the cores that the tool leaves free, and benches use free cores late in a run. CPU to
+       be cut where the measured table shows it goes.
+     - CI's wall time, CPU and each bench's wall time in the design notes (section CPU time). The pump's
+       rows could not be cut (design notes, The pump's rows can't be cut much). CI within 75 minutes is not
+       reached yet.
+   * - B4
+     - Two repairs that met their rows were kept on branches and lost.
+     - major
+     - A repair lands on main in the issue that makes it.
+     - The core slots and the trim drive landed on main in the issue that made them. The stage 1 copy did
+       not land, because it fails a met row, and its netlist and figures are kept in the design notes. The
+       third quadrature attempt and the replica reference buffer are still to be built again (rows quad and
+       mux_residual).
+   * - B5
+     - The trim bits changed by `alter` on ideal DC sources, a zero-time step into the pump's switches.
+     - minor
+     - Each trim bit comes from a tanh edge through a kit buffer, placed by the control section 100 ps after
+       its stop.
+     - The loop deck (bench/loop_tb.sp) and its unit test of the trim drive; runs loopdeck/check/short_cal
+       and short_cal_old (same codes, errors within 7 fs).
+   * - B6
+     - A decision every cycle lags the loop, so the first toggle lies several codes past the null.
+     - blocker
+     - The settling run decides on spans of at least 3/beta cycles and hands over the two codes it tracks
+       between.
+     - Not built yet.
+   * - B7
+     - The transistor run's walk costs 30 to 65 CPU-minutes a point.
+     - major
+     - Two short runs side by side at the settling run's two tracking codes, one of them then taking a
+       15 ps step.
+     - Not built yet. The pump's rows, tried as a way to cut the whole deck's cost, could not be cut.
+   * - B8
+     - The settling run shares its ring and divider fits with the model, so model_agree can't show an error
+       in them.
+     - major
+     - Beta on the whole deck from three compared errors after a step, printed beside the model's and the
+       settling run's.
+     - Not built yet (it comes with B7's step).
+   * - B9
+     - The settling run's own beta at tt is 1.52 times the plan's centre, so mending the model alone leaves
+       bw_high failing.
+     - major
+     - Re-centre the pump code on the measured beta through the gain count on bracketing taps.
+     - Not built yet (the band plan, rows bw_low and bw_high).
+   * - B10
+     - A dummy load that does not track stage 1's input leaves an error that bb can't see; the ring node
+       loses stage 1's load in the window and its replaced edge comes about 4 ps early.
+     - major
+     - The stage 1 copy X1c on the same vctrl, band fingers and enable. Not on main: with it the divider's
+       window margin over T/5 falls to -13.8 ps at ss and -3.1 ps at ff (+1.1 and +4.7 ps on main), and
+       selects through one small inverter each only bring it to -11.3 and -1.1 ps. The window must be placed
+       for the copy first.
+     - `make mux_load` (ring mux load bench) at ss and ff. On main the window moves refp's delay by +4.6 ps
+       and the s4n period by -3.9 ps at ss and -4.9 ps at ff, so the bench fails there. With the copy refp
+       moves by under 0.1 ps and the s4n period by +0.1 ps at ss and +0.8 to +1.0 ps at ff, above the
+       0.5 ps it asks for (design notes, The live mux loads refp only in the window).

@@ -10,15 +10,9 @@ Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 xrefbuf refin ref refp refn clk_ref vdd vss refbuf
 xpfd ref fb s4n refp cp_en up upb dn dnb bb near vdd vss pfd
 
-* refp and refn load as in the ring, where one of stage 1's two muxes passes them into a stage input
-* whichever way sel stands. The copy with sel low stands in for both, its reference side on the rails.
-xmux_load refp refn vss vdd vss vdd mux_load_p mux_load_n vctrl band3 band2 band1 band0 ring_en vdd vss vssr ring_stage
-Nrefp_off_n vss vss refp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ the other mux's off reference pass
-Nrefp_off_p vdd vdd refp vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
-Nrefn_off_n vss vss refn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
-Nrefn_off_p vdd vdd refn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
-
-* the sampler copy on refn
+* the live mux's reference inputs and the sampler copy on refn
+crefp refp vss {0.6e-15*cspread}
+crefn refn vss {0.6e-15*cspread}
 Nsampler_refn_p sampler_refn refn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ as in the top level
 Nsampler_refn_n sampler_refn refn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Cw_sampler_refn sampler_refn vss {wire_ff*cspread*1e-15}

@@ -151,6 +151,22 @@ needs new refbuf ports (vctrl and the band code) in the top level, the loop's de
 reference deck, none of which were changed or rerun, so it was kept on a branch of its own (no longer in the repository) and main keeps
 the fixed buffer. The mux deck's ring ran at 3.75 to 3.86 GHz rather than 4.0 GHz at the bench's vctrl.
 
+### The pump's rows can't be cut much
+
+The pump's 465 devices are about a third of the whole loop deck, and its worst static error over eight seeds
+left the trim range five to nine times that error, where row pump_trim_room asks for three. Two-fin instances
+in place of pairs of one-fin instances were tried to cut its CPU time, with every current, code ratio and
+trim step kept. Only the two sources and the two replica rows set the up/down match, and with them in two-fin
+instances the worst static error at ss rose to 12.0 to 15.2 ps, a trim room of 2.0 to 2.6 (342 and 366
+devices, runs pumprows/cp_a_ss and cp_d_ss). With only the bias, code and trim rows in two-fin instances (412
+devices) the room stayed at 3.96 to 6.57, but the trim's carry from code 15 to 16 then stepped backwards in 7
+of 16 cases over eight seeds at tt (2 of 16 before, worst 0.84 ps against 0.36 ps, run pumprows/carry), and a
+bang-bang calibration needs a monotonic trim. The pre-run deck was 16 % faster (64.5 against 76.6 CPU-s at tt,
+runs pumprows/prerun2_before_tt and prerun2_after_tt), about 4 % of the whole loop deck. The pump stays as it
+was. Moving devices ahead of the sources also hands the sources other draws, and the eight seeds' worst
+static error moved by about a third with it, so the trim room of any reordering of the pump must be read
+with that in mind.
+
 ## Loop
 
 ### The first whole loop did not lock: a limit cycle beyond the select window
@@ -489,6 +505,87 @@ the detector's error by only 5 to 11 ps in the first cycle and the injection tak
 runs the same trim and misses that response by a fifth. Where the model's pump trim or the injection's clamp
 departs from the transistors at the end of the trim range is not found yet.
 
+### The live mux loads refp only in the window (a copy of stage 1, not on main)
+
+Only stage 1 has a live mux, so while sel is high refp drives stage 1's delay gates and s4n drives only off
+pass gates, and while sel is low it is the other way round. In the transistor run at tt, ref lagged refp by
+35.6 ps in the cycles before inj_en and by 48.4 to 51.1 ps once the window toggled, while fb lagged s4n by
+about 36 ps throughout. That 12.5 ps (18.6 ps at ss) is the whole path residual, and it sets most of the
+injected-cycle error. The behavioural ring of the settling run loads refp with 0.6 fF alone, so its
+calibration code sits far from the transistors' own.
+
+A copy of stage 1 (X1c) with its mux inputs swapped was built. It takes refp and refn while sel is low and
+s4n and s4p while sel is high, so each pair drives one stage input through an on pass gate in both states.
+The copy is a plain ring_stage on the same vctrl, band fingers and enable, so it follows the stage's speed
+over the corners, and its outputs carry only their wire load, because the input edges are over before the
+outputs move (a delay inverter pair on each output moved the window's s4n period by 0.008 ps at ff). Placed
+last in the ring, it leaves stages 1 to 4 their mismatch draws, and the ring grows from 112 to 140
+transistors. The settling run's top then loads refp and refn with the same copy and the other mux's off
+pass gates.
+
+`make mux_load` runs the ring with the top level's loads, refin through the reference buffer and sel from a
+kit buffer, and opens a window of T/4 either side once every 12 periods. It compares the s4n period that ends
+in the window, and refp's delay from refin, with sel toggling against sel held low (schematic, nominal
+devices; runs ringload/mux_tt_ring_head_final, mux_ss_head3 and mux_ff_head2 for the ring on main,
+ringload/mux_tt_ring_final, mux_load_ss and mux_load_ff for the copy, lead/mux_load2_ss and mux_load2_ff for
+the copy with its selects through inverters):
+
+| Shift with the window against sel held low (ps) | tt, main | tt, copy | ss, main | ss, copy | ss, copy and inverters | ff, main | ff, copy | ff, copy and inverters |
+|---|---|---|---|---|---|---|---|---|
+| s4n period that ends in the window | -4.79 | +0.53 | -3.88 | +0.06 | +0.10 | -4.85 | +0.95 | +0.84 |
+| refp delay from refin | +4.61 | +0.04 | +4.56 | +0.04 | -0.07 | +4.65 | 0.00 | -0.05 |
+
+With the copy, refp rises in about 15 ps (20 to 80 %) in both states at tt, where it rises in 5.4 ps with sel
+low and 14.7 ps with sel high on main. The s4n period still misses the bench's 0.5 ps at tt and ff. When the
+window opens, s4n is still on its starved fall (150 to 170 mV at ff), and the copy's delay gates, held at
+refp's low level until then, share their charge with s4n and pull it down by about 36 mV. s4n then recovers
+through the starved pull-down and rises late. The free-running ring barely moves with the copy: band 0 at tt
+runs 1.594 to 5.290 GHz against 1.599 to 5.304 GHz, and Kvco falls by 0.3 % (runs ringload/ring_tt_before and
+ring_tt_after).
+
+The copy broke the divider's row window_margin, which is met on main. The divider's one-fin sel driver then
+carries 16 fins of pass gates, the window's close at the ring node moves later, and the early reach, which
+the close limits, falls short of T/5: margin -13.83 ps at ss and -3.07 ps at ff (N = 16, runs
+lead/divider_ss and divider_ff) against +1.1 and +4.68 ps on main. Selects for the copy through one one-fin
+inverter each, so that sel and seln keep a quarter more load instead of twice theirs, only brought the margin
+to -11.34 ps at ss, -4.84 ps at tt and -1.08 ps at ff (runs lead/divider2_ss, divider2_tt and divider2_ff). So
+the sel load is not the whole cause. With the copy, s4n stays loaded in the window and the replaced edge
+moves with it, and the window's close is placed from the divider's own edges rather than from that edge. The
+copy therefore stays off main until the divider's window is placed for it. Its netlist is kept in the design
+notes' record here rather than on a branch: X1c is `X1c refp refn s4n s4p sel seln c1p c1n vctrl band3 band2
+band1 band0 en vdd vss vssr ring_stage`, the last instance of the ring.
+
+### The trim bits through kit buffers, and the two path lags
+
+The loop deck's calibration used to set the pump's trim bits with `alter` on ideal DC sources, so the trim
+switches saw a zero-time step at each control stop. Each bit now comes from a tanh edge (8 ps, as for the
+sequenced codes) through the kit's BUFx2. The control section moves a bit by setting the source's old and
+new levels and the edge's time, 100 ps after its stop, so the source's output stays smooth and adds no
+breakpoint. An altered DC level through an RC was not used, because the RC's current would step at the
+stop, wherever the ring is in its transition. Runs that start with the supply up start the buffers from
+`.ic` lines at their levels. The buffers' inner nodes still start at zero, so at the first time point a pin
+moves by up to 0.33 V for 2 to 12 ps, never across vdd/2 and 9.5 ns before cp_en (runs loopdeck/check/probe
+and loopdeck/check/short_cal). The short calibration deck visits the same codes with the old and the new
+drive, and its seven compared errors agree within 7 fs (run loopdeck/check/short_cal_old). In the whole deck
+the truncation test puts steps down to 0.25 ps on the buffer's own edge, and the transistor run's trim steps
+did not make it fall back to 1 ps.
+
+The loop bench now prints ref's lag behind refp and fb's lag behind s4n over the held cycles, each as a mean
+with its least and greatest, beside the path residual (schematic, tt, seed 21, run loopdeck/loop_tt, the
+new trim drive on the ring of main):
+
+| Lag over the 16 held cycles, injection on (ps) | mean | least | greatest |
+|---|---|---|---|
+| settling run, ref - refp | 39.69 | 39.69 | 39.69 |
+| settling run, fb - s4n | 36.89 | 36.89 | 36.89 |
+| transistor run, ref - refp | 48.46 | 48.35 | 48.58 |
+| transistor run, fb - s4n | 35.95 | 35.83 | 36.07 |
+
+Every other figure of that run is as before at tt: the short deck toggled at -6, the settling run at -4, the
+transistor run stepped from -6 to -4 and held 1.13 ps peak to peak, injected cycle 19.35 ps, power 0.319 mW,
+no slip. The bench took 85.7 CPU-minutes and 45 minutes wall, of which the transistor run took 37.4 and the
+settling run 22.1.
+
 ## Model
 
 ### The model's bandwidth is too high at tt and ff
@@ -582,6 +679,29 @@ seemed to move the ring by 8.8 ps. The period and the shifts are now fitted toge
 device's noise only when the `.noise` line has points per summary as its fifth argument. The pump's noise is
 not white over the reset overlap (its bias loops peak near 100 MHz), so its spectrum is weighted with the
 overlap, which gives 0.20 ps instead of the 0.38 ps of a white level read at 100 MHz to 1 GHz.
+
+### The pump delivers about 0.83 of its DC current per ps of error
+
+The model takes the pump's charge per ps of detector error as the detector's gain times the code's DC
+current, so at tt with code 3 at the lock vctrl (0.355 V) it moves 1.046 x 20.6 = 21.5 uA per ps. A deck with
+the detector and the pump together, vctrl held by a source and fb stepped against ref (schematic, nominal
+devices, run modelgain/charge_tt_c3c, a deck outside the tree), gives -0.367 fC at -20 ps and +0.164 fC at
++10 ps against -0.007 fC at 0 ps. The pulses into the pump's switch drivers differ by -20.69 and +10.19 ps,
+as on the detector's block deck, so the detector's gain holds and the pump delivers 17.5 and 16.6 uA per ps of
+extra width, 0.85 and 0.81 of its DC current. The pump's DC deck can't show this.
+
+With the pump's tables scaled by 0.84, the model fitted as the loop bench fits it reads +6.31 ps in the
+second cycle after the 20 ps step at tt and then decays by 0.68 a cycle, against +7.50 and 0.62 as fitted and
++5.47 and 0.67 to 0.72 on the settling run (model alone in Python, trim -4). The decay then agrees and the
+second cycle is still about 15 % high. That part is not found yet, and the model is not changed until the
+charge comes from a deck that the model bench runs.
+
+The model bench's bandwidth rows take Kvco from the spline through its five ring plateaus, which at the
+N = 16 lock point (0.355 V, band 0, tt) reads Kvco/f 3.22 /V, where two plateaus 20 mV either side of the lock
+point give 4.17 /V (run modelgain/ringhead). The loop bench's own fit adds those plateaus and reads 4.35 /V.
+So the bandwidth rows use a Kvco about a quarter low and a charge about a fifth high at that point, and the
+two nearly cancel: with both mended N = 16 gives beta 0.316 and 15.1 MHz, where the model bench prints 0.277
+and 12.9 MHz (run modelgain/model_tt).
 
 ## Outputs
 
@@ -855,6 +975,15 @@ the loop's doubled-wire start plus its own length, so the loop bench's wall time
 the points ahead and once in its own. Giving the tail benches more decks at once made the model's rows longer,
 because they then compete with that last loop point. Halving the model bench and the loop bench's transistor
 chain brings the modelled rows to about 75 minutes, and the faults after them run the model bench twice.
+
+### Core slots
+
+Every ngspice run of every bench now holds one of a machine-wide set of core slots while it runs, a locked
+file a core in the temporary folder (bench/spice.py, core_slot). The sign-off tool runs a bench point a core,
+and the decks that a bench started beside them took the load to 13 to 18 on eight cores. A deck now waits
+until a core is free, whoever started it, so the machine never runs more simulations than it has cores.
+Because the slots bound the total, the benches run up to three decks at once under the tool (the mux bench
+four), and late in a run, when only the tail's points are left, those decks take the cores that stand idle.
 
 ### A 2.5 ps step is not enough in the whole loop
 
