@@ -14,10 +14,9 @@ LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf"]
 KIT_CDL = spice.PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
-# Under the sign-off tool a bench runs up to three decks at once. Each deck waits for a free core slot
-# (spice.core_slot), so they run only on the cores that the tool's own points leave free, which late in
-# a run are most of them. Development runs use a small pool, one deck at a time with MIST_QUAD_WORKERS=1.
-SIGNOFF_WORKERS = 3
+# The sign-off tool already runs one bench point per core, so a bench runs its decks one at a time there.
+# Development runs use a small pool, one deck at a time with MIST_QUAD_WORKERS=1 when runs share the machine.
+SIGNOFF_WORKERS = 1
 LOCAL_WORKERS = int(os.environ.get("MIST_QUAD_WORKERS", "4"))
 
 

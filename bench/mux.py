@@ -9,8 +9,8 @@ from . import common, measure, spice
 TEMPLATE = common.ROOT / "bench/mux_tb.sp"
 CELLS = ["refbuf", "ring_stage", "pfd", "outbuf"]
 SEEDS = range(1, 9)
-# decks at once under the sign-off tool, each on a free core slot (its inner seeds are independent)
-SIGNOFF_WORKERS = 4
+# decks at once under the sign-off tool (its inner seeds are independent)
+SIGNOFF_WORKERS = 2
 
 # deck timing, as in bench/mux_tb.sp
 WARMUP = 3

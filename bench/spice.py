@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import tempfile
 import time
-from contextlib import contextmanager
+from contextlib import contextmanager, nullcontext
 from pathlib import Path
 
 import numpy as np
@@ -45,9 +45,11 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 WIRE_FF = 0.15
 
-# Every ngspice run holds one of a machine-wide set of core slots while it runs. The sign-off tool
-# runs a bench point a core, and a bench that starts decks of its own beside them would load the
-# machine past its cores, so a deck waits here until a core is free, whoever started it.
+# Outside the sign-off tool every ngspice run holds one of a machine-wide set of core slots while it
+# runs, so that development runs of several benches never load the machine past its cores. Under the
+# tool the slots are not taken: the tool keeps its own bench points running and counts each as one core,
+# and slots let a point's two long loop decks hold cores for 40 minutes while the short benches' points
+# waited past their time limits (design notes, Core slots).
 SLOT_FOLDER = Path(os.environ.get("MIST_QUAD_SLOTS") or Path(tempfile.gettempdir()) / "mist_quad_slots")
 SLOT_POLL_S = 0.5
 
@@ -233,7 +235,7 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
         if not OSDI_LIMIT.is_file():
             raise SimulationError(f"the OSDI limiter {OSDI_LIMIT} is not built (make limiter)")
         environment = os.environ | {"LD_PRELOAD": str(OSDI_LIMIT)}
-    with core_slot():
+    with core_slot() if not os.environ.get("SIGNOFF_HEADER") else nullcontext():
         done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, env=environment,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
 

@@ -514,12 +514,12 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
    * - B3
      - CI took 115 of its 120 minutes with 13 to 18 simulations at once on eight cores.
      - blocker
-     - Every ngspice run holds one of a machine-wide set of core slots, so the decks that a bench starts
-       count against the cores that the tool leaves free, and benches use free cores late in a run. CPU to
-       be cut where the measured table shows it goes.
-     - CI's wall time, CPU and each bench's wall time in the design notes (section CPU time). The pump's
-       rows could not be cut (design notes, The pump's rows can't be cut much). CI within 75 minutes is not
-       reached yet.
+     - Keep the simulations at once within the cores, with the decks that a bench starts counted against
+       the cores that the tool leaves free, and cut CPU where the measured table shows it goes.
+     - Not met yet. Machine-wide core slots held the load at 8, but starved the short benches' points
+       behind the loop's long decks past their time limits, so they serve development runs only (design
+       notes, Core slots). The pump's rows could not be cut (design notes, The pump's rows can't be cut
+       much). CI's wall time is recorded in the design notes (section CPU time).
    * - B4
      - Two repairs that met their rows were kept on branches and lost.
      - major

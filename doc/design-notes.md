@@ -978,12 +978,21 @@ chain brings the modelled rows to about 75 minutes, and the faults after them ru
 
 ### Core slots
 
-Every ngspice run of every bench now holds one of a machine-wide set of core slots while it runs, a locked
-file a core in the temporary folder (bench/spice.py, core_slot). The sign-off tool runs a bench point a core,
-and the decks that a bench started beside them took the load to 13 to 18 on eight cores. A deck now waits
-until a core is free, whoever started it, so the machine never runs more simulations than it has cores.
-Because the slots bound the total, the benches run up to three decks at once under the tool (the mux bench
-four), and late in a run, when only the tail's points are left, those decks take the cores that stand idle.
+Development runs of every bench now hold one of a machine-wide set of core slots for each ngspice run, a
+locked file a core in the temporary folder (bench/spice.py, core_slot), so that several benches run side by
+side never load the machine past its cores. Under the sign-off tool the slots are not taken.
+
+They were taken under the tool too, for a CI run of commit a5a775f on a clean clone, with the benches running
+up to three decks at once (the mux bench four) so that late in the run they would take the cores left idle.
+The load then stood at exactly 8 on eight cores, against 13 to 18 before. But the tool counts each bench point
+as one core, and the three loop points' settling and transistor decks held six of the eight slots for about
+40 minutes. The tool's other five points shared the last two: after 27 minutes the ring bench's first
+doubled-wire point had run 14 of its 34 decks (3 to 11 minutes alone) and the model bench at ss had run no deck
+for half an hour, so both would have passed their `minutes` (45 and 50) before the loop's decks ended. The run
+was stopped at 41 minutes (log lead/ci_a5a775f_stopped.log). With the tool's own scheduling the same points
+share the cores unevenly but every one of them moves, as in the runs of the tables above. A slot scheme under
+the tool needs the tool's points and their extra decks counted together, or the loop bench's decks shortened
+so that no point holds two cores for most of the run.
 
 ### A 2.5 ps step is not enough in the whole loop
 
