@@ -987,8 +987,9 @@ up to three decks at once (the mux bench four) so that late in the run they woul
 The load then stood at exactly 8 on eight cores, against 13 to 18 before. But the tool counts each bench point
 as one core, and the three loop points' settling and transistor decks held six of the eight slots for about
 40 minutes. The tool's other five points shared the last two: after 27 minutes the ring bench's first
-doubled-wire point had run 14 of its 34 decks (3 to 11 minutes alone) and the model bench at ss had run no deck
-for half an hour, so both would have passed their `minutes` (45 and 50) before the loop's decks ended. The run
+doubled-wire point had run 14 of its 34 decks (3 to 11 minutes alone) and no deck of the model bench at ss
+was running at two looks ten minutes apart, so both would have passed their `minutes` (45 and 50) before
+the loop's decks ended. The run
 was stopped at 41 minutes (log lead/ci_a5a775f_stopped.log). With the tool's own scheduling the same points
 share the cores unevenly but every one of them moves, as in the runs of the tables above. A slot scheme under
 the tool needs the tool's points and their extra decks counted together, or the loop bench's decks shortened
