@@ -963,6 +963,14 @@ tolerance of 1e-16 took 16.8 minutes wall against about 18 at 2 ps, toggled at -
 script with the limiter on the pump's model deck (bench/model_cp_tb.sp) stopped at its operating point, so
 the limiter is not harmless on every deck; the benches use it only on the decks named above.
 
+`.ci/run` on a clean clone of commit 1793ed5 with an empty HOME, alone on the machine, started at 16:52.
+The loop's tt, ss and ff points started after 6 to 8 minutes, the start-up bench's doubled-wire point after
+47 and the loop's doubled-wire point only after 54 (43 in the run of f32476e), with the load at 13 to 24 on
+eight cores. The loop's tt point finished its transistor run after 63 minutes and its settling run after 71.
+The run had not ended when this session stopped, about 105 minutes after its start, so its figures and wall time are
+not recorded here. From the doubled-wire loop point's start and its 59 minutes alone, its rows end near 113
+minutes and the faults after them, so this configuration is at or past CI's 120-minute stop.
+
 ### Where CI's time goes
 
 The sign-off tool hands out eight slots, one a bench point, in the order of the specification's rows: the
