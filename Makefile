@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/mist_quad.toml
 CORNER ?= tt
 
-.PHONY: all venv limiter test unit signoff lock lock_step loop crossings ring tuning flow latch_sweep presets mux_load clean
+.PHONY: all venv limiter test unit signoff lock lock_step loop loop_pair crossings ring tuning flow latch_sweep presets mux_load clean
 
 all: doc/img/lock_tt.png
 
@@ -27,8 +27,14 @@ test: venv limiter unit signoff
 unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
+# The tool runs half as many bench points at once as there are cores, each on one core, and the decks that
+# a point runs beside its own take the cores left free (bench/spice.py, lanes), so no more simulations run
+# at once than cores.
+CORES := $(shell nproc)
+SIGNOFF_JOBS := $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))
+
 signoff: venv limiter
-	signoff run $(CONFIG)
+	MIST_QUAD_EXTRA_LANES=$$(( $(CORES) - $(SIGNOFF_JOBS) )) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
 lock: venv limiter
@@ -40,6 +46,10 @@ lock_step: venv limiter
 # the loop bench's two shorter runs at one corner, as CI runs them
 loop: venv limiter
 	$(PYTHON) -m bench.loop --corner $(CORNER) --folder build/run/loop_$(CORNER)
+
+# the same with a second transistor run side by side at the other code where the short deck's rule toggled
+loop_pair: venv limiter
+	$(PYTHON) -m bench.loop --pair --corner $(CORNER) --folder build/run/loop_pair_$(CORNER)
 
 doc/img/settle_tt.png:
 	$(MAKE) loop CORNER=tt

@@ -107,10 +107,14 @@ def run_flow(work):
     for name in STAGE_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
 
+    # Under the sign-off tool the flow has the one core that the tool counts for it (make signoff).
+    environment = dict(os.environ)
+    if os.environ.get("SIGNOFF_DIR") and not os.environ.get("FLOW_CORES"):
+        environment["FLOW_CORES"] = "1"
     log = work / "flow.log"
     with log.open("w") as stream:
         run = subprocess.run([str(FLOW_SCRIPT), str(work)], stdout=stream, stderr=subprocess.STDOUT,
-                             stdin=subprocess.DEVNULL)
+                             stdin=subprocess.DEVNULL, env=environment)
     if run.returncode != 0:
         tail = "\n".join(log.read_text().splitlines()[-20:])
         raise FlowError(f"the flow stopped (exit {run.returncode}), see {log}:\n{tail}")

@@ -3,8 +3,7 @@
 import json
 import re
 import sys
-import threading
-import time
+from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
 import numpy as np
@@ -65,25 +64,32 @@ START_ERROR_PS = 50.0
 START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 TABLE_STEP_V = 0.005
 
-# The transistor run starts with its first phase-detector error at -TRANSISTOR_START_PS, inside near. Three
-# probes of the same deck up to its first compared edge, side by side, where the fitted curve puts that edge
-# PROBE_ERRORS_PS from the reference, give the whole deck's own error against vctrl, and the run starts where
-# the parabola through them puts -TRANSISTOR_START_PS. The whole deck runs 40 to 100 ps slower than the
-# ring's own deck at the fit's lock vctrl, and its error is far from linear in vctrl over that span: at tt a
-# line through two probes missed the start by 6 ps, where the parabola through three misses by about 1. Its trim
-# starts at the code where the short calibration deck's rule ended, which has the same reference buffer,
-# detector and pump draws. Once it has pulled in, the run takes the calibration's rule on its own bb, a
-# decision every cycle, until bb toggles or for TRANSISTOR_DECISIONS at most, settles one cycle and holds 16
-# at the code reached.
-TRANSISTOR_START_PS = 15.0
+# The transistor run is held at the code where the short calibration deck's rule toggled, started where the
+# whole deck's first compared edge meets the reference (TRANSISTOR_START_PS from it). It settles
+# TRANSISTOR_LEAD cycles, holds HOLD_CYCLES at its code with no decision, and then takes a
+# TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES cycles, for the correction's sign and the
+# whole deck's beta (design review, cases B7 and B8). The release of the preset and the pump's enable move the
+# error by 5 to 8 ps in the second compared cycle, whatever the start, and the loop takes about seven cycles
+# to settle from it (runs b7/loop_tt and loop_ss of the design notes), hence the lead. With --pair (outside
+# CI) a second run side by side holds the other code between which the short deck's rule toggled, and the
+# bench prints whether bb reads opposite ways in the two, where the transistors' own null would lie between
+# them; two runs cost about 25 CPU-minutes a point more than CI can hold.
+#
+# Three probes of the same deck up to its first compared edge, side by side, where the fitted curve puts
+# that edge PROBE_ERRORS_PS from the reference (the first at the fit's lock vctrl), give the whole deck's own
+# error against vctrl, and the runs start where the parabola through them puts -TRANSISTOR_START_PS. The
+# whole deck runs 40 to 100 ps slower than the ring's own deck at the fit's lock vctrl, and its error is far
+# from linear in vctrl over that span: at tt a line through two probes missed the start by 6 ps, where the
+# parabola through three misses by about 1.
+TRANSISTOR_START_PS = 0.0
 PROBE_ERRORS_PS = (0.0, -60.0, -120.0)
-TRANSISTOR_DECISIONS = 2
-
-# The run pulls in from its start with a time constant of about four reference cycles, so its decisions
-# begin TRANSISTOR_PULL_IN cycles after the first compared edge, where the error left is about a ps.
-TRANSISTOR_PULL_IN = 11
+TRANSISTOR_LEAD = 7
+TRANSISTOR_STEP_PS = 15.0
+TRANSISTOR_STEP_CYCLES = 5
 # The whole deck runs at 2.5 ps with the OSDI limiter and a charge tolerance down at the devices' sub-fC
 # charges, so that the truncation test sets the step at the edges. A run that still stops runs at 1 ps.
+# (At tt a probe took 261 CPU-seconds at 2.5 ps, 379 at 5 ps, where the limiter clamps 13 times as often,
+# and longer at 2 and 1.5 ps; run speed/ of the design notes.)
 TRANSISTOR_STEPS = (("2.5p", ".option chgtol=1e-16\n"), ("1p", ""))
 WHOLE_LOOP_CORNERS = ("tt",)
 PRESETS_FILE = common.ROOT / "bench/presets.json"
@@ -372,34 +378,6 @@ def divider_timing(setup, band, vctrl):
                        "ring_period_ps": period}}
 
 
-class HandedTrim:
-    """The code that a calibration deck (the short calibration deck) reaches, read while that deck goes on."""
-
-    POLL_S = 2.0
-
-    def __init__(self, folder):
-        self.path = folder / "cal_trim.txt"
-        self.ended = threading.Event()
-
-    def clear(self):
-        self.path.unlink(missing_ok=True)
-
-    def wait(self):
-        while True:
-            text = self.path.read_text().strip() if self.path.is_file() else ""
-            if text:
-                try:
-                    trim = int(float(text))
-                except ValueError:
-                    raise measure.MeasureError(f"the calibration deck wrote a garbled trim: {text!r}") from None
-                if not -31 <= trim <= 31:
-                    raise measure.MeasureError(f"the calibration deck wrote trim {text}, outside -31 to 31")
-                return trim
-            if self.ended.is_set():
-                raise measure.MeasureError("the calibration deck ended without a calibrated code")
-            time.sleep(self.POLL_S)
-
-
 def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycles, overrides):
     """Run the settling run's circuit (behavioural oscillator and divider) at the first of SETTLE_STEPS that
     gets through, and return its log."""
@@ -420,13 +398,13 @@ def short_calibration(setup, preset, tuning, timing, settled, vctrl):
     """The calibration's rule from the first compared edge until bb toggles, in a short deck of the settling
     run's circuit started at the lock vctrl; returns the calibration's record."""
     folder = setup.folder / "short_cal"
-    HandedTrim(folder).clear()
+    (folder / "cal_trim.txt").unlink(missing_ok=True)
     return calibration(settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, 0, SHORT_CAL))
 
 
 def run_settle(setup, preset, tuning, timing, start, settled):
     folder = setup.folder / "settle"
-    HandedTrim(folder).clear()
+    (folder / "cal_trim.txt").unlink(missing_ok=True)
     log = settle_deck(setup, folder, preset, tuning, timing, settled, start, STEP_CYCLES, SETTLE_CAL)
     cal = calibration(log)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
@@ -535,14 +513,15 @@ def probe(setup, preset, settled, vctrl, name="probe"):
 
 # one run on transistors
 
-def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
+def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES, after=0):
     """Figures of the transistor run: count and correction over the run, injected cycle and power held.
 
     The compared cycles run from cycle INJ_CYCLE + 2 to the last before step_cycle. The count comes from
     ck0 alone, so a cycle whose fb is missing still counts, and runs from the restart edge. vctrl is read a
     quarter reference period either side of each edge, outside the pump's pulses, and the correction is the
     slope of its change against the phase-detector error (positive: a late ring speeds up). The injected
-    cycle and the power come from the last `held` reference cycles.
+    cycle, the power and bb's readings come from the last `held` reference cycles. With `after` above zero
+    the run took its reference step at step_cycle, and the first `after` cycles give the step's shares.
     """
     vdd = setup.vdd
     time = wave["time"]
@@ -571,12 +550,17 @@ def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
 
     used, errors = measure.pd_errors(compared, fb, T_REF / 4)
     result.update({"errors": errors, "used": used, "missing_fb": len(compared) - len(used)})
+    result.update(held_bb(setup, wave, hold_refs[1:]))
+    held_errors = errors[used >= hold_refs[1] - T_REF / 4]
+    if held_errors.size:
+        result["held_mean_ps"] = float(np.mean(held_errors)) * 1e12
+    if after:
+        result.update(step_share(ref, fb, cycle_time(step_cycle) - 0.5e-9, after, result.get("held_mean_ps")))
     if len(used) < 2:
         return result
     vctrl = wave["v(xdut.vctrl)"]
     change = np.interp(used + T_REF / 4, time, vctrl) - np.interp(used - T_REF / 4, time, vctrl)
     telling = np.abs(errors - errors[-1]) * 1e12 >= SIGN_FLOOR_PS
-    held_errors = errors[used >= hold_refs[1] - T_REF / 4]
     result.update({"change": change, "first_ps": errors[0] * 1e12, "telling": int(np.count_nonzero(telling)),
                    "held_pp_ps": measure.peak_to_peak(held_errors) * 1e12})
     # The pump balances where its static error is cancelled, so the correction is the fitted line's slope
@@ -589,17 +573,64 @@ def analyse_transistor(setup, wave, step_cycle, held=HOLD_CYCLES):
     return result
 
 
-def run_transistor(setup, preset, settled, vctrl, trim):
-    folder = setup.folder / "transistor"
+def held_bb(setup, wave, edges):
+    """bb's readings over held cycles: each read where the calibration reads it, a quarter reference period
+    before the next edge; bb high means the ring came early. Returns the count and the share early (%)."""
+    time = wave["time"]
+    at = np.minimum(np.asarray(edges) + 3 * T_REF / 4, time[-1])
+    early = np.interp(at, time, wave["v(bb)"]) > setup.vdd / 2
+    if early.size == 0:
+        return {}
+    return {"bb_reads": int(early.size), "bb_early_pct": 100.0 * np.count_nonzero(early) / early.size}
+
+
+def step_share(ref, fb, step_at, after, held_mean_ps):
+    """Errors of the first cycles after a reference step taken at step_at, less the held mean (ps), and the
+    loop's beta from the first three of them."""
+    compared = ref[ref > step_at][:after]
+    used, errors = measure.pd_errors(compared, fb, T_REF / 4)
+    if len(used) < 4 or held_mean_ps is None or len(used) != len(compared):
+        print("loop bench: the transistor run's step gives fewer than four compared cycles", file=sys.stderr)
+        return {}
+    errors = errors * 1e12 - held_mean_ps
+    result = {"step_errors_ps": errors, "step_first_ps": float(errors[0]), "step_second_ps": float(errors[1])}
+    try:
+        result["step_beta"] = step_beta(errors)
+    except measure.MeasureError as reason:
+        print(f"loop bench: {reason}", file=sys.stderr)
+    return result
+
+
+def step_beta(after_ps):
+    """The loop's beta from three compared errors after a step, 1 - (e3 - e2)/(e2 - e1): the share of the
+    error that each cycle takes off, whatever the held offset. The first cycle after the step (e0) carries
+    the step before the injection's reset takes most of it out, so the three start at the second."""
+    after_ps = np.asarray(after_ps, dtype=float)
+    if after_ps.size < 4:
+        raise measure.MeasureError(f"a beta needs four compared cycles after the step, got {after_ps.size}")
+    e1, e2, e3 = after_ps[1:4]
+    if e2 == e1:
+        raise measure.MeasureError("the second and third errors after the step are equal, so they give no beta")
+    return float(1 - (e3 - e2) / (e2 - e1))
+
+
+def run_transistor(setup, preset, settled, vctrl, code, name, step_cycles=0):
+    """One whole-deck run held at trim `code` from its start: TRANSISTOR_LEAD cycles, HOLD_CYCLES held, and
+    with step_cycles the TRANSISTOR_STEP_PS reference step for that many cycles."""
+    folder = setup.folder / name
     spice.spiceinit(folder)
-    overrides = {"cal_first": INJ_CYCLE + 2 + TRANSISTOR_PULL_IN, "cal_blank": 0, "cal_span": 1,
-                 "cal_decisions": TRANSISTOR_DECISIONS, "cal_until_toggle": 1, "cal_settle": 1, "settle_min": 0,
-                 "hold": HOLD_CYCLES, "trim_start": trim, "preset_on": 0}
-    overrides.update(trim_bits(trim))
+    overrides = {"cal_first": 1, "cal_blank": 0, "cal_span": 1, "cal_decisions": 0, "cal_until_toggle": 0,
+                 "cal_settle": 0, "settle_min": INJ_CYCLE + 2 + TRANSISTOR_LEAD, "hold": HOLD_CYCLES,
+                 "after": step_cycles, "step": f"{TRANSISTOR_STEP_PS:g}p", "trim_start": code, "preset_on": 0}
+    overrides.update(trim_bits(code))
     log = run_whole_deck(setup, folder, preset, settled, vctrl, overrides)
     cal = calibration(log)
+    if cal["trim"] != code:
+        raise measure.MeasureError(f"the transistor run at code {code:+d} ended at {cal['trim']:+d}")
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
-    return cal, analyse_transistor(setup, wave, step_cycle_of(cal["step_at"]))
+    result = analyse_transistor(setup, wave, step_cycle_of(cal["step_at"]), after=step_cycles)
+    result["code"] = code
+    return result
 
 
 def start_vctrl(voltages, errors, target):
@@ -625,31 +656,42 @@ def start_vctrl(voltages, errors, target):
     return float(v[0] + found[0] * scale)
 
 
-def transistor_chain(setup, preset, settled, curve, fit_vctrl, handed):
-    """Three probes that find the start vctrl, then the transistor run started near lock from there.
+def tracking_codes(short):
+    """The two codes between which the short calibration deck's rule toggled: the code it had stepped to
+    and the one before. A deck that ended without a toggle gives its last code and the next one on."""
+    if not short["steps"]:
+        raise measure.MeasureError(f"the short calibration deck took no step (ended by {short['end']})")
+    codes = [0] + [trim for _, trim in short["steps"]]
+    last, before = codes[-1], codes[-2]
+    if short["end"] == "toggled":
+        return last, before
+    onward = last + (last - before)
+    if not -31 <= onward <= 31:
+        raise measure.MeasureError(f"the short calibration deck ended at the rail, at {last:+d}")
+    return last, onward
 
-    The probes run side by side where the fitted curve puts the first compared edge PROBE_ERRORS_PS from the
-    reference (the first at the fit's lock vctrl). The whole deck's gain and offset differ from the ring
-    deck's, so the run starts where the parabola through the probes' measured errors puts the target error.
-    """
-    target = -TRANSISTOR_START_PS * 1e-12
-    voltages = [vctrl_for(curve, error * 1e-12) for error in PROBE_ERRORS_PS]
-    names = ["probe"] + [f"probe{index + 1}" for index in range(1, len(voltages))]
-    errors = common.run_pool([(probe, (setup, preset, settled, vctrl, name))
-                              for vctrl, name in zip(voltages, names)], workers=len(voltages))
-    start = start_vctrl(voltages, errors, target)
-    trim = handed.wait()
-    cal, result = run_transistor(setup, preset, settled, start, trim)
-    result.update({"probes": list(zip(voltages, np.array(errors) * 1e12)), "start_vctrl_v": start,
-                   "start_trim": trim})
-    return cal, result
+
+def transistor_pair(setup, preset, settled, start, codes, pool):
+    """The transistor runs side by side, one a code, the first with the reference step; returns their futures."""
+    names = ("run_a", "run_b")
+    return [pool.submit(run_transistor, setup, preset, settled, start, code, name,
+                        TRANSISTOR_STEP_CYCLES if index == 0 else 0)
+            for index, (code, name) in enumerate(zip(codes, names))]
+
+
+def bracket(runs):
+    """1 when bb reads opposite ways in the two runs' held cycles (a majority each way), else 0."""
+    shares = [run.get("bb_early_pct") for run in runs]
+    if any(share is None or share == 50.0 for share in shares):
+        return 0
+    return int((shares[0] > 50.0) != (shares[1] > 50.0))
 
 
 def codes_visited(cal):
     return " ".join(f"{trim:+d}@{cycle}" for cycle, trim in cal["steps"]) or "none"
 
 
-def two_runs(setup, preset):
+def two_runs(setup, preset, pair=False):
     voltages, frequencies = ring_fit(setup, preset["band"])
     tuning, curve = tuning_subckt(voltages, frequencies, setup.vdd)
     fit_vctrl = vctrl_for(curve, 0.0)
@@ -658,21 +700,25 @@ def two_runs(setup, preset):
     settled, timing = common.run_pool([(prerun, (setup, preset, fit_vctrl)),
                                        (divider_timing, (setup, preset["band"], fit_vctrl))], workers=2)
 
-    # The transistor chain is the longer, so the short calibration deck, the settling run and the model's
-    # decks go in the other chain. The transistor run waits for the short deck's code after its probes.
-    handed = HandedTrim(setup.folder / "short_cal")
-    handed.clear()
-
-    def settling_chain():
-        try:
-            short = short_calibration(setup, preset, tuning, timing, settled, fit_vctrl)
-        finally:
-            handed.ended.set()
-        cal, settle = run_settle(setup, preset, tuning, timing, start, settled)
-        return short, cal, settle, model_params(setup, voltages, frequencies, timing)
-
-    (short, cal, settle, params), (run_cal, run) = common.run_pool(
-        [(settling_chain, ()), (transistor_chain, (setup, preset, settled, curve, fit_vctrl, handed))], workers=2)
+    # Decks ask for cores in this order: the short calibration deck, the three probes and the settling run,
+    # then the transistor runs, which need the short deck's code and the probes' start, then the model's
+    # block decks. The lanes of bench/spice.py decide how many run at once, and the transistor run, the
+    # longest deck, starts as soon as the probes and the short deck have ended.
+    targets = [vctrl_for(curve, error * 1e-12) for error in PROBE_ERRORS_PS]
+    names = ["probe"] + [f"probe{index + 1}" for index in range(1, len(targets))]
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        short_run = pool.submit(short_calibration, setup, preset, tuning, timing, settled, fit_vctrl)
+        probe_runs = [pool.submit(probe, setup, preset, settled, vctrl, name) for vctrl, name in zip(targets, names)]
+        settling = pool.submit(run_settle, setup, preset, tuning, timing, start, settled)
+        errors = [future.result() for future in probe_runs]
+        short = short_run.result()
+        run_start = start_vctrl(targets, errors, -TRANSISTOR_START_PS * 1e-12)
+        codes = tracking_codes(short) if pair else tracking_codes(short)[:1]
+        transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool)
+        modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
+        runs = [future.result() for future in transistor_runs]
+        cal, settle = settling.result()
+        params = modelling.result()
     transistor = np.concatenate([settle["before"], settle["after"]]) * 1e12
     modelled = model_step(params, preset, cal["trim"])
     model_err = measure.step_response_error(transistor, modelled, HOLD_CYCLES)
@@ -680,17 +726,30 @@ def two_runs(setup, preset):
                header="16 cycles before and 16 after the 20 ps step: settling run (ps), model (ps)")
     np.savetxt(setup.folder / "pd_errors_settle.txt", np.column_stack([settle["used"], settle["errors"]]),
                header="settling run: reference edge (s), phase-detector error (s)")
-    if "change" in run:
-        np.savetxt(setup.folder / "pd_errors_transistor.txt",
-                   np.column_stack([run["used"], run["errors"], run["change"]]),
-                   header="transistor run: reference edge (s), phase-detector error (s), vctrl change (V)")
+    for run, name in zip(runs, ("a", "b")):
+        if "change" in run:
+            np.savetxt(setup.folder / f"pd_errors_run_{name}.txt",
+                       np.column_stack([run["used"], run["errors"], run["change"]]),
+                       header=f"transistor run {name} at trim {run['code']:+d}: reference edge (s), "
+                              "phase-detector error (s), vctrl change (V)")
     print(f"loop bench: short calibration deck steps (trim@cycle) {codes_visited(short)}, ended by {short['end']}, "
           f"trim {short['trim']:+d}")
     print(f"loop bench: settling run calibration steps (trim@cycle) {codes_visited(cal)}, ended by {cal['end']}, "
           f"trim {cal['trim']:+d}")
-    probes = ", ".join(f"{error:+.1f} ps at {vctrl:.4f} V" for vctrl, error in run["probes"])
-    print(f"loop bench: transistor run calibration steps (trim@cycle) {codes_visited(run_cal)}, ended by "
-          f"{run_cal['end']}, trim {run_cal['trim']:+d}; probes {probes}, start at {run['start_vctrl_v']:.4f} V")
+    probes = ", ".join(f"{error * 1e12:+.1f} ps at {vctrl:.4f} V" for vctrl, error in zip(targets, errors))
+    print(f"loop bench: probes {probes}; transistor runs start at {run_start:.4f} V")
+    if "step_errors_ps" in runs[0]:
+        print("loop bench: transistor run a after its step (ps, held mean off): "
+              + " ".join(f"{error:+.2f}" for error in runs[0]["step_errors_ps"]))
+    for run, name in zip(runs, ("a", "b")):
+        print(f"loop bench: transistor run {name} at trim {run['code']:+d}: bb early in "
+              f"{run.get('bb_early_pct', float('nan')):.0f} % of {run.get('bb_reads', 0)} held cycles, held mean "
+              f"{run.get('held_mean_ps', float('nan')):+.2f} ps")
+    worse = {}
+    for name in ("inj_err_ps", "power_mw", "path_residual_ps", "held_pp_ps"):
+        values = [run[name] for run in runs if name in run]
+        if len(values) == len(runs):
+            worse[name] = max(values, key=abs)
 
     # settling run
     spice.emit("band", preset["band"])
@@ -715,29 +774,41 @@ def two_runs(setup, preset):
         if name in settle:
             spice.emit(f"settle_{name}", settle[name])
 
-    # transistor run; a figure that can't be measured is left out, so its row fails
-    for index, (_, error) in enumerate(run["probes"]):
-        spice.emit("probe_err_ps" if index == 0 else f"probe{index + 1}_err_ps", error)
-    spice.emit("transistor_start_vctrl_v", run["start_vctrl_v"])
-    spice.emit("transistor_start_trim", run["start_trim"])
-    spice.emit("transistor_trim", run_cal["trim"])
-    spice.emit("transistor_cal_steps", len(run_cal["steps"]))
-    spice.emit("transistor_toggled", int(run_cal["end"] == "toggled"))
-    spice.emit("slips", run["slips"])
-    spice.emit("transistor_missing_fb", run["missing_fb"])
-    for name, label in (("first_ps", "transistor_first_err_ps"), ("held_pp_ps", "transistor_held_pp_ps"),
-                        ("telling", "transistor_telling"), ("correction_mv_per_ps", "correction_mv_per_ps"),
-                        ("balance_ps", "balance_ps"), ("path_residual_ps", "path_residual_ps"),
-                        ("inj_err_ps", "inj_err_ps"), ("power_mw", "power_mw")):
-        if name in run:
-            spice.emit(label, run[name])
+    # the transistor runs; a figure that can't be measured is left out, so its row fails
+    for index, error in enumerate(errors):
+        spice.emit("probe_err_ps" if index == 0 else f"probe{index + 1}_err_ps", error * 1e12)
+    spice.emit("transistor_start_vctrl_v", run_start)
+    spice.emit("slips", sum(run["slips"] for run in runs))
+    spice.emit("transistor_missing_fb", sum(run["missing_fb"] for run in runs))
+    if pair:
+        spice.emit("transistor_bracket", bracket(runs))
+    for run, name in zip(runs, ("a", "b")):
+        spice.emit(f"run_{name}_code", run["code"])
+        for key in ("bb_early_pct", "held_mean_ps", "first_ps", "held_pp_ps", "inj_err_ps", "power_mw",
+                    "path_residual_ps", "correction_mv_per_ps", "balance_ps"):
+            if key in run:
+                spice.emit(f"run_{name}_{key}", run[key])
+    for name in ("inj_err_ps", "power_mw", "path_residual_ps"):
+        if name in worse:
+            spice.emit(name, worse[name])
         else:
-            print(f"loop bench: {label} is not measured in the transistor run ({run['slips']} slips, "
-                  f"{run['missing_fb']} reference edges without fb)", file=sys.stderr)
+            print(f"loop bench: {name} is not measured in every transistor run "
+                  f"({', '.join(str(run['slips']) for run in runs)} slips, "
+                  f"{', '.join(str(run['missing_fb']) for run in runs)} reference edges without fb)", file=sys.stderr)
     for name in LAG_FIGURES:
-        if name in run:
-            spice.emit(name, run[name])
-    spice.emit("sims", 13)
+        if name in runs[0]:
+            spice.emit(name, runs[0][name])
+    if "step_second_ps" in runs[0]:
+        spice.emit("transistor_step_first_ps", runs[0]["step_first_ps"])
+        spice.emit("transistor_step_second_ps", runs[0]["step_second_ps"])
+    if "step_beta" in runs[0]:
+        spice.emit("transistor_beta", runs[0]["step_beta"])
+    for name, errors in (("settle_beta", transistor), ("model_beta", modelled)):
+        try:
+            spice.emit(name, step_beta(errors[HOLD_CYCLES:]))
+        except measure.MeasureError as reason:
+            print(f"loop bench: no {name}: {reason}", file=sys.stderr)
+    spice.emit("sims", 13 + int(pair))
     return 0
 
 
@@ -770,8 +841,9 @@ def whole(setup, preset, step_cycles):
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     whole_loop = "--whole" in argv
+    pair = "--pair" in argv
     step_cycles = STEP_CYCLES if "--step" in argv else 0
-    argv = [word for word in argv if word not in ("--whole", "--step")]
+    argv = [word for word in argv if word not in ("--whole", "--step", "--pair")]
     setup = common.setup("loop", argv, seed=SEED)
     preset = presets.lookup(json.loads(PRESETS_FILE.read_text()), setup.corner, setup.wire_ff, N)
     if preset is None:
@@ -780,7 +852,7 @@ def main(argv=None):
         return 1
     if whole_loop:
         return whole(setup, preset, step_cycles)
-    return two_runs(setup, preset)
+    return two_runs(setup, preset, pair)
 
 
 if __name__ == "__main__":

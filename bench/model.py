@@ -20,6 +20,7 @@ PARAMS_VARIABLE = "MIST_QUAD_MODEL_PARAMS"
 PARAMS_FILE = "model_params.json"
 PRESETS_FILE = "presets.json"
 
+# Under the sign-off tool the lanes of bench/spice.py run those beyond the first only on free cores.
 # Development runs keep to MIST_QUAD_WORKERS when it is smaller.
 BLOCK_WORKERS = 3 if os.environ.get("SIGNOFF_HEADER") else min(3, common.LOCAL_WORKERS)
 

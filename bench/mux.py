@@ -9,8 +9,9 @@ from . import common, measure, spice
 TEMPLATE = common.ROOT / "bench/mux_tb.sp"
 CELLS = ["refbuf", "ring_stage", "pfd", "outbuf"]
 SEEDS = range(1, 9)
-# decks at once under the sign-off tool (its inner seeds are independent)
-SIGNOFF_WORKERS = 2
+# decks queued at once under the sign-off tool (its inner seeds are independent); the lanes of
+# bench/spice.py run those beyond the first only on free cores
+SIGNOFF_WORKERS = 3
 
 # deck timing, as in bench/mux_tb.sp
 WARMUP = 3
@@ -309,8 +310,8 @@ def main(argv=None):
     cycle = CYCLE
     sims = 0
     table = {}
-    # The first seed finds the ring period and the others start from it. The tool starts this bench among the
-    # last, where cores are free, so under it the other seeds run SIGNOFF_WORKERS at a time.
+    # The first seed finds the ring period and the others start from it, SIGNOFF_WORKERS at a time under the
+    # tool.
     first, runs, cycle = measure_seed(setup, seeds[0], cycle)
     results = [(first, runs, cycle)]
     workers = SIGNOFF_WORKERS if setup.signoff else None

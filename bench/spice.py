@@ -7,8 +7,9 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 import time
-from contextlib import contextmanager, nullcontext
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -46,12 +47,16 @@ CORNERS.update(CROSSINGS)
 WIRE_FF = 0.15
 
 # Outside the sign-off tool every ngspice run holds one of a machine-wide set of core slots while it
-# runs, so that development runs of several benches never load the machine past its cores. Under the
-# tool the slots are not taken: the tool keeps its own bench points running and counts each as one core,
-# and slots let a point's two long loop decks hold cores for 40 minutes while the short benches' points
-# waited past their time limits (design notes, Core slots).
+# runs, so that development runs of several benches never load the machine past its cores.
+#
+# Under the tool, `make signoff` has the tool run its bench points a few at a time (signoff run -j) and
+# tells the benches how many cores that leaves free (MIST_QUAD_EXTRA_LANES). The tool counts each point as
+# one core, so a point runs one deck at a time on it, its own lane, and every deck more that it runs at
+# once takes one of the free cores: a machine-wide set of extra slots. A deck waits only for a core, never
+# behind another point's whole chain, since its own lane is always its point's (design notes, Lanes).
 SLOT_FOLDER = Path(os.environ.get("MIST_QUAD_SLOTS") or Path(tempfile.gettempdir()) / "mist_quad_slots")
 SLOT_POLL_S = 0.5
+_OWN_LANE = threading.Lock()
 
 
 def core_count():
@@ -64,27 +69,96 @@ def core_count():
     return len(os.sched_getaffinity(0))
 
 
+def extra_lanes():
+    """Cores that the sign-off tool leaves free for the decks its points run beside their own (0 if unset)."""
+    setting = os.environ.get("MIST_QUAD_EXTRA_LANES", "")
+    if not setting:
+        return 0
+    if not setting.isdigit():
+        raise ValueError(f"MIST_QUAD_EXTRA_LANES must be a whole number, got {setting!r}")
+    return int(setting)
+
+
+def _try_slot(folder, slots):
+    """A locked handle on one free slot file of folder, or None when all are held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(slots):
+        handle = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+def _free_slot(handle):
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
+
+
 @contextmanager
 def core_slot(folder=None, slots=None):
     """Hold one free core slot (a locked file in folder) for the duration of the block."""
     folder = Path(folder or SLOT_FOLDER)
     slots = core_count() if slots is None else slots
-    folder.mkdir(parents=True, exist_ok=True)
     while True:
-        for index in range(slots):
-            handle = open(folder / f"slot{index}", "a")
+        handle = _try_slot(folder, slots)
+        if handle is not None:
             try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
+                yield
             finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
+                _free_slot(handle)
             return
         time.sleep(SLOT_POLL_S)
+
+
+_LANE_QUEUE = []
+_LANE_QUEUE_LOCK = threading.Lock()
+
+
+@contextmanager
+def lane(folder=None, extra=None, own=None):
+    """Under the sign-off tool: hold this point's own lane, or else one of the extra slots, while a deck runs.
+
+    A point's decks take cores in the order they ask for them, so that a bench decides which of its decks
+    run first by the order it starts them in.
+    """
+    folder = Path(folder or SLOT_FOLDER) / "extra"
+    extra = extra_lanes() if extra is None else extra
+    own = _OWN_LANE if own is None else own
+    ticket = object()
+    with _LANE_QUEUE_LOCK:
+        _LANE_QUEUE.append(ticket)
+    try:
+        while True:
+            kind = None
+            with _LANE_QUEUE_LOCK:
+                if _LANE_QUEUE[0] is ticket:
+                    handle = None
+                    if own.acquire(blocking=False):
+                        kind = "own"
+                    elif extra > 0:
+                        handle = _try_slot(folder, extra)
+                        kind = "extra" if handle is not None else None
+                    if kind is not None:
+                        _LANE_QUEUE.pop(0)
+            if kind is not None:
+                break
+            time.sleep(SLOT_POLL_S)
+    except BaseException:
+        with _LANE_QUEUE_LOCK:
+            if ticket in _LANE_QUEUE:
+                _LANE_QUEUE.remove(ticket)
+        raise
+    try:
+        yield kind
+    finally:
+        if kind == "own":
+            own.release()
+        else:
+            _free_slot(handle)
 
 
 # "Error = 1" is a figure a deck printed, not an error, hence the look-ahead.
@@ -201,6 +275,31 @@ def _expected_outputs(deck_text, folder):
     return [folder / path.strip("\"'") for path in OUTPUT_COMMAND.findall(deck_text) if "$" not in path]
 
 
+def _run_timed(argv, folder, environment, record):
+    """Run argv in folder with its output captured, and write its CPU and wall seconds to record.
+
+    The record ("cpu_s wall_s") is the child's own rusage, so runs side by side in threads don't mix.
+    """
+    start = time.monotonic()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=out,
+                                   stderr=err)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - start
+        out.seek(0)
+        err.seek(0)
+        stdout = out.read().decode(errors="replace")
+        stderr = err.read().decode(errors="replace")
+    Path(record).write_text(f"{usage.ru_utime + usage.ru_stime:.1f} {wall:.1f}\n")
+    return subprocess.CompletedProcess(argv, process.returncode, stdout, stderr)
+
+
 def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
     """Write folder/name.sp, run it in batch with ngspice and return the log text.
 
@@ -235,9 +334,8 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
         if not OSDI_LIMIT.is_file():
             raise SimulationError(f"the OSDI limiter {OSDI_LIMIT} is not built (make limiter)")
         environment = os.environ | {"LD_PRELOAD": str(OSDI_LIMIT)}
-    with core_slot() if not os.environ.get("SIGNOFF_HEADER") else nullcontext():
-        done = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with lane() if os.environ.get("SIGNOFF_HEADER") else core_slot():
+        done = _run_timed(["ngspice", "-b", "-o", log.name, deck.name], folder, environment, folder / f"{name}.cpu")
 
     if not log.is_file():
         raise SimulationError(f"ngspice wrote no log {log} (exit code {done.returncode}): {done.stderr.strip()[-500:]}")

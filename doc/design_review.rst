@@ -516,10 +516,13 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
      - blocker
      - Keep the simulations at once within the cores, with the decks that a bench starts counted against
        the cores that the tool leaves free, and cut CPU where the measured table shows it goes.
-     - Not met yet. Machine-wide core slots held the load at 8, but starved the short benches' points
-       behind the loop's long decks past their time limits, so they serve development runs only (design
-       notes, Core slots). The pump's rows could not be cut (design notes, The pump's rows can't be cut
-       much). CI's wall time is recorded in the design notes (section CPU time).
+     - Partly met. The tool runs half as many points at once as there are cores, and a point's extra decks
+       take lanes among the cores it leaves free, so no more simulations run at once than cores (design
+       notes, Lanes; unit tests of the lanes in tests/test_spice.py). Each ngspice run records its CPU time,
+       and `python -m bench.cpu_table` gives the measured table by bench and point. Machine-wide core slots
+       starved the short benches' points and serve development runs only (design notes, Core slots); the
+       pump's rows could not be cut. CI's wall time and the table are in the design notes (section CPU
+       time); the open item ci_time says where it stands against 75 minutes.
    * - B4
      - Two repairs that met their rows were kept on branches and lost.
      - major
@@ -546,14 +549,22 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
      - major
      - Two short runs side by side at the settling run's two tracking codes, one of them then taking a
        15 ps step.
-     - Not built yet. The pump's rows, tried as a way to cut the whole deck's cost, could not be cut.
+     - Built and run outside CI at tt and ss (`make loop_pair`; runs b7/loop_tt and loop_ss): the two runs
+       at the short deck's toggle codes read ring late on every held cycle at both corners, so they do not
+       bracket the transistors' null (case B1 puts it about 20 codes higher), and the preset's release moves
+       the error by 6 to 7 ps after the start, so each run still needs seven cycles of lead. A second run
+       costs 26 CPU-minutes a point, so CI runs one, at the toggle code, with the 15 ps step (design notes,
+       Two transistor runs at the short deck's codes). The pump's rows could not be cut.
    * - B8
      - The settling run shares its ring and divider fits with the model, so model_agree can't show an error
        in them.
      - major
      - Beta on the whole deck from three compared errors after a step, printed beside the model's and the
        settling run's.
-     - Not built yet (it comes with B7's step).
+     - The loop bench prints transistor_beta, settle_beta and model_beta, each 1 - (e3 - e2)/(e2 - e1) from
+       the second to fourth compared errors after the step (unit tests in tests/test_loop_analysis.py).
+       At tt the settling run gives 0.194 and the model 0.371 (run b7/loop_tt); CI's figures are in the
+       design notes.
    * - B9
      - The settling run's own beta at tt is 1.52 times the plan's centre, so mending the model alone leaves
        bw_high failing.

@@ -220,40 +220,35 @@ def test_settling_run_figures():
             assert result[f"{name}{stat}_ps"] == pytest.approx(lag * 1e12, abs=0.05)
 
 
-def test_handed_trim_reads_the_code(tmp_path):
-    handed = loop.HandedTrim(tmp_path)
-    (tmp_path / "cal_trim.txt").write_text("-3\n")
-    assert handed.wait() == -3
+def test_tracking_codes_after_a_toggle():
+    short = {"steps": [(3, -1), (4, -2), (5, -3)], "end": "toggled", "trim": -3}
+    assert loop.tracking_codes(short) == (-3, -2)
+    assert loop.tracking_codes({"steps": [(3, 1)], "end": "toggled", "trim": 1}) == (1, 0)
 
 
-def test_handed_trim_fails_when_the_run_ends_without_it(tmp_path):
-    handed = loop.HandedTrim(tmp_path)
-    handed.ended.set()
+def test_tracking_codes_without_a_toggle_go_on():
+    assert loop.tracking_codes({"steps": [(3, 1), (4, 2)], "end": "decisions", "trim": 2}) == (2, 3)
     with pytest.raises(MeasureError):
-        handed.wait()
-
-
-def test_handed_trim_outside_the_range_fails(tmp_path):
-    handed = loop.HandedTrim(tmp_path)
-    (tmp_path / "cal_trim.txt").write_text("40\n")
+        loop.tracking_codes({"steps": [], "end": "decisions", "trim": 0})
     with pytest.raises(MeasureError):
-        handed.wait()
+        loop.tracking_codes({"steps": [(3, 30), (4, 31)], "end": "decisions", "trim": 31})
 
 
-def test_handed_trim_garbled_fails(tmp_path):
-    handed = loop.HandedTrim(tmp_path)
-    (tmp_path / "cal_trim.txt").write_text("trim\n")
+def test_bracket_needs_opposite_majorities():
+    assert loop.bracket([{"bb_early_pct": 80.0}, {"bb_early_pct": 10.0}]) == 1
+    assert loop.bracket([{"bb_early_pct": 80.0}, {"bb_early_pct": 60.0}]) == 0
+    assert loop.bracket([{"bb_early_pct": 50.0}, {"bb_early_pct": 0.0}]) == 0
+    assert loop.bracket([{}, {"bb_early_pct": 0.0}]) == 0
+
+
+def test_step_beta_of_a_first_order_loop():
+    beta = 0.3
+    after = [-20.0] + [5.0 + 12.0 * (1 - beta) ** k for k in range(4)]
+    assert loop.step_beta(after) == pytest.approx(beta)
     with pytest.raises(MeasureError):
-        handed.wait()
-
-
-def test_handed_trim_clear_removes_an_old_code(tmp_path):
-    handed = loop.HandedTrim(tmp_path)
-    (tmp_path / "cal_trim.txt").write_text("5\n")
-    handed.clear()
-    handed.ended.set()
+        loop.step_beta([-20.0, 3.0, 3.0, 2.0])
     with pytest.raises(MeasureError):
-        handed.wait()
+        loop.step_beta([-20.0, 3.0, 2.0])
 
 
 def test_settling_run_without_feedback_fails():
@@ -315,6 +310,8 @@ def transistor_wave(errors, gain_v_per_s=5e7, extra_edge_cycle=None):
     return {"time": time, "v(xdut.ref)": square(time, ref_rises, loop.T_REF / 2),
             "v(xdut.fb)": square(time, fb_rises, 80e-12), "v(ck0)": square(time, ck0_rises, 100e-12),
             "v(xdut.vctrl)": vctrl, "i(vdd)": np.full_like(time, -2e-3),
+            "v(bb)": np.interp(time, [loop.cycle_time(first + k) + 0.1e-9 for k in range(len(errors))],
+                               [0.0 if error > 0 else 0.7 for error in errors]),
             "v(xdut.refp)": square(time, [rise - REF_LAG for rise in ref_rises], loop.T_REF / 2),
             "v(xdut.s4n)": square(time, [rise - FB_LAG for rise in fb_rises], 100e-12)}
 
@@ -467,3 +464,65 @@ def test_trim_bits_reach_the_pump_through_kit_buffers():
         assert len(source) == 1 and "tanh(" in "".join(source[0]) and source[0][1] == f"{pin}_src"
         starts = [words for words in lines if words[0] == ".ic" and f"v({pin})={{{pin}*vdd_start}}" in words]
         assert len(starts) == 1 and f"v(xtrim{bit}.an)={{(1" in " ".join(starts[0])
+
+
+def test_transistor_run_reads_bb_over_the_held_cycles():
+    result = loop.analyse_transistor(SETUP, transistor_wave(ERRORS), STEP)
+    assert result["bb_reads"] == loop.HOLD_CYCLES
+    assert result["bb_early_pct"] == 0.0
+    early = loop.analyse_transistor(SETUP, transistor_wave([-error for error in ERRORS], gain_v_per_s=-5e7), STEP)
+    assert early["bb_early_pct"] == 100.0
+    assert result["held_mean_ps"] == pytest.approx(np.mean(ERRORS[-loop.HOLD_CYCLES:]) * 1e12, abs=0.05)
+
+
+def stub_two_runs(monkeypatch, tmp_path, runs_made):
+    """two_runs with every deck replaced by a stand-in that returns fixed figures."""
+    setup = SimpleNamespace(vdd=VDD, folder=tmp_path, corner="tt")
+    voltages, frequencies = (0.15, 0.35, 0.55), (2e9, 4e9, 5e9)
+    monkeypatch.setattr(loop, "ring_fit", lambda setup, band: (voltages, frequencies))
+    monkeypatch.setattr(loop, "prerun", lambda setup, preset, vctrl: [".ic v(xdut.xcp.a)=0.3"])
+    monkeypatch.setattr(loop, "divider_timing", lambda setup, band, vctrl: {"fb_delay": 0.15, "window_open": 0.22})
+    short = {"steps": [(3, -1), (4, -2)], "end": "toggled", "trim": -2, "step_at": 1e-8}
+    monkeypatch.setattr(loop, "short_calibration", lambda *args: short)
+    monkeypatch.setattr(loop, "probe", lambda setup, preset, settled, vctrl, name: (0.35 - vctrl) * 2e-8)
+
+    def run_transistor(setup, preset, settled, vctrl, code, name, step_cycles=0):
+        runs_made.append((name, code, step_cycles))
+        result = {"code": code, "slips": 0, "missing_fb": 0, "inj_err_ps": 10.0 + code, "power_mw": 0.3,
+                  "bb_early_pct": 0.0 if code < -1 else 100.0, "bb_reads": 16, "held_mean_ps": 1.0}
+        if step_cycles:
+            result.update({"step_errors_ps": np.array([-14.0, -10.0, -7.0, -4.75]), "step_first_ps": -14.0,
+                           "step_second_ps": -10.0, "step_beta": 0.25})
+        return result
+
+    monkeypatch.setattr(loop, "run_transistor", run_transistor)
+    settle_errors = np.array([0.0] * 16 + [-20.0, 12.0, 9.0, 6.75] + [0.0] * 12) * 1e-12
+    settle = {"before": settle_errors[:16], "after": settle_errors[16:], "used": np.arange(32.0),
+              "errors": settle_errors, "start_err_ps": 40.0, "lock_pp_ps": 0.01, "vctrl_v": 0.35,
+              "path_residual_ps": 2.8}
+    monkeypatch.setattr(loop, "run_settle", lambda *args: ({"steps": [], "end": "toggled", "trim": -2}, settle))
+    monkeypatch.setattr(loop, "model_params", lambda *args: {})
+    monkeypatch.setattr(loop, "model_step", lambda params, preset, trim: settle_errors * 1e12 * 1.1)
+    return setup
+
+
+def test_two_runs_holds_one_transistor_run_in_ci(monkeypatch, tmp_path, capsys):
+    runs_made = []
+    setup = stub_two_runs(monkeypatch, tmp_path, runs_made)
+    assert loop.two_runs(setup, {"band": 0, "icp": 3}) == 0
+    assert runs_made == [("run_a", -2, loop.TRANSISTOR_STEP_CYCLES)]
+    out = capsys.readouterr().out
+    assert "inj_err_ps = 8" in out
+    assert "transistor_beta = 0.25" in out
+    assert "settle_beta = 0.25" in out
+    assert "transistor_bracket" not in out
+
+
+def test_two_runs_with_the_pair_prints_the_bracket(monkeypatch, tmp_path, capsys):
+    runs_made = []
+    setup = stub_two_runs(monkeypatch, tmp_path, runs_made)
+    assert loop.two_runs(setup, {"band": 0, "icp": 3}, pair=True) == 0
+    assert sorted(runs_made) == [("run_a", -2, loop.TRANSISTOR_STEP_CYCLES), ("run_b", -1, 0)]
+    out = capsys.readouterr().out
+    assert "transistor_bracket = 1" in out
+    assert "inj_err_ps = 9" in out

@@ -483,8 +483,88 @@ def test_core_slot_frees_its_slot_after_an_error(tmp_path):
     with pytest.raises(RuntimeError):
         with spice.core_slot(tmp_path, slots=1):
             raise RuntimeError("deck failed")
-    with spice.core_slot(tmp_path, slots=1) as index:
-        assert index == 0
+    with spice.core_slot(tmp_path, slots=1):
+        pass
+
+
+def test_lane_holds_own_lane_and_extra_slots(tmp_path, monkeypatch):
+    import threading
+    import time as clock
+
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    own = threading.Lock()
+    running = []
+    most = []
+    kinds = []
+    lock = threading.Lock()
+
+    def job():
+        with spice.lane(tmp_path, extra=2, own=own) as kind:
+            with lock:
+                running.append(1)
+                most.append(len(running))
+                kinds.append(kind)
+            clock.sleep(0.1)
+            with lock:
+                running.pop()
+
+    threads = [threading.Thread(target=job) for _ in range(7)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(most) == 7
+    assert max(most) == 3
+    assert "own" in kinds and "extra" in kinds
+
+
+def test_lane_without_extra_slots_runs_one_deck_at_a_time(tmp_path, monkeypatch):
+    import threading
+    import time as clock
+
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    own = threading.Lock()
+    running = []
+    most = []
+    lock = threading.Lock()
+
+    def job():
+        with spice.lane(tmp_path, extra=0, own=own) as kind:
+            assert kind == "own"
+            with lock:
+                running.append(1)
+                most.append(len(running))
+            clock.sleep(0.05)
+            with lock:
+                running.pop()
+
+    threads = [threading.Thread(target=job) for _ in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert max(most) == 1
+
+
+def test_lane_frees_own_lane_after_an_error(tmp_path):
+    import threading
+
+    own = threading.Lock()
+    with pytest.raises(RuntimeError):
+        with spice.lane(tmp_path, extra=0, own=own):
+            raise RuntimeError("deck failed")
+    assert not own.locked()
+
+
+def test_extra_lanes_setting(monkeypatch):
+    monkeypatch.delenv("MIST_QUAD_EXTRA_LANES", raising=False)
+    assert spice.extra_lanes() == 0
+    monkeypatch.setenv("MIST_QUAD_EXTRA_LANES", "3")
+    assert spice.extra_lanes() == 3
+    for garbled in ("two", "-1", "2.5"):
+        monkeypatch.setenv("MIST_QUAD_EXTRA_LANES", garbled)
+        with pytest.raises(ValueError):
+            spice.extra_lanes()
 
 
 def test_core_count_setting(monkeypatch):
@@ -496,3 +576,52 @@ def test_core_count_setting(monkeypatch):
             spice.core_count()
     monkeypatch.delenv("MIST_QUAD_CORES")
     assert spice.core_count() >= 1
+
+
+def test_cpu_table_sums_records_by_bench_and_point(tmp_path):
+    from bench import cpu_table
+
+    for bench, point, run, text in (("loop", "tt", "probe", "60.0 70.0\n"), ("loop", "tt", "run_a", "120.0 130.0\n"),
+                                    ("ring", "ss_temp_25", "b00_v15", "30.0 31.0\n")):
+        folder = tmp_path / bench / point / run
+        folder.mkdir(parents=True)
+        (folder / "loop.cpu").write_text(text)
+    records = cpu_table.read_records(tmp_path)
+    assert len(records) == 3
+    text = cpu_table.table(records)
+    assert "| loop | tt | 2 | 3.0 |" in text
+    assert "| all | 3 | 3.5 |" in text
+
+
+def test_cpu_table_fails_on_a_garbled_record(tmp_path):
+    from bench import cpu_table
+
+    folder = tmp_path / "loop" / "tt" / "probe"
+    folder.mkdir(parents=True)
+    (folder / "loop.cpu").write_text("sixty\n")
+    with pytest.raises(ValueError):
+        cpu_table.read_records(tmp_path)
+
+
+def test_lane_serves_decks_in_the_order_they_ask(tmp_path, monkeypatch):
+    import threading
+    import time as clock
+
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    own = threading.Lock()
+    order = []
+
+    def job(index):
+        with spice.lane(tmp_path, extra=0, own=own):
+            order.append(index)
+            clock.sleep(0.03)
+
+    threads = []
+    for index in range(5):
+        thread = threading.Thread(target=job, args=(index,))
+        thread.start()
+        threads.append(thread)
+        clock.sleep(0.005)
+    for thread in threads:
+        thread.join()
+    assert order == list(range(5))

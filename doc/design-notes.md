@@ -496,6 +496,63 @@ to reach its toggle. Held at +2 the run reads an injected cycle of 15.6 ps (19.6
 peak to peak over the held cycles and a path residual of 12.8 ps; the bench took 82 CPU-minutes and 45 minutes
 wall. The injected cycle falls by about 0.7 ps a code, so the code alone does not bring it to 5 ps at tt.
 
+### Two transistor runs at the short deck's codes (review cases B7 and B8)
+
+Review case B7 asks for two whole-deck runs side by side, each started within 3 ps of lock and held 16
+cycles at one of the two codes between which a calibration rule tracks, in place of the transistor run's
+walk. They were built as the probes and the short calibration deck's two toggle codes, and run at tt and ss
+outside CI (runs b7/loop_tt and loop_ss: schematic, seed 21, three cores for each corner, the two runs held
+from the second cycle after the first compared edge; the bench of that run, whose figures are below).
+
+| Corner | codes (short deck toggled between) | first compared error | bb early in the 16 held cycles | held mean | inj | power |
+|---|---|---|---|---|---|---|
+| tt | -6 and -5 | +0.84 and +0.78 ps | 0 and 0 % | +1.12 and +0.85 ps | 20.13 and 19.63 ps | 0.319 mW |
+| ss | -9 and -8 | -0.87 and -0.88 ps | 0 and 0 % | +0.78 and +0.16 ps | 18.99 and 17.59 ps | 0.230 mW |
+
+Both runs read "ring late" on every held cycle at both corners, so they do not bracket the transistors' own
+null, which lies about 20 codes higher for the reason of case B1 (refp loaded by stage 1 only in the window;
+the path residual read 12.6 ps in both runs at tt and 18.6 ps at ss). The review's rule of up to two more codes can't reach it.
+
+The probes put the first compared error within 0.9 ps of the reference at both corners, but the release of
+the preset and the pump's enable move the second compared error to -6.9 ps at tt and -5.8 ps at ss in every
+run, and the loop then takes about seven cycles to come back (ten at ss): the held cycles from the second
+cycle on read 5.2 to 6.5 ps peak to peak, most of it that recovery. A start within 3 ps of lock therefore
+does not shorten the run; the runs now settle seven cycles (TRANSISTOR_LEAD) before their 16 held cycles,
+the same length as the earlier pull-in.
+
+CPU seconds of each deck (alone on its core, bench/spice.py's records):
+
+| Deck | tt | ss |
+|---|---|---|
+| ring fit, two decks | 55 | 58 |
+| pre-run, divider | 103, 136 | 105, 144 |
+| short calibration deck | 197 | 265 |
+| three probes | 275, 268, 247 | 244, 248, 251 |
+| run a (84 ns held, then 21 ns of the 15 ps step) | 2036 | 1897 |
+| run b (84 ns) | 1586 | 1513 |
+| settling run | 1416 | 1510 |
+| pump, filter and PFD decks of the model's fit | 9, 19, 351 | 13, 19, 375 |
+| the point | 6698 (112 minutes), 44.6 minutes wall | 6633, 43.6 minutes wall |
+
+The whole deck runs at 18 to 19 CPU-seconds a simulated nanosecond, so the second run costs about 26
+CPU-minutes a point, which CI can't hold (section CPU time). CI runs one: run a, at the code where the short
+deck's rule toggled, seven cycles of lead, 16 held and the 15 ps step for five cycles. `make loop_pair`
+runs the pair outside CI.
+
+The bench prints three betas (case B8), each from three compared errors after a step,
+1 - (e3 - e2)/(e2 - e1), starting at the second cycle after it, because the first carries the step before
+the injection's reset takes most of it out. From the runs above: the settling run 0.194 at tt and -0.03 at
+ss, the model 0.371 and 0.192. The settling run's errors at ss fall by 0.46 and 0.48 ps in two cycles, nearly
+a line, so a three-point beta there is at the mercy of 0.05 ps of noise. Run a's step read -14.6, +8.4,
++2.6, +3.0 and +2.3 ps at tt (held mean off) on held cycles that had not settled, which gives no usable beta;
+CI's run with its lead gives the figure.
+
+### The whole deck's time step
+
+A probe deck (16 ns of the whole deck at tt, alone on a core, run speed/) took 261 CPU-seconds at the
+2.5 ps step with the limiter, 256 with KLU, 379 at 5 ps (the limiter clamped 68121 evaluations against 5271),
+and more than 420 at 2 and 1.5 ps and with `.option bypass=1` (stopped there). The step stays at 2.5 ps.
+
 ### The model's step response with trim at -31
 
 Row model_agree read 15.0, 45.5 and 12.9 % at tt, ss and ff with the old start, and reads 23.7, 23.8, 20.7 and
@@ -1002,6 +1059,20 @@ was stopped at 41 minutes (log lead/ci_a5a775f_stopped.log). With the tool's own
 share the cores unevenly but every one of them moves, as in the runs of the tables above. A slot scheme under
 the tool needs the tool's points and their extra decks counted together, or the loop bench's decks shortened
 so that no point holds two cores for most of the run.
+
+### Lanes
+
+`make signoff` now runs the tool with `-j` at half the machine's cores (four on this machine), and tells the
+benches how many cores that leaves free (MIST_QUAD_EXTRA_LANES, four here). The tool counts each bench point
+as one core. Inside a point, every ngspice run takes a lane before it starts (bench/spice.py, lane): the
+point's own lane if it is free, or else one of the free cores, a machine-wide set of locked files. A point's
+decks take lanes in the order they ask for them, so a bench orders its decks by the order it starts them,
+and the loop bench's decks look for a free core five times as often as the others', so that the longest
+chains take most of the free cores. No more simulations then run at once than cores, and a point never
+waits for a core behind another point's whole chain, because its own lane is always its own: the failure of
+the core slots above, where short points starved behind the loop's long decks, can't happen. Each run also
+leaves NAME.cpu beside its deck (its own CPU and wall seconds, from the child's rusage), and
+`python -m bench.cpu_table FOLDER` sums them by bench and point. The flow runs on one core under the tool.
 
 ### A 2.5 ps step is not enough in the whole loop
 
