@@ -27,11 +27,11 @@ test: venv limiter unit signoff
 unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
-# The tool runs half as many bench points at once as there are cores, each on one core, and the decks that
-# a point runs beside its own take the cores left free (bench/spice.py, lanes), so no more simulations run
-# at once than cores.
+# The tool runs three bench points at once for every four cores, each on one core, and the decks that a
+# point runs beside its own take the cores left free (bench/spice.py, lanes), so no more simulations run at
+# once than cores.
 CORES := $(shell nproc)
-SIGNOFF_JOBS := $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))
+SIGNOFF_JOBS := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
 
 signoff: venv limiter
 	MIST_QUAD_EXTRA_LANES=$$(( $(CORES) - $(SIGNOFF_JOBS) )) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
@@ -47,9 +47,10 @@ lock_step: venv limiter
 loop: venv limiter
 	$(PYTHON) -m bench.loop --corner $(CORNER) --folder build/run/loop_$(CORNER)
 
-# the same with a second transistor run side by side at the other code where the short deck's rule toggled
+# the same with a second transistor run side by side at the other code where the short deck's rule toggled,
+# and the 15 ps step after the first run's held cycles
 loop_pair: venv limiter
-	$(PYTHON) -m bench.loop --pair --corner $(CORNER) --folder build/run/loop_pair_$(CORNER)
+	$(PYTHON) -m bench.loop --pair --transistor-step --corner $(CORNER) --folder build/run/loop_pair_$(CORNER)
 
 doc/img/settle_tt.png:
 	$(MAKE) loop CORNER=tt

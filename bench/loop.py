@@ -66,14 +66,14 @@ TABLE_STEP_V = 0.005
 
 # The transistor run is held at the code where the short calibration deck's rule toggled, started where the
 # whole deck's first compared edge meets the reference (TRANSISTOR_START_PS from it). It settles
-# TRANSISTOR_LEAD cycles, holds HOLD_CYCLES at its code with no decision, and then takes a
-# TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES cycles, for the correction's sign and the
-# whole deck's beta (design review, cases B7 and B8). The release of the preset and the pump's enable move the
-# error by 5 to 8 ps in the second compared cycle, whatever the start, and the loop takes about seven cycles
-# to settle from it (runs b7/loop_tt and loop_ss of the design notes), hence the lead. With --pair (outside
-# CI) a second run side by side holds the other code between which the short deck's rule toggled, and the
-# bench prints whether bb reads opposite ways in the two, where the transistors' own null would lie between
-# them; two runs cost about 25 CPU-minutes a point more than CI can hold.
+# TRANSISTOR_LEAD cycles and holds HOLD_CYCLES at its code with no decision. The release of the preset and the
+# pump's enable move the error by 5 to 8 ps in the second compared cycle, whatever the start, and the loop
+# takes about seven cycles to settle from it (runs b7/loop_tt and loop_ss of the design notes), hence the
+# lead. Outside CI, --transistor-step adds a TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES
+# cycles after the held ones, for the whole deck's beta (design review, case B8), and --pair a second run
+# side by side at the other code between which the short deck's rule toggled, where bb reading opposite ways
+# in the two would put the transistors' own null between them (case B7). CI holds neither: the step adds
+# 7.6 CPU-minutes to the longest deck of every point and the pair 26.
 #
 # Three probes of the same deck up to its first compared edge, side by side, where the fitted curve puts
 # that edge PROBE_ERRORS_PS from the reference (the first at the fit's lock vctrl), give the whole deck's own
@@ -671,11 +671,12 @@ def tracking_codes(short):
     return last, onward
 
 
-def transistor_pair(setup, preset, settled, start, codes, pool):
-    """The transistor runs side by side, one a code, the first with the reference step; returns their futures."""
+def transistor_pair(setup, preset, settled, start, codes, pool, step=False):
+    """The transistor runs side by side, one a code, the first with the reference step where asked; returns
+    their futures."""
     names = ("run_a", "run_b")
     return [pool.submit(run_transistor, setup, preset, settled, start, code, name,
-                        TRANSISTOR_STEP_CYCLES if index == 0 else 0)
+                        TRANSISTOR_STEP_CYCLES if step and index == 0 else 0)
             for index, (code, name) in enumerate(zip(codes, names))]
 
 
@@ -691,7 +692,7 @@ def codes_visited(cal):
     return " ".join(f"{trim:+d}@{cycle}" for cycle, trim in cal["steps"]) or "none"
 
 
-def two_runs(setup, preset, pair=False):
+def two_runs(setup, preset, pair=False, step=False):
     voltages, frequencies = ring_fit(setup, preset["band"])
     tuning, curve = tuning_subckt(voltages, frequencies, setup.vdd)
     fit_vctrl = vctrl_for(curve, 0.0)
@@ -714,7 +715,7 @@ def two_runs(setup, preset, pair=False):
         short = short_run.result()
         run_start = start_vctrl(targets, errors, -TRANSISTOR_START_PS * 1e-12)
         codes = tracking_codes(short) if pair else tracking_codes(short)[:1]
-        transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool)
+        transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool, step)
         modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
         runs = [future.result() for future in transistor_runs]
         cal, settle = settling.result()
@@ -842,8 +843,9 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     whole_loop = "--whole" in argv
     pair = "--pair" in argv
+    transistor_step = "--transistor-step" in argv
     step_cycles = STEP_CYCLES if "--step" in argv else 0
-    argv = [word for word in argv if word not in ("--whole", "--step", "--pair")]
+    argv = [word for word in argv if word not in ("--whole", "--step", "--pair", "--transistor-step")]
     setup = common.setup("loop", argv, seed=SEED)
     preset = presets.lookup(json.loads(PRESETS_FILE.read_text()), setup.corner, setup.wire_ff, N)
     if preset is None:
@@ -852,7 +854,7 @@ def main(argv=None):
         return 1
     if whole_loop:
         return whole(setup, preset, step_cycles)
-    return two_runs(setup, preset, pair)
+    return two_runs(setup, preset, pair, transistor_step)
 
 
 if __name__ == "__main__":

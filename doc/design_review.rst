@@ -583,3 +583,82 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
        and the s4n period by -3.9 ps at ss and -4.9 ps at ff, so the bench fails there. With the copy refp
        moves by under 0.1 ps and the s4n period by +0.1 ps at ss and +0.8 to +1.0 ps at ff, above the
        0.5 ps it asks for (design notes, The live mux loads refp only in the window).
+
+Review of the loop bench with one transistor run
+------------------------------------------------
+
+One fresh reviewer read the specification and the plan as changed by the loop bench's single transistor run
+(the plan's loop-bench row) and nothing else. Its cases are R1 to R8 below, in its order. The reviewer's
+estimate of beta (about 0.2) is its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The held code comes from a short deck whose ring, mux and divider are behavioural, so no transistor
+       bb decision sets or confirms it, and row inj is not shown after a calibration on the transistors' own
+       decisions.
+     - blocker
+     - Run the whole deck at the chosen code and its neighbour in CI, and move the pair until bb changes sign
+       between them.
+     - Open (item transistor_run). The pair at the short deck's two codes read ring late at tt and ss (runs
+       b7/loop_tt and loop_ss), because of case B1, so moving the pair a code at a time would take about 20
+       runs, and a second run costs 26 CPU-minutes a point.
+   * - R2
+     - A decision every cycle lags a loop that corrects about a fifth of its error a cycle, so the held code
+       and its neighbour lie on the same side of the null.
+     - major
+     - Decide only once the loop has settled from the last code, in the logic and in the decks' rule, and
+       state the injected-cycle error per trim step.
+     - Open, as case B6. The logic already decides on spans of 32 cycles; the decks do not. The injected
+       cycle moves by about 0.7 ps a code at tt (design notes, The transistor run's code from a short
+       calibration deck).
+   * - R3
+     - CI judges row inj at one of the two codes between which a bang-bang calibration ends.
+     - major
+     - Run the pair in CI and judge the row at the worse code.
+     - Open. `make loop_pair` runs it outside CI; the two codes read 20.1 and 19.6 ps at tt and 19.0 and
+       17.6 ps at ss (runs b7/loop_tt and loop_ss), and CI can't hold the second run yet (item ci_time).
+   * - R4
+     - No corner is started from both signs of offset, and the transistor run's step has one sign.
+     - major
+     - Start the settling run from +50 and -50 ps at every corner, and follow the 15 ps step with an opposite
+       one.
+     - Open. The settling run starts late at tt and ff and early at ss (row lock_start at every corner).
+   * - R5
+     - The transistor run's count of ring cycles and the sign of its correction are not named figures, and
+       only N = 16 runs.
+     - major
+     - Count ring edges in every cycle, print the correction's sign, and cover N = 12 and 14 outside CI.
+     - The bench counts ck0 edges in every reference cycle of the run (figure slips, row slips) and prints
+       the correction's slope (correction_mv_per_ps, positive when a late ring speeds up). N = 12 and 14 are
+       not run on the whole deck.
+   * - R6
+     - The plan names no power measurement, and stimulus buffers on the IP's supply would inflate it.
+     - major
+     - Take row power from the typical transistor run's held cycles, with stimulus buffers on their own
+       supply.
+     - The row comes from the transistor run's 16 held cycles at 4 GHz with the output buffers and their
+       loads. The six trim-bit buffers sit on the same supply but hold their levels in those cycles, so only
+       their leakage counts; they are not yet on a supply of their own.
+   * - R7
+     - The plan gives no CPU time for the loop bench, whose chain runs in series.
+     - major
+     - Measure each deck's CPU time, state the critical path, and start each corner's transistor chain first.
+     - Each deck's CPU time is recorded (bench/cpu_table.py) and the loop's table is in the design notes
+       (Two transistor runs at the short deck's codes). The probes and the short deck run side by side, the
+       settling run beside them, and the transistor run starts as soon as they end; it is the critical path
+       (about 40 CPU-minutes in one deck).
+   * - R8
+     - Model agreement rests on one beta, while the settling run takes a 20 ps step, so a difference between
+       the pump's up and down paths would not show.
+     - minor
+     - Drive the model from the transistor run's state, code and both steps, and compare cycle by cycle.
+     - Open. Row model_agree compares the model with the settling run's 20 ps step cycle by cycle; the
+       transistor run's beta is printed beside it (case B8).

@@ -510,10 +510,10 @@ def test_two_runs_holds_one_transistor_run_in_ci(monkeypatch, tmp_path, capsys):
     runs_made = []
     setup = stub_two_runs(monkeypatch, tmp_path, runs_made)
     assert loop.two_runs(setup, {"band": 0, "icp": 3}) == 0
-    assert runs_made == [("run_a", -2, loop.TRANSISTOR_STEP_CYCLES)]
+    assert runs_made == [("run_a", -2, 0)]
     out = capsys.readouterr().out
     assert "inj_err_ps = 8" in out
-    assert "transistor_beta = 0.25" in out
+    assert "transistor_beta" not in out
     assert "settle_beta = 0.25" in out
     assert "transistor_bracket" not in out
 
@@ -521,8 +521,9 @@ def test_two_runs_holds_one_transistor_run_in_ci(monkeypatch, tmp_path, capsys):
 def test_two_runs_with_the_pair_prints_the_bracket(monkeypatch, tmp_path, capsys):
     runs_made = []
     setup = stub_two_runs(monkeypatch, tmp_path, runs_made)
-    assert loop.two_runs(setup, {"band": 0, "icp": 3}, pair=True) == 0
+    assert loop.two_runs(setup, {"band": 0, "icp": 3}, pair=True, step=True) == 0
     assert sorted(runs_made) == [("run_a", -2, loop.TRANSISTOR_STEP_CYCLES), ("run_b", -1, 0)]
     out = capsys.readouterr().out
     assert "transistor_bracket = 1" in out
+    assert "transistor_beta = 0.25" in out
     assert "inj_err_ps = 9" in out

@@ -1062,17 +1062,30 @@ so that no point holds two cores for most of the run.
 
 ### Lanes
 
-`make signoff` now runs the tool with `-j` at half the machine's cores (four on this machine), and tells the
-benches how many cores that leaves free (MIST_QUAD_EXTRA_LANES, four here). The tool counts each bench point
-as one core. Inside a point, every ngspice run takes a lane before it starts (bench/spice.py, lane): the
-point's own lane if it is free, or else one of the free cores, a machine-wide set of locked files. A point's
-decks take lanes in the order they ask for them, so a bench orders its decks by the order it starts them,
-and the loop bench's decks look for a free core five times as often as the others', so that the longest
-chains take most of the free cores. No more simulations then run at once than cores, and a point never
-waits for a core behind another point's whole chain, because its own lane is always its own: the failure of
-the core slots above, where short points starved behind the loop's long decks, can't happen. Each run also
-leaves NAME.cpu beside its deck (its own CPU and wall seconds, from the child's rusage), and
-`python -m bench.cpu_table FOLDER` sums them by bench and point. The flow runs on one core under the tool.
+`make signoff` now runs the tool with `-j` at three quarters of the machine's cores (six on this machine),
+and tells the benches how many cores that leaves free (MIST_QUAD_EXTRA_LANES, two here). The tool counts each
+bench point as one core. Inside a point, every ngspice run takes a lane before it starts (bench/spice.py,
+lane): the point's own lane if it is free, or else one of the free cores, a machine-wide set of locked files.
+A point's decks take lanes in the order they ask for them, so a bench orders its decks by the order it
+starts them. No more simulations then run at once than cores, and a point never waits for a core behind
+another point's whole chain, because its own lane is always its own: the failure of the core slots above,
+where short points starved behind the loop's long decks, can't happen. Each run also leaves NAME.cpu beside
+its deck (its own CPU and wall seconds, from the child's rusage), and `python -m bench.cpu_table FOLDER` sums
+them by bench and point. The flow runs on one core under the tool.
+
+A first CI run of the lanes (commit 79414f7, with `-j 4` and four free cores) was stopped after 36 minutes,
+because it could not end inside CI's stop. The load stood at 6 to 8 simulations throughout (run
+ci_79414f7, samples every 20 s). The tool starts points in the order of the specification's rows, so with
+four slots the loop's three corners and the start-up bench at ss held every slot from minute 10, the
+start-up bench ran one deck at a time (its ss point was 30 minutes into its 144 decks, 116 of them done), the
+model bench had not started, and the doubled-wire points, the loop's among them, could not start before the
+loop's corners ended at about minute 55. The doubled-wire loop point then needs about 44 minutes, so the
+rows would have ended near minute 100 and the faults after them. CPU per point measured in that run: the ring
+bench 4.7 to 6.5 minutes (32 decks), quadrature 5.0 to 5.6, the start-up bench about 65 at ss (26 seconds a
+deck), the loop bench's decks as in the table of the loop section. From these and the earlier runs the
+whole of CI needs about 760 CPU-minutes, 95 minutes on eight cores at best, so it can't come within 75
+minutes without cutting the loop bench's cost, and the doubled-wire loop point's chain (about 44 minutes on
+its longest deck and the probes before it) sets the end.
 
 ### A 2.5 ps step is not enough in the whole loop
 
