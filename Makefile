@@ -27,14 +27,15 @@ test: venv limiter unit signoff
 unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
-# The tool runs three bench points at once for every four cores, each on one core, and the decks that a
-# point runs beside its own take the cores left free (bench/spice.py, lanes), so no more simulations run at
-# once than cores.
+# The tool runs as many bench points at once as there are cores, each on one core, and the decks that a
+# point runs beside its own share as many extra lanes again (bench/spice.py), so up to twice as many
+# simulations run at once as cores. With fewer points the loop's points starved for cores and CI could not
+# end inside its stop (design notes, Lanes).
 CORES := $(shell nproc)
-SIGNOFF_JOBS := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+SIGNOFF_JOBS := $(CORES)
 
 signoff: venv limiter
-	MIST_QUAD_EXTRA_LANES=$$(( $(CORES) - $(SIGNOFF_JOBS) )) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	MIST_QUAD_EXTRA_LANES=$(CORES) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
 lock: venv limiter

@@ -3,6 +3,7 @@
 import json
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
@@ -81,6 +82,8 @@ TABLE_STEP_V = 0.005
 # whole deck runs 40 to 100 ps slower than the ring's own deck at the fit's lock vctrl, and its error is far
 # from linear in vctrl over that span: at tt a line through two probes missed the start by 6 ps, where the
 # parabola through three misses by about 1.
+# The transistor runs ask for their cores this long before the settling run and the model's decks do
+LANE_HEAD_START_S = 2.0
 TRANSISTOR_START_PS = 0.0
 PROBE_ERRORS_PS = (0.0, -60.0, -120.0)
 TRANSISTOR_LEAD = 7
@@ -701,21 +704,21 @@ def two_runs(setup, preset, pair=False, step=False):
     settled, timing = common.run_pool([(prerun, (setup, preset, fit_vctrl)),
                                        (divider_timing, (setup, preset["band"], fit_vctrl))], workers=2)
 
-    # Decks ask for cores in this order: the short calibration deck, the three probes and the settling run,
-    # then the transistor runs, which need the short deck's code and the probes' start, then the model's
-    # block decks. The lanes of bench/spice.py decide how many run at once, and the transistor run, the
-    # longest deck, starts as soon as the probes and the short deck have ended.
+    # The transistor run is the longest deck and needs the short calibration deck's code and the probes'
+    # start, so those four run first, then the transistor run, and only then the settling run and the
+    # model's block decks, which ask for cores after it (bench/spice.py, lanes).
     targets = [vctrl_for(curve, error * 1e-12) for error in PROBE_ERRORS_PS]
     names = ["probe"] + [f"probe{index + 1}" for index in range(1, len(targets))]
     with ThreadPoolExecutor(max_workers=8) as pool:
         short_run = pool.submit(short_calibration, setup, preset, tuning, timing, settled, fit_vctrl)
         probe_runs = [pool.submit(probe, setup, preset, settled, vctrl, name) for vctrl, name in zip(targets, names)]
-        settling = pool.submit(run_settle, setup, preset, tuning, timing, start, settled)
         errors = [future.result() for future in probe_runs]
         short = short_run.result()
         run_start = start_vctrl(targets, errors, -TRANSISTOR_START_PS * 1e-12)
         codes = tracking_codes(short) if pair else tracking_codes(short)[:1]
         transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool, step)
+        time.sleep(LANE_HEAD_START_S)
+        settling = pool.submit(run_settle, setup, preset, tuning, timing, start, settled)
         modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
         runs = [future.result() for future in transistor_runs]
         cal, settle = settling.result()
