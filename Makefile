@@ -27,15 +27,16 @@ test: venv limiter unit signoff
 unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
-# The tool runs as many bench points at once as there are cores, each on one core, and the decks that a
-# point runs beside its own share as many extra lanes again (bench/spice.py), so up to twice as many
-# simulations run at once as cores. With fewer points the loop's points starved for cores and CI could not
-# end inside its stop (design notes, Lanes).
+# The tool runs half as many bench points again as there are cores, each counted as one core, and the decks
+# that a point runs beside its own share half as many extra lanes as cores (bench/spice.py). The loop's and
+# the start-up bench's decks run at normal priority and the others' below it, so the long chains keep their
+# speed while up to twice as many simulations run at once as cores (design notes, Lanes).
 CORES := $(shell nproc)
-SIGNOFF_JOBS := $(CORES)
+SIGNOFF_JOBS := $(shell echo $$(( $(CORES) * 3 / 2 )))
+EXTRA_LANES := $(shell echo $$(( $(CORES) / 2 )))
 
 signoff: venv limiter
-	MIST_QUAD_EXTRA_LANES=$(CORES) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	MIST_QUAD_EXTRA_LANES=$(EXTRA_LANES) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
 lock: venv limiter

@@ -114,6 +114,13 @@ def core_slot(folder=None, slots=None):
         time.sleep(SLOT_POLL_S)
 
 
+# Under the tool the benches whose points are the run's long chains (the loop and the start-up bench) run
+# their decks at normal priority and the others at NICENESS, so that with more simulations than cores the
+# long chains keep their speed and the short points take the cores that are left (common.setup sets it).
+NICENESS = 0
+LONG_CHAIN_BENCHES = ("loop", "ring_start")
+LOW_PRIORITY = 4
+
 _LANE_QUEUE = []
 _LANE_QUEUE_LOCK = threading.Lock()
 
@@ -282,8 +289,9 @@ def _run_timed(argv, folder, environment, record):
     """
     start = time.monotonic()
     with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        niceness = NICENESS
         process = subprocess.Popen(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=out,
-                                   stderr=err)
+                                   stderr=err, preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
         try:
             _, status, usage = os.wait4(process.pid, 0)
         except BaseException:

@@ -625,3 +625,12 @@ def test_lane_serves_decks_in_the_order_they_ask(tmp_path, monkeypatch):
     for thread in threads:
         thread.join()
     assert order == list(range(5))
+
+
+def test_low_priority_runs_lower_the_deck(tmp_path, monkeypatch):
+    import os as system
+
+    monkeypatch.setattr(spice, "NICENESS", 3)
+    done = spice._run_timed(["sh", "-c", "nice"], tmp_path, None, tmp_path / "nice.cpu")
+    assert int(done.stdout.strip()) == system.nice(0) + 3
+    assert len((tmp_path / "nice.cpu").read_text().split()) == 2

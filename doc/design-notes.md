@@ -1062,30 +1062,42 @@ so that no point holds two cores for most of the run.
 
 ### Lanes
 
-`make signoff` now runs the tool with `-j` at three quarters of the machine's cores (six on this machine),
-and tells the benches how many cores that leaves free (MIST_QUAD_EXTRA_LANES, two here). The tool counts each
-bench point as one core. Inside a point, every ngspice run takes a lane before it starts (bench/spice.py,
-lane): the point's own lane if it is free, or else one of the free cores, a machine-wide set of locked files.
-A point's decks take lanes in the order they ask for them, so a bench orders its decks by the order it
-starts them. No more simulations then run at once than cores, and a point never waits for a core behind
-another point's whole chain, because its own lane is always its own: the failure of the core slots above,
-where short points starved behind the loop's long decks, can't happen. Each run also leaves NAME.cpu beside
-its deck (its own CPU and wall seconds, from the child's rusage), and `python -m bench.cpu_table FOLDER` sums
-them by bench and point. The flow runs on one core under the tool.
+Every ngspice run of a bench under the tool takes a lane before it starts (bench/spice.py, lane): its
+point's own lane if that is free, or else one of MIST_QUAD_EXTRA_LANES extra lanes, a machine-wide set of
+locked files. A point's decks take lanes in the order they ask for them, so a bench orders its decks by the
+order it starts them, and a point never waits behind another point's whole chain, because its own lane is
+always its own (the failure of the core slots above). Each run also leaves NAME.cpu beside its deck (its own
+CPU and wall seconds, from the child's rusage), and `python -m bench.cpu_table FOLDER` sums them by bench
+and point. The flow runs on one core under the tool.
 
-A first CI run of the lanes (commit 79414f7, with `-j 4` and four free cores) was stopped after 36 minutes,
-because it could not end inside CI's stop. The load stood at 6 to 8 simulations throughout (run
-ci_79414f7, samples every 20 s). The tool starts points in the order of the specification's rows, so with
-four slots the loop's three corners and the start-up bench at ss held every slot from minute 10, the
-start-up bench ran one deck at a time (its ss point was 30 minutes into its 144 decks, 116 of them done), the
-model bench had not started, and the doubled-wire points, the loop's among them, could not start before the
-loop's corners ended at about minute 55. The doubled-wire loop point then needs about 44 minutes, so the
-rows would have ended near minute 100 and the faults after them. CPU per point measured in that run: the ring
-bench 4.7 to 6.5 minutes (32 decks), quadrature 5.0 to 5.6, the start-up bench about 65 at ss (26 seconds a
-deck), the loop bench's decks as in the table of the loop section. From these and the earlier runs the
-whole of CI needs about 760 CPU-minutes, 95 minutes on eight cores at best, so it can't come within 75
-minutes without cutting the loop bench's cost, and the doubled-wire loop point's chain (about 44 minutes on
-its longest deck and the probes before it) sets the end.
+The lanes were meant to keep the simulations at once within the cores, with the tool running fewer points
+(`-j`) and the benches' extra decks taking the cores it left free. Two CI runs of that were stopped because
+they could not end inside CI's stop:
+
+- Commit 79414f7, `-j 4` and four free cores, stopped after 36 minutes. The load stood at 6 to 8
+  simulations. The tool starts points in the order of the specification's rows, so the loop's three corners
+  and the start-up bench at ss held every slot from minute 10, the start-up bench ran one deck at a time, the
+  model bench had not started, and the doubled-wire points, the loop's among them, could not start before
+  the loop's corners ended at about minute 55 (run ci_79414f7).
+- Commit 834bd48, `-j 6` and two free cores, stopped after 31 minutes. Six points shared the two free cores,
+  so the loop's decks waited for them. At ff the transistor run, the longest deck, waited from minute 24
+  while the settling run held the point's own lane, and at tt the short calibration deck, which the
+  transistor run needs, waited until minute 31 (run ci_834bd48).
+
+A third, commit 0ef6dba, ran the tool at eight points with eight extra lanes (up to 16 simulations at once)
+and was stopped after 31 minutes too: the loop's transistor runs then ran at half speed beside 15 other
+decks, and its tt point's run would have ended near minute 90 (run ci_0ef6dba). All three used about 200
+CPU-minutes in their first 31 minutes, so the machine was as busy with 8 simulations as with 16.
+
+The whole of CI needs about 760 CPU-minutes, 95 minutes on eight cores at best, and the loop's doubled-wire
+point, which the tool starts among the last, needs about 45 minutes on its own chain (the probes, then the
+transistor run of about 33 CPU-minutes in one deck). What sets CI's length is that chain's speed and how
+soon the tool reaches it. CI therefore runs the tool at half as many points again as cores (12 here), so that
+it reaches the doubled-wire points early, with four extra lanes, and runs the decks of the loop and start-up
+benches, the long chains, at normal priority and every other bench's at nice 4, so that those chains keep
+their speed while up to 16 simulations run at once on eight cores and the short points take what is left.
+The rule of no more simulations at once than cores is not met (open item ci_time). The short benches'
+`minutes` are raised for their slower points (model 80, mux and divider 90, ring, quadrature and pump 60).
 
 ### A 2.5 ps step is not enough in the whole loop
 
