@@ -69,8 +69,8 @@ TABLE_STEP_V = 0.005
 # whole deck's first compared edge meets the reference (TRANSISTOR_START_PS from it). It settles
 # TRANSISTOR_LEAD cycles and holds HOLD_CYCLES at its code with no decision. The release of the preset and the
 # pump's enable move the error by 5 to 8 ps in the second compared cycle, whatever the start, and the loop
-# takes about seven cycles to settle from it (runs b7/loop_tt and loop_ss of the design notes), hence the
-# lead. Outside CI, --transistor-step adds a TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES
+# takes about seven cycles to settle from it (runs b7/loop_tt and loop_ss of the design notes). The lead of
+# five keeps the longest deck within CI, so the first held cycles still carry about a ps of that recovery. Outside CI, --transistor-step adds a TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES
 # cycles after the held ones, for the whole deck's beta (design review, case B8), and --pair a second run
 # side by side at the other code between which the short deck's rule toggled, where bb reading opposite ways
 # in the two would put the transistors' own null between them (case B7). CI holds neither: the step adds
@@ -86,7 +86,7 @@ TABLE_STEP_V = 0.005
 LANE_HEAD_START_S = 2.0
 TRANSISTOR_START_PS = 0.0
 PROBE_ERRORS_PS = (0.0, -60.0, -120.0)
-TRANSISTOR_LEAD = 7
+TRANSISTOR_LEAD = 5
 TRANSISTOR_STEP_PS = 15.0
 TRANSISTOR_STEP_CYCLES = 5
 # The whole deck runs at 2.5 ps with the OSDI limiter and a charge tolerance down at the devices' sub-fC

@@ -114,12 +114,18 @@ def core_slot(folder=None, slots=None):
         time.sleep(SLOT_POLL_S)
 
 
-# Under the tool the benches whose points are the run's long chains (the loop and the start-up bench) run
-# their decks at normal priority and the others at NICENESS, so that with more simulations than cores the
-# long chains keep their speed and the short points take the cores that are left (common.setup sets it).
+# Under the tool the benches whose points are the run's long chains (the loop and the start-up bench) look
+# for a free extra lane at every look and the others at every EXTRA_POLLS_LOW-th, so the long chains take
+# most of them. The benches that the tool starts after the loop's points (model, pump, divider, mux) run
+# their decks at nice LOW_PRIORITY, so that with more simulations than cores the long chains keep their
+# speed; the ring and quadrature benches, which the tool starts first and which end quickly, do not.
+# common.setup sets both for the bench it runs.
 NICENESS = 0
+LONG_CHAIN = False
 LONG_CHAIN_BENCHES = ("loop", "ring_start")
+LOW_PRIORITY_BENCHES = ("model", "cp", "divider", "mux")
 LOW_PRIORITY = 4
+EXTRA_POLLS_LOW = 6
 
 _LANE_QUEUE = []
 _LANE_QUEUE_LOCK = threading.Lock()
@@ -136,6 +142,7 @@ def lane(folder=None, extra=None, own=None):
     extra = extra_lanes() if extra is None else extra
     own = _OWN_LANE if own is None else own
     ticket = object()
+    polls = 0
     with _LANE_QUEUE_LOCK:
         _LANE_QUEUE.append(ticket)
     try:
@@ -146,7 +153,7 @@ def lane(folder=None, extra=None, own=None):
                     handle = None
                     if own.acquire(blocking=False):
                         kind = "own"
-                    elif extra > 0:
+                    elif extra > 0 and (LONG_CHAIN or polls % EXTRA_POLLS_LOW == 0):
                         handle = _try_slot(folder, extra)
                         kind = "extra" if handle is not None else None
                     if kind is not None:
@@ -154,6 +161,7 @@ def lane(folder=None, extra=None, own=None):
             if kind is not None:
                 break
             time.sleep(SLOT_POLL_S)
+            polls += 1
     except BaseException:
         with _LANE_QUEUE_LOCK:
             if ticket in _LANE_QUEUE:
