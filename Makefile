@@ -28,9 +28,10 @@ unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
 # The tool runs half as many bench points again as there are cores, each counted as one core, and the decks
-# that a point runs beside its own share half as many extra lanes as cores (bench/spice.py). The loop's and
-# the start-up bench's decks run at normal priority and the others' below it, so the long chains keep their
-# speed while up to twice as many simulations run at once as cores (design notes, Lanes).
+# that a point runs beside its own share half as many extra lanes as cores (bench/spice.py). The loop and
+# start-up benches take the extra lanes first and the model, pump, divider and mux benches run below normal
+# priority, so the long chains keep their speed while up to twice as many simulations run at once as cores
+# (design notes, Lanes).
 CORES := $(shell nproc)
 SIGNOFF_JOBS := $(shell echo $$(( $(CORES) * 3 / 2 )))
 EXTRA_LANES := $(shell echo $$(( $(CORES) / 2 )))

@@ -1093,9 +1093,13 @@ The whole of CI needs about 760 CPU-minutes, 95 minutes on eight cores at best, 
 point, which the tool starts among the last, needs about 45 minutes on its own chain (the probes, then the
 transistor run of about 33 CPU-minutes in one deck). What sets CI's length is that chain's speed and how
 soon the tool reaches it. CI therefore runs the tool at half as many points again as cores (12 here), so that
-it reaches the doubled-wire points early, with four extra lanes, and runs the decks of the loop and start-up
-benches, the long chains, at normal priority and every other bench's at nice 4, so that those chains keep
-their speed while up to 16 simulations run at once on eight cores and the short points take what is left.
+it reaches the doubled-wire points early, with four extra lanes. The loop and start-up benches, the long
+chains, look for a free extra lane at every look and the other benches at every sixth, and the benches that
+the tool starts after the loop's points (model, pump, divider, mux) run their decks at nice 4, so that the
+long chains keep their speed while up to 16 simulations run at once on eight cores and the short points take
+what is left. A CI run of commit 7d1080f, with every bench but the loop and start-up benches at nice 4 and
+equal looks for the extra lanes, started the loop's ss and ff points only after 10 minutes, behind nine
+ring points at nice 4, and their decks then waited for extra lanes that the ring's doubled-wire points held.
 The rule of no more simulations at once than cores is not met (open item ci_time). The short benches'
 `minutes` are raised for their slower points (model 80, mux and divider 90, ring, quadrature and pump 60).
 
