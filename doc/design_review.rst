@@ -516,10 +516,11 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
      - blocker
      - Keep the simulations at once within the cores, with the decks that a bench starts counted against
        the cores that the tool leaves free, and cut CPU where the measured table shows it goes.
-     - Partly met. The tool runs half as many points at once as there are cores, and a point's extra decks
-       take lanes among the cores it leaves free, so no more simulations run at once than cores (design
-       notes, Lanes; unit tests of the lanes in tests/test_spice.py). Each ngspice run records its CPU time,
-       and `python -m bench.cpu_table` gives the measured table by bench and point. Machine-wide core slots
+     - Not met. Lanes (bench/spice.py, unit tests in tests/test_spice.py) held the simulations to the cores,
+       but then the tool's points starved for cores and two CI runs were stopped because they could not end
+       inside CI's stop, so CI runs up to 16 simulations on eight cores with the loop and start-up benches'
+       decks first (design notes, Lanes). Each ngspice run records its CPU time, and
+       `python -m bench.cpu_table` gives the measured table by bench and point. Machine-wide core slots
        starved the short benches' points and serve development runs only (design notes, Core slots); the
        pump's rows could not be cut. CI's wall time and the table are in the design notes (section CPU
        time); the open item ci_time says where it stands against 75 minutes.

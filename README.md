@@ -62,12 +62,13 @@ every corner in CI, both from a pre-run of the pump and filter with the loop ope
 transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to
 their own decks at the corner; it locks at every corner (`doc/img/settle_tt.png`), and its calibration's rule
 toggles inside the trim range since ref passes a copy of fb's path. The transistor run is the whole deck,
-started about -15 ps from lock: it counts 16 output cycles in every reference cycle, corrects with the right
-sign, and its 16 held cycles settle to 1.1 to 2.3 ps peak to peak. Its injected cycle is 17 to 24 ps at tt, ss
-and ff and 5.5 ps with doubled wires; its two calibration decisions read "ring late" at every corner and
-end without a toggle, which is open. The loop model follows
-the settling run's 20 ps step within 27 to 39 %, not the 20 % of its row. `signoff/pending` lists every open row
-with its reason, and `doc/datasheet.md` holds every row.
+started where three probes put its first compared edge on the reference and held at the code where a short
+calibration deck's rule toggled: it counts 16 output cycles in every reference cycle and corrects with the
+right sign. Outside CI, `make loop_pair` adds a second run at the other toggle code and a 15 ps step. At tt
+and ss both codes read "ring late" on every held cycle, with injected cycles of 17.6 to 20.1 ps (runs
+b7/loop_tt and loop_ss), because stage 1 loads refp only while the window is open (design notes); that is
+open. The loop model follows the settling run's 20 ps step within 27 to 39 %, not the 20 % of its row.
+`signoff/pending` lists every open row with its reason, and `doc/datasheet.md` holds every row.
 
 ## Tools
 
