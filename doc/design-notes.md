@@ -547,6 +547,14 @@ a line, so a three-point beta there is at the mercy of 0.05 ps of noise. Run a's
 +2.6, +3.0 and +2.3 ps at tt (held mean off) on held cycles that had not settled, which gives no usable beta;
 CI's run with its lead gives the figure.
 
+With doubled wires the short deck's rule toggles at -6, as at tt, while the settling run's toggles at +5
+(run final/loop_w2, outside CI). The short deck decides every cycle from its first compared edge, so it
+walks down through the recovery from the preset's release before bb can show the balance. Its code then
+stands for that recovery more than for the loop's balance, and the transistor run is held eleven codes
+below the +7 that gave an injected cycle of 5.5 ps in the CI run of commit af87a23. The short deck should
+start its decisions once the recovery is over and decide on settled spans (review cases B6 and R2); neither
+is built.
+
 ### The whole deck's time step
 
 A probe deck (16 ns of the whole deck at tt, alone on a core, run speed/) took 261 CPU-seconds at the
