@@ -548,7 +548,10 @@ a line, so a three-point beta there is at the mercy of 0.05 ps of noise. Run a's
 CI's run with its lead gives the figure.
 
 With doubled wires the short deck's rule toggles at -6, as at tt, while the settling run's toggles at +5
-(run final/loop_w2, outside CI). The short deck decides every cycle from its first compared edge, so it
+(run final/loop_w2, outside CI, the bench of this commit with five cycles of lead: 75.8 CPU-minutes for the
+point, 26.5 of them the transistor run's 96 ns, injected cycle 20.9 ps at -6 with bb ring late on all 16 held
+cycles, power 0.345 mW, no slip, the settling run's lock 0.239 ps and first error 40.9 ps, the settling run's
+beta 0.130 against the model's 0.302). The short deck decides every cycle from its first compared edge, so it
 walks down through the recovery from the preset's release before bb can show the balance. Its code then
 stands for that recovery more than for the loop's balance, and the transistor run is held eleven codes
 below the +7 that gave an injected cycle of 5.5 ps in the CI run of commit af87a23. The short deck should
