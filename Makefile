@@ -27,14 +27,13 @@ test: venv limiter unit signoff
 unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
-# The tool runs half as many bench points again as there are cores, each counted as one core, and the decks
-# that a point runs beside its own share half as many extra lanes as cores (bench/spice.py). The loop and
-# start-up benches take the extra lanes first and the model, pump, divider and mux benches run below normal
-# priority, so the long chains keep their speed while up to twice as many simulations run at once as cores
-# (design notes, Lanes).
+# The tool runs as many bench points at once as there are cores, and the decks that a point runs beside its
+# own share twice as many extra lanes as cores (bench/spice.py), as the benches ran in the last CI that ended
+# inside its stop. The model, pump, divider and mux benches run below normal priority, so the loop's and the
+# start-up bench's long chains keep more of their speed (design notes, Lanes).
 CORES := $(shell nproc)
-SIGNOFF_JOBS := $(shell echo $$(( $(CORES) * 3 / 2 )))
-EXTRA_LANES := $(shell echo $$(( $(CORES) / 2 )))
+SIGNOFF_JOBS := $(CORES)
+EXTRA_LANES := $(shell echo $$(( $(CORES) * 2 )))
 
 signoff: venv limiter
 	MIST_QUAD_EXTRA_LANES=$(EXTRA_LANES) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)

@@ -14,10 +14,9 @@ LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf"]
 KIT_CDL = spice.PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 
-# Under the sign-off tool a bench queues up to three decks at once, and the lanes of bench/spice.py run one
-# on the point's own core and the others only on cores that the tool leaves free.
+# Under the sign-off tool a bench runs its decks one at a time, since the tool already runs a point a core.
 # Development runs use a small pool, one deck at a time with MIST_QUAD_WORKERS=1 when runs share the machine.
-SIGNOFF_WORKERS = 3
+SIGNOFF_WORKERS = 1
 LOCAL_WORKERS = int(os.environ.get("MIST_QUAD_WORKERS", "4"))
 
 

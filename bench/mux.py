@@ -9,9 +9,8 @@ from . import common, measure, spice
 TEMPLATE = common.ROOT / "bench/mux_tb.sp"
 CELLS = ["refbuf", "ring_stage", "pfd", "outbuf"]
 SEEDS = range(1, 9)
-# decks queued at once under the sign-off tool (its inner seeds are independent); the lanes of
-# bench/spice.py run those beyond the first only on free cores
-SIGNOFF_WORKERS = 3
+# decks at once under the sign-off tool (its inner seeds are independent)
+SIGNOFF_WORKERS = 2
 
 # deck timing, as in bench/mux_tb.sp
 WARMUP = 3

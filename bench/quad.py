@@ -194,7 +194,7 @@ def main(argv=None):
     setup = common.setup("quad", argv, seed=SEEDS[0], cells=CELLS)
     band, vctrl, frequency, searches = find_operating_point(setup)
     jobs = [(measure_seed, (setup, seed, vctrl, band)) for seed in SEEDS]
-    results = common.run_pool(jobs, workers=common.SIGNOFF_WORKERS if setup.signoff else 2)
+    results = common.run_pool(jobs, workers=1 if setup.signoff else 2)
 
     duty_error, phase_error, ring_duty_error, ring_phase_error = [], [], [], []
     for seed, (seed_frequency, outputs, ring, _) in zip(SEEDS, results):

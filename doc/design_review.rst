@@ -518,8 +518,8 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
        the cores that the tool leaves free, and cut CPU where the measured table shows it goes.
      - Not met. Lanes (bench/spice.py, unit tests in tests/test_spice.py) held the simulations to the cores,
        but then the tool's points starved for cores and two CI runs were stopped because they could not end
-       inside CI's stop, so CI runs up to 16 simulations on eight cores with the loop and start-up benches'
-       decks first (design notes, Lanes). Each ngspice run records its CPU time, and
+       inside CI's stop, so CI runs the benches' decks as the last CI that ended inside its stop did, bounded
+       by 16 extra lanes, with the model, pump, divider and mux benches at nice 4 (design notes, Lanes). Each ngspice run records its CPU time, and
        `python -m bench.cpu_table` gives the measured table by bench and point. Machine-wide core slots
        starved the short benches' points and serve development runs only (design notes, Core slots); the
        pump's rows could not be cut. CI's wall time and the table are in the design notes (section CPU

@@ -1102,17 +1102,26 @@ CPU-minutes in their first 31 minutes, so the machine was as busy with 8 simulat
 
 The whole of CI needs about 760 CPU-minutes, 95 minutes on eight cores at best, and the loop's doubled-wire
 point, which the tool starts among the last, needs about 45 minutes on its own chain (the probes, then the
-transistor run of about 33 CPU-minutes in one deck). What sets CI's length is that chain's speed and how
-soon the tool reaches it. CI therefore runs the tool at half as many points again as cores (12 here), so that
-it reaches the doubled-wire points early, with four extra lanes. The loop and start-up benches, the long
-chains, look for a free extra lane at every look and the other benches at every sixth, and the benches that
-the tool starts after the loop's points (model, pump, divider, mux) run their decks at nice 4, so that the
-long chains keep their speed while up to 16 simulations run at once on eight cores and the short points take
-what is left. A CI run of commit 7d1080f, with every bench but the loop and start-up benches at nice 4 and
-equal looks for the extra lanes, started the loop's ss and ff points only after 10 minutes, behind nine
-ring points at nice 4, and their decks then waited for extra lanes that the ring's doubled-wire points held.
-The rule of no more simulations at once than cores is not met (open item ci_time). The short benches'
-`minutes` are raised for their slower points (model 80, mux and divider 90, ring, quadrature and pump 60).
+transistor run of about 27 CPU-minutes in one deck). What sets CI's length is that chain's speed and how
+soon the tool reaches it.
+
+A fourth run, commit 9b6dedf, ran the tool at 12 points with four extra lanes, the loop and start-up benches
+taking the extra lanes first and the model, pump, divider and mux benches at nice 4. It held 16 to 19
+simulations at once, a loop point at tt with doubled wires ran beside it outside CI for its first 50
+minutes, and after 59 minutes none of the four loop points had ended: their transistor runs started at
+minutes 32, 40 and 44 and the doubled-wire point's at 58, and the start-up bench's ss point was still
+running after 59 minutes. It would not have ended inside CI's stop, and it had not ended when this record was
+written. A run of commit 7d1080f before it, with every bench but the loop and start-up benches at nice 4,
+was stopped after 26 minutes: the loop's ss and ff points started only after 10 minutes, behind nine ring
+points at nice 4, and then waited for extra lanes that the ring's doubled-wire points held.
+
+So no lane setting held the simulations to the cores and ended inside CI's stop. CI now runs as the CI of
+commit f32476e did, the last that ended inside its stop (115 minutes): the tool at the machine's cores, the
+benches' own decks at once as then (up to four for the loop bench, three for the start-up and model
+benches, two for the mux bench, one for the others), bounded by twice as many extra lanes as cores, with the model, pump, divider and mux benches at
+nice 4. The loop bench's transistor chain is now about 10 CPU-minutes shorter than in that run (no walk, 96 ns
+of the whole deck against 132). No whole CI of this setting has run, and the rule of no more
+simulations at once than cores is not met (open item ci_time).
 
 ### A 2.5 ps step is not enough in the whole loop
 
