@@ -452,31 +452,39 @@ def test_limiter_missing_fails(run_folder, monkeypatch):
 
 # core slots
 
-def test_core_slot_holds_runs_to_the_slot_count(tmp_path, monkeypatch):
+def held_at_once(holder, count, hold_s):
+    """Most threads inside holder() at once over `count` threads, and what each one's holder gave."""
     import threading
     import time as clock
 
-    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
     running = []
     most = []
+    given = []
     lock = threading.Lock()
 
     def job():
-        with spice.core_slot(tmp_path, slots=2):
+        with holder() as value:
             with lock:
                 running.append(1)
                 most.append(len(running))
-            clock.sleep(0.1)
+                given.append(value)
+            clock.sleep(hold_s)
             with lock:
                 running.pop()
 
-    threads = [threading.Thread(target=job) for _ in range(5)]
+    threads = [threading.Thread(target=job) for _ in range(count)]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    assert len(most) == 5
-    assert max(most) == 2
+    assert len(most) == count
+    return max(most), given
+
+
+def test_core_slot_holds_runs_to_the_slot_count(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    most, _ = held_at_once(lambda: spice.core_slot(tmp_path, slots=2), 5, 0.1)
+    assert most == 2
 
 
 def test_core_slot_frees_its_slot_after_an_error(tmp_path):
@@ -489,61 +497,22 @@ def test_core_slot_frees_its_slot_after_an_error(tmp_path):
 
 def test_lane_holds_own_lane_and_extra_slots(tmp_path, monkeypatch):
     import threading
-    import time as clock
 
     monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
     own = threading.Lock()
-    running = []
-    most = []
-    kinds = []
-    lock = threading.Lock()
-
-    def job():
-        with spice.lane(tmp_path, extra=2, own=own) as kind:
-            with lock:
-                running.append(1)
-                most.append(len(running))
-                kinds.append(kind)
-            clock.sleep(0.1)
-            with lock:
-                running.pop()
-
-    threads = [threading.Thread(target=job) for _ in range(7)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert len(most) == 7
-    assert max(most) == 3
+    most, kinds = held_at_once(lambda: spice.lane(tmp_path, extra=2, own=own), 7, 0.1)
+    assert most == 3
     assert "own" in kinds and "extra" in kinds
 
 
 def test_lane_without_extra_slots_runs_one_deck_at_a_time(tmp_path, monkeypatch):
     import threading
-    import time as clock
 
     monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
     own = threading.Lock()
-    running = []
-    most = []
-    lock = threading.Lock()
-
-    def job():
-        with spice.lane(tmp_path, extra=0, own=own) as kind:
-            assert kind == "own"
-            with lock:
-                running.append(1)
-                most.append(len(running))
-            clock.sleep(0.05)
-            with lock:
-                running.pop()
-
-    threads = [threading.Thread(target=job) for _ in range(4)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert max(most) == 1
+    most, kinds = held_at_once(lambda: spice.lane(tmp_path, extra=0, own=own), 4, 0.05)
+    assert most == 1
+    assert set(kinds) == {"own"}
 
 
 def test_lane_frees_own_lane_after_an_error(tmp_path):
