@@ -49,11 +49,10 @@ WIRE_FF = 0.15
 # Outside the sign-off tool every ngspice run holds one of a machine-wide set of core slots while it
 # runs, so that development runs of several benches never load the machine past its cores.
 #
-# Under the tool, `make signoff` has the tool run its bench points a few at a time (signoff run -j) and
-# tells the benches how many cores that leaves free (MIST_QUAD_EXTRA_LANES). The tool counts each point as
-# one core, so a point runs one deck at a time on it, its own lane, and every deck more that it runs at
-# once takes one of the free cores: a machine-wide set of extra slots. A deck waits only for a core, never
-# behind another point's whole chain, since its own lane is always its point's (design notes, Lanes).
+# Under the tool a point runs one deck at a time on its own lane, and every deck more that it runs at once
+# takes one of MIST_QUAD_EXTRA_LANES extra lanes, a machine-wide set of slots that `make signoff` sizes. A
+# deck never waits behind another point's whole chain, since its own lane is always its point's (design
+# notes, Lanes).
 SLOT_FOLDER = Path(os.environ.get("MIST_QUAD_SLOTS") or Path(tempfile.gettempdir()) / "mist_quad_slots")
 SLOT_POLL_S = 0.5
 _OWN_LANE = threading.Lock()
