@@ -27,16 +27,14 @@ test: venv limiter unit signoff
 unit: venv limiter
 	$(PYTHON) -m pytest -q tests
 
-# The tool runs as many bench points at once as there are cores, and the decks that a point runs beside its
-# own share twice as many extra lanes as cores (bench/spice.py), as the benches ran in the last CI that ended
-# inside its stop. The model, pump, divider and mux benches run below normal priority, so the loop's and the
-# start-up bench's long chains keep more of their speed (design notes, Lanes).
+# The tool starts every bench point at once, and their simulations wait in one queue for the machine's
+# cores, the loop's first (bench/spice.py, core_slot), so no more simulations run at once than there are
+# cores and the loop's long chains never wait for a point to start (design notes, The queue for cores).
 CORES := $(shell nproc)
-SIGNOFF_JOBS := $(CORES)
-EXTRA_LANES := $(shell echo $$(( $(CORES) * 2 )))
+SIGNOFF_JOBS := 64
 
 signoff: venv limiter
-	MIST_QUAD_EXTRA_LANES=$(EXTRA_LANES) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	MIST_QUAD_CORES=$(CORES) signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # the whole loop at tt, outside CI; lock_step adds the 20 ps reference step and 16 cycles
 lock: venv limiter

@@ -48,8 +48,7 @@ def setup(bench, argv=None, seed=1, cells=LEAF_BLOCKS):
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
-        spice.NICENESS = spice.LOW_PRIORITY if bench in spice.LOW_PRIORITY_BENCHES else 0
-        spice.LONG_CHAIN = bench in spice.LONG_CHAIN_BENCHES
+        spice.QUEUE_CLASS = spice.queue_class(bench)
         return Setup(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
                      wire_ff=float(os.environ["SIGNOFF_WIRE_FF"]), folder=folder,
                      header=spice.deck_header(seed), signoff=True)

@@ -107,12 +107,12 @@ def run_flow(work):
     for name in STAGE_FOLDERS:
         shutil.rmtree(work / name, ignore_errors=True)
 
-    # Under the sign-off tool the flow has the one core that the tool counts for it (make signoff).
+    # Under the sign-off tool the flow runs on one core, and holds a core slot like a simulation.
     environment = dict(os.environ)
     if os.environ.get("SIGNOFF_DIR") and not os.environ.get("FLOW_CORES"):
         environment["FLOW_CORES"] = "1"
     log = work / "flow.log"
-    with log.open("w") as stream:
+    with log.open("w") as stream, spice.core_slot():
         run = subprocess.run([str(FLOW_SCRIPT), str(work)], stdout=stream, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, env=environment)
     if run.returncode != 0:

@@ -3,7 +3,6 @@
 import json
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
@@ -82,8 +81,6 @@ TABLE_STEP_V = 0.005
 # whole deck runs 40 to 100 ps slower than the ring's own deck at the fit's lock vctrl, and its error is far
 # from linear in vctrl over that span: at tt a line through two probes missed the start by 6 ps, where the
 # parabola through three misses by about 1.
-# The transistor runs ask for their cores this long before the settling run and the model's decks do
-LANE_HEAD_START_S = 2.0
 TRANSISTOR_START_PS = 0.0
 PROBE_ERRORS_PS = (0.0, -60.0, -120.0)
 TRANSISTOR_LEAD = 5
@@ -256,7 +253,7 @@ def ring_plateaus(setup, folder, band, params, windows):
         params["tstep"] = step
         text = common.fill_deck(model.RING_TEMPLATE, setup.header + common.kit_buffer(folder), params)
         try:
-            spice.run_ngspice(text, folder, "ring", limit=True)
+            spice.run_ngspice(text, folder, "ring", limit=True, urgent=True)
             break
         except spice.SimulationError as error:
             if attempt == len(model.RING_TIME_STEPS) - 1 or "timestep too small" not in str(error).lower():
@@ -381,7 +378,7 @@ def divider_timing(setup, band, vctrl):
                        "ring_period_ps": period}}
 
 
-def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycles, overrides):
+def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycles, overrides, urgent=False):
     """Run the settling run's circuit (behavioural oscillator and divider) at the first of SETTLE_STEPS that
     gets through, and return its log."""
     spice.spiceinit(folder)
@@ -391,7 +388,7 @@ def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycl
         text = settled_deck(setup, folder, preset, settled, vctrl, step_cycles, top=SETTLE_TOP, extra=extra,
                             tstep=step, **overrides)
         try:
-            return spice.run_ngspice(text, folder, "loop")
+            return spice.run_ngspice(text, folder, "loop", urgent=urgent)
         except spice.SimulationError as error:
             if attempt == len(SETTLE_STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
@@ -402,7 +399,7 @@ def short_calibration(setup, preset, tuning, timing, settled, vctrl):
     run's circuit started at the lock vctrl; returns the calibration's record."""
     folder = setup.folder / "short_cal"
     (folder / "cal_trim.txt").unlink(missing_ok=True)
-    return calibration(settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, 0, SHORT_CAL))
+    return calibration(settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, 0, SHORT_CAL, urgent=True))
 
 
 def run_settle(setup, preset, tuning, timing, start, settled):
@@ -462,7 +459,7 @@ def prerun(setup, preset, vctrl):
     params = {"icp1": preset["icp"] >> 1, "icp0": preset["icp"] & 1, "vctrl_start": f"{vctrl:.6f}",
               "tstop": f"{PRERUN_NS}n", **trim_bits(0)}
     header = setup.header + common.include(LOOP_SIDE)
-    log = spice.run_ngspice(common.fill_deck(PRERUN_TEMPLATE, header, params), folder, "prerun")
+    log = spice.run_ngspice(common.fill_deck(PRERUN_TEMPLATE, header, params), folder, "prerun", urgent=True)
     drift = spice.read_measures(log, ["prerun_vctrl_end"])["prerun_vctrl_end"] - vctrl
     lines = initial_conditions((folder / "prerun.ic").read_text())
     print(f"loop bench: pre-run kept {len(lines)} pump and filter nodes, vctrl moved {drift * 1e3:+.2f} mV "
@@ -489,7 +486,7 @@ def run_whole_deck(setup, folder, preset, settled, vctrl, overrides):
     for attempt, (step, options) in enumerate(TRANSISTOR_STEPS):
         text = settled_deck(setup, folder, preset, settled, vctrl, extra=options, tstep=step, **overrides)
         try:
-            return spice.run_ngspice(text, folder, "loop", limit=True)
+            return spice.run_ngspice(text, folder, "loop", limit=True, urgent=True)
         except spice.SimulationError as error:
             if attempt == len(TRANSISTOR_STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
@@ -704,22 +701,21 @@ def two_runs(setup, preset, pair=False, step=False):
     settled, timing = common.run_pool([(prerun, (setup, preset, fit_vctrl)),
                                        (divider_timing, (setup, preset["band"], fit_vctrl))], workers=2)
 
-    # The transistor run is the longest deck and needs the short calibration deck's code and the probes'
-    # start, so those four run first, then the transistor run, and only then the settling run and the
-    # model's block decks, which ask for cores after it (bench/spice.py, lanes).
+    # The transistor run is the longest chain (the probes and the short calibration deck, then the run), so
+    # its decks are urgent in the queue for cores, and the settling run and the model's decks take the cores
+    # left over beside it.
     targets = [vctrl_for(curve, error * 1e-12) for error in PROBE_ERRORS_PS]
     names = ["probe"] + [f"probe{index + 1}" for index in range(1, len(targets))]
     with ThreadPoolExecutor(max_workers=8) as pool:
         short_run = pool.submit(short_calibration, setup, preset, tuning, timing, settled, fit_vctrl)
         probe_runs = [pool.submit(probe, setup, preset, settled, vctrl, name) for vctrl, name in zip(targets, names)]
+        settling = pool.submit(run_settle, setup, preset, tuning, timing, start, settled)
+        modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
         errors = [future.result() for future in probe_runs]
         short = short_run.result()
         run_start = start_vctrl(targets, errors, -TRANSISTOR_START_PS * 1e-12)
         codes = tracking_codes(short) if pair else tracking_codes(short)[:1]
         transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool, step)
-        time.sleep(LANE_HEAD_START_S)
-        settling = pool.submit(run_settle, setup, preset, tuning, timing, start, settled)
-        modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
         runs = [future.result() for future in transistor_runs]
         cal, settle = settling.result()
         params = modelling.result()

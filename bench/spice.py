@@ -46,16 +46,12 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 WIRE_FF = 0.15
 
-# Outside the sign-off tool every ngspice run holds one of a machine-wide set of core slots while it
-# runs, so that development runs of several benches never load the machine past its cores.
-#
-# Under the tool a point runs one deck at a time on its own lane, and every deck more that it runs at once
-# takes one of MIST_QUAD_EXTRA_LANES extra lanes, a machine-wide set of slots that `make signoff` sizes. A
-# deck never waits behind another point's whole chain, since its own lane is always its point's (design
-# notes, Lanes).
+# Every ngspice run holds one of a machine-wide set of core slots (locked files in SLOT_FOLDER) while it
+# runs, under the sign-off tool and outside it, so the simulations at once never outnumber the cores. The
+# runs waiting for a slot form one machine-wide queue, served by class and then in the order they asked
+# (design notes, The queue for cores).
 SLOT_FOLDER = Path(os.environ.get("MIST_QUAD_SLOTS") or Path(tempfile.gettempdir()) / "mist_quad_slots")
-SLOT_POLL_S = 0.5
-_OWN_LANE = threading.Lock()
+SLOT_POLL_S = 0.2
 
 
 def core_count():
@@ -66,16 +62,6 @@ def core_count():
             raise ValueError(f"MIST_QUAD_CORES must be a positive whole number, got {setting!r}")
         return int(setting)
     return len(os.sched_getaffinity(0))
-
-
-def extra_lanes():
-    """Cores that the sign-off tool leaves free for the decks its points run beside their own (0 if unset)."""
-    setting = os.environ.get("MIST_QUAD_EXTRA_LANES", "")
-    if not setting:
-        return 0
-    if not setting.isdigit():
-        raise ValueError(f"MIST_QUAD_EXTRA_LANES must be a whole number, got {setting!r}")
-    return int(setting)
 
 
 def _try_slot(folder, slots):
@@ -97,82 +83,74 @@ def _free_slot(handle):
     handle.close()
 
 
+# Queue classes: the loop bench's decks come first, because its points are CI's longest chains, then the
+# benches whose points run long chains of decks, then the rest. Within its class a deck that a bench marks
+# urgent (the loop's transistor chain) goes ahead. common.setup sets QUEUE_CLASS for the bench it runs.
+BENCH_CLASSES = {"loop": 0, "ring_start": 1, "model": 1, "mux": 1, "divider": 1}
+OTHER_CLASS = 2
+QUEUE_CLASS = OTHER_CLASS
+_TICKETS = iter(range(1, 1 << 62))
+_TICKETS_LOCK = threading.Lock()
+
+
+def queue_class(bench):
+    return BENCH_CLASSES.get(bench, OTHER_CLASS)
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _queue_head(queue):
+    """Name of the first live ticket in queue; tickets of processes that have ended are removed."""
+    live = []
+    for ticket in queue.iterdir():
+        fields = ticket.name.split("-")
+        if len(fields) != 4 or not fields[2].isdigit():
+            continue
+        if _alive(int(fields[2])):
+            live.append(ticket.name)
+        else:
+            ticket.unlink(missing_ok=True)
+    return min(live) if live else None
+
+
 @contextmanager
-def core_slot(folder=None, slots=None):
-    """Hold one free core slot (a locked file in folder) for the duration of the block."""
+def core_slot(folder=None, slots=None, urgent=False, priority=None):
+    """Hold one core slot (a locked file in folder) for the duration of the block.
+
+    The caller waits in folder's queue until its ticket is the first there and a slot is free. A ticket
+    names its class (priority, else QUEUE_CLASS), urgency, the time it was taken, its process and its own
+    number, so the queue's order is the tickets' names in order.
+    """
     folder = Path(folder or SLOT_FOLDER)
     slots = core_count() if slots is None else slots
-    while True:
-        handle = _try_slot(folder, slots)
-        if handle is not None:
-            try:
-                yield
-            finally:
-                _free_slot(handle)
-            return
-        time.sleep(SLOT_POLL_S)
-
-
-# Under the tool the benches whose points are the run's long chains (the loop and the start-up bench) look
-# for a free extra lane at every look and the others at every EXTRA_POLLS_LOW-th, so the long chains take
-# most of them. The benches that the tool starts after the loop's points (model, pump, divider, mux) run
-# their decks at nice LOW_PRIORITY, so that with more simulations than cores the long chains keep their
-# speed; the ring and quadrature benches, which the tool starts first and which end quickly, do not.
-# common.setup sets both for the bench it runs.
-NICENESS = 0
-LONG_CHAIN = False
-LONG_CHAIN_BENCHES = ("loop", "ring_start")
-LOW_PRIORITY_BENCHES = ("model", "cp", "divider", "mux")
-LOW_PRIORITY = 4
-EXTRA_POLLS_LOW = 6
-
-_LANE_QUEUE = []
-_LANE_QUEUE_LOCK = threading.Lock()
-
-
-@contextmanager
-def lane(folder=None, extra=None, own=None):
-    """Under the sign-off tool: hold this point's own lane, or else one of the extra slots, while a deck runs.
-
-    A point's decks take cores in the order they ask for them, so that a bench decides which of its decks
-    run first by the order it starts them in.
-    """
-    folder = Path(folder or SLOT_FOLDER) / "extra"
-    extra = extra_lanes() if extra is None else extra
-    own = _OWN_LANE if own is None else own
-    ticket = object()
-    polls = 0
-    with _LANE_QUEUE_LOCK:
-        _LANE_QUEUE.append(ticket)
+    rank = QUEUE_CLASS if priority is None else priority
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    with _TICKETS_LOCK:
+        number = next(_TICKETS)
+    ticket = queue / f"{rank}{0 if urgent else 1}-{time.time_ns():020d}-{os.getpid()}-{number:012d}"
+    ticket.touch()
+    handle = None
     try:
-        while True:
-            kind = None
-            with _LANE_QUEUE_LOCK:
-                if _LANE_QUEUE[0] is ticket:
-                    handle = None
-                    if own.acquire(blocking=False):
-                        kind = "own"
-                    elif extra > 0 and (LONG_CHAIN or polls % EXTRA_POLLS_LOW == 0):
-                        handle = _try_slot(folder, extra)
-                        kind = "extra" if handle is not None else None
-                    if kind is not None:
-                        _LANE_QUEUE.pop(0)
-            if kind is not None:
-                break
-            time.sleep(SLOT_POLL_S)
-            polls += 1
-    except BaseException:
-        with _LANE_QUEUE_LOCK:
-            if ticket in _LANE_QUEUE:
-                _LANE_QUEUE.remove(ticket)
-        raise
-    try:
-        yield kind
+        while handle is None:
+            if _queue_head(queue) == ticket.name:
+                handle = _try_slot(folder, slots)
+            if handle is None:
+                time.sleep(SLOT_POLL_S)
     finally:
-        if kind == "own":
-            own.release()
-        else:
-            _free_slot(handle)
+        ticket.unlink(missing_ok=True)
+    try:
+        yield
+    finally:
+        _free_slot(handle)
 
 
 # "Error = 1" is a figure a deck printed, not an error, hence the look-ahead.
@@ -296,9 +274,8 @@ def _run_timed(argv, folder, environment, record):
     """
     start = time.monotonic()
     with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
-        niceness = NICENESS
         process = subprocess.Popen(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=out,
-                                   stderr=err, preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
+                                   stderr=err)
         try:
             _, status, usage = os.wait4(process.pid, 0)
         except BaseException:
@@ -315,7 +292,7 @@ def _run_timed(argv, folder, environment, record):
     return subprocess.CompletedProcess(argv, process.returncode, stdout, stderr)
 
 
-def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
+def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False, urgent=False):
     """Write folder/name.sp, run it in batch with ngspice and return the log text.
 
     Old copies of the log and of every file the deck writes with wrdata or
@@ -324,7 +301,8 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
     log holds an error line, or when an output file is missing. No wall-clock
     limit applies. timeout_steps, when given, bounds the transient data rows
     ngspice reports, which catches a run whose time step collapsed. With limit, ngspice runs with the OSDI
-    limiter preloaded, and a run that did not load it fails.
+    limiter preloaded, and a run that did not load it fails. An urgent run goes ahead of its class in the
+    queue for cores.
     """
     if not isinstance(deck_text, str) or not deck_text.strip():
         raise ValueError("the deck is empty")
@@ -349,7 +327,7 @@ def run_ngspice(deck_text, folder, name, timeout_steps=None, limit=False):
         if not OSDI_LIMIT.is_file():
             raise SimulationError(f"the OSDI limiter {OSDI_LIMIT} is not built (make limiter)")
         environment = os.environ | {"LD_PRELOAD": str(OSDI_LIMIT)}
-    with lane() if os.environ.get("SIGNOFF_HEADER") else core_slot():
+    with core_slot(urgent=urgent):
         done = _run_timed(["ngspice", "-b", "-o", log.name, deck.name], folder, environment, folder / f"{name}.cpu")
 
     if not log.is_file():

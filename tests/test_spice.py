@@ -495,45 +495,65 @@ def test_core_slot_frees_its_slot_after_an_error(tmp_path):
         pass
 
 
-def test_lane_holds_own_lane_and_extra_slots(tmp_path, monkeypatch):
+def test_core_slot_serves_classes_first_and_then_the_order_they_ask(tmp_path, monkeypatch):
     import threading
+    import time as clock
 
     monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
-    own = threading.Lock()
-    most, kinds = held_at_once(lambda: spice.lane(tmp_path, extra=2, own=own), 7, 0.1)
-    assert most == 3
-    assert "own" in kinds and "extra" in kinds
+    order = []
+    gate = threading.Event()
+
+    def blocker():
+        with spice.core_slot(tmp_path, slots=1):
+            gate.wait()
+
+    def job(name, priority, urgent):
+        with spice.core_slot(tmp_path, slots=1, priority=priority, urgent=urgent):
+            order.append(name)
+            clock.sleep(0.02)
+
+    first = threading.Thread(target=blocker)
+    first.start()
+    clock.sleep(0.05)
+    threads = []
+    for name, priority, urgent in (("ring", 2, False), ("start", 1, False), ("settle", 0, False),
+                                   ("ring2", 2, False), ("run_a", 0, True), ("model", 1, False)):
+        thread = threading.Thread(target=job, args=(name, priority, urgent))
+        thread.start()
+        threads.append(thread)
+        clock.sleep(0.005)
+    clock.sleep(0.1)
+    gate.set()
+    for thread in [first, *threads]:
+        thread.join()
+    assert order == ["run_a", "settle", "start", "model", "ring", "ring2"]
 
 
-def test_lane_without_extra_slots_runs_one_deck_at_a_time(tmp_path, monkeypatch):
-    import threading
-
+def test_core_slot_leaves_no_ticket_behind(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
-    own = threading.Lock()
-    most, kinds = held_at_once(lambda: spice.lane(tmp_path, extra=0, own=own), 4, 0.05)
-    assert most == 1
-    assert set(kinds) == {"own"}
-
-
-def test_lane_frees_own_lane_after_an_error(tmp_path):
-    import threading
-
-    own = threading.Lock()
     with pytest.raises(RuntimeError):
-        with spice.lane(tmp_path, extra=0, own=own):
+        with spice.core_slot(tmp_path, slots=1):
             raise RuntimeError("deck failed")
-    assert not own.locked()
+    most, _ = held_at_once(lambda: spice.core_slot(tmp_path, slots=3), 6, 0.05)
+    assert most == 3
+    assert list((tmp_path / "queue").iterdir()) == []
 
 
-def test_extra_lanes_setting(monkeypatch):
-    monkeypatch.delenv("MIST_QUAD_EXTRA_LANES", raising=False)
-    assert spice.extra_lanes() == 0
-    monkeypatch.setenv("MIST_QUAD_EXTRA_LANES", "3")
-    assert spice.extra_lanes() == 3
-    for garbled in ("two", "-1", "2.5"):
-        monkeypatch.setenv("MIST_QUAD_EXTRA_LANES", garbled)
-        with pytest.raises(ValueError):
-            spice.extra_lanes()
+def test_core_slot_skips_tickets_of_ended_processes(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    # above the kernel's largest process number, so no process has it
+    stale = queue / f"00-{0:020d}-{2 ** 22 + 17}-{1:012d}"
+    stale.touch()
+    with spice.core_slot(tmp_path, slots=1, priority=2):
+        pass
+    assert not stale.exists()
+
+
+def test_queue_classes_put_the_loop_first():
+    assert spice.queue_class("loop") < spice.queue_class("ring_start") == spice.queue_class("model")
+    assert spice.queue_class("model") < spice.queue_class("ring") == spice.queue_class("quad")
 
 
 def test_core_count_setting(monkeypatch):
@@ -570,36 +590,3 @@ def test_cpu_table_fails_on_a_garbled_record(tmp_path):
     (folder / "loop.cpu").write_text("sixty\n")
     with pytest.raises(ValueError):
         cpu_table.read_records(tmp_path)
-
-
-def test_lane_serves_decks_in_the_order_they_ask(tmp_path, monkeypatch):
-    import threading
-    import time as clock
-
-    monkeypatch.setattr(spice, "SLOT_POLL_S", 0.01)
-    own = threading.Lock()
-    order = []
-
-    def job(index):
-        with spice.lane(tmp_path, extra=0, own=own):
-            order.append(index)
-            clock.sleep(0.03)
-
-    threads = []
-    for index in range(5):
-        thread = threading.Thread(target=job, args=(index,))
-        thread.start()
-        threads.append(thread)
-        clock.sleep(0.005)
-    for thread in threads:
-        thread.join()
-    assert order == list(range(5))
-
-
-def test_low_priority_runs_lower_the_deck(tmp_path, monkeypatch):
-    import os as system
-
-    monkeypatch.setattr(spice, "NICENESS", 3)
-    done = spice._run_timed(["sh", "-c", "nice"], tmp_path, None, tmp_path / "nice.cpu")
-    assert int(done.stdout.strip()) == system.nice(0) + 3
-    assert len((tmp_path / "nice.cpu").read_text().split()) == 2
