@@ -119,6 +119,11 @@ cclk_ref clk_ref vss {2e-15*cspread}
 
 .save v(ck0) v(ck90) v(ring_en) v(refp) v(sel)
 .option method=trap
+
+* The operating point goes straight to ngspice's transient operating point, which is on by default. With
+* the supply at zero at time 0, the direct, gmin and source stepping attempts all fail before it, and they
+* took about a third of the bench's CPU time.
+.option noopiter gminsteps=0 srcsteps=0
 .tran {step} {stop}
 .control
 set wr_singlescale

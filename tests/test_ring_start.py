@@ -297,6 +297,7 @@ def test_simulate_turns_the_early_stop_on_and_off(tmp_path, monkeypatch):
     assert re.search(r"^\.param stop_settled=1$", decks[0], re.MULTILINE)
     assert re.search(r"^\.param stop_settled=0$", decks[1], re.MULTILINE)
     assert re.search(rf"^\.param swing={VDD}$", decks[0], re.MULTILINE)
+    assert re.search(r"^\.option noopiter gminsteps=0 srcsteps=0$", decks[0], re.MULTILINE)
 
 
 def fake_runs(monkeypatch, stopped, accepted):
