@@ -52,8 +52,9 @@ SETTLED_PERIODS = 4
 SETTLED_SPREAD = 0.02
 SAVED = ["v(ck0)", "v(ck90)", "v(ring_en)", "v(refp)", "v(sel)"]
 
-# Under the sign-off tool this bench queues three decks at once for cores (bench/spice.py, core_slot). Its 144 or more decks stop once measured, at about 0.78 of their
-# run lengths, and took 41 CPU-minutes at ss on a loaded machine.
+# Under the sign-off tool this bench queues three decks at once for cores (bench/spice.py, core_slot).
+# Its 144 or more decks stop once measured, at about 0.78 of their run lengths, and took 41 CPU-minutes
+# at ss on a loaded machine.
 SIGNOFF_WORKERS = 3
 
 @dataclass
