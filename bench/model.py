@@ -20,7 +20,7 @@ PARAMS_VARIABLE = "MIST_QUAD_MODEL_PARAMS"
 PARAMS_FILE = "model_params.json"
 PRESETS_FILE = "presets.json"
 
-# Under the sign-off tool the lanes of bench/spice.py run those beyond the first only on free cores.
+# Three block decks at a time, each waiting in the queue for cores (bench/spice.py, core_slot).
 # Development runs keep to MIST_QUAD_WORKERS when it is smaller.
 BLOCK_WORKERS = 3 if os.environ.get("SIGNOFF_HEADER") else min(3, common.LOCAL_WORKERS)
 
@@ -176,9 +176,10 @@ PRESET_NAMES = [f"{name}_psel{select}_{unit}" for select in (0, 1)
                 for name, unit in (("tap", "v"), ("rise", "ns"), ("fall_tau", "ns"))]
 PFD_NAMES = ["reset_ps", "updn_gain_at_zero", "updn_offset_ps", "near_lo_ps", "near_hi_ps", "bb_offset_ps"]
 
-# The fit reads only the sweep and the three edges, so the refining runs share cycles and stop after
-# cycle 11 (read at 44.5 ns). The deck's own default keeps the full runs for its other users.
-PFD_SETTINGS = {"sigma_vt": 0, "refine_shared": 1, "refine_stop": "44.6n"}
+# The fit reads only the sweep and the three edges, so the refining runs share cycles, leave out cycle 1
+# and stop after their last cycle is read (37 ns plus read_after). The sweep stops once cycle 15 is read
+# at 58 ns. The deck's own defaults keep the full runs for its other users.
+PFD_SETTINGS = {"sigma_vt": 0, "refine_shared": 1, "read_after": "1n", "sweep_stop": "58.1n", "refine_stop": "38.1n"}
 
 
 def window_setting(ring, n, vdd):
@@ -387,7 +388,7 @@ def main(argv=None):
     setup = common.setup("model", argv, seed=SEED)
 
     # Every simulation holds one of BLOCK_WORKERS slots, the cold starts included. After the rows the
-    # sign-off tool runs a fault's corners two at a time, so this bench's wall time sets the faults' length.
+    # sign-off tool runs the faults, so this bench's wall time sets the faults' length.
     slots = threading.BoundedSemaphore(BLOCK_WORKERS)
 
     def in_slot(function, *arguments):

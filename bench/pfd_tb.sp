@@ -13,18 +13,27 @@
 .csparam vdd={vdd}
 
 * refining runs
-* With refine_shared=1 the near_hi points move to cycles 8 to 11, beside the bb points in cycles 7 to 10,
-* and each refining run stops at refine_stop. The model bench uses this, as it reads only the edges here.
-* Cycle 7 then takes the error of cycle 10, which comes before near_hi in the full runs, because near_hi
-* moved by 0.3 ps when its points followed the near_lo points directly.
+* With refine_shared=1 the near_hi points move beside the bb points, and each refining run stops at
+* refine_stop. The model bench uses this, as it reads only the edges here. The cycle before near_hi then
+* takes the error of cycle 10, which comes before near_hi in the full runs, because near_hi moved by
+* 0.3 ps when its points followed the near_lo points directly.
+* The shared runs also leave out cycle 1 and start with the error of cycle 2, so each point keeps the
+* history it has in the full runs. Their cycles and the enable come one period earlier.
+* Both latches have settled 1 ns after the ref edge and hold until the next one, so the model bench
+* reads them there (read_after) and ends the sweep at sweep_stop, just after cycle 15 is read.
 .param refine_shared=0
 .param refine_stop=60.6n
+.param sweep_stop=60.6n
+.param read_after=3.5n
 .csparam refine_shared={refine_shared}
 .csparam refine_stop={refine_stop}
+.csparam sweep_stop={sweep_stop}
+.csparam read_after={read_after}
 
 * phase error of fb against ref in each reference cycle (ps)
 * Cycles 1 and 2 come before the enable, cycles 3 to 15 are the sweep.
 .param e1=20 e2=-20
+.csparam lead_error={e2}
 .param e3=-60 e4=-40 e5=-30 e6=-20 e7=-10 e8=-3 e9=0
 .param e10=3 e11=10 e12=20 e13=30 e14=40 e15=60
 
@@ -118,7 +127,11 @@ let half = supply / 2
 let period = 4n
 
 * sweep, one error value per cycle from cycle 3 on
-run
+if refine_shared eq 1
+  tran 1p $&sweep_stop 0 1p uic
+else
+  run
+end
 let errs = vector(13) * 0
 let k = 0
 foreach value -60 -40 -30 -20 -10 -3 0 3 10 20 30 40 60
@@ -133,7 +146,7 @@ let k = 0
 foreach tag m60 m40 m30 m20 m10 m3 0 p3 p10 p20 p30 p40 p60
   let t_ref = 1n + (k + 2) * period
   let t_from = t_ref - 0.2n
-  let t_read = t_ref + 3.5n
+  let t_read = t_ref + read_after
   let width_up = -1
   let width_dn = -1
   meas tran width_up trig v(up) val=$&half td=$&t_from rise=1 targ v(up) val=$&half td=$&t_from fall=1
@@ -302,8 +315,23 @@ set hi_1 = "$&value"
 let value = bracket_hi[2]
 set hi_2 = "$&value"
 
-* refine: each run puts four points inside each bracket (cycles 3 to 14, or 3 to 11 when shared)
+* refine: each run puts four points inside each bracket (cycles 3 to 14, or 2 to 10 when shared)
 if found_all eq 1
+
+* shared runs: sweep values one cycle earlier
+* The bb sweep holds the same values as the fb sweep, so errs serves for both.
+if refine_shared eq 1
+  alterparam e1 = $&lead_error
+  alterparam b1 = $&lead_error
+  let k = 0
+  while k lt 13
+    let cycle = k + 2
+    let value = errs[k]
+    alterparam e$&cycle = $&value
+    alterparam b$&cycle = $&value
+    let k = k + 1
+  end
+end
 repeat 3
   let bracket_lo = vector(3) * 0
   let bracket_hi = vector(3) * 0
@@ -319,7 +347,7 @@ repeat 3
     let target = floor(j / 4)
     let step = (bracket_hi[target] - bracket_lo[target]) / 5
     let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
-    let cycle = j + 3 - 3 * refine_shared * (target eq 2)
+    let cycle = j + 3 - 3 * refine_shared * (target eq 2) - refine_shared
     let point = points[j]
     if target eq 1
       alterparam b$&cycle = $&point
@@ -329,10 +357,14 @@ repeat 3
     let j = j + 1
   end
   if refine_shared eq 1
-    alterparam e7 = 3
+    alterparam e6 = 3
   end
   reset
   if refine_shared eq 1
+* The enable moves by alter, which every reset undoes, so each shared run sets it again.
+    let en_on = 6.2n - period
+    let en_high = en_on + 50p
+    alter @ven[pwl] = [ 0 0 $&en_on 0 $&en_high $&supply ]
     tran 1p $&refine_stop 0 1p uic
   else
     run
@@ -356,7 +388,7 @@ repeat 3
     let target = floor(j / 4)
     let step = (bracket_hi[target] - bracket_lo[target]) / 5
     let points[j] = bracket_lo[target] + step * (j - 4 * target + 1)
-    let t_read = 1n + (j + 2 - 3 * refine_shared * (target eq 2)) * period + 3.5n
+    let t_read = 1n + (j + 2 - 3 * refine_shared * (target eq 2) - refine_shared) * period + read_after
     meas tran near_level find v(near) at=$&t_read
     meas tran bb_level find v(bb) at=$&t_read
     if target eq 1

@@ -330,6 +330,7 @@ def test_pfd_deck_keeps_its_full_refining_runs_by_default():
 
     plain = deck_parameters(common.fill_deck(model.PFD_TEMPLATE, HEADER, {"sigma_vt": 0}))
     assert plain["refine_shared"] == "0" and plain["refine_stop"] == "60.6n"
+    assert plain["sweep_stop"] == "60.6n" and plain["read_after"] == "3.5n"
     assert ".tran 1p 60.6n 0 1p uic" in model.PFD_TEMPLATE.read_text()
 
 
@@ -339,10 +340,16 @@ def test_model_pfd_settings_stop_after_the_last_shared_cycle():
     filled = deck_parameters(common.fill_deck(model.PFD_TEMPLATE, HEADER, model.PFD_SETTINGS))
     assert filled["refine_shared"] == "1" and filled["sigma_vt"] == "0"
 
-    # the shared runs read cycle 11 last, 3.5 ns after its reference edge at 1 ns + 10 periods
-    last_read_ns = 1 + 10 * 4 + 3.5
+    # the shared runs leave out cycle 1 and read cycle 10 last, its reference edge at 1 ns + 9 periods
+    read_ns = float(filled["read_after"].rstrip("n"))
+    last_read_ns = 1 + 9 * 4 + read_ns
     stop_ns = float(filled["refine_stop"].rstrip("n"))
     assert last_read_ns < stop_ns < last_read_ns + 0.5
+
+    # the sweep reads cycle 15 last, and the latches are read once they have settled
+    sweep_read_ns = 1 + 14 * 4 + read_ns
+    assert sweep_read_ns < float(filled["sweep_stop"].rstrip("n")) < sweep_read_ns + 0.5
+    assert 1 <= read_ns <= 3.5
 
 
 def test_divider_stop_lies_between_the_first_and_second_window():

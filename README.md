@@ -88,7 +88,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make loop CORNER=ss` | The loop bench's two shorter runs at one corner, as CI runs them |
 | `make loop_pair CORNER=ss` | The same with a second transistor run at the other code where the short calibration deck's rule toggled, and whether bb reads opposite ways in the two |
 | `make crossings` | Each block's shortest bench at the four crossing corners, outside CI |
-| `make test` | The unit tests, then `signoff run -j 8 signoff/mist_quad.toml` whole (what CI runs; `-j` is the machine's cores, and the benches' extra decks share twice as many lanes) |
+| `make test` | The unit tests, then `signoff run -j 64 signoff/mist_quad.toml` whole (what CI runs; every point starts at once and its simulations wait in one queue for the machine's cores, the loop bench's first) |
 | `python -m bench.cpu_table build/signoff/mist_quad/spec` | CPU and wall time of every ngspice run of a sign-off run, by bench and point |
 | `make presets` | The model bench at tt, ss and ff, and the loop's preset codes from its band search (`bench/presets.json`) |
 | `make latch_sweep` | The start-up bench at every corner for latch ratios 1 to 4 |

@@ -16,7 +16,7 @@ lists where the first closed loop departs from that plan and why. Everything not
 | `divider` | Window from s2n and s2p | Ports `ck ring_p ring_n ck_count ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss`. The window is the high phase of the stage 1 pair (s1p, s1n), read directly through the divider's own crossing latch in the last ring cycle of N, and stretched to about half a period by a slowed closing pull-up. It spans 3T/8 before to T/8 after the replaced edge plus the divider's delay, about 58 to 83 ps on either side of the replaced edge at the ring node. ck is the buffered s4n and ck_count the buffered s2p. | The window from s2n and s2p opened only 25 to 40 ps before the replaced edge at the ring node after the tap buffer and the window gate (case C3 and review case L2). An early reference clamped at the opening resets the ring half a period before the close, so the close is kept short. |
 | `ring_stage` | Base finger and four band fingers, all gated by vctrl | The same, plus a floor finger (nmos_rvt, 160 nm, gate at vdd) that keeps the ring running near vctrl = 0.15 V. The base finger is 4 fins at 40 nm, the band fingers 1, 2, 4 and 8 fins at 80 nm. `en` is one wide series switch between the inverters' sources and the finger array. | Without the floor the ring ran at about 10 MHz at vctrl 0.15 V at the slow corner, which is no usable tuning range and can't be measured in a short bench. With `en` low every node rises to vdd, so the start from `en` begins in the symmetric state that only mismatch breaks. |
 | Loop bench | Start from preset codes | The run starts from a supply ramp of 0.2 ns with every code at its preset, and the reference and sequenced codes are smooth (tanh-shaped) sources through 50 ohm and kit buffers. The calibration's trim bits reach the pump the same way, each through a kit buffer from a tanh edge that the deck's control section places after its stop. | With static clocks the dynamic nodes of the divider and PFD have no robust DC solution, and the corners of PWL sources made ngspice's time step collapse on reference edges while the ring switched. |
-| Loop bench | The whole loop on transistors at every corner: settle, hold 16 cycles, 20 ps step, 16 cycles more | The specification's two shorter runs at every corner, side by side, both started from the pump and filter as a 300 ns pre-run with the loop open left them (ip/mist_quad.sp puts the pump, filter, reference buffer and detector first, because ngspice draws mismatch in netlist order). The settling run has the transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to the ring's and the divider's decks at that corner. It starts from the model's preset codes with vctrl set for a 50 ps first error (late at tt and ff, early at ss), runs the logic's calibration rule on the transistor sampler's bb from cycle 20, a decision every cycle until bb toggles (31 at most), settles 16 cycles, holds 16, takes the 20 ps step and runs 16 more. The transistor run is the whole deck, started where its first compared edge meets the reference, from three probes of the same deck's first compared edge run side by side (where the fitted curve puts that edge 0, 60 and 120 ps early, and the parabola through their errors puts 0 ps), held from its start at the code where a short deck of the settling run's circuit, started at the lock vctrl, ends the same rule (bb toggled), settling seven cycles after its first compared edge, holding 16 and then taking a 15 ps reference step for five cycles, for the whole deck's beta. `make loop_pair` adds a second run at the other toggle code, side by side. The bench's decks take cores in the order it starts them (bench/spice.py, lanes). The whole loop runs in `make lock`. | The whole loop takes over an hour a corner (about 1140 devices at a 1 ps step). |
+| Loop bench | The whole loop on transistors at every corner: settle, hold 16 cycles, 20 ps step, 16 cycles more | The specification's two shorter runs at every corner, side by side, both started from the pump and filter as a 300 ns pre-run with the loop open left them (ip/mist_quad.sp puts the pump, filter, reference buffer and detector first, because ngspice draws mismatch in netlist order). The settling run has the transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to the ring's and the divider's decks at that corner. It starts from the model's preset codes with vctrl set for a 50 ps first error (late at tt and ff, early at ss), runs the logic's calibration rule on the transistor sampler's bb from cycle 20, a decision every cycle until bb toggles (31 at most), settles 16 cycles, holds 16, takes the 20 ps step and runs 16 more. The transistor run is the whole deck, started where its first compared edge meets the reference, from three probes of the same deck's first compared edge run side by side (where the fitted curve puts that edge 0, 60 and 120 ps early, and the parabola through their errors puts 0 ps), held from its start at the code where a short deck of the settling run's circuit, started at the lock vctrl, ends the same rule (bb toggled), settling seven cycles after its first compared edge, holding 16 and then taking a 15 ps reference step for five cycles, for the whole deck's beta. `make loop_pair` adds a second run at the other toggle code, side by side. The transistor chain's decks go first in the queue for cores, and the settling run and the model's block decks run beside it (bench/spice.py, core_slot). The whole loop runs in `make lock`. | The whole loop takes over an hour a corner (about 1140 devices at a 1 ps step). |
 | Ring bench | Ring with the divider's clock load | The ring, the four pair buffers with next stages on the quadrature outputs and the divider's clock taps, and the top level's other ring loads (`bench/ring_loads.sp`: a second buffer input on every pair, standing in for the divider's crossing latch on s1 and the dummies elsewhere, and the sampler inverters). The quadrature bench carries the same loads. | The divider doubled the device count of 32 runs a corner point. |
 
 ## Effects on the plan's numbers

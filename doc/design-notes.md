@@ -705,6 +705,16 @@ window's upper edge moves by one 0.08 ps step of the deck's resolution (29.56 to
 window edges by at most 0.012 ps (runs h_model/after2_tt and after_ss). The loop bench's own PFD deck takes
 the same settings.
 
+The shared refining runs now also leave out cycle 1 and start with cycle 2's error of -20 ps, so every point
+keeps the history it has in the full runs, and the enable and all cycles come one period earlier (cycles 7
+to 10 for near_hi). near and bb are read 1 ns after each reference edge rather than 3.5 ns, since both
+latches have settled by then and hold until the next edge. The sweep stops at 58.1 ns and each refining run
+at 38.1 ns, 172 ns in all against 194, still at the 1 ps step. At tt the model bench prints exactly the same
+figures and fitted parameters, all 49 sweep and refining points read the same near and bb levels, and at ss
+every PFD figure equals the loop bench's deck of run b7/loop_ss (schematic, runs pfdcut/before_tt, after2_tt
+and exp/pfd_final_ss). The deck simulates 11 % fewer time points, about 40 CPU-seconds of its 290 to 330. A
+4 ps step for the early refining runs moved the near window's lower edge by 1.25 ps and was dropped.
+
 The bench also hands out its three slots deck by deck now. Before that, the PFD deck took 4.3 minutes at tt and
 ss, each ring band about 0.4 minutes, each divider deck about 1.0, the pump and filter decks 0.4 together and
 the cold starts 0.2, and at ss the jitter estimate (109 simulations, one at a time) took another 4.5 minutes
@@ -1120,8 +1130,28 @@ commit f32476e did, the last that ended inside its stop (115 minutes): the tool 
 benches' own decks at once as then (up to four for the loop bench, three for the start-up and model
 benches, two for the mux bench, one for the others), bounded by twice as many extra lanes as cores, with the model, pump, divider and mux benches at
 nice 4. The loop bench's transistor chain is now about 10 CPU-minutes shorter than in that run (no walk, 96 ns
-of the whole deck against 132). No whole CI of this setting has run, and the rule of no more
-simulations at once than cores is not met (open item ci_time).
+of the whole deck against 132). Its CI, the landing of commit d866529, took 115 minutes (6901 s).
+
+### The queue for cores
+
+Every ngspice run now holds one of the machine's core slots while it runs, under the tool as outside it, so
+no more simulations run at once than there are cores (bench/spice.py, core_slot). The runs that wait for a
+slot form one queue for the whole machine, a folder of ticket files whose names sort in the order they are
+served. The loop bench's decks come first, then the start-up, model, mux and divider benches, whose points
+are long chains of decks, then the rest. Within a class the loop's transistor chain (ring decks, pre-run,
+probes, short calibration deck and transistor run) is urgent, and otherwise the decks go in the order they
+asked. A ticket whose process has ended is dropped, so a point that the tool stops can't hold the queue.
+The flow holds a slot too.
+
+The slots failed before because the tool started points in the order of the rows and timed each point from
+its start, so points that waited behind the loop's decks passed their `minutes` (section Core slots), and the
+loop's doubled-wire point started only after about 40 minutes. `make signoff` now runs the tool with 64
+points at once, more than CI has, so every point starts at once and the queue alone decides what runs.
+Every bench's `minutes` but the loop's is 110, since a point's time-out now covers its wait. With the loop's
+decks first, the machine stays full as long as any point has a deck waiting, and the rows end near CI's CPU
+time over eight cores. The loop bench starts its settling run and the model's block decks beside the probes,
+where it used to start them after the transistor run, so its own chain is that of the transistor run alone.
+The tool splits its cores among the faults, so each fault's run now has 16 and runs all its corners at once.
 
 ### A 2.5 ps step is not enough in the whole loop
 
