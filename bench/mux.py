@@ -1,6 +1,7 @@
 """Mux and sampler bench: live-mux input skew and bb decision offset at ring stage 1, over eight named seeds."""
 
 import sys
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 
 import numpy as np
 
@@ -17,6 +18,13 @@ WARMUP = 3
 DECISIONS = 16
 FIRST = 1.5e-9
 CYCLE = 500e-12
+
+# Refining runs start their injections after a shorter lead-in. Each injection keeps only about 5 % of the
+# ring's phase error, so the three warm-up injections erase whatever phase the ring reached before them:
+# against 1.5 ns the first decision moved by 0.002 to 0.008 ps at tt, ss and ff, and the others by under
+# 0.001 ps. The first run keeps the full lead-in, because whether a free-running edge falls just after it
+# decides which edges the transition medians take.
+REFINE_FIRST = 0.5e-9
 
 # vctrl near the 4 GHz point of band 0 at each corner
 VCTRL = {"tt": 0.345, "ss": 0.38, "ff": 0.30}
@@ -203,19 +211,21 @@ def placements(offsets_ps):
     return list(np.cumsum([0.0] * WARMUP + [measure._number(value, "refp offset") for value in offsets_ps]))
 
 
-def run_once(setup, seed, offsets, cycle, index):
+def run_once(setup, seed, offsets, cycle, index, first=FIRST):
     places = placements(offsets)
     params = {f"d{number + 1}": f"{value:.4f}" for number, value in enumerate(places)}
     params["vctrl_set"] = VCTRL.get(setup.corner, VCTRL["tt"])
     params["cycle"] = f"{cycle * 1e12:.4f}p"
-    params["stop_time"] = f"{(FIRST + (len(places) - 1 + 0.6) * cycle + max(places) * 1e-12) * 1e9:.4f}n"
+    params["first"] = f"{first * 1e9:.4f}n"
+    params["stop_time"] = f"{(first + (len(places) - 1 + 0.6) * cycle + max(places) * 1e-12) * 1e9:.4f}n"
     folder = setup.folder / f"seed{seed}"
     spice.spiceinit(folder)
     name = f"mux_{index}"
     text = common.fill_deck(TEMPLATE, setup.header_for(seed), params).replace("mux.txt", f"{name}.txt")
     spice.run_ngspice(text, folder, name)
     data = spice.read_wrdata(folder / f"{name}.txt", ["s4n", "refp", "s1p", "bb", "s4p", "refn"])
-    data["centres"] = (FIRST + cycle * np.arange(len(places)) + np.array(places) * 1e-12)[WARMUP:]
+    data["first"] = first
+    data["centres"] = (first + cycle * np.arange(len(places)) + np.array(places) * 1e-12)[WARMUP:]
     return data
 
 
@@ -242,9 +252,9 @@ def offset_map(commanded_ps, delta_ps):
     return float(gain), float(intercept)
 
 
-def measure_seed(setup, seed, cycle):
+def measure_seed(setup, seed, cycle, on_cycle=None):
     """Narrow the flip by runs of DECISIONS offsets. Returns the seed's figures, its runs, and the injection
-    cycle that centres the next seed's first run."""
+    cycle that centres the next seed's first run, which on_cycle also gets as soon as the first run gives it."""
     offsets = interleave(SPREAD_PS)
     columns = {"delta_ps": [], "bb": [], "ref_delay_ps": [], "ring_delay_ps": []}
     runs = 0
@@ -253,7 +263,7 @@ def measure_seed(setup, seed, cycle):
     next_cycle = None
     edges = {}
     while True:
-        data = run_once(setup, seed, offsets, cycle, runs)
+        data = run_once(setup, seed, offsets, cycle, runs, REFINE_FIRST if edges else FIRST)
         runs += 1
         try:
             result = cycle_figures(data["time"], data["s4n"], data["refp"], data["s1p"], data["bb"], setup.vdd,
@@ -264,12 +274,12 @@ def measure_seed(setup, seed, cycle):
             if retimed:
                 raise
             retimed = True
-            cycle = 2 * free_period(data["time"], data["s4n"], data["refp"], setup.vdd, FIRST)
+            cycle = 2 * free_period(data["time"], data["s4n"], data["refp"], setup.vdd, data["first"])
             continue
         for key in columns:
             columns[key].extend(result[key])
         if not edges:
-            edges = {f"{node}_{edge}_ps": transition_ps(data["time"], data[node], setup.vdd, edge, FIRST)
+            edges = {f"{node}_{edge}_ps": transition_ps(data["time"], data[node], setup.vdd, edge, data["first"])
                      for node, edge in EDGES}
         # Only the first, wide run can tell the gain from the intercept. Later runs are a fraction of a ps
         # wide, so they refit the intercept alone.
@@ -279,6 +289,8 @@ def measure_seed(setup, seed, cycle):
             intercept = refit_intercept(offsets, result["delta_ps"], slope)
         if next_cycle is None:
             next_cycle = cycle - 1e-12 * intercept / slope
+            if on_cycle is not None:
+                on_cycle(next_cycle)
         try:
             low, high = flip_bracket(columns["delta_ps"], columns["bb"])
         except measure.MeasureError:
@@ -306,15 +318,23 @@ def main(argv=None):
         seeds = seeds[:int(argv[index + 1])]
         del argv[index:index + 2]
     setup = common.setup("mux", argv, seed=seeds[0], cells=CELLS)
-    cycle = CYCLE
     sims = 0
     table = {}
-    # The first seed finds the ring period and the others start from it, SIGNOFF_WORKERS at a time under the
-    # tool.
-    first, runs, cycle = measure_seed(setup, seeds[0], cycle)
-    results = [(first, runs, cycle)]
-    workers = SIGNOFF_WORKERS if setup.signoff else None
-    results += common.run_pool([(measure_seed, (setup, seed, cycle)) for seed in seeds[1:]], workers=workers)
+
+    # The first seed's first run finds the ring period and the other seeds start from it while the first
+    # seed refines, SIGNOFF_WORKERS decks at a time under the tool. The seeds are independent from there, so
+    # the worker count does not change a figure.
+    workers = SIGNOFF_WORKERS if setup.signoff else common.LOCAL_WORKERS
+    centred = Future()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        first = pool.submit(measure_seed, setup, seeds[0], CYCLE, centred.set_result)
+        wait([first, centred], return_when=FIRST_COMPLETED)
+        if not centred.done():
+            first.result()
+            raise measure.MeasureError("the first seed ended without an injection cycle")
+        cycle = centred.result()
+        others = [pool.submit(measure_seed, setup, seed, cycle) for seed in seeds[1:]]
+        results = [first.result()] + [future.result() for future in others]
     for seed, (figures, runs, _) in zip(seeds, results):
         sims += runs
         table[seed] = figures

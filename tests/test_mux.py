@@ -209,3 +209,50 @@ def test_refit_intercept_at_a_known_gain():
         mux.refit_intercept(commanded, delta[:-1], 1.25)
     with pytest.raises(MeasureError):
         mux.refit_intercept(commanded, delta, -1.0)
+
+
+def test_main_starts_other_seeds_from_the_first_run_cycle(monkeypatch, capsys):
+    class Setup:
+        signoff = False
+        corner = "tt"
+
+    calls = []
+
+    def fake_seed(setup, seed, cycle, on_cycle=None):
+        calls.append((seed, cycle))
+        found = cycle - 10 * PS
+        if on_cycle is not None:
+            on_cycle(found)
+        figures = {"offset_ps": -seed, "skew_ps": 0.5 * seed, "residual_ps": -0.5 * seed, "width_ps": 0.1,
+                   "ring_delay_ps": 30.0}
+        figures.update({f"{node}_{edge}_ps": 25.0 for node, edge in mux.EDGES})
+        return figures, 2, found
+
+    monkeypatch.setattr(mux.common, "setup", lambda *args, **kwargs: Setup())
+    monkeypatch.setattr(mux, "measure_seed", fake_seed)
+    monkeypatch.setattr(mux.common, "LOCAL_WORKERS", 2)
+    assert mux.main(["--seeds", "3"]) == 0
+    assert sorted(calls) == [(1, mux.CYCLE), (2, mux.CYCLE - 10 * PS), (3, mux.CYCLE - 10 * PS)]
+    out = capsys.readouterr().out
+    assert "bb_offset_ps = 3\n" in out and "sims = 6\n" in out
+    assert f"ring_ghz = {2e-9 / (mux.CYCLE - 10 * PS):.4g}\n" in out
+
+
+def test_main_stops_when_the_first_seed_fails(monkeypatch):
+    class Setup:
+        signoff = False
+
+    def failing_seed(setup, seed, cycle, on_cycle=None):
+        raise MeasureError("no flip")
+
+    monkeypatch.setattr(mux.common, "setup", lambda *args, **kwargs: Setup())
+    monkeypatch.setattr(mux, "measure_seed", failing_seed)
+    with pytest.raises(MeasureError, match="no flip"):
+        mux.main(["--seeds", "2"])
+
+
+def test_refining_runs_take_a_shorter_lead_in():
+    assert mux.REFINE_FIRST < mux.FIRST
+    text = common.fill_deck(mux.TEMPLATE, "* corner tt\n.temp 25\n", {"first": f"{mux.REFINE_FIRST * 1e9:.4f}n"})
+    assert len(re.findall(r"^\.param first=", text, re.MULTILINE)) == 1
+    assert ".param first=0.5000n\n" in text
