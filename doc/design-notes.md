@@ -916,9 +916,9 @@ its place.
 |---|---|---|
 | Pump (eight seeds and the settling deck) | 10 | 4.8 minutes at tt, 5.2 at ss (runs cpsettle_after_tt and _ss) |
 | Divider (N = 12, 14, 16, and six restarts) | 10 at tt | 10.6 minutes at tt (run injdiv_after_tt; 11 decks and 12.1 minutes before) |
-| Mux and sampler (eight seeds) | 24 or fewer | 26 minutes at tt before the shorter refining runs; not measured whole since |
+| Mux and sampler (eight seeds) | 23 | 28.4 minutes at tt (32.3 before the shorter lead-in), 31.1 at ss (runs muxcut/before_tt, after_tt and after_ss) |
 | Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
-| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once; with decks that stop once measured, 0.78 of the time points (63 CPU-minutes at a load of 4 to 10, run h_start/after_full); with the limiter every deck at 2.5 ps, 144 decks, and the end bands' 18 decks in 375 CPU-seconds against 604 (runs exp/rs_new and rs_old) |
+| Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once; with decks that stop once measured, 0.78 of the time points (63 CPU-minutes at a load of 4 to 10, run h_start/after_full); with the limiter every deck at 2.5 ps, 144 decks, and the end bands' 18 decks in 375 CPU-seconds against 604 (runs exp/rs_new and rs_old); without the failing operating-point attempts, 40.9 CPU-minutes at ss against 62.3 (runs startcut/before_ss and after_ss) |
 | Loop (ring and divider decks, pre-run, settling run at 2 ps, pump, filter and PFD decks, probes and transistor run) | 9 | 65 to 66 minutes a corner, 47 minutes wall with two runs side by side (runs me2_loop_tt, _ss, _ff, _w2; the transistor chain of probe and run about 45 of them); with the limiter, two probes, the pull-in and 145 ns of transistor run, 11 decks, 69 and 70 CPU-minutes and 45 and 44 minutes wall at tt and ss (runs exp/loop_tt and loop_ss) |
 | Model (fit from four ring bands, nine cold starts) | 10, and 119 at ss with the jitter estimate | 11.0 minutes at tt (16.5 with 16 bands), 15.1 at ss with the jitter estimate (runs modelfit_before_tt, modelfit_after_tt and _ss); with the shorter PFD refining runs and divider decks, 13.9 to 11.0 minutes at tt and 13.9 at ss with the jitter estimate (runs h_model/before_tt, after2_tt, after_ss, with a load of about 4) |
 | Ring (16 bands at vctrl 0.15 and 0.55 V) | 32 to 34 | 3.0 minutes at tt 25 C (4.9 before), 5.6 at ff -40 C (10.9 before) (runs ringshort_before and _after); 3.8 at ff -40 C with the limiter, every deck at 2.5 ps (run exp/rf_new) |
@@ -941,6 +941,47 @@ cycles after the start. Its worst start is 0.343 ns (band 0, seed 43, from ring_
 deck's stop against its own rule and reruns the deck to its full length if they disagree, which no deck did.
 The check that the divider's window stays shut after the trigger now covers each deck up to its stop, which
 holds the cycles that the start figure reads. The doubled-wire point was not run with this change before CI.
+
+### Start-up decks skip the failing operating-point attempts
+
+Every start-up deck begins at zero supply, and ngspice's direct, gmin and source stepping attempts at the
+operating point all failed there before the transient operating point found it. Those attempts took about 7
+CPU-seconds of a ring_en deck and about 15 of a supply-ramp deck. The deck now sets `noopiter gminsteps=0
+srcsteps=0`, so ngspice goes straight to the transient operating point, which is on by default. The
+transient is unchanged (152,301 time points against 152,304 for the point). The operating point at zero
+supply is set by leakage alone, and the two routes differ by up to 16 mV at a floating divider node, which is
+gone well before the trigger. At ss all 144 start times stay within 0.22 ps of the old ones, the settled
+periods within 0.02 ps, and the worst start is still 0.3577 ns. The bench took 40.9 CPU-minutes at ss against
+62.3 (runs startcut/before_ss and after_ss, schematic, about eight simulations on the machine). KLU was no
+faster, because device evaluation is 90 % of the transient.
+
+### The mux bench's refining runs start sooner
+
+Every mux deck runs at its 1 ps step cap, so its cost follows its simulated time, and 3 of a deck's 10.5 to
+10.8 ns are the lead-in (1.5 ns) and the three warm-up injections. An injection keeps only about 5 % of the
+ring's phase error, so the refining runs now start after a 0.5 ns lead-in. Against 1.5 ns the first decision
+of seed 1's first deck moved by 0.002 to 0.008 ps at tt, ss and ff and every other by under 0.001 ps (runs
+muxcut/exp, exp_ss_* and exp_ff_*). The first run of each seed keeps 1.5 ns, because a free-running edge just
+after a shorter lead-in moved the transition medians by 2 % (run muxcut/after1_tt). The other seeds start
+once the first seed's first run has given the cycle, and are independent from there. At tt the bench took
+28.4 CPU-minutes in 23 decks against 32.3, the worst residual reads 4.429 against 4.428 ps, the skew 3.804 ps
+both times, and no seed's offset moved by more than 0.029 ps, a seventh of the bench's resolution (runs
+muxcut/before_tt and after_tt, schematic). At ss it took 31.1 CPU-minutes, residual 8.146 ps (run
+muxcut/after_ss).
+
+### Cuts that were tried and not kept
+
+- Ring decks that quit once their rises are known simulated 7 to 9 % fewer time points with every figure the
+  same to the last digit, but took the same CPU time (runs ringcut/after_tt and after_ff_m40), since the
+  pauses cost about what the shortened tail saves.
+- One ring deck per band, with vctrl ramped from 0.15 to 0.55 V once the low end is read, took 20 to 22 %
+  less CPU time, but moved the high ends by up to 0.15 % at ff -40 C (runs ringcut/stepped_tt and
+  stepped_ff_m40). The 2.5 ps step leaves about 0.3 ps between successive periods, so no other window
+  reads the old figure within 0.1 %.
+- The settling run at a 2.5 ps step took 14 % less CPU time with the same calibration codes, but moved the
+  start error by 1.1 ps and the settling run's beta from 0.130 to 0.156; at 3 ps it toggled one code earlier
+  (runs lead/settle_step/s2.5p and s3p against final/loop_w2, tt with doubled wires).
+- A 4 ps step in the PFD deck's early refining runs moved the near window's lower edge by 1.25 ps.
 
 ### Inside CI
 
