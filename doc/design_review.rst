@@ -497,8 +497,10 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
        transistors' own null far from the behavioural decks' code.
      - blocker
      - A copy of stage 1 with its mux inputs swapped (B10), so that refp and s4n each drive one stage input
-       in both states, and the settling run's top loading refp with the same copy. Built and measured, but
-       not on main, because it breaks row window_margin (B10).
+       in both states, and the settling run's top loading refp with a stage held on it. On main, with the
+       window's close placed for it (B10). At tt the transistor run's path residual falls from 12.6 to
+       5.4 ps and the injected cycle from 20.1 to 6.9 ps (run lead/loop_tt), but the two lags still differ
+       by 5.4 ps, against 2.
      - The loop bench prints ref - refp and fb - s4n separately over the held cycles of both runs
        (ref_lag_ps, fb_lag_ps, settle_ref_lag_ps, settle_fb_lag_ps, with least and greatest) beside the path
        residual, at every corner and with doubled wires. Row inj. The repair itself is open.
@@ -576,14 +578,16 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
      - A dummy load that does not track stage 1's input leaves an error that bb can't see; the ring node
        loses stage 1's load in the window and its replaced edge comes about 4 ps early.
      - major
-     - The stage 1 copy X1c on the same vctrl, band fingers and enable. Not on main: with it the divider's
-       window margin over T/5 falls to -13.8 ps at ss and -3.1 ps at ff (+1.1 and +4.7 ps on main), and
-       selects through one small inverter each only bring it to -11.3 and -1.1 ps. The window must be placed
-       for the copy first.
-     - `make mux_load` (ring mux load bench) at ss and ff. On main the window moves refp's delay by +4.6 ps
-       and the s4n period by -3.9 ps at ss and -4.9 ps at ff, so the bench fails there. With the copy refp
-       moves by under 0.1 ps and the s4n period by +0.1 ps at ss and +0.8 to +1.0 ps at ff, above the
-       0.5 ps it asks for (design notes, The live mux loads refp only in the window).
+     - The stage 1 copy X1c on the same vctrl, band fingers and enable, on main. With it the divider's
+       window margin over T/5 fell to -13.8 ps at ss and -3.1 ps at ff, so the window's closing pull-up is
+       now two 20 nm fins in place of one 80 nm fin, which gives 10.13, 9.30 and 10.35 ps at tt, ss and ff
+       (runs stagecopy/divider_h_tt, _ss and _ff; design notes, The window's close placed for the stage 1
+       copy).
+     - `make mux_load` (ring mux load bench) at ss and ff. Without the copy the window moved refp's delay by
+       +4.6 ps and the s4n period by -3.9 ps at ss and -4.9 ps at ff. With it refp moves by under 0.1 ps and
+       the s4n period by +0.06 ps at ss and +0.95 ps at ff, above the 0.5 ps it asks for, so the bench still
+       fails at ff (runs stagecopy/mux_load_ss and mux_load_ff; item mux_load). The divider bench's row
+       window_margin in CI.
 
 Review of the loop bench with one transistor run
 ------------------------------------------------
@@ -663,3 +667,71 @@ estimate of beta (about 0.2) is its own.
      - Drive the model from the transistor run's state, code and both steps, and compare cycle by cycle.
      - Open. Row model_agree compares the model with the settling run's 20 ps step cycle by cycle; the
        transistor run's beta is printed beside it (case B8).
+
+Review of the stage 1 copy
+--------------------------
+
+One fresh reviewer read the specification and the plan as changed by the stage 1 copy and the re-placed
+window close (the plan's ring and divider rows, and the ring and divider sections of the block notes) and
+nothing else. Its cases are R9 to R15 below, in its order, each reasoned from the circuit and none shown in a
+run yet. Note that X1c already takes the ring's `ratio` (R14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - At the compared edge refp drives stage 1, whose outputs carry stage 2, a pair buffer, the divider's
+       latch and a sampler inverter, while s4n drives the copy, whose outputs carry wire alone. The copy's
+       Miller charge then comes during s4n's edge, so the two inputs see different dynamic loads.
+     - major
+     - Load the copy's outputs with a replica of stage 1's loads.
+     - Open. The loop bench prints ref - refp and fb - s4n, 49.5 and 44.1 ps at tt with the copy (run
+       lead/loop_tt); CI's figures are in the design notes.
+   * - R10
+     - In free run s4n and s4p each carry one off gate of the copy's mux that s1, s2 and s3 do not, so stage 4
+       is the slowest stage and ck0 and ck180 move against ck90 and ck270.
+     - minor
+     - One off transmission gate on each node of the s1, s2 and s3 pairs.
+     - Open. Rows quad and duty in CI (quadrature bench).
+   * - R11
+     - Out of lock (force, the ±100 ps steps, an early reference clamped at the opening) the copy ties s4n
+       and s4p to refp and refn at opposite levels, and in the skew between sel and seln refp can meet s4n
+       through both muxes, so ck and fb may take an extra edge.
+     - major
+     - Non-overlapping sel and seln of equal depth for both muxes.
+     - Open. The divider bench's restarts count fb (row first_fb) and the loop bench counts slips; no bench
+       steps the phase by ±100 ps on transistors.
+   * - R12
+     - One stage held on refp matches neither real state: in the window refp drives the loaded stage 1 and
+       the copy's off gate, outside it the light copy and stage 1's off gate, so the short deck's toggle code
+       can move.
+     - major
+     - Load the behavioural top's refp and s4n with the real stage 1 and copy, switched by the behavioural
+       divider's sel.
+     - Open (item transistor_run). The short deck's code against the transistors' own bb at each corner.
+   * - R13
+     - The close is an absolute pull-up delay, not a share of the period, and the new margins come from
+       nominal devices at three corners, with the close's 20 nm fins tracking the ring's fingers differently
+       from the old 80 nm device.
+     - major
+     - Take the close from a later ring tap, or publish the margins under mismatch.
+     - Open. Row window_margin over N = 12, 14 and 16 at tt, ss and ff in CI, nominal devices.
+   * - R14
+     - The copy's off gates couple switching refp and refn onto s4n and s4p, and its rail pulls down beside
+       the ring's when en rises, which the start-up row may or may not see.
+     - minor
+     - Drive refp and refn in the start-up bench from the reference buffer, and pass `ratio` to the copy.
+     - Row start in CI (start-up bench, ss, every band, three seeds, three ways).
+   * - R15
+     - The copy's finger array on vctrl switches at the injected edge with stage 1, a kick once per reference
+       cycle that shows as a spur the ISF estimate leaves out, and its current adds to the power row.
+     - minor
+     - Count the copy in power and jitter, and feed its finger gates through a small RC if the kick shows.
+     - Row power in CI includes the copy (0.321 mW at tt, run lead/loop_tt); vctrl ripple at the reference
+       rate is not measured.

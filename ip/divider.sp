@@ -170,9 +170,9 @@ Npair_keep_b_p pair_b pair_a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,s
 Nopen_n1 open_bar pair_b open_node1 vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ opening edge, on top
 Nopen_n2 open_node1 window_enable vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ two-stack
 Nopen_n3 open_bar force vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ forced window, not timed
-Nopen_p1 open_node2 pair_b vdd vdd pmos_lvt l=80n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ closing edge, slowed to centre the window
+Nopen_p1 open_node2 pair_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ closing edge, 2 fins so the window ends near T/4 now that the stage 1 copy loads s4p
 Nopen_p2 open_node2 window_enable vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ not timed
-Nopen_p3 open_bar force open_node2 vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ series with closing edge
+Nopen_p3 open_bar force open_node2 vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ series with closing edge, as wide
 
 * sel and seln
 * sel has one stage and seln two, so the sel inverter is kept at one fin

@@ -10,15 +10,18 @@ Cw_vssr vssr vss {wire_ff*cspread*1e-15}
 xrefbuf refin ref refp refn clk_ref vdd vss refbuf
 xpfd ref fb s4n refp cp_en up upb dn dnb bb near vdd vss pfd
 
-* the live mux's reference inputs and the sampler copy on refn
-crefp refp vss {0.6e-15*cspread}
-crefn refn vss {0.6e-15*cspread}
+* the sampler copy on refn
 Nsampler_refn_p sampler_refn refn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ as in the top level
 Nsampler_refn_n sampler_refn refn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Cw_sampler_refn sampler_refn vss {wire_ff*cspread*1e-15}
 
 xtuning vctrl freq vss tuning
 xosc refp freq inj_en fb s4n vdd vss oscillator n={osc_n} fb_delay={osc_fb_delay} window_open={osc_window_open}
+
+* The ring's stage 1 and its copy load refp and refn with one stage input on and one off in either mux
+* state, so one stage held on its own inputs stands in for both. It is placed last to keep the other
+* blocks' mismatch draws.
+Xmux_load refp refn refp refn vss vdd mux_load_p mux_load_n vctrl band3 band2 band1 band0 ring_en vdd vss vssr ring_stage
 
 * the behavioural ring has no quadrature outputs
 rck0 ck0 vss 1k

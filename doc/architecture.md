@@ -13,7 +13,8 @@ lists where the first closed loop departs from that plan and why. Everything not
 | `cp` | Sources and mirrors sized by fins | Every current-defining device is a row of one-fin instances at about 0.32 µA (pmos 200 nm, nmos 500 nm), 47 in each source, and one trim LSB is one instance (Icp/47). A replica of both sources with its drains at vctrl sets the down source's bias through a two-pair amplifier. | One 10 mV draw per instance, with the bias in weak inversion behind three mirrors, gave up to 83 % up/down mismatch (case L1). The replica removes the systematic mismatch over the vctrl range. |
 | `refbuf` | ref, refp, refn, clk_ref | `ref` reaches the PFD about one buffer delay after `refp` reaches the mux. | fb comes from the buffered s4n, so both PFD inputs lag the mux by the same buffer. |
 | `divider` | Counter restarts on a reference edge when inj_en rises | When inj_en rises, the select window is forced open from the next reference falling edge until just after the following rising edge r0. The ring stops and waits with the reference's low level at the mux, and restarts exactly on r0. The counters are held in reset while the window is forced, and fb does not pulse then. | The first injection then lands on r0 itself, so the first normal window is centred on r1 when the frequency is right, whatever the ring's phase before. |
-| `divider` | Window from s2n and s2p | Ports `ck ring_p ring_n ck_count ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss`. The window is the high phase of the stage 1 pair (s1p, s1n), read directly through the divider's own crossing latch in the last ring cycle of N, and stretched to about half a period by a slowed closing pull-up. It spans 3T/8 before to T/8 after the replaced edge plus the divider's delay, about 58 to 83 ps on either side of the replaced edge at the ring node. ck is the buffered s4n and ck_count the buffered s2p. | The window from s2n and s2p opened only 25 to 40 ps before the replaced edge at the ring node after the tap buffer and the window gate (case C3 and review case L2). An early reference clamped at the opening resets the ring half a period before the close, so the close is kept short. |
+| `divider` | Window from s2n and s2p | Ports `ck ring_p ring_n ck_count ref nsel1 nsel0 inj_en sel seln fb fb_slow vdd vss`. The window is the high phase of the stage 1 pair (s1p, s1n), read directly through the divider's own crossing latch in the last ring cycle of N, and stretched by the closing pull-up (two 20 nm fins, with the series pull-up on force as wide), placed so that the window ends near T/4 with the stage 1 copy loading s4p. It spans 3T/8 before to T/8 after the replaced edge plus the divider's delay, about 58 to 83 ps on either side of the replaced edge at the ring node. ck is the buffered s4n and ck_count the buffered s2p. | The window from s2n and s2p opened only 25 to 40 ps before the replaced edge at the ring node after the tap buffer and the window gate (case C3 and review case L2). An early reference clamped at the opening resets the ring half a period before the close, so the close is kept short. |
+| `ring` | Four stages, only stage 1's mux live | The four stages and a copy of stage 1 (X1c, last in the subcircuit) on the same vctrl, band code and enable, with its mux inputs swapped: it takes refp and refn while sel is low and s4n and s4p while sel is high, so refp, refn, s4n and s4p each drive one stage input through an on pass gate and one through an off pass gate in both states. Its outputs carry only their wire load. The settling run's behavioural top loads refp and refn with one stage held on them. | With stage 1 alone, refp drove stage 1's delay gates only in the window and s4n only outside it, so ref lagged refp by 48 to 51 ps where fb lagged s4n by 36 ps, and the 12.6 ps path residual (18.6 at ss) set most of the injected cycle's error (review cases B1 and B10). |
 | `ring_stage` | Base finger and four band fingers, all gated by vctrl | The same, plus a floor finger (nmos_rvt, 160 nm, gate at vdd) that keeps the ring running near vctrl = 0.15 V. The base finger is 4 fins at 40 nm, the band fingers 1, 2, 4 and 8 fins at 80 nm. `en` is one wide series switch between the inverters' sources and the finger array. | Without the floor the ring ran at about 10 MHz at vctrl 0.15 V at the slow corner, which is no usable tuning range and can't be measured in a short bench. With `en` low every node rises to vdd, so the start from `en` begins in the symmetric state that only mismatch breaks. |
 | Loop bench | Start from preset codes | The run starts from a supply ramp of 0.2 ns with every code at its preset, and the reference and sequenced codes are smooth (tanh-shaped) sources through 50 ohm and kit buffers. The calibration's trim bits reach the pump the same way, each through a kit buffer from a tanh edge that the deck's control section places after its stop. | With static clocks the dynamic nodes of the divider and PFD have no robust DC solution, and the corners of PWL sources made ngspice's time step collapse on reference edges while the ring switched. |
 | Loop bench | The whole loop on transistors at every corner: settle, hold 16 cycles, 20 ps step, 16 cycles more | The specification's two shorter runs at every corner, side by side, both started from the pump and filter as a 300 ns pre-run with the loop open left them (ip/mist_quad.sp puts the pump, filter, reference buffer and detector first, because ngspice draws mismatch in netlist order). The settling run has the transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to the ring's and the divider's decks at that corner. It starts from the model's preset codes with vctrl set for a 50 ps first error (late at tt and ff, early at ss), runs the logic's calibration rule on the transistor sampler's bb from cycle 20, a decision every cycle until bb toggles (31 at most), settles 16 cycles, holds 16, takes the 20 ps step and runs 16 more. The transistor run is the whole deck, started where its first compared edge meets the reference, from three probes of the same deck's first compared edge run side by side (where the fitted curve puts that edge 0, 60 and 120 ps early, and the parabola through their errors puts 0 ps), held from its start at the code where a short deck of the settling run's circuit, started at the lock vctrl, ends the same rule (bb toggled), settling seven cycles after its first compared edge, holding 16 and then taking a 15 ps reference step for five cycles, for the whole deck's beta. `make loop_pair` adds a second run at the other toggle code, side by side. The transistor chain's decks go first in the queue for cores, and the settling run and the model's block decks run beside it (bench/spice.py, core_slot). The whole loop runs in `make lock`. | The whole loop takes over an hour a corner (about 1140 devices at a 1 ps step). |

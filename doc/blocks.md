@@ -12,8 +12,9 @@ latch inverters on the same rail, weaker by the subcircuit parameter `ratio` (2 
 reaches the ring's own ground through one wide enable switch and a finger array: a base finger of 4 fins at
 40 nm, band fingers of 1, 2, 4 and 8 fins at 80 nm, each with its band switch, and a floor finger (nmos_rvt,
 1 fin at 160 nm, gate at vdd). vctrl drives the base and band fingers directly. Stage 1's mux is live, and
-stages 2 to 4 carry the same mux with its select tied off, so every stage has the same delay. Figures are in
-the README (ring bench) and the design notes.
+stages 2 to 4 carry the same mux with its select tied off, so every stage has the same delay. A copy of stage 1
+with its mux inputs swapped sits last in the ring, so refp and s4n each see one stage input on and one off in
+either mux state (140 transistors in all). Figures are in the README (ring bench) and the design notes.
 
 ## Divider
 
@@ -23,7 +24,7 @@ s2p (`ck_count`). A TSPC flip-flop on ck_count divides by 2, and four TSPC flip-
 Johnson counter for 6, 7 or 8 as set by nsel. Its feedback corrects any illegal state within a few cycles in
 every mode, so the counter needs no power-on reset. The register `gate` is loaded in the last ring cycle of N.
 The window is the high phase of the stage 1 pair in that cycle, 3T/8 before to T/8 after the replaced edge,
-and a slowed closing pull-up (one 80 nm fin) stretches it to about half a period. sel has one inverter stage
+and the closing pull-up (two 20 nm fins) sets its end, placed for the stage 1 copy's load on s4p. sel has one inverter stage
 and seln two. fb is ck AND a request set by the window enable while ck is low and cleared after one ck high
 phase, so it pulses about T/2, ends on ck's fall and never pulses while the window is forced. If an early
 reference swallows the ring's own edge in a window, the request waits and fb comes on the next s4n edge.
@@ -51,6 +52,9 @@ later stages hold their state for tens of ns with a slow ring, which TSPC stages
 T/5 is 66.7, 57.1 and 50 ps for N = 12, 14 and 16. The run at tt was made with the bench's vctrl staircase
 before its one-time retune, so its N = 12 ring ran 1.2 % fast. The margin at ss with N = 16 is thin (1.1 ps)
 and the figures have no mismatch draw yet. The divider must be simulated with a time step of 1 ps or less.
+The table is from the ring without the stage 1 copy and the old close (one 80 nm fin). With the copy and the
+two-fin close the least margin beyond T/5 is 10.13, 9.30 and 10.35 ps at tt, ss and ff, and first_fb reads
+102.8 to 103 % (runs stagecopy/divider_h_tt, divider_h_ss and divider_h_ff, nominal devices).
 
 ## PFD
 

@@ -619,9 +619,56 @@ inverter each, so that sel and seln keep a quarter more load instead of twice th
 to -11.34 ps at ss, -4.84 ps at tt and -1.08 ps at ff (runs lead/divider2_ss, divider2_tt and divider2_ff). So
 the sel load is not the whole cause. With the copy, s4n stays loaded in the window and the replaced edge
 moves with it, and the window's close is placed from the divider's own edges rather than from that edge. The
-copy therefore stays off main until the divider's window is placed for it. Its netlist is kept in the design
-notes' record here rather than on a branch: X1c is `X1c refp refn s4n s4p sel seln c1p c1n vctrl band3 band2
-band1 band0 en vdd vss vssr ring_stage`, the last instance of the ring.
+copy stayed off main until the divider's window was placed for it, and is now on main with the close below
+(ip/ring.sp, X1c, the last instance of the ring).
+
+#### The window's close placed for the stage 1 copy
+
+With the copy of stage 1 in the ring, s4p keeps its stage load in the window. The divider bench's refn copies
+s4p, so stage 1's falling input, s1n, pair_b and the close come about 10 ps later after the s4n rise than on
+main, and the 16 fins of pass gates on sel add about 4 ps to its fall. We now close the window through two
+20 nm fins in place of one 80 nm fin, with the series pull-up on force as wide, and leave sel and seln as they
+were. A 2-fin sel with a 4-fin seln closed it early enough too, but put sel and seln 3.5 to 4.8 ps apart,
+where this keeps them within 1 ps. Single decks at ss, N = 16, band 0, vctrl 0.3757 V (runs stagecopy/probe_*_ss):
+
+| Closing pull-up, sel and seln drivers | Opening (ps) | Closing (ps) | Margin (ps) |
+|---|---|---|---|
+| main ring, 1 fin at 80 nm | 57.80 | 73.82 | +1.18 |
+| copy, 1 fin at 80 nm / 40 nm / 20 nm | 59.42 / 60.16 / 60.53 | 88.83 / 79.25 / 74.71 | -13.83 / -4.25 / +0.29 |
+| copy, 1 fin at 40 nm / 20 nm, 2-fin sel, 4-fin seln | 64.05 / 64.43 | 76.76 / 72.17 | -1.76 / +2.83 |
+| copy, 2 fins at 20 nm, 2-fin sel, 4-fin seln | 63.20 | 62.88 | +12.12 |
+| copy, 2 fins at 20 nm (kept) | 59.30 | 65.57 | +9.30 |
+
+The divider bench's worst margin over N is now 10.13, 9.30 and 10.35 ps at tt, ss and ff (runs
+stagecopy/divider_h_tt, divider_h_ss and divider_h_ff, schematic, nominal devices) against 7.7, 1.1 and 4.7 ps
+on main. The opening side sets it at N = 16, and first_fb reads 102.8 to 103.1 %.
+
+The settling run's behavioural top now loads refp and refn with one ring stage held on its own inputs, in
+place of 0.6 fF each, since stage 1 and its copy give each of them one stage input on and one off in either
+state. It is placed last, so the other blocks keep their draws. It does not reproduce the charge that refp
+shares with the copy's gates when the window opens, because its select is static.
+
+With the copy the loop bench at tt gives (schematic, seed 21, run lead/loop_tt in a copy of the repository,
+outside CI):
+
+| Loop bench at tt | ring of main (run b7/loop_tt) | with the copy (run lead/loop_tt) |
+|---|---|---|
+| short calibration deck's toggle code | -6 | -6 |
+| settling run's toggle code | -4 | +3 |
+| settling run, ref - refp and fb - s4n (ps) | 39.69 and 36.89 | 50.79 and 45.80 |
+| transistor run, ref - refp and fb - s4n (ps) | 48.46 and 35.95 | 49.51 and 44.11 |
+| transistor run's path residual (ps) | 12.6 | 5.38 |
+| injected cycle, worst of 16 held (ps) | 20.13 | 6.86 |
+| bb over the held cycles | ring late on all 16 | ring late on all 16 |
+| slips, power (mW) | 0, 0.319 | 0, 0.321 |
+| settling run's and model's beta | 0.194, 0.371 | 0.238, 0.373 |
+| model_err_pct | 37.3 (CI of af87a23) | 69.1 |
+
+The two paths' lags now differ by 5.4 ps in the transistor run and 5.0 ps in the settling run, against
+the 2 ps that review case B1 asks for, and bb still reads ring late at the held code, so the transistors' own
+null lies above -6. `make mux_load` gives an s4n shift of +0.06 ps at ss and +0.95 ps at ff and a refp shift of
++0.04 and 0.00 ps (runs stagecopy/mux_load_ss and mux_load_ff), so the bench still fails at ff on the charge
+sharing described above. Band 0 at tt spans 1.594 to 5.290 GHz against 1.599 to 5.304 (run stagecopy/ring_tt).
 
 ### The trim bits through kit buffers, and the two path lags
 
