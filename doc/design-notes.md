@@ -670,6 +670,16 @@ null lies above -6. `make mux_load` gives an s4n shift of +0.06 ps at ss and +0.
 +0.04 and 0.00 ps (runs stagecopy/mux_load_ss and mux_load_ff), so the bench still fails at ff on the charge
 sharing described above. Band 0 at tt spans 1.594 to 5.290 GHz against 1.599 to 5.304 (run stagecopy/ring_tt).
 
+With doubled wires at tt the short deck again toggles at -6, and the transistor run held there reads an
+injected cycle of 8.09 ps (20.9 without the copy, run final/loop_w2), path residual 9.36 ps (ref - refp
+57.89 ps, fb - s4n 48.55 ps), no slip, 0.347 mW, and the settling run toggles at +6 (run lead/loop_w2, outside
+CI). The quadrature bench moves too, because the output buffers after the ring take other mismatch draws and
+s4n and s4p carry the copy's off gates: the phase error is 7.11, 6.78 and 5.84 degrees at tt, ss and ff and
+the duty error 1.37, 1.28 and 1.49 % (8.86 degrees and 2.008 % at worst before), and with doubled wires 6.14,
+6.08 and 5.82 degrees and 1.27, 1.14 and 1.42 % (runs lead/quad_tt, quad_ss, quad_ff and quad_w2_*, outside
+CI). Row duty is then met at every corner. We have not separated the share of the copy's load from the share of
+the new draws.
+
 ### The trim bits through kit buffers, and the two path lags
 
 The loop deck's calibration used to set the pump's trim bits with `alter` on ideal DC sources, so the trim
