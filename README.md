@@ -34,28 +34,28 @@ of wire load on every local net (0.30 fF for the doubled-load rows) and a 10 mV 
 (named seeds). None is from a layout. The model figures come from the loop model fitted at each corner to
 block decks that the model bench runs there, with the logic's RTL closed around it. Unless a row says
 otherwise, each figure is from the sign-off run `signoff run signoff/mist_quad.toml` of CI on a clean clone of
-commit af87a23. That run ended SIGNOFF OPEN with every failure on the pending list, but took longer than
-CI's 120-minute stop (section CPU time of the design notes, and the open item ci_time).
+commit 7ad36fc. That run ended SIGNOFF OPEN with every failure on the pending list, in 99.5 minutes (section
+CPU time of the design notes, and the open item ci_time).
 
 | Row of the specification | Limit | Figure | Source |
 |---|---|---|---|
-| Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.5 % (ss, 105 °C) | schematic, ring bench |
-| Range cover, doubled wire loads | ≥ 0 % | 8.5 % (ss, 105 °C) | schematic, ring bench |
-| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.358 ns (0.409 ns with doubled wires) | schematic, start-up bench |
-| Quadrature error at 4 GHz, eight seeds | ≤ 5° | 8.86° (tt), not met; 7.84° with doubled wires | schematic, quadrature bench |
-| Duty error at 4 GHz, eight seeds | ≤ 2 % | 2.008 % (ss), not met; 1.948 % with doubled wires | schematic, quadrature bench |
-| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.0006 (tt), 0.082 (ss), 0.0016 (ff), 0.239 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
-| Model against the settling run, 20 ps step | ≤ 20 % | 37.3 (tt), 39.4 (ss), 26.8 % (ff), not met | loop bench |
-| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 18.0 (tt), 17.1 (ss), 23.6 ps (ff), not met; 5.5 ps (tt, doubled wires), not met | transistor run of the loop bench (whole deck), seed 21 |
-| Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.318 mW (0.345 with doubled wires) | transistor run of the loop bench |
+| Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.3 % (ss, 105 °C) | schematic, ring bench |
+| Range cover, doubled wire loads | ≥ 0 % | 8.2 % (ss, 105 °C) | schematic, ring bench |
+| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.320 ns (0.397 ns with doubled wires) | schematic, start-up bench |
+| Quadrature error at 4 GHz, eight seeds | ≤ 5° | 7.11° (tt), not met; 6.14° with doubled wires, not met | schematic, quadrature bench |
+| Duty error at 4 GHz, eight seeds | ≤ 2 % | 1.49 % (ff); 1.42 % with doubled wires | schematic, quadrature bench |
+| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.0004 (tt), 0.079 (ss), 0.009 (ff), 0.162 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
+| Model against the settling run, 20 ps step | ≤ 20 % | 69.1 (tt), 39.5 (ss), 22.9 % (ff), not met | loop bench |
+| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 6.86 (tt), 7.96 (ss), 8.63 ps (ff), not met; 8.09 ps (tt, doubled wires), not met | transistor run of the loop bench (whole deck), seed 21 |
+| Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.321 mW (0.347 with doubled wires) | transistor run of the loop bench |
 | Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.55 µs (tt) | model and RTL, model bench |
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench |
-| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.8 (ss) to 40.7 MHz (ff), not met at tt and ff | model, model bench |
-| Jitter at ss, 10 kHz to 125 MHz | ≤ 4 ps | 1.51 ps (1.13 ps with doubled wires) | estimate from ISF and .noise, model bench |
+| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.1 (ss) to 40.8 MHz (ff), not met at tt and ff | model, model bench |
+| Jitter at ss, 10 kHz to 125 MHz | ≤ 4 ps | 1.50 ps (1.12 ps with doubled wires) | estimate from ISF and .noise, model bench |
 | Pump settling from power-up (the project's row from review case K1) | ≤ 3300 ns | 116 (tt), 192 (ss), 56 ns (ff) | schematic, pump bench |
 | Logic bench failures, cases, reset X | 0, ≥ 6, 0 | 0, 12, 0 | RTL in Icarus, logic bench |
 | Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.358 ns, 0.018 ns, 0 | routed logic, flow bench |
-| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 4.43 (tt), 8.15 (ss), 7.92 ps (ff), not met at ss and ff | schematic, mux and sampler bench |
+| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 4.72 (tt), 10.54 (ss), 5.51 ps (ff), not met | schematic, mux and sampler bench |
 
 The whole loop takes over an hour a corner, so the loop bench runs the specification's two shorter runs at
 every corner in CI, both from a pre-run of the pump and filter with the loop open. The settling run keeps the
@@ -64,10 +64,11 @@ their own decks at the corner; it locks at every corner (`doc/img/settle_tt.png`
 toggles inside the trim range since ref passes a copy of fb's path. The transistor run is the whole deck,
 started where three probes put its first compared edge on the reference and held at the code where a short
 calibration deck's rule toggled: it counts 16 output cycles in every reference cycle and corrects with the
-right sign. Outside CI, `make loop_pair` adds a second run at the other toggle code and a 15 ps step. At tt
-and ss both codes read "ring late" on every held cycle, with injected cycles of 17.6 to 20.1 ps (runs
-b7/loop_tt and loop_ss), because stage 1 loads refp only while the window is open (design notes); that is
-open. The loop model follows the settling run's 20 ps step within 27 to 39 %, not the 20 % of its row.
+right sign. Outside CI, `make loop_pair` adds a second run at the other toggle code and a 15 ps step. A copy
+of stage 1 with its mux inputs swapped now loads refp and s4n alike in either mux state, which brought the
+injected cycle from 18 to 24 ps down to 6.9 to 8.6 ps, but bb still reads "ring late" on every held cycle,
+so the held code is not yet at the transistors' own null, and that is open. The loop model follows the
+settling run's 20 ps step within 23 to 69 %, not the 20 % of its row.
 `signoff/pending` lists every open row with its reason, and `doc/datasheet.md` holds every row.
 
 ## Tools

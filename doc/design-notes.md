@@ -1147,6 +1147,37 @@ The run had not ended when this session stopped, about 105 minutes after its sta
 not recorded here. From the doubled-wire loop point's start and its 59 minutes alone, its rows end near 113
 minutes and the faults after them, so this configuration is at or past CI's 120-minute stop.
 
+`.ci/run` on a clean clone of commit 7ad36fc with an empty HOME took 99.5 minutes (5968 s, 05:29 to 07:09):
+90.6 minutes in the rows (5438 s) and 8.3 in the faults (497 s). It ended SIGNOFF OPEN, 30 of 37 rows met,
+every failure on the pending list and the four faults caught. It was the first CI with the queue for cores
+(section The queue for cores): the sampler of simulations at once read 8 at every look until the faults,
+with a load of 7.4 to 8.7. Two loop decks of a development run (the stage 1 copy with doubled wires, outside
+CI) took two of the eight slots for its first 25 minutes, about 25 CPU-minutes. Every point started at once,
+so a point's wall time is its end time (from its run folder, counted from the start of `.ci/run`). ngspice CPU time inside it, by bench (from `python -m bench.cpu_table`
+on the run folder):
+
+| Bench | Points | CPU minutes | CPU a point | Points end after (minutes) |
+|---|---|---|---|---|
+| Loop | tt, ss, ff, tt with doubled wires | 310.9 | 75.1, 74.8, 86.8, 74.2 | 45 to 53 |
+| Mux | tt, ss, ff | 77.5 | 26.4, 27.7, 23.5 | 69 to 71 |
+| Ring | 18 | 70.9 | 3.3 to 5.2 | 90 to 91 |
+| Start-up | ss, ss with doubled wires | 70.2 | 34.7, 35.4 | 77 to 78 |
+| Model | tt, ss, ff, ss with doubled wires | 56.6 | 11.0 to 16.7 | 57 to 74 |
+| Divider | tt, ss, ff | 44.7 | 14.3 to 15.4 | 68 to 70 |
+| Quadrature | six | 24.5 | 3.7 to 4.3 | 85 to 87 |
+| Pump | tt, ss, ff | 17.3 | 5.6 to 6.0 | 86 to 87 |
+| Faults: filter capacitor (model), outbuf latch (quadrature) | three corners each | 48.6 | 38.7, 9.8 | 7.9 and 8.2 after the rows |
+| All | | 721.0 | | |
+
+The loop's points took the machine for their first 45 minutes, since their decks are served first. The
+start-up, model, mux and divider benches came next, and the ring, quadrature, pump and flow points last, so
+most of these ended late although none ran long (the flow ended at 76 minutes). The rows thus end close to their CPU time over eight cores
+(672.5 CPU-minutes, 84 minutes), and the faults, each with 16 of the tool's 64 cores, run all their corners at
+once. The CPU time a point is close to the last CI's under a load of 13 to 18 (for example 74 to 87 minutes for
+the loop against 76 at doubled wires alone), and the start-up bench fell from about 63 to 35 CPU-minutes a point
+with the operating-point change. To reach 75 minutes, CI needs about 600 CPU-minutes, about 150 fewer, and
+the loop bench is 43 % of it.
+
 ### Where CI's time goes
 
 The sign-off tool hands out eight slots, one a bench point, in the order of the specification's rows: the
