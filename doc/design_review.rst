@@ -518,14 +518,14 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
      - blocker
      - Keep the simulations at once within the cores, with the decks that a bench starts counted against
        the cores that the tool leaves free, and cut CPU where the measured table shows it goes.
-     - Not met. Lanes (bench/spice.py, unit tests in tests/test_spice.py) held the simulations to the cores,
-       but then the tool's points starved for cores and two CI runs were stopped because they could not end
-       inside CI's stop, so CI runs the benches' decks as the last CI that ended inside its stop did, bounded
-       by 16 extra lanes, with the model, pump, divider and mux benches at nice 4 (design notes, Lanes). Each ngspice run records its CPU time, and
-       `python -m bench.cpu_table` gives the measured table by bench and point. Machine-wide core slots
-       starved the short benches' points and serve development runs only (design notes, Core slots); the
-       pump's rows could not be cut. CI's wall time and the table are in the design notes (section CPU
-       time); the open item ci_time says where it stands against 75 minutes.
+     - Partly met. Every ngspice run and the flow now hold one of the machine's core slots, under the tool
+       too, and wait in one queue served by class (the loop bench first) and in the order asked, and the tool
+       starts every point at once (bench/spice.py, core_slot; unit tests in tests/test_spice.py). The
+       clean-clone CI of commit 7ad36fc held 7 or 8 simulations at once until the faults, never more, and took 99.5 minutes and
+       721 ngspice CPU-minutes, inside 100 but not 75, and no point ended within 40 minutes (the loop's at 45
+       to 53; design notes, Inside CI; open item ci_time). The start-up, PFD and mux decks were cut without moving
+       a figure beyond its resolution; the ring bench's cuts and a coarser settling run moved figures and
+       were not kept (design notes, Cuts that were tried and not kept). The pump's rows could not be cut.
    * - B4
      - Two repairs that met their rows were kept on branches and lost.
      - major
