@@ -1150,11 +1150,12 @@ minutes and the faults after them, so this configuration is at or past CI's 120-
 `.ci/run` on a clean clone of commit 7ad36fc with an empty HOME took 99.5 minutes (5968 s, 05:29 to 07:09):
 90.6 minutes in the rows (5438 s) and 8.3 in the faults (497 s). It ended SIGNOFF OPEN, 30 of 37 rows met,
 every failure on the pending list and the four faults caught. It was the first CI with the queue for cores
-(section The queue for cores): a sampler every 30 s read 8 simulations at once at 162 of its 181 looks
-from the end of the unit tests to the faults and 7 at the rest, never more, with a load of 5.8 to 8.9. Two loop decks of a development run (the stage 1 copy with doubled wires, outside
-CI) took two of the eight slots for its first 25 minutes, about 25 CPU-minutes. Every point started at once,
-so a point's wall time is its end time (from its run folder, counted from the start of `.ci/run`). ngspice CPU time inside it, by bench (from `python -m bench.cpu_table`
-on the run folder):
+(section The queue for cores): a sampler every 30 s read 8 simulations at once at 162 of its 181 looks from
+the end of the unit tests to the faults and 7 at the rest, never more, with a load of 5.8 to 8.9. Two loop
+decks of a development run (the stage 1 copy with doubled wires, outside CI) took two of the eight slots for
+its first 25 minutes, about 25 CPU-minutes. Every point started at once, so a point's wall time is its end
+time (from its run folder, counted from the start of `.ci/run`). ngspice CPU time inside it, by bench (from
+`python -m bench.cpu_table` on the run folder):
 
 | Bench | Points | CPU minutes | CPU a point | Points end after (minutes) |
 |---|---|---|---|---|
