@@ -680,6 +680,13 @@ the duty error 1.37, 1.28 and 1.49 % (8.86 degrees and 2.008 % at worst before),
 CI). Row duty is then met at every corner. We have not separated the share of the copy's load from the share of
 the new draws.
 
+The mux and sampler bench carries the same ring, so row mux_residual moved with the copy: 4.72, 10.54 and
+5.51 ps at tt, ss and ff, with a refp-to-s4n skew of 4.1, 10.7 and 6.9 ps (CI run of commit 7ad36fc),
+against 4.43, 8.15 and 7.92 ps without it. Why the copy raises it at ss and lowers it at ff is not found yet.
+In the same CI the loop bench gave an injected cycle of 6.86, 7.96 and 8.63 ps at tt, ss and ff and 8.09 ps
+with doubled wires, with ref - refp against fb - s4n of 49.5 and 44.1, 59.1 and 46.5, and 43.7 and 44.8 ps
+at tt, ss and ff, no slip, and lock within 0.16 ps everywhere.
+
 ### The trim bits through kit buffers, and the two path lags
 
 The loop deck's calibration used to set the pump's trim bits with `alter` on ideal DC sources, so the trim
