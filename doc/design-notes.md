@@ -680,6 +680,19 @@ the duty error 1.37, 1.28 and 1.49 % (8.86 degrees and 2.008 % at worst before),
 CI). Row duty is then met at every corner. We have not separated the share of the copy's load from the share of
 the new draws.
 
+The transistor run at tt with the copy was run again at codes -3 and 0 from the same start (runs
+lead/codes_tt/c-3 and c+0, outside CI, the run_a deck of run lead/loop_tt with only the code changed):
+
+| Code | bb early over 16 held cycles | held mean (ps) | injected cycle (ps) | path residual (ps) | power (mW) |
+|---|---|---|---|---|---|
+| -6 (CI's held code) | 0 % | +1.98 | 6.86 | 5.38 | 0.320 |
+| -3 | 0 % | +0.16 | 5.20 | 5.55 | 0.320 |
+| 0 | 0 % | -2.22 | 2.88 | 5.61 | 0.319 |
+
+The injected cycle falls by about 0.66 ps a code and meets the 5 ps of row inj from about -2 up, but bb still
+reads ring late at code 0, so the code that the transistors' own bb would settle on lies above 0, and a rule on
+bb alone does not yet land where inj is met. No slip in either run.
+
 The mux and sampler bench carries the same ring, so row mux_residual moved with the copy: 4.72, 10.54 and
 5.51 ps at tt, ss and ff, with a refp-to-s4n skew of 4.1, 10.7 and 6.9 ps (CI run of commit 7ad36fc),
 against 4.43, 8.15 and 7.92 ps without it. Why the copy raises it at ss and lowers it at ff is not found yet.
