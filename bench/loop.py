@@ -3,6 +3,7 @@
 import json
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
@@ -52,11 +53,11 @@ PRERUN_KEEP = re.compile(r"^\.ic\s+v\((xdut\.(?:xcp\.|xlf\.)[^)]+|xdut\.vssr)\)\
 SETTLE_CAL = {"cal_first": 20, "cal_blank": 0, "cal_span": 1, "cal_decisions": 31, "cal_until_toggle": 1,
               "cal_settle": 16, "settle_min": 0, "preset_on": 0}
 
-# The transistor run's starting code comes from a short deck of the settling run's circuit started at the
-# fitted ring's lock vctrl, which runs the same rule from its first compared edge until bb toggles and stops
-# there. It runs beside the probes, so the transistor run no longer waits for the settling run's own code.
-SHORT_CAL = {"cal_first": 3, "cal_blank": 0, "cal_span": 1, "cal_decisions": 31, "cal_until_toggle": 1,
-             "cal_settle": 0, "settle_min": 0, "hold": 0, "preset_on": 0}
+# The transistor run takes the settling run's code as soon as its rule has toggled: the deck writes the code
+# to a file and goes on to its held cycles and step. A short deck that ran the rule from the first compared
+# edge toggled 9 codes lower at tt, because its decisions fell in the pump's recovery from the release.
+HANDED_FILE = "cal_trim.txt"
+HANDED_POLL_S = 5
 
 # The settling run starts with vctrl set where the fitted ring's first edge misses by START_ERROR_PS, late
 # at some corners and early at others, so that the runs start from both signs of vctrl offset.
@@ -64,16 +65,17 @@ START_ERROR_PS = 50.0
 START_SIGN = {"tt": 1, "ss": -1, "ff": 1}
 TABLE_STEP_V = 0.005
 
-# The transistor run is held at the code where the short calibration deck's rule toggled, started where the
-# whole deck's first compared edge meets the reference (TRANSISTOR_START_PS from it). It settles
-# TRANSISTOR_LEAD cycles and holds HOLD_CYCLES at its code with no decision. The release of the preset and the
-# pump's enable move the error by 5 to 8 ps in the second compared cycle, whatever the start, and the loop
-# takes about seven cycles to settle from it (runs b7/loop_tt and loop_ss of the design notes). The lead of
-# five keeps the longest deck within CI, so the first held cycles still carry about a ps of that recovery. Outside CI, --transistor-step adds a TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES
-# cycles after the held ones, for the whole deck's beta (design review, case B8), and --pair a second run
-# side by side at the other code between which the short deck's rule toggled, where bb reading opposite ways
-# in the two would put the transistors' own null between them (case B7). CI holds neither: the step adds
-# 7.6 CPU-minutes to the longest deck of every point and the pair 26.
+# The transistor run is held at the code where the settling run's rule toggled, started where the whole
+# deck's first compared edge meets the reference (TRANSISTOR_START_PS from it). It settles TRANSISTOR_LEAD
+# cycles and holds HOLD_CYCLES at its code with no decision. The release of the preset and the pump's enable
+# move the error by 5 to 8 ps in the second compared cycle, whatever the start, and the loop takes about seven
+# cycles to settle from it (runs b7/loop_tt and loop_ss of the design notes). The lead of five keeps the
+# longest deck within CI, so the first held cycles still carry about a ps of that recovery. Outside CI,
+# --transistor-step adds a TRANSISTOR_STEP_PS reference step for TRANSISTOR_STEP_CYCLES cycles after the held
+# ones, for the whole deck's beta (design review, case B8), and --pair a second run side by side at the other
+# code between which the rule toggled, where bb reading opposite ways in the two would put the transistors'
+# own null between them (case B7). CI holds neither: the step adds 7.6 CPU-minutes to the longest deck of
+# every point and the pair 26.
 #
 # Three probes of the same deck up to its first compared edge, side by side, where the fitted curve puts
 # that edge PROBE_ERRORS_PS from the reference (the first at the fit's lock vctrl), give the whole deck's own
@@ -394,18 +396,9 @@ def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycl
                 raise
 
 
-def short_calibration(setup, preset, tuning, timing, settled, vctrl):
-    """The calibration's rule from the first compared edge until bb toggles, in a short deck of the settling
-    run's circuit started at the lock vctrl; returns the calibration's record."""
-    folder = setup.folder / "short_cal"
-    (folder / "cal_trim.txt").unlink(missing_ok=True)
-    return calibration(settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, 0, SHORT_CAL, urgent=True))
-
-
 def run_settle(setup, preset, tuning, timing, start, settled):
     folder = setup.folder / "settle"
-    (folder / "cal_trim.txt").unlink(missing_ok=True)
-    log = settle_deck(setup, folder, preset, tuning, timing, settled, start, STEP_CYCLES, SETTLE_CAL)
+    log = settle_deck(setup, folder, preset, tuning, timing, settled, start, STEP_CYCLES, SETTLE_CAL, urgent=True)
     cal = calibration(log)
     wave = spice.read_wrdata(folder / "loop.txt", SAVED)
     return cal, analyse_settle(setup, wave, step_cycle_of(cal["step_at"]))
@@ -656,19 +649,39 @@ def start_vctrl(voltages, errors, target):
     return float(v[0] + found[0] * scale)
 
 
-def tracking_codes(short):
-    """The two codes between which the short calibration deck's rule toggled: the code it had stepped to
-    and the one before. A deck that ended without a toggle gives its last code and the next one on."""
-    if not short["steps"]:
-        raise measure.MeasureError(f"the short calibration deck took no step (ended by {short['end']})")
-    codes = [0] + [trim for _, trim in short["steps"]]
-    last, before = codes[-1], codes[-2]
-    if short["end"] == "toggled":
-        return last, before
-    onward = last + (last - before)
+def tracking_codes(handed):
+    """The two codes between which the settling run's rule toggled, from the words of its handed file (code,
+    last step's sign, toggled, railed): the code it had stepped to and the one before. A rule that ended
+    without a toggle gives its last code and the next one on."""
+    try:
+        trim, direction, toggled, railed = (int(float(word)) for word in handed.split())
+    except ValueError:
+        raise measure.MeasureError(f"garbled handed code: {handed!r}") from None
+    if railed:
+        raise measure.MeasureError("the settling run's rule ended at the rail")
+    if direction not in (-1, 1):
+        raise measure.MeasureError(f"the settling run's rule took no step (handed {handed!r})")
+    if toggled:
+        return trim, trim - direction
+    onward = trim + direction
     if not -31 <= onward <= 31:
-        raise measure.MeasureError(f"the short calibration deck ended at the rail, at {last:+d}")
-    return last, onward
+        raise measure.MeasureError(f"the settling run's rule ended at {trim:+d}, next to the rail")
+    return trim, onward
+
+
+def handed_codes(folder, settling):
+    """The settling run's tracking codes, read from the file its deck writes once the rule ends, while the run
+    goes on. A run that ends without the file fails here with its own error."""
+    path = folder / HANDED_FILE
+    while True:
+        ended = settling.done()
+        words = path.read_text() if path.is_file() else ""
+        if len(words.split()) == 4:
+            return tracking_codes(words)
+        if ended:
+            settling.result()
+            raise measure.MeasureError(f"the settling run ended without writing {path}")
+        time.sleep(HANDED_POLL_S)
 
 
 def transistor_pair(setup, preset, settled, start, codes, pool, step=False):
@@ -701,24 +714,25 @@ def two_runs(setup, preset, pair=False, step=False):
     settled, timing = common.run_pool([(prerun, (setup, preset, fit_vctrl)),
                                        (divider_timing, (setup, preset["band"], fit_vctrl))], workers=2)
 
-    # The transistor run is the longest chain (the probes and the short calibration deck, then the run), so
-    # its decks are urgent in the queue for cores, and the settling run and the model's decks take the cores
-    # left over beside it.
+    # The longest chain is the settling run up to its code, then the transistor run, so their decks and the
+    # probes are urgent in the queue for cores, and the model's decks take the cores left over beside them.
     targets = [vctrl_for(curve, error * 1e-12) for error in PROBE_ERRORS_PS]
     names = ["probe"] + [f"probe{index + 1}" for index in range(1, len(targets))]
+    (setup.folder / "settle" / HANDED_FILE).unlink(missing_ok=True)
     with ThreadPoolExecutor(max_workers=8) as pool:
-        short_run = pool.submit(short_calibration, setup, preset, tuning, timing, settled, fit_vctrl)
-        probe_runs = [pool.submit(probe, setup, preset, settled, vctrl, name) for vctrl, name in zip(targets, names)]
         settling = pool.submit(run_settle, setup, preset, tuning, timing, start, settled)
+        probe_runs = [pool.submit(probe, setup, preset, settled, vctrl, name) for vctrl, name in zip(targets, names)]
         modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
         errors = [future.result() for future in probe_runs]
-        short = short_run.result()
         run_start = start_vctrl(targets, errors, -TRANSISTOR_START_PS * 1e-12)
-        codes = tracking_codes(short) if pair else tracking_codes(short)[:1]
+        codes = handed_codes(setup.folder / "settle", settling)
+        codes = codes if pair else codes[:1]
         transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool, step)
         runs = [future.result() for future in transistor_runs]
         cal, settle = settling.result()
         params = modelling.result()
+    if cal["trim"] != codes[0]:
+        raise measure.MeasureError(f"the settling run handed code {codes[0]:+d} and ended at {cal['trim']:+d}")
     transistor = np.concatenate([settle["before"], settle["after"]]) * 1e12
     modelled = model_step(params, preset, cal["trim"])
     model_err = measure.step_response_error(transistor, modelled, HOLD_CYCLES)
@@ -732,8 +746,6 @@ def two_runs(setup, preset, pair=False, step=False):
                        np.column_stack([run["used"], run["errors"], run["change"]]),
                        header=f"transistor run {name} at trim {run['code']:+d}: reference edge (s), "
                               "phase-detector error (s), vctrl change (V)")
-    print(f"loop bench: short calibration deck steps (trim@cycle) {codes_visited(short)}, ended by {short['end']}, "
-          f"trim {short['trim']:+d}")
     print(f"loop bench: settling run calibration steps (trim@cycle) {codes_visited(cal)}, ended by {cal['end']}, "
           f"trim {cal['trim']:+d}")
     probes = ", ".join(f"{error * 1e12:+.1f} ps at {vctrl:.4f} V" for vctrl, error in zip(targets, errors))
@@ -761,8 +773,6 @@ def two_runs(setup, preset, pair=False, step=False):
     spice.emit("cal_trim", cal["trim"])
     spice.emit("cal_steps", len(cal["steps"]))
     spice.emit("cal_toggled", int(cal["end"] == "toggled"))
-    spice.emit("short_cal_trim", short["trim"])
-    spice.emit("short_cal_toggled", int(short["end"] == "toggled"))
     spice.emit("start_vctrl_v", start)
     spice.emit("settle_vctrl_v", settle["vctrl_v"])
     spice.emit("start_err_ps", settle["start_err_ps"])
@@ -808,7 +818,7 @@ def two_runs(setup, preset, pair=False, step=False):
             spice.emit(name, step_beta(errors[HOLD_CYCLES:]))
         except measure.MeasureError as reason:
             print(f"loop bench: no {name}: {reason}", file=sys.stderr)
-    spice.emit("sims", 13 + int(pair))
+    spice.emit("sims", 12 + int(pair))
     return 0
 
 

@@ -197,6 +197,7 @@ let counted = 0
 let decisions = 0
 let calibrating = cs_cal_decisions gt 0
 let tracking = 0
+let railed = 0
 let t_next = cs_first_edge + cycle*cs_tref - cs_tref/4
 set t_stop = "$&t_next"
 stop when time > $t_stop
@@ -238,6 +239,7 @@ while calibrating
       if abs(trim + ask) gt 31
         let calibrating = 0
         let trim = cs_trim_start
+        let railed = 1
         echo cal_end rail
       else
         let trim = trim + ask
@@ -290,8 +292,8 @@ if cs_cal_decisions eq 0
 end
 echo cal_trim $&trim
 
-* the code reached, for a run that waits on it while this one goes on
-echo $&trim > cal_trim.txt
+* the code reached and how, for runs that wait on it while this one goes on
+echo $&trim $&direction $&tracking $&railed > cal_trim.txt
 
 * settle, hold, step
 let hold_start = cycle + cs_cal_settle

@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import loop  # noqa: E402
+from bench import loop, spice  # noqa: E402
 from bench.measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -221,17 +221,48 @@ def test_settling_run_figures():
 
 
 def test_tracking_codes_after_a_toggle():
-    short = {"steps": [(3, -1), (4, -2), (5, -3)], "end": "toggled", "trim": -3}
-    assert loop.tracking_codes(short) == (-3, -2)
-    assert loop.tracking_codes({"steps": [(3, 1)], "end": "toggled", "trim": 1}) == (1, 0)
+    assert loop.tracking_codes("-3 -1 1 0") == (-3, -2)
+    assert loop.tracking_codes("1 1 1 0\n") == (1, 0)
 
 
 def test_tracking_codes_without_a_toggle_go_on():
-    assert loop.tracking_codes({"steps": [(3, 1), (4, 2)], "end": "decisions", "trim": 2}) == (2, 3)
+    assert loop.tracking_codes("2 1 0 0") == (2, 3)
+    for words in ("0 0 0 0", "31 1 0 0", "0 -1 0 1", "2 1 0", "x 1 0 0"):
+        with pytest.raises(MeasureError):
+            loop.tracking_codes(words)
+
+
+def test_handed_codes_wait_for_the_file_and_fail_without_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "HANDED_POLL_S", 0)
+    looks = []
+
+    class Running:
+        def done(self):
+            looks.append(1)
+            if len(looks) == 3:
+                (tmp_path / loop.HANDED_FILE).write_text("4 1 1 0\n")
+            return False
+
+    assert loop.handed_codes(tmp_path, Running()) == (4, 3)
+    assert len(looks) == 3
+    (tmp_path / loop.HANDED_FILE).unlink()
+
+    class Failed:
+        def done(self):
+            return True
+
+        def result(self):
+            raise spice.SimulationError("stopped")
+
+    with pytest.raises(spice.SimulationError):
+        loop.handed_codes(tmp_path, Failed())
+
+    class Ended(Failed):
+        def result(self):
+            return None
+
     with pytest.raises(MeasureError):
-        loop.tracking_codes({"steps": [], "end": "decisions", "trim": 0})
-    with pytest.raises(MeasureError):
-        loop.tracking_codes({"steps": [(3, 30), (4, 31)], "end": "decisions", "trim": 31})
+        loop.handed_codes(tmp_path, Ended())
 
 
 def test_bracket_needs_opposite_majorities():
@@ -482,8 +513,6 @@ def stub_two_runs(monkeypatch, tmp_path, runs_made):
     monkeypatch.setattr(loop, "ring_fit", lambda setup, band: (voltages, frequencies))
     monkeypatch.setattr(loop, "prerun", lambda setup, preset, vctrl: [".ic v(xdut.xcp.a)=0.3"])
     monkeypatch.setattr(loop, "divider_timing", lambda setup, band, vctrl: {"fb_delay": 0.15, "window_open": 0.22})
-    short = {"steps": [(3, -1), (4, -2)], "end": "toggled", "trim": -2, "step_at": 1e-8}
-    monkeypatch.setattr(loop, "short_calibration", lambda *args: short)
     monkeypatch.setattr(loop, "probe", lambda setup, preset, settled, vctrl, name: (0.35 - vctrl) * 2e-8)
 
     def run_transistor(setup, preset, settled, vctrl, code, name, step_cycles=0):
@@ -500,7 +529,13 @@ def stub_two_runs(monkeypatch, tmp_path, runs_made):
     settle = {"before": settle_errors[:16], "after": settle_errors[16:], "used": np.arange(32.0),
               "errors": settle_errors, "start_err_ps": 40.0, "lock_pp_ps": 0.01, "vctrl_v": 0.35,
               "path_residual_ps": 2.8}
-    monkeypatch.setattr(loop, "run_settle", lambda *args: ({"steps": [], "end": "toggled", "trim": -2}, settle))
+
+    def run_settle(*args):
+        (tmp_path / "settle").mkdir(exist_ok=True)
+        (tmp_path / "settle" / loop.HANDED_FILE).write_text("-2 -1 1 0\n")
+        return {"steps": [(20, -1), (21, -2)], "end": "toggled", "trim": -2}, settle
+
+    monkeypatch.setattr(loop, "run_settle", run_settle)
     monkeypatch.setattr(loop, "model_params", lambda *args: {})
     monkeypatch.setattr(loop, "model_step", lambda params, preset, trim: settle_errors * 1e12 * 1.1)
     return setup
