@@ -109,6 +109,10 @@ LAG_FIGURES = [f"{path}_lag{stat}_ps" for path in ("ref", "fb") for stat in ("",
 
 # plateaus either side of the fitted lock point (V)
 LOCK_PLATEAU_V = 0.02
+
+# The behavioural ring node's tanh edge spans 2 atanh(0.6) widths from 20 to 80 %.
+TANH_20_80 = 2 * np.arctanh(0.6)
+RISE_LEAST = 4
 CAL_LINE = re.compile(r"^cal_(decision|step|end|trim)\b(.*)$", re.MULTILINE)
 STEP_LINE = re.compile(r"^step_at\s+(\S+)\s*$", re.MULTILINE)
 
@@ -283,6 +287,38 @@ def ring_fit(setup, band):
     return tuple(v for v, _ in points), [f for _, f in points]
 
 
+def rise_times(time, wave, low, high):
+    """20 to 80 % rise time of every full rising edge between low and high, by linear interpolation."""
+    rises = []
+    above_low = np.flatnonzero((wave[:-1] < low) & (wave[1:] >= low))
+    above_high = np.flatnonzero((wave[:-1] < high) & (wave[1:] >= high))
+    for start in above_low:
+        later = above_high[above_high >= start]
+        if not later.size:
+            break
+        end = later[0]
+        if np.any((wave[start + 1:end + 1] < low)):
+            continue
+        t_low = time[start] + (low - wave[start]) * (time[start + 1] - time[start]) / (wave[start + 1] - wave[start])
+        t_high = time[end] + (high - wave[end]) * (time[end + 1] - time[end]) / (wave[end + 1] - wave[end])
+        rises.append(t_high - t_low)
+    return np.array(rises)
+
+
+def ring_node_rise(setup):
+    """Median 20 to 80 % rise of s4n in the ring deck around the lock point, for the behavioural ring node."""
+    wave = spice.read_wrdata(setup.folder / "ring_lock" / "ring.txt", ["v(s4n)"])
+    _, _, windows = model.two_plateau_schedule(0.0, 0.0)
+    inside = np.zeros(wave["time"].size, dtype=bool)
+    for start, end in windows:
+        inside |= (wave["time"] >= start) & (wave["time"] <= end)
+    rises = rise_times(wave["time"][inside], wave["v(s4n)"][inside], 0.2 * setup.vdd, 0.8 * setup.vdd)
+    if rises.size < RISE_LEAST:
+        raise measure.MeasureError(f"the ring deck holds {rises.size} full s4n rises near the lock point, "
+                                   f"fewer than {RISE_LEAST}")
+    return float(np.median(rises))
+
+
 def tuning_subckt(voltages, frequencies, vdd, step=TABLE_STEP_V):
     """Subcircuit tuning, the model's monotone curve through the measured points tabulated in GHz, and the curve.
 
@@ -384,8 +420,9 @@ def settle_deck(setup, folder, preset, tuning, timing, settled, vctrl, step_cycl
     """Run the settling run's circuit (behavioural oscillator and divider) at the first of SETTLE_STEPS that
     gets through, and return its log."""
     spice.spiceinit(folder)
-    extra = (f".param osc_n={N} osc_fb_delay={timing['fb_delay']:.5f} osc_window_open={timing['window_open']:.5f}\n"
-             + tuning)
+    width = timing["node_rise"] * N * REF_HZ / TANH_20_80
+    extra = (f".param osc_n={N} osc_fb_delay={timing['fb_delay']:.5f} osc_window_open={timing['window_open']:.5f}"
+             f" osc_node_width={width:.5f}\n" + tuning)
     for attempt, step in enumerate(SETTLE_STEPS):
         text = settled_deck(setup, folder, preset, settled, vctrl, step_cycles, top=SETTLE_TOP, extra=extra,
                             tstep=step, **overrides)
@@ -713,6 +750,7 @@ def two_runs(setup, preset, pair=False, step=False):
     # The divider's deck does not need the pre-run, so the two run side by side.
     settled, timing = common.run_pool([(prerun, (setup, preset, fit_vctrl)),
                                        (divider_timing, (setup, preset["band"], fit_vctrl))], workers=2)
+    timing["node_rise"] = ring_node_rise(setup)
 
     # The longest chain is the settling run up to its code, then the transistor run, so their decks and the
     # probes are urgent in the queue for cores, and the model's decks take the cores left over beside them.
@@ -770,6 +808,7 @@ def two_runs(setup, preset, pair=False, step=False):
         spice.emit(f"ring_ghz_at_{round(vctrl * 1000)}mv", frequency / 1e9)
     spice.emit("fb_delay_cycles", timing["fb_delay"])
     spice.emit("window_open_cycles", timing["window_open"])
+    spice.emit("ring_node_rise_ps", timing["node_rise"] * 1e12)
     spice.emit("cal_trim", cal["trim"])
     spice.emit("cal_steps", len(cal["steps"]))
     spice.emit("cal_toggled", int(cal["end"] == "toggled"))

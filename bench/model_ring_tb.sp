@@ -73,10 +73,10 @@ xl2p t2p vdd vss nextstage
 .option method=trap
 .tran {tstep} {tstop}
 .control
-save v(ck0) v(vctrl)
+save v(ck0) v(vctrl) v(s4n)
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ring.txt v(ck0) v(vctrl)
+wrdata ring.txt v(ck0) v(vctrl) v(s4n)
 .endc
 .end

@@ -265,6 +265,32 @@ def test_handed_codes_wait_for_the_file_and_fail_without_it(tmp_path, monkeypatc
         loop.handed_codes(tmp_path, Ended())
 
 
+def test_rise_times_of_ramps_between_the_levels():
+    time = np.arange(0, 1000e-12, 1e-12)
+    wave = np.zeros_like(time)
+    for start in (100e-12, 500e-12):
+        ramp = (time >= start) & (time < start + 50e-12)
+        wave[ramp] = (time[ramp] - start) / 50e-12
+        wave[(time >= start + 50e-12) & (time < start + 250e-12)] = 1.0
+    rises = loop.rise_times(time, wave, 0.2, 0.8)
+    assert rises == pytest.approx([30e-12, 30e-12], abs=0.01e-12)
+
+
+def test_rise_times_skip_a_rise_that_falls_back_and_a_cut_edge():
+    time = np.arange(0, 300e-12, 1e-12)
+    wave = np.interp(time, [0, 20e-12, 40e-12, 60e-12, 100e-12, 280e-12, 299e-12], [0, 0.5, 0.1, 0.1, 1.0, 1.0, 0.5])
+    assert loop.rise_times(time, wave, 0.2, 0.8) == pytest.approx([40e-12 * 0.6 / 0.9], abs=0.01e-12)
+    assert loop.rise_times(time[:90], wave[:90], 0.2, 0.8).size == 0
+
+
+def test_ring_node_rise_needs_full_rises(tmp_path):
+    setup = SimpleNamespace(vdd=1.0, folder=tmp_path)
+    (tmp_path / "ring_lock").mkdir()
+    (tmp_path / "ring_lock" / "ring.txt").write_text("time v(s4n)\n0 0\n1e-9 0\n")
+    with pytest.raises(MeasureError):
+        loop.ring_node_rise(setup)
+
+
 def test_bracket_needs_opposite_majorities():
     assert loop.bracket([{"bb_early_pct": 80.0}, {"bb_early_pct": 10.0}]) == 1
     assert loop.bracket([{"bb_early_pct": 80.0}, {"bb_early_pct": 60.0}]) == 0
@@ -513,6 +539,7 @@ def stub_two_runs(monkeypatch, tmp_path, runs_made):
     monkeypatch.setattr(loop, "ring_fit", lambda setup, band: (voltages, frequencies))
     monkeypatch.setattr(loop, "prerun", lambda setup, preset, vctrl: [".ic v(xdut.xcp.a)=0.3"])
     monkeypatch.setattr(loop, "divider_timing", lambda setup, band, vctrl: {"fb_delay": 0.15, "window_open": 0.22})
+    monkeypatch.setattr(loop, "ring_node_rise", lambda setup: 25e-12)
     monkeypatch.setattr(loop, "probe", lambda setup, preset, settled, vctrl, name: (0.35 - vctrl) * 2e-8)
 
     def run_transistor(setup, preset, settled, vctrl, code, name, step_cycles=0):

@@ -1,7 +1,7 @@
 * oscillator: the ring, its live mux and the divider as the loop sees them (bench only, settling run)
 .func over(x, width) {0.5*(1 + tanh(x/width))}
 
-.subckt oscillator refp freq inj_en fb ring_node vdd vss n=16 window_open=0.375 fb_delay=0.1
+.subckt oscillator refp freq inj_en fb ring_node vdd vss n=16 window_open=0.375 fb_delay=0.1 node_width=0.01
 
 .param tau=10p
 .param edge_width=0.01
@@ -57,11 +57,12 @@ bgo_b go_b vss v = max((1 - v(turn_a))*v(ref_high)*v(armed)*over(v(phase_a) - {w
 + *(1 - v(reset_b))*(1 - v(force_b))
 
 * The ring node at the mux rises at either integrator's Nth edge, and fb fb_delay cycles later, the
-* tap buffer's and the divider's delay.
+* tap buffer's and the divider's delay. The ring node takes the ring's own rise (node_width, in cycles),
+* because the bb sampler's input inverter trips later on a slow edge.
 bfb fb_source vss v = {vdd}*min(1, over(v(phase_a) - {fb_at}, {edge_width}) + over(v(phase_b) - {fb_at}, {edge_width}))
 rfb fb_source fb 100
 cfb fb vss {0.3e-15*cspread}
-bring ring_source vss v = {vdd}*min(1, over(v(phase_a) - {n}, {edge_width}) + over(v(phase_b) - {n}, {edge_width}))
+bring ring_source vss v = {vdd}*min(1, over(v(phase_a) - {n}, {node_width}) + over(v(phase_b) - {n}, {node_width}))
 rring ring_source ring_node 100
 cring ring_node vss {0.3e-15*cspread}
 .ends oscillator
