@@ -95,7 +95,7 @@ xring refp refn sel seln vctrl band3 band2 band1 band0 ring_en s1p s1n s2p s2n s
 xb1 s1p s1n ck0 ck180 vdd vss outbuf
 xb3 s3p s3n ck90 ck270 vdd vss outbuf
 xb2 s2p s2n t2p t2n vdd vss outbuf
-xb4 s4p s4n t4p t4n vdd vss outbuf
+xb4 s4p s4n t4p t4n vdd vss tapbuf
 xd3 s3p s3n t3p t3n vdd vss outbuf
 
 * output loads

@@ -72,7 +72,7 @@ xring refp refn sel seln vctrl band3 band2 band1 band0 en s1p s1n s2p s2n s3p s3
 xb1 s1p s1n ck0 ck180 vdd vss outbuf
 xb3 s3p s3n ck90 ck270 vdd vss outbuf
 xb2 s2p s2n t2p t2n vdd vss outbuf
-xb4 s4p s4n t4p t4n vdd vss outbuf
+xb4 s4p s4n t4p t4n vdd vss tapbuf
 xn0 ck0 vdd vss nextstage
 xn90 ck90 vdd vss nextstage
 xn180 ck180 vdd vss nextstage

@@ -17,8 +17,8 @@ FB_PATH = ("Nck_bar_", "Nhold_", "Ndone_", "Nfb_")
 # a window every six ring periods, so the checked one follows a settled injection
 N = 6
 
-SEGMENTS = ["refp_delay_ps", "tap_b_ps", "tap_a_ps", "tap_c_ps", "tap_n_ps", "ref_bar_ps", "ref_ps",
-            "b4_b_ps", "b4_a_ps", "b4_c_ps", "t4n_ps", "fb_bar_ps", "fb_ps"]
+SEGMENTS = ["refp_delay_ps", "tap_b_ps", "tap_c_ps", "tap_d_ps", "tap_n_ps", "ref_bar_ps", "ref_ps",
+            "b4_b_ps", "b4_c_ps", "b4_d_ps", "t4n_ps", "fb_bar_ps", "fb_ps"]
 EDGES = ["refn_after_refp_ps", "s4p_after_s4n_ps", "refp_rise_ps", "refn_fall_ps", "ref_rise_ps", "s4n_rise_ps",
          "s4p_fall_ps", "fb_rise_ps", "s4n_edge_at_ps", "refp_at_ps"]
 PROBE = ["s4n_first_ns", "s4n_period_ps"]

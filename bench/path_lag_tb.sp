@@ -91,7 +91,7 @@ xring refp refn sel seln vctrl band3 band2 band1 band0 en s1p s1n s2p s2n s3p s3
 xb1 s1p s1n ck0 ck180 vdd vss outbuf
 xb3 s3p s3n ck90 ck270 vdd vss outbuf
 xb2 s2p s2n t2p t2n vdd vss outbuf
-xb4 s4p s4n t4p t4n vdd vss outbuf
+xb4 s4p s4n t4p t4n vdd vss tapbuf
 xloads s1p s1n s2p s2n s3p s3n s4p s4n vdd vss ring_loads_no_s4n
 
 * the detector with its sampler on s4n and refp, and the sampler copy on refn
@@ -145,8 +145,8 @@ meas tran refp_at when v(refp)=$&half rise=1 from=$&refin_at
 let from_ref = refp_at - 0.1*cs_period
 meas tran refn_at when v(refn)=$&half fall=1 from=$&from_ref
 meas tran tap_b_at when v(xrefbuf.xtap.b)=$&half fall=1 from=$&from_ref
-meas tran tap_a_at when v(xrefbuf.xtap.a)=$&half rise=1 from=$&from_ref
-meas tran tap_c_at when v(xrefbuf.xtap.c)=$&half fall=1 from=$&from_ref
+meas tran tap_c_at when v(xrefbuf.xtap.c)=$&half rise=1 from=$&from_ref
+meas tran tap_d_at when v(xrefbuf.xtap.d)=$&half fall=1 from=$&from_ref
 meas tran tap_n_at when v(xrefbuf.tap_n)=$&half rise=1 from=$&from_ref
 meas tran ref_bar_at when v(xrefbuf.ref_bar)=$&half fall=1 from=$&from_ref
 meas tran ref_at when v(ref)=$&half rise=1 from=$&from_ref
@@ -158,8 +158,8 @@ meas tran ref_rise trig v(ref) val=$&low rise=1 from=$&from_ref targ v(ref) val=
 let from_ring = s4n_at - 0.1*cs_period
 meas tran s4p_at when v(s4p)=$&half fall=1 from=$&from_ring
 meas tran b4_b_at when v(xb4.b)=$&half fall=1 from=$&from_ring
-meas tran b4_a_at when v(xb4.a)=$&half rise=1 from=$&from_ring
-meas tran b4_c_at when v(xb4.c)=$&half fall=1 from=$&from_ring
+meas tran b4_c_at when v(xb4.c)=$&half rise=1 from=$&from_ring
+meas tran b4_d_at when v(xb4.d)=$&half fall=1 from=$&from_ring
 meas tran t4n_at when v(t4n)=$&half rise=1 from=$&from_ring
 meas tran fb_bar_at when v(xfb_path.fb_bar)=$&half fall=1 from=$&from_ring
 meas tran fb_at when v(fb)=$&half rise=1 from=$&from_ring
@@ -173,15 +173,15 @@ let refp_delay_ps = (refp_at - refin_at)*1e12
 let refn_after_refp_ps = (refn_at - refp_at)*1e12
 let s4p_after_s4n_ps = (s4p_at - s4n_at)*1e12
 let tap_b_ps = (tap_b_at - refp_at)*1e12
-let tap_a_ps = (tap_a_at - tap_b_at)*1e12
-let tap_c_ps = (tap_c_at - tap_a_at)*1e12
-let tap_n_ps = (tap_n_at - tap_c_at)*1e12
+let tap_c_ps = (tap_c_at - tap_b_at)*1e12
+let tap_d_ps = (tap_d_at - tap_c_at)*1e12
+let tap_n_ps = (tap_n_at - tap_d_at)*1e12
 let ref_bar_ps = (ref_bar_at - tap_n_at)*1e12
 let ref_ps = (ref_at - ref_bar_at)*1e12
 let b4_b_ps = (b4_b_at - s4n_at)*1e12
-let b4_a_ps = (b4_a_at - b4_b_at)*1e12
-let b4_c_ps = (b4_c_at - b4_a_at)*1e12
-let t4n_ps = (t4n_at - b4_c_at)*1e12
+let b4_c_ps = (b4_c_at - b4_b_at)*1e12
+let b4_d_ps = (b4_d_at - b4_c_at)*1e12
+let t4n_ps = (t4n_at - b4_d_at)*1e12
 let fb_bar_ps = (fb_bar_at - t4n_at)*1e12
 let fb_ps = (fb_at - fb_bar_at)*1e12
 let s4n_edge_at_ps = (s4n_at - cs_check)*1e12
@@ -198,14 +198,14 @@ echo "refp_delay_ps = $&refp_delay_ps"
 echo "refn_after_refp_ps = $&refn_after_refp_ps"
 echo "s4p_after_s4n_ps = $&s4p_after_s4n_ps"
 echo "tap_b_ps = $&tap_b_ps"
-echo "tap_a_ps = $&tap_a_ps"
 echo "tap_c_ps = $&tap_c_ps"
+echo "tap_d_ps = $&tap_d_ps"
 echo "tap_n_ps = $&tap_n_ps"
 echo "ref_bar_ps = $&ref_bar_ps"
 echo "ref_ps = $&ref_ps"
 echo "b4_b_ps = $&b4_b_ps"
-echo "b4_a_ps = $&b4_a_ps"
 echo "b4_c_ps = $&b4_c_ps"
+echo "b4_d_ps = $&b4_d_ps"
 echo "t4n_ps = $&t4n_ps"
 echo "fb_bar_ps = $&fb_bar_ps"
 echo "fb_ps = $&fb_ps"

@@ -51,7 +51,7 @@ xb3 s3p s3n ck90 ck270 vdd_buffers vss outbuf
 
 * divider taps and the dummy pair, t4p unloaded as in the top level
 xb2 s2p s2n t2p t2n vdd vss outbuf
-xb4 s4p s4n t4p t4n vdd vss outbuf
+xb4 s4p s4n t4p t4n vdd vss tapbuf
 
 * the divider's input and the dummy buffers, and the sampler inverters, as in the top level
 xloads s1p s1n s2p s2n s3p s3n s4p s4n vdd vss ring_loads

@@ -230,6 +230,14 @@ Nfb_bar_p2 fb_bar hold vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_v
 Nfb_p fb fb_bar vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ PFD and sampler, 4 fins
 Nfb_n fb fb_bar vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ PFD and sampler, 4 fins
 
+* fb's copy of ref's other gates
+* ref also clocks the restart flops here and the detector's enable flop, so fb carries the same gates
+* to keep the two drivers' delays equal at every corner.
+Nfb_load_rvt_n fb_load_rvt fb vss vss nmos_rvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ four rvt n gates on ref
+Nfb_load_rvt_p fb_load_rvt fb vdd vdd pmos_rvt l=20n nfin=4 delvtrand={agauss(0,sigma_vt,1)} $ four rvt p gates on ref
+Nfb_load_lvt_n fb_load_lvt fb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ the detector's en_arm gate
+Nfb_load_lvt_p fb_load_lvt fb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ the detector's en_fire gate
+
 * fb_slow, ripple divide by 8 of gate
 * Static C2MOS toggles, because the later stages hold a state for tens of ns
 * with a slow ring, and C2MOS does not race when a clock and its complement
@@ -336,6 +344,8 @@ Cw_done_bar done_bar vss {wire_ff*cspread*1e-15}
 Cw_done done vss {wire_ff*cspread*1e-15}
 Cw_fb_bar fb_bar vss {wire_ff*cspread*1e-15}
 Cw_fb fb vss {wire_ff*cspread*1e-15}
+Cw_fb_load_rvt fb_load_rvt vss {wire_ff*cspread*1e-15}
+Cw_fb_load_lvt fb_load_lvt vss {wire_ff*cspread*1e-15}
 Cw_gate_bar gate_bar vss {wire_ff*cspread*1e-15}
 Cw_slow1_master slow1_master vss {wire_ff*cspread*1e-15}
 Cw_slow1 slow1 vss {wire_ff*cspread*1e-15}

@@ -19,7 +19,7 @@ xb3 s3p s3n ck90 ck270 vdd vss outbuf
 
 * divider taps
 xb2 s2p s2n t2p t2n vdd vss outbuf
-xb4 s4p s4n t4p t4n vdd vss outbuf
+xb4 s4p s4n t4p t4n vdd vss tapbuf
 
 * The divider reads the stage 1 pair directly, with about one buffer input's load, so every other pair
 * carries a dummy buffer to keep the stage delays, and the quadrature, equal.

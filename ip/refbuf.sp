@@ -23,7 +23,7 @@ Nrefp_drive_n refp refp_mid vss vss nmos_lvt l=40n nfin=2 delvtrand={agauss(0,si
 * fb leaves the ring node s4n through the tap buffer and the divider's fb gate, so ref leaves refp through
 * the same cells with the same loads. The detector then balances where refp and the ring's own edge
 * coincide, which is the injected cycle's null, and the trim is left to mismatch.
-xtap refn refp tap_p tap_n vdd vss outbuf $ the divider's tap buffer xb4, refn and refp in place of s4p and s4n
+xtap refn refp tap_p tap_n vdd vss tapbuf $ the divider's tap buffer xb4, refn and refp in place of s4p and s4n
 Ntap_load_p tap_load tap_n vdd vdd pmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ the divider's other ck gates, 3 p fins
 Ntap_load_n tap_load tap_n vss vss nmos_lvt l=20n nfin=3 delvtrand={agauss(0,sigma_vt,1)} $ and 3 n fins
 Nref_bar_n1 ref_bar tap_n ref_node1 vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ the fb gate, timed input on top
