@@ -139,9 +139,10 @@ slowly, as the starved ring node does. refp goes through an always-on pass gate 
 rises in about 22 ps (10 to 90 %) into the live mux, close to s4n. refn crosses about 13 ps after refp, as s4p
 crosses after s4n in the ring.
 
-ref, for the detector and the divider, leaves refp and refn through a copy of fb's own path: an outbuf with refn
+ref, for the detector and the divider, leaves refp and refn through a copy of fb's own path: a tapbuf with refn
 and refp in place of s4p and s4n (the divider's tap buffer xb4), a dummy for the divider's other clock gates, and
-a copy of the divider's fb gate with its hold input tied high. ref therefore lags refp as fb lags s4n, and the
+a copy of the divider's fb gate with its hold input tied high. The divider's fb driver carries copies of the
+other gates on ref, so both drivers see the same load. ref therefore lags refp as fb lags s4n, and the
 detector balances where refp and the ring's own edge coincide, which is the injected cycle's null. In the whole
 deck at tt the two lags are 35.5 and 34.8 ps (run pb_new, the loop's probe deck with refp and s4n saved,
 schematic). With three inverters in that place ref lagged refp by 26 ps against fb's 36 ps (run pb_old), and
@@ -165,7 +166,12 @@ as strong as the pair follows it, so the fast rise of either node flips both sid
 of the other never sets an edge. Both flips come half a period apart, from the pair's crossings. A latched
 second stage (4 fins, latch 3) and drivers of 8 n-fins and 9 p-fins follow; the ninth fin centres the duty.
 The delay from the pair's crossing to the output is 33 to 37 ps on both edges. The four outputs come from
-two buffers on (s1p, s1n) and (s3p, s3n), and the divider's clocks from two more on (s4p, s4n) and (s2p, s2n).
+two buffers on (s1p, s1n) and (s3p, s3n), and ck_count from one more on (s2p, s2n).
+
+The divider's ck comes from a `tapbuf` on (s4p, s4n), in the same file. It has outbuf's input pair but no
+input latch, and its outn follows s4n through four inverters, so its rise does not wait for s4p's starved fall.
+The reference buffer's copy of the fb path uses the same cell on refp, which makes the two lags equal at every
+corner although refn's fall is fixed and s4p's is not (design notes, Why ref and fb lagged differently).
 
 | Figure (quadrature bench, eight seeds, top-level loads) | tt | ss | ff |
 |---|---|---|---|

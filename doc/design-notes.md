@@ -731,6 +731,70 @@ transistor run stepped from -6 to -4 and held 1.13 ps peak to peak, injected cyc
 no slip. The bench took 85.7 CPU-minutes and 45 minutes wall, of which the transistor run took 37.4 and the
 settling run 22.1.
 
+### Why ref and fb lagged differently: the tap buffer's input latch
+
+The path lag bench (bench/path_lag.py) takes the ring deck of `make mux_load` with the top level's loads, adds
+the detector, the divider's ref flops with inj_en high and the divider's fb path on t4n, and times every node
+of both paths at vdd/2 in the window after a settled injection (schematic, nominal devices, runs
+path/set_ss, set_tt and set_ff):
+
+| Window, outbuf as tap (ps) | ss | tt | ff |
+|---|---|---|---|
+| ref - refp | 55.52 | 47.18 | 42.06 |
+| fb - s4n | 45.58 | 44.61 | 45.80 |
+| path residual | +9.94 | +2.57 | -3.75 |
+| refn crossing after refp | 12.96 | 12.38 | 12.82 |
+| s4p crossing after s4n | 2.07 | 9.69 | 26.47 |
+| input pair and latch flip, copy (refp to a) | 31.16 | 26.35 | 23.64 |
+| input pair and latch flip, xb4 (s4n to a) | 24.07 | 26.35 | 29.63 |
+| last inverter, ref against fb | 8.19 / 5.77 | 6.97 / 4.66 | 6.14 / 3.90 |
+
+With sel held low the residual reads +12.57, +6.06 and +1.03 ps, close to the loop bench's +12.5, +5.4 and
+-1.1 ps. The deck's window is driven from kit buffers rather than the divider, which may be why the window
+reads 2.3 to 4.8 ps lower there.
+
+Two things make up the residual. The main one is the tap buffer's input latch. It is as strong as the input
+pair, so after the rising input pulls b down, node a can't rise until the other input has fallen. In the ring
+that input is s4p, whose starved fall crosses 2 ps after s4n at ss and 26 ps after it at ff, while refn
+crosses a fixed 13 ps after refp. The copy's flip is therefore 7.1 ps slower than xb4's at ss, equal at tt, and
+6.0 ps faster at ff. A refn driver of 2 fins at 20 nm, which crosses 2 ps before refp, cut ref - refp by 14.1 ps
+at ss (run path/var_ss/refnfast_window), whereas a refp driver of twice the size moved it by 1.1 ps (run
+path/var_ss/refpfast_window). The second part is the load on ref. It also clocks the divider's restart flops
+(four rvt fins of each type) and the detector's enable flop, so the fb driver's copy is 2.2 to 2.4 ps slower
+than fb's own driver. Leaving the flops out of the deck took 1.7 ps off ref - refp at ss (run path/var_ss/noflops_window).
+
+A separate refn for the copy with a fixed inverter can't follow s4p over the corners. With a 160 nm pull-down
+the residual, with the fb load below, was -0.6 ps at ss and -7.0 ps at tt (runs path/tap_ss and tap_tt), so
+this was not kept. A refn that tracks the starved fall would need vctrl and the band code in the reference
+buffer.
+
+We removed the dependence instead. The divider's tap xb4 and its copy in the reference buffer are now a
+`tapbuf` (ip/outbuf.sp), which keeps outbuf's input pair, so s4p and s4n carry the same gates as before, but
+has no input latch. Its outn follows inn through four inverters, and inp is only loaded. fb also carries
+copies of ref's other gates (ip/divider.sp), so the two drivers see the same load. In the same deck the two
+lags then read (schematic, nominal devices):
+
+| Window, tapbuf and fb load (ps) | ss | tt | ff |
+|---|---|---|---|
+| ref - refp | 35.51 | 29.43 | 25.26 |
+| fb - s4n | 34.66 | 29.65 | 26.05 |
+| path residual | +0.86 | -0.22 | -0.79 |
+| path residual, sel held low | +0.88 | -0.10 | -0.60 |
+
+(runs path/fix_ss, fix_tt and fix_ff). Both lags fall by about 15 ps, because the tap no longer waits for a latch
+flip. refin to refp moves by under 0.1 ps, and refp's 20 to 80 % rise by under 1 ps, so the mux sees the same
+edge.
+
+The divider times fb from ck's rise. ck's fall ends the fb pulse and steps the hold and done latches, and it
+now follows s4n's starved fall rather than s4p's rise.
+
+The divider bench at ss (row window_margin), the ring mux load bench at ss and ff, the reference buffer's
+deck and the path lag bench with doubled wires at tt had not finished when this was written.
+
+The loop bench would have to confirm the residual over the held cycles at every corner and with doubled wires, the
+settling run's toggle code and the injected cycle (row inj). The quadrature, mux and jitter benches carry xb4
+too and were not rerun.
+
 ## Model
 
 ### The model's bandwidth is too high at tt and ff
