@@ -503,7 +503,10 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
        by 5.4 ps, against 2.
      - The loop bench prints ref - refp and fb - s4n separately over the held cycles of both runs
        (ref_lag_ps, fb_lag_ps, settle_ref_lag_ps, settle_fb_lag_ps, with least and greatest) beside the path
-       residual, at every corner and with doubled wires. Row inj. The repair itself is open.
+       residual, at every corner and with doubled wires. Row inj. The path lag bench finds the divider's tap
+       latch waiting for s4p's starved fall, and the tapbuf with fb loaded like ref brings the block deck's
+       residual within 0.9 ps at tt, ss and ff (runs path/fix_*, design notes, Why ref and fb lagged
+       differently). The loop bench has not been run with it.
    * - B2
      - The model's gain per reference cycle is about 1.37 times the settling run's, so model_agree misses
        and the bandwidth rows read high.
