@@ -781,15 +781,16 @@ lags then read (schematic, nominal devices):
 | path residual | +0.86 | -0.22 | -0.79 |
 | path residual, sel held low | +0.88 | -0.10 | -0.60 |
 
-(runs path/fix_ss, fix_tt and fix_ff). Both lags fall by about 15 ps, because the tap no longer waits for a latch
+(runs path/fix_ss, fix_tt and fix_ff). With doubled wires at tt they read 36.24 and 36.06 ps in the window,
+a residual of +0.18 ps (+0.27 ps with sel held low, run path/fix_tt_w2). Both lags fall by about 15 ps, because the tap no longer waits for a latch
 flip. refin to refp moves by under 0.1 ps, and refp's 20 to 80 % rise by under 1 ps, so the mux sees the same
 edge.
 
 The divider times fb from ck's rise. ck's fall ends the fb pulse and steps the hold and done latches, and it
 now follows s4n's starved fall rather than s4p's rise.
 
-The divider bench at ss (row window_margin), the ring mux load bench at ss and ff, the reference buffer's
-deck and the path lag bench with doubled wires at tt had not finished when this was written.
+The divider bench at ss (row window_margin), the ring mux load bench at ss and ff and the reference buffer's
+deck had not finished when this was written.
 
 The loop bench would have to confirm the residual over the held cycles at every corner and with doubled wires, the
 settling run's toggle code and the injected cycle (row inj). The quadrature, mux and jitter benches carry xb4
