@@ -792,8 +792,11 @@ now follows s4n's starved fall rather than s4p's rise.
 The divider bench at ss gives a window margin of 9.16 ps over T/5 at N = 16 (12.61 and 13.32 ps at N = 12
 and 14), against 9.30 ps before, and first_fb of 102.2 % (run path/divider_ss, schematic, nominal devices).
 t4n now lags s4n by 21.4 ps there. The ring mux load bench at ss moves the s4n period by +0.061 ps
-and refp's delay by +0.037 ps with the window (run path/mux_load_ss), as before. The bench at ff and the
-reference buffer's deck had not finished when this was written.
+and refp's delay by +0.037 ps with the window (run path/mux_load_ss), as before. At ff it moves the s4n period by +0.948 ps and
+refp's delay by -0.004 ps (run path/mux_load_ff), so the bench still fails there on the charge sharing of
+the stage 1 copy, as before the change. The reference buffer's deck at ss reads a ref lag of 33.19 ps, refin
+to refp 25.75 ps and 1.90 uA (run path/refbuf_ss), against 55.1 ps, 25.8 ps and 3.1 uA before. Its tt and ff
+runs had not finished when this was written.
 
 The loop bench would have to confirm the residual over the held cycles at every corner and with doubled wires, the
 settling run's toggle code and the injected cycle (row inj). The quadrature, mux and jitter benches carry xb4
