@@ -157,8 +157,8 @@ the loop balanced beyond the trim's reach (design notes, Loop).
 | supply current (uA) | 3.8 | 3.1 | 5.2 |
 
 The bench's loads are not the top level's, and its lag reads longer than the whole deck's (46.9 against 35.5 ps
-at tt). These figures predate the tapbuf. With it the bench at ss reads a ref lag of 33.19 ps, refin to refp
-25.75 ps and 1.90 uA (tt and ff not rerun). The bench runs from uic, because the copy's latches have no operating point at -40 C.
+at tt). These figures predate the tapbuf. With it the ref lag reads 27.3, 33.2 and 23.4 ps and the
+supply current 2.3, 1.9 and 3.2 uA at tt, ss and ff, and refin to refp is unchanged. The bench runs from uic, because the copy's latches have no operating point at -40 C.
 
 ## Output buffer
 

@@ -781,9 +781,9 @@ lags then read (schematic, nominal devices):
 | path residual | +0.86 | -0.22 | -0.79 |
 | path residual, sel held low | +0.88 | -0.10 | -0.60 |
 
-(runs path/fix_ss, fix_tt and fix_ff). With doubled wires at tt they read 36.24 and 36.06 ps in the window,
-a residual of +0.18 ps (+0.27 ps with sel held low, run path/fix_tt_w2). Both lags fall by about 15 ps, because the tap no longer waits for a latch
-flip. refin to refp moves by under 0.1 ps, and refp's 20 to 80 % rise by under 1 ps, so the mux sees the same
+(runs path/fix_ss, fix_tt and fix_ff). With doubled wires at tt they read 36.24 and 36.06 ps in the
+window, a residual of +0.18 ps (+0.27 ps with sel held low, run path/fix_tt_w2). Both lags fall by about
+15 ps, because the tap no longer waits for a latch flip. refin to refp moves by under 0.1 ps, and refp's 20 to 80 % rise by under 1 ps, so the mux sees the same
 edge.
 
 The divider times fb from ck's rise. ck's fall ends the fb pulse and steps the hold and done latches, and it
@@ -791,15 +791,20 @@ now follows s4n's starved fall rather than s4p's rise.
 
 The divider bench at ss gives a window margin of 9.16 ps over T/5 at N = 16 (12.61 and 13.32 ps at N = 12
 and 14), against 9.30 ps before, and first_fb of 102.2 % (run path/divider_ss, schematic, nominal devices).
-t4n now lags s4n by 21.4 ps there. The ring mux load bench at ss moves the s4n period by +0.061 ps
-and refp's delay by +0.037 ps with the window (run path/mux_load_ss), as before. At ff it moves the s4n period by +0.948 ps and
-refp's delay by -0.004 ps (run path/mux_load_ff), so the bench still fails there on the charge sharing of
-the stage 1 copy, as before the change. The reference buffer's deck at ss reads a ref lag of 33.19 ps, refin
-to refp 25.75 ps and 1.90 uA (run path/refbuf_ss), against 55.1 ps, 25.8 ps and 3.1 uA before. Its tt and ff
-runs had not finished when this was written.
+t4n now lags s4n by 21.4 ps there. The ring mux load bench at ss moves the s4n period by +0.061 ps and
+refp's delay by +0.037 ps with the window (run path/mux_load_ss), as before. At ff it moves the s4n period by
++0.948 ps and refp's delay by -0.004 ps (run path/mux_load_ff), so the bench still fails there on the charge
+sharing of the stage 1 copy, as before the change. The reference buffer's deck reads (schematic, runs
+path/refbuf_tt, refbuf_ss and refbuf_ff):
 
-The loop bench would have to confirm the residual over the held cycles at every corner and with doubled wires, the
-settling run's toggle code and the injected cycle (row inj). The quadrature, mux and jitter benches carry xb4
+| Reference buffer bench with the tapbuf | tt | ss | ff |
+|---|---|---|---|
+| ref lag behind refp, rising (ps) | 27.33 | 33.19 | 23.38 |
+| refin to refp delay (ps) | 21.77 | 25.75 | 19.34 |
+| supply current (uA) | 2.27 | 1.90 | 3.17 |
+
+The loop bench would have to confirm the residual over the held cycles at every corner and with doubled
+wires, the settling run's toggle code and the injected cycle (row inj). The quadrature, mux and jitter benches carry xb4
 too and were not rerun.
 
 ## Model
