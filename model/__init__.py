@@ -7,9 +7,9 @@
 from .fit import RingFit, fit_ring
 from .loop import Codes, Mdll, N_BY_NSEL, Outputs
 from .params import Params, corner_params, fitted_params
-from .transfer import LockPoint, bandwidth_hz, beta, bw_range, choose_band, choose_icp, lock_vctrl, operating_point
+from .transfer import LockPoint, bandwidth_hz, beta, bw_range, choose_band, choose_icp, decay, lock_vctrl, operating_point
 
 __all__ = [
     "Codes", "Outputs", "Mdll", "corner_params", "fitted_params", "Params", "RingFit", "fit_ring", "N_BY_NSEL", "LockPoint",
-    "beta", "bandwidth_hz", "operating_point", "lock_vctrl", "choose_band", "choose_icp", "bw_range",
+    "beta", "decay", "bandwidth_hz", "operating_point", "lock_vctrl", "choose_band", "choose_icp", "bw_range",
 ]

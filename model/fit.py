@@ -234,6 +234,27 @@ def fit_pump(values, reset_overlap_ps, mid_v=0.35):
             "trim_step_ps": (up_step + down_step) / 2 / icp * reset_overlap_ps}
 
 
+GAIN_NAMES = ("charge_gain_ua",)
+
+
+def fit_delivery(values, params, code, vctrl, trim=0):
+    """The pump's delivery from the gain deck, run at pump code `code` and trim code `trim` (0 to 63) with
+    vctrl held at `vctrl`.
+
+    The deck drives the detector and the pump together, so its charge per ps of error holds the detector's
+    gain, the reset overlap and the pump's switching. Over the detector's gain times the mean of the
+    switched DC currents at that vctrl, it gives the share of the DC current that each ps of extra pulse
+    width delivers.
+    """
+    measured = _require(values, GAIN_NAMES, "gain deck")
+    up, down = params.switched_currents(code, vctrl, trim)
+    delivery = measured["charge_gain_ua"] * 1e-6 / (params.pfd_gain * (up + down) / 2)
+    if not 0.3 < delivery < 1.5:
+        raise ValueError(f"gain deck: {measured['charge_gain_ua']:.2f} uA per ps against "
+                         f"{(up + down) / 2 * 1e6:.2f} uA DC at code {code} is a delivery of {delivery:.3f}")
+    return delivery
+
+
 PFD_NAMES = ("reset_ps", "updn_gain_at_zero", "updn_offset_ps", "near_lo_ps", "near_hi_ps", "bb_offset_ps")
 
 

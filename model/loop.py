@@ -89,6 +89,7 @@ class Mdll:
         # ring and divider
         self._time = 0.0
         self._count = float(np.random.default_rng(seed).uniform(0.0, INITIAL_COUNT_CYCLES))
+        self._ahead = 0.0           # cycles an early ring would have run past the replaced edge
         self._last_injection = 0.0
         self._armed = False
         self._forced = False
@@ -158,7 +159,9 @@ class Mdll:
                 dt = min(dt, PRESET_PIECE_S)
             middle = self._vctrl_after(self._vctrl, dt / 2)
             if self._running():
-                self._count = min(self._count + self._frequency(middle) * dt, self._cap())
+                free, cap = self._count + self._frequency(middle) * dt, self._cap()
+                self._ahead += max(free - max(self._count, cap), 0.0)
+                self._count = min(free, cap)
             self._vctrl = self._vctrl_after(self._vctrl, dt)
             self._time += dt
 
@@ -194,10 +197,10 @@ class Mdll:
         up, down = p.pump_currents(codes.icp, self._vctrl)
         difference = p.pfd_gain * error_s + p.pfd_width_offset_ps * 1e-12
         overlap = p.reset_overlap_ps * 1e-12
-        up_width = overlap + max(difference, 0.0)
-        down_width = overlap + max(-difference, 0.0)
+        up_on, down_on = p.switched_currents(codes.icp, self._vctrl, codes.trim)
+        extra = p.pump_delivery * (up_on * max(difference, 0.0) - down_on * max(-difference, 0.0))
         offset = p.icp(codes.icp) * (self.static_error_ps + p.trim_ps(codes.trim)) * 1e-12
-        return up * up_width - down * down_width + offset
+        return (up - down) * overlap + extra + offset
 
     def _kick(self, charge):
         self._vctrl = min(max(self._vctrl + charge / self.params.capacitance_f, 0.0), self.params.vdd)
@@ -283,6 +286,7 @@ class Mdll:
                 if restart:
                     self._forced = False
                     self._count = 0.0
+                    self._ahead = 0.0
                     self._last_injection = 0.0
                     self._armed = True
 
@@ -295,9 +299,13 @@ class Mdll:
                         self._dn_since = time
 
             elif kind == "injection":
+                # the share of the ring's own phase error that the injected edge leaves in place
                 _, fb_time = self._injection
-                self._count = self._last_injection + self._n
-                self._last_injection = self._count
+                replaced = self._last_injection + self._n
+                kept = (1 - p.injection_share) * (self._count + self._ahead - replaced)
+                self._count = replaced + kept
+                self._ahead = 0.0
+                self._last_injection = replaced
                 self._injection = None
                 result["inj_err_ps"] = (time - fb_time) * 1e12
                 result["injections"] += 1

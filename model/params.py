@@ -57,6 +57,7 @@ class Params:
     pump_mid_v: float                   # where a code's nominal current is read
     trim_step_ps: float                 # one LSB, in ps of the code's current
     trim_magnitude_max: int
+    pump_delivery: float                # charge per ps of extra pulse width over the code's DC current
 
     # PFD
     reset_overlap_ps: float
@@ -70,6 +71,7 @@ class Params:
     # divider window at the ring node, against -T/4 and +T/4 of the replaced edge
     window_open_delay_ps: float
     window_close_delay_ps: float
+    injection_share: float              # share of the ring's phase error that an injection removes
 
     # filter and preset
     capacitance_f: float
@@ -107,12 +109,14 @@ class Params:
         if any(b <= a for a, b in zip(means, means[1:])):
             raise ValueError(f"{self.corner}: pump codes must rise, got {[f'{m * 1e6:.2f}' for m in means]} uA")
 
-        positive = ("vdd", "fref_hz", "trim_step_ps", "trim_magnitude_max", "reset_overlap_ps", "pfd_gain",
+        positive = ("vdd", "fref_hz", "trim_step_ps", "trim_magnitude_max", "pump_delivery", "reset_overlap_ps", "pfd_gain",
                     "capacitance_f", "preset_rise_tau_s", "preset_psel_rise_tau_s", "preset_fall_tau_s",
                     "preset_psel_fall_tau_s")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"{self.corner}: {name} must be positive, got {getattr(self, name)!r}")
+        if not 0 < self.injection_share <= 1:
+            raise ValueError(f"{self.corner}: injection_share must lie in (0, 1], got {self.injection_share!r}")
         if not self.near_low_ps < 0 < self.near_high_ps:
             raise ValueError(f"{self.corner}: the near window must straddle zero, got "
                              f"{self.near_low_ps} to {self.near_high_ps} ps")
@@ -145,6 +149,16 @@ class Params:
             raise ValueError(f"trim must be 0 to 63, got {trim!r}")
         magnitude = min(trim & 31, self.trim_magnitude_max)
         return (-magnitude if trim & 32 else magnitude) * self.trim_step_ps
+
+    def switched_currents(self, code, vctrl, trim):
+        """Up and down currents (A) while each switch is on, the trim's current on its own side.
+
+        The trim's fingers are switched with the main current, so a trim of t ps of Icp over the reset
+        overlap adds t / overlap of Icp to one side.
+        """
+        up, down = self.pump_currents(code, vctrl)
+        added = self.icp(code) * self.trim_ps(trim) / self.reset_overlap_ps
+        return up + max(added, 0.0), down + max(-added, 0.0)
 
     def window_ps(self, period_s):
         """Window opening and closing at the ring node against the replaced edge (ps)."""
@@ -202,6 +216,7 @@ def _tt():
         pump_mid_v=0.35,
         trim_step_ps=0.80 * 38.0 / 35,                      # pump bench step at 35 ps, scaled to the overlap
         trim_magnitude_max=31,
+        pump_delivery=1.0,                                  # DC currents as they are, first cut
 
         reset_overlap_ps=38.0,                              # PFD bench
         pfd_gain=1.04,                                      # PFD bench: slope 1.02 to 1.06 at every corner
@@ -213,6 +228,7 @@ def _tt():
 
         window_open_delay_ps=-47.4 + 62.5 + 15.0,           # divider bench at the pins, plus 15 ps of tap buffer
         window_close_delay_ps=73.1 - 62.5 + 15.0,           # same, closing edge
+        injection_share=1.0,                                # full reset, first cut
 
         capacitance_f=1e-12,                                # filter netlist, cspread 1.0
         preset_fraction=0.5,                                # filter netlist
@@ -297,16 +313,19 @@ def corner_params(name):
     return CORNERS[name]()
 
 
-def fitted_params(corner, vdd, ring_points, pump, pfd, windows, preset, capacitance_f, fref_hz=250e6):
+def fitted_params(corner, vdd, ring_points, pump, pfd, windows, preset, capacitance_f, fref_hz=250e6,
+                  pump_delivery=1.0, injection_share=1.0):
     """Parameters of a corner from its block figures, as the fit functions in model.fit read them.
 
     pump, pfd, windows (by N) and preset are the decks' printed values. The sampler is taken at the mux,
-    so path_skew_ps stays 0 until the skew between the PFD's and the mux's views is measured.
+    so path_skew_ps stays 0 until the skew between the PFD's and the mux's views is measured. The pump's
+    delivery comes from the gain deck, which runs at a code and vctrl picked on these parameters, so it
+    is put in afterwards with fit.fit_delivery.
     """
     pfd_figures = fit_pfd(pfd)
     return Params(
         corner=corner, vdd=float(vdd), fref_hz=fref_hz, ring=fit_ring(ring_points),
-        **fit_pump(pump, pfd_figures["reset_overlap_ps"]), trim_magnitude_max=31,
+        **fit_pump(pump, pfd_figures["reset_overlap_ps"]), trim_magnitude_max=31, pump_delivery=pump_delivery,
         **pfd_figures, path_skew_ps=0.0,
-        **fit_window(windows),
+        **fit_window(windows), injection_share=injection_share,
         capacitance_f=capacitance_f, **fit_preset(preset, vdd))

@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from .loop import N_BY_NSEL
 
 # design value of Kvco/f at the nominal pump code, which the gain count aims for
@@ -18,11 +20,23 @@ def beta(kvco_hz_per_v, icp_a, n, capacitance_f, fref_hz):
     return kvco_hz_per_v * icp_a / (n * capacitance_f * fref_hz**2)
 
 
-def bandwidth_hz(beta_value, fref_hz):
-    """-ln(1 - beta) fref / 2 pi, for 0 < beta < 1."""
+def decay(beta_value, share=1.0):
+    """Largest root magnitude of z^2 - (2 - s - beta) z + (1 - s), the error's decay per reference cycle when
+    the injection removes a share s of the phase error (1 - beta when it removes all of it)."""
+    if not 0 < share <= 1:
+        raise ValueError(f"the injection's share must lie in (0, 1], got {share!r}")
+    roots = np.roots([1.0, -(2 - share - beta_value), 1 - share])
+    return float(np.max(np.abs(roots)))
+
+
+def bandwidth_hz(beta_value, fref_hz, share=1.0):
+    """-ln(decay) fref / 2 pi, for 0 < beta < 1; with a full reset the decay is 1 - beta."""
     if not 0 < beta_value < 1:
         raise ValueError(f"beta must lie between 0 and 1 for a bandwidth, got {beta_value!r}")
-    return -math.log(1 - beta_value) * fref_hz / (2 * math.pi)
+    value = decay(beta_value, share)
+    if not 0 < value < 1:
+        raise ValueError(f"beta {beta_value} with an injection share of {share} does not settle")
+    return -math.log(value) * fref_hz / (2 * math.pi)
 
 
 @dataclass(frozen=True)
@@ -32,7 +46,7 @@ class LockPoint:
     icp: int
     vctrl: float
     kvco_hz_per_v: float
-    icp_a: float        # small-signal pump current, mean of up and down times the PFD gain
+    icp_a: float        # small-signal pump current, mean of up and down times the PFD gain and delivery
     beta: float
     bandwidth_hz: float
 
@@ -45,14 +59,15 @@ def lock_vctrl(params, n, band):
         raise ValueError(f"{params.corner}: {error}") from None
 
 
-def operating_point(params, n, band, icp):
+def operating_point(params, n, band, icp, kvco_hz_per_v=None):
+    """Lock point of N in band at pump code icp, with Kvco from the ring fit unless it is given."""
     vctrl = lock_vctrl(params, n, band)
-    kvco = params.ring.kvco(band, vctrl)
+    kvco = params.ring.kvco(band, vctrl) if kvco_hz_per_v is None else kvco_hz_per_v
     up, down = params.pump_currents(icp, vctrl)
-    current = (up + down) / 2 * params.pfd_gain
+    current = (up + down) / 2 * params.pfd_gain * params.pump_delivery
     value = beta(kvco, current, n, params.capacitance_f, params.fref_hz)
     return LockPoint(n=n, band=band, icp=icp, vctrl=vctrl, kvco_hz_per_v=kvco, icp_a=current, beta=value,
-                     bandwidth_hz=bandwidth_hz(value, params.fref_hz))
+                     bandwidth_hz=bandwidth_hz(value, params.fref_hz, params.injection_share))
 
 
 def choose_band(params, n):

@@ -2,11 +2,12 @@
 
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from model import (Codes, Mdll, N_BY_NSEL, Params, bandwidth_hz, beta, bw_range, choose_band, choose_icp,
-                   corner_params, operating_point)
+                   corner_params, decay, lock_vctrl, operating_point)
 
 NSEL_16 = 2
 
@@ -58,6 +59,22 @@ def test_beta_rejects_bad_inputs():
         beta(12e9, 15e-6, 16, math.nan, 250e6)
 
 
+def test_decay_with_a_partial_injection():
+    assert decay(0.3) == pytest.approx(0.7)
+    assert decay(0.3, 1.0) == pytest.approx(0.7)
+
+    # s = 0.95: z^2 - 0.75 z + 0.05, roots 0.6760 and 0.0740
+    assert decay(0.3, 0.95) == pytest.approx((0.75 + math.sqrt(0.75**2 - 0.2)) / 2, rel=1e-9)
+    assert bandwidth_hz(0.3, 250e6, 0.95) == pytest.approx(-math.log(decay(0.3, 0.95)) * 250e6 / (2 * math.pi))
+    assert bandwidth_hz(0.3, 250e6, 0.95) > bandwidth_hz(0.3, 250e6)
+
+    # complex roots decay by their magnitude, sqrt(1 - s)
+    assert decay(0.9, 0.8) == pytest.approx(math.sqrt(0.2), rel=1e-9)
+    for share in (0.0, 1.2, -0.1):
+        with pytest.raises(ValueError):
+            decay(0.3, share)
+
+
 def test_bw_range_covers_every_n():
     low, high, points = bw_range(corner_params("tt"))
     assert [point.n for point in points] == [12, 14, 16]
@@ -85,6 +102,71 @@ def test_error_decays_as_one_minus_beta():
     assert errors[1] / errors[0] == pytest.approx(-point.beta, abs=0.01)
     for before, after in zip(errors[1:], errors[2:]):
         assert after / before == pytest.approx(1 - point.beta, abs=0.01)
+
+
+def test_pump_delivery_scales_the_kick_and_the_loop_gain():
+    full = quiet(corner_params("tt"))
+    scaled = replace(full, pump_delivery=0.8)
+    band = choose_band(full, 16)
+    assert operating_point(scaled, 16, band, 2).beta == pytest.approx(0.8 * operating_point(full, 16, band, 2).beta)
+
+    point = operating_point(scaled, 16, band, 2)
+    mdll = Mdll(scaled, static_error_ps=5.0, seed=3)
+    _, closed = start(mdll, band)
+    for _ in range(200):
+        held = mdll.step(closed).error_ps
+
+    # the static error is made up by extra width, at the delivered share of the current
+    assert held == pytest.approx(-5.0 / (scaled.pfd_gain * 0.8), abs=0.01)
+    mdll.phase_jump(2.0)
+    errors = [mdll.step(closed).error_ps - held for _ in range(5)]
+    assert errors[1] / errors[0] == pytest.approx(-point.beta, abs=0.01)
+    for before, after in zip(errors[1:], errors[2:]):
+        assert after / before == pytest.approx(1 - point.beta, abs=0.01)
+
+
+def test_trim_adds_its_current_to_its_own_side():
+    params = quiet(corner_params("tt"))
+    band = choose_band(params, 16)
+    trim = 32 + 12
+    share = 12 * params.trim_step_ps / params.reset_overlap_ps
+    up, down = params.pump_currents(2, 0.3)
+    assert params.switched_currents(2, 0.3, trim) == pytest.approx((up, down + share * params.icp(2)))
+    assert params.switched_currents(2, 0.3, 12) == pytest.approx((up + share * params.icp(2), down))
+
+    # with the trim on the down side, a step that widens down pulls harder and one that widens up does not
+    kicks = {}
+    for code in (0, trim):
+        for step_ps in (2.0, -2.0):
+            mdll = Mdll(params, static_error_ps=-params.trim_ps(code), seed=3)
+            _, closed = start(mdll, band, trim=code)
+            for _ in range(200):
+                held = mdll.step(closed).error_ps
+            mdll.phase_jump(step_ps)
+            errors = [mdll.step(closed).error_ps - held for _ in range(2)]
+            kicks[code, step_ps] = errors[1] / errors[0]
+    assert kicks[trim, 2.0] == pytest.approx(kicks[0, 2.0] * (1 + share), rel=0.02)
+    assert kicks[trim, -2.0] == pytest.approx(kicks[0, -2.0], rel=0.02)
+
+
+@pytest.mark.parametrize("step_ps", [2.0, -2.0])
+def test_injection_share_leaves_part_of_the_error(step_ps):
+    share = 0.9
+    params = replace(quiet(corner_params("tt")), injection_share=share)
+    band = choose_band(params, 16)
+    point = operating_point(params, 16, band, 2)
+    mdll = Mdll(params, seed=3)
+    _, closed = start(mdll, band)
+    for _ in range(200):
+        mdll.step(closed)
+
+    # e1 = (1 - s - beta) e0, then e(k+1) = (2 - s - beta) e(k) - (1 - s) e(k - 1), early and late alike
+    mdll.phase_jump(step_ps)
+    errors = [mdll.step(closed).error_ps for _ in range(8)]
+    assert errors[0] == pytest.approx(-step_ps, abs=0.02)
+    assert errors[1] == pytest.approx((1 - share - point.beta) * errors[0], abs=0.02)
+    for before, now, after in zip(errors, errors[1:], errors[2:]):
+        assert after == pytest.approx((2 - share - point.beta) * now - (1 - share) * before, abs=0.02)
 
 
 def test_static_offset_and_trim_set_the_steady_error():
@@ -282,6 +364,7 @@ def test_corners_and_their_parameters():
     {"window_open_delay_ps": 63.0}, {"window_close_delay_ps": -70.0}, {"pump_grid_v": (0.35, 0.15)}, {"pump_grid_v": (0.15,)},
     {"iup_a": ((1e-6,) * 5,) * 3}, {"idn_a": ((math.nan,) * 5,) * 4}, {"iup_a": ((-1e-6,) * 5,) * 4},
     {"iup_a": tuple((k * 1e-6,) * 5 for k in (4, 3, 2, 1)), "idn_a": tuple((k * 1e-6,) * 5 for k in (4, 3, 2, 1))},
+    {"pump_delivery": 0.0}, {"pump_delivery": math.nan}, {"injection_share": 0.0}, {"injection_share": 1.1},
 ])
 def test_garbled_parameters_raise(change):
     with pytest.raises(ValueError):
@@ -386,3 +469,51 @@ def test_ring_bands_side_by_side_give_the_points_of_the_bands_in_turn(monkeypatc
     if not needs_fine or needs_fine[0] == 0:
         assert together[1] == in_turn[1]
 
+
+def test_lock_kvco_is_the_secant_of_two_plateaus_around_the_lock(monkeypatch):
+    from types import SimpleNamespace
+
+    from bench import model
+
+    params = corner_params("tt")
+    band = choose_band(params, 16)
+    seen = {}
+
+    def ring_deck(setup, folder, band_run, schedule, windows, first=0):
+        seen.update(folder=folder.name, band=band_run, low=schedule["v1"], high=schedule["v4"], first=first)
+        return [params.ring.frequency(band_run, schedule["v1"]), params.ring.frequency(band_run, schedule["v4"])], 1
+
+    monkeypatch.setattr(model, "ring_deck", ring_deck)
+    kvco, decks = model.lock_kvco(SimpleNamespace(folder=Path("/run")), params, 16, band, first=1)
+    lock = lock_vctrl(params, 16, band)
+    assert seen == {"folder": "ring_lock_n16", "band": band, "low": round(lock - 0.02, 4), "high": round(lock + 0.02, 4),
+                    "first": 1}
+    assert decks == 1
+    secant = (params.ring.frequency(band, seen["high"]) - params.ring.frequency(band, seen["low"])) / (seen["high"] - seen["low"])
+    assert kvco == pytest.approx(secant, rel=1e-9)
+    assert kvco == pytest.approx(params.ring.kvco(band, lock), rel=0.05)
+
+    point = operating_point(params, 16, band, 2, kvco_hz_per_v=2 * kvco)
+    assert point.kvco_hz_per_v == 2 * kvco
+    assert point.beta == pytest.approx(2 * kvco / params.ring.kvco(band, lock)
+                                       * operating_point(params, 16, band, 2).beta)
+
+
+def test_gain_deck_reads_five_errors_at_the_code_and_vctrl():
+    from bench import common, model
+
+    filled = common.fill_deck(model.GAIN_TEMPLATE, HEADER, model.gain_settings(3, 0.3551234))
+    found = deck_parameters(filled)
+    assert found["vctrl"] == "0.35512" and found["icp1_bit"] == "1" and found["icp0_bit"] == "1"
+    assert all(found[f"trim{bit}_bit"] == "0" for bit in range(6))
+    assert "7nm_TT" not in filled and ".tran 1p 5.75n 0 1p" in filled
+
+    # cycles 1 to 5 carry the errors that the control section reads under its tags
+    errors = dict(word.split("=") for word in next(line for line in filled.splitlines()
+                                                   if line.startswith(".param e1=")).split()[1:])
+    tags = {"0": 0, "m20": -20, "p20": 20, "m10": -10, "p10": 10}
+    order = next(line for line in filled.splitlines() if line.startswith("foreach tag")).split()[2:]
+    assert [float(errors[f"e{cycle}"]) for cycle in range(1, 6)] == [tags[tag] for tag in order]
+    settings = model.gain_settings(0, 0.2, 32 + 5)
+    assert settings["vctrl"] == "0.20000" and settings["icp1_bit"] == settings["icp0_bit"] == 0
+    assert [settings[f"trim{bit}_bit"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]

@@ -118,8 +118,8 @@ def test_ring_lookup_rejects_a_bad_band():
 # block figures
 
 from model import Params, fitted_params  # noqa: E402
-from model.fit import (PUMP_POINTS_MV, filter_capacitance, fit_pfd, fit_preset, fit_pump,  # noqa: E402
-                       fit_window)
+from model.fit import (PUMP_POINTS_MV, filter_capacitance, fit_delivery, fit_pfd, fit_preset,  # noqa: E402
+                       fit_pump, fit_window)
 
 CODE_UA = (7.5, 10.5, 15.0, 21.0)
 
@@ -248,6 +248,29 @@ def test_filter_capacitance_from_the_netlist():
     with pytest.raises(ValueError):
         filter_capacitance(LF.replace("C1 vctrl vssr {1p*cspread}\n", "").replace("Cw_vctrl", "Cw_other")
                            .replace("vctrl vssr {wire", "other vssr {wire"), 1.0, 0.15)
+
+
+def test_delivery_from_the_gain_deck():
+    windows = {n: window(20.0, 10.0, n) for n in (12, 14, 16)}
+    params = fitted_params("tt", 0.7, known_points(), pump_values(), PFD, windows, PRESET, 1e-12)
+    assert params.pump_delivery == 1.0 and params.injection_share == 1.0
+
+    # code 3 at 0.25 V: up 21 (1 + 0.02) + 0.1, down 21 (1 - 0.01) - 0.1 uA, mean 21.105 uA
+    mean = 21.105e-6
+    assert sum(params.pump_currents(3, 0.25)) / 2 == pytest.approx(mean)
+    gain = 0.83 * params.pfd_gain * mean * 1e6
+    assert fit_delivery({"charge_gain_ua": gain}, params, 3, 0.25) == pytest.approx(0.83)
+
+    # trim -8 adds 8 LSB of code 3's current to the down side, so the mean switched current rises by half of it
+    added = 8 * params.trim_step_ps / params.reset_overlap_ps * params.icp(3)
+    trimmed = 0.83 * params.pfd_gain * (mean + added / 2) * 1e6
+    assert fit_delivery({"charge_gain_ua": trimmed}, params, 3, 0.25, 32 + 8) == pytest.approx(0.83)
+    with pytest.raises(ValueError):
+        fit_delivery({"charge_gain_ua": -gain}, params, 3, 0.25)
+    with pytest.raises(ValueError):
+        fit_delivery({"charge_gain_ua": 3 * gain}, params, 3, 0.25)
+    with pytest.raises(ValueError):
+        fit_delivery({"charge_zero_fc": 0.1}, params, 3, 0.25)
 
 
 def test_fitted_params_round_trip():
