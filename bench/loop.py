@@ -444,7 +444,10 @@ def run_settle(setup, preset, tuning, timing, start, settled):
 # the loop model around the same step
 
 def model_params(setup, voltages, frequencies, timing):
-    """The loop model fitted to this corner's pump, filter, detector, ring and divider decks."""
+    """The loop model fitted to this corner's pump, filter, detector, ring and divider decks.
+
+    The settling run's oscillator starts each cycle at the reference edge, so the injection's share stays 1.
+    """
     from model.fit import BANDS, filter_capacitance
     from model.params import fitted_params
 
@@ -454,6 +457,12 @@ def model_params(setup, voltages, frequencies, timing):
     points = [(band, vctrl, frequency) for band in range(BANDS) for vctrl, frequency in zip(voltages, frequencies)]
     capacitance = filter_capacitance(model.netlist_text(setup), model.cspread(setup), setup.wire_ff)
     return fitted_params(setup.corner, setup.vdd, points, pump, pfd, {N: timing["window"]}, preset, capacitance)
+
+
+def delivered(setup, modelling, icp, vctrl, trim):
+    """The fitted model with the pump's delivery from the gain deck at the preset code, the fitted lock vctrl
+    and the settling run's trim code (signed)."""
+    return model.with_delivery(setup, modelling.result(), icp, vctrl, (32 if trim < 0 else 0) | abs(trim))[0]
 
 
 def model_step(params, preset, trim, settle=MODEL_SETTLE_CYCLES):
@@ -766,6 +775,7 @@ def two_runs(setup, preset, pair=False, step=False):
         codes = handed_codes(setup.folder / "settle", settling)
         codes = codes if pair else codes[:1]
         transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool, step)
+        modelling = pool.submit(delivered, setup, modelling, preset["icp"], fit_vctrl, codes[0])
         runs = [future.result() for future in transistor_runs]
         cal, settle = settling.result()
         params = modelling.result()
@@ -857,7 +867,7 @@ def two_runs(setup, preset, pair=False, step=False):
             spice.emit(name, step_beta(errors[HOLD_CYCLES:]))
         except measure.MeasureError as reason:
             print(f"loop bench: no {name}: {reason}", file=sys.stderr)
-    spice.emit("sims", 12 + int(pair))
+    spice.emit("sims", 13 + int(pair))
     return 0
 
 

@@ -31,6 +31,7 @@ RING_TEMPLATE = common.ROOT / "bench/model_ring_tb.sp"
 CP_TEMPLATE = common.ROOT / "bench/model_cp_tb.sp"
 LF_TEMPLATE = common.ROOT / "bench/model_lf_tb.sp"
 PFD_TEMPLATE = common.ROOT / "bench/pfd_tb.sp"
+GAIN_TEMPLATE = common.ROOT / "bench/model_gain_tb.sp"
 
 # Ring plateaus. The model bench runs only the shape bands, at vctrl 0.15 and 0.25 V, the two preset
 # taps and 0.55 V. A deck for any other band runs only the taps (the loop bench's tuning table).
@@ -45,6 +46,7 @@ RING_SETTLE_NS = 0.35
 RING_GUARD_NS = 0.05
 RING_MIN_RISES = 3
 RING_TIME_STEPS = ("2.5p", "1p")
+LOCK_PLATEAU_V = 0.02
 
 
 def ring_voltages(vdd):
@@ -103,12 +105,10 @@ def plateau_frequencies(time, wave, level, windows, least=RING_MIN_RISES):
     return result
 
 
-def ring_band(setup, band, first=0):
-    """The band's ring points, the index of the time step that ran, and the decks run for them."""
-    folder = setup.folder / f"ring_b{band:02d}"
+def ring_deck(setup, folder, band, params, windows, first=0):
+    """Plateau frequencies of the ring's deck in band, and the index of the time step that ran."""
     spice.spiceinit(folder)
-    params, voltages, windows = ring_schedule(band, setup.vdd)
-    params.update({f"band{bit}_bit": (band >> bit) & 1 for bit in range(4)})
+    params = dict(params, **{f"band{bit}_bit": (band >> bit) & 1 for bit in range(4)})
     for attempt in range(first, len(RING_TIME_STEPS)):
         params["tstep"] = RING_TIME_STEPS[attempt]
         text = common.fill_deck(RING_TEMPLATE, setup.header + common.kit_buffer(folder), params)
@@ -119,9 +119,31 @@ def ring_band(setup, band, first=0):
             if attempt == len(RING_TIME_STEPS) - 1 or "timestep too small" not in str(error).lower():
                 raise
     wave = spice.read_wrdata(folder / "ring.txt", ["v(ck0)"])
-    frequencies = plateau_frequencies(wave["time"], wave["v(ck0)"], setup.vdd / 2, windows)
+    return plateau_frequencies(wave["time"], wave["v(ck0)"], setup.vdd / 2, windows), attempt
+
+
+def ring_band(setup, band, first=0):
+    """The band's ring points, the index of the time step that ran, and the decks run for them."""
+    params, voltages, windows = ring_schedule(band, setup.vdd)
+    frequencies, attempt = ring_deck(setup, setup.folder / f"ring_b{band:02d}", band, params, windows, first)
     points = [(band, vctrl, frequency) for vctrl, frequency in zip(voltages, frequencies)]
     return points, attempt, attempt - first + 1
+
+
+def lock_kvco(setup, params, n, band, first=0):
+    """Kvco (Hz/V) at the fitted lock point of N in band, the secant of two plateaus LOCK_PLATEAU_V either side,
+    and the decks run for it.
+
+    The shape plateaus lie 85 to 100 mV apart, and between them the spline can miss the ring's local gain
+    by a quarter, so the bandwidths take Kvco from this deck.
+    """
+    from model import lock_vctrl
+
+    lock = lock_vctrl(params, n, band)
+    sides = (round(lock - LOCK_PLATEAU_V, 4), round(lock + LOCK_PLATEAU_V, 4))
+    schedule, _, windows = two_plateau_schedule(*sides)
+    (low, high), attempt = ring_deck(setup, setup.folder / f"ring_lock_n{n}", band, schedule, windows, first)
+    return (high - low) / (sides[1] - sides[0]), attempt - first + 1
 
 
 def ring_points(setup, bands=SHAPE_BANDS, side_by_side=None):
@@ -175,6 +197,27 @@ def pump_names():
 PRESET_NAMES = [f"{name}_psel{select}_{unit}" for select in (0, 1)
                 for name, unit in (("tap", "v"), ("rise", "ns"), ("fall_tau", "ns"))]
 PFD_NAMES = ["reset_ps", "updn_gain_at_zero", "updn_offset_ps", "near_lo_ps", "near_hi_ps", "bb_offset_ps"]
+
+GAIN_N = 16
+
+
+def gain_settings(icp, vctrl, trim=0):
+    """The gain deck's pump code, held vctrl and trim code (0 to 63, bit 5 the sign)."""
+    settings = {"vctrl": f"{vctrl:.5f}", "icp1_bit": icp >> 1, "icp0_bit": icp & 1}
+    settings.update({f"trim{bit}_bit": (trim >> bit) & 1 for bit in range(6)})
+    return settings
+
+
+def with_delivery(setup, params, icp, vctrl, trim=0, slot=lambda function, *arguments: function(*arguments)):
+    """params with the pump's delivery from the gain deck run at code icp, vctrl and trim, and the deck's
+    figures."""
+    from dataclasses import replace
+
+    from model.fit import GAIN_NAMES, fit_delivery
+
+    values = slot(run_block, setup, GAIN_TEMPLATE, "gain", gain_settings(icp, vctrl, trim), GAIN_NAMES)
+    return replace(params, pump_delivery=fit_delivery(values, params, icp, vctrl, trim)), values
+
 
 # The fit reads only the sweep and the three edges, so the refining runs share cycles, leave out cycle 1
 # and stop after their last cycle is read (37 ns plus read_after). The sweep stops once cycle 15 is read
@@ -330,11 +373,11 @@ def run_cold_starts(folder, params_path):
 
 # figures
 
-def bandwidths(params, picks):
-    """Operating point at each N with the band and pump code that the logic picked."""
+def bandwidths(params, picks, kvco):
+    """Operating point at each N with the band and pump code that the logic picked, and Kvco (Hz/V) by N."""
     from model import operating_point
 
-    return {n: operating_point(params, n, picks[n]["band"], picks[n]["icp"]) for n in sorted(picks)}
+    return {n: operating_point(params, n, picks[n]["band"], picks[n]["icp"], kvco[n]) for n in sorted(picks)}
 
 
 def report(params, records, points, picks, fine):
@@ -382,7 +425,7 @@ def jitter_estimate(setup):
 
 
 def main(argv=None):
-    from model import fit_ring, fitted_params
+    from model import choose_band, choose_icp, fit_ring, fitted_params, lock_vctrl
     from model.fit import filter_capacitance
 
     setup = common.setup("model", argv, seed=SEED)
@@ -420,6 +463,15 @@ def main(argv=None):
             spice.emit(f"n{n}_close_after_ps", windows[n]["window_close_ps"])
         capacitance = filter_capacitance(netlist_text(setup), cspread(setup), setup.wire_ff)
         params = fitted_params(setup.corner, setup.vdd, tuning, pump, pfd_run.result(), windows, preset, capacitance)
+
+        # pump delivery at the N = 16 pick of the fitted ring and pump
+        band = choose_band(params, GAIN_N)
+        gain_icp, gain_vctrl = choose_icp(params, GAIN_N, band), lock_vctrl(params, GAIN_N, band)
+        params, gain = with_delivery(setup, params, gain_icp, gain_vctrl, slot=in_slot)
+        spice.emit("gain_icp", gain_icp)
+        spice.emit("gain_vctrl_v", gain_vctrl)
+        spice.emit("charge_gain_ua", gain["charge_gain_ua"])
+        spice.emit("pump_delivery", params.pump_delivery)
         params_path = setup.folder / PARAMS_FILE
         params_path.write_text(params.to_json())
 
@@ -427,7 +479,10 @@ def main(argv=None):
         records = in_slot(run_cold_starts, setup.folder, params_path)
         picks = {n: {"band": records[f"fitted_cold_start_n{n}"]["band"],
                      "icp": records[f"fitted_cold_start_n{n}"]["icp"]} for n in NS}
-        points = bandwidths(params, picks)
+        # a corner whose shape bands needed the finer step starts its lock decks there
+        first = min(fine, 1)
+        locks = dict(zip(NS, side_by_side([(lock_kvco, (setup, params, n, picks[n]["band"], first)) for n in NS])))
+        points = bandwidths(params, picks, {n: kvco for n, (kvco, _) in locks.items()})
         (setup.folder / PRESETS_FILE).write_text(json.dumps(
             {"corner": setup.corner, "wire_ff": setup.wire_ff, "presets": {str(n): picks[n] for n in sorted(picks)}},
             indent=1) + "\n")
@@ -435,7 +490,7 @@ def main(argv=None):
             return 1
 
         # jitter, where its rows stand
-        sims = ring_decks + 3 + len(NS)
+        sims = ring_decks + 4 + len(NS) + sum(decks for _, decks in locks.values())
         if jitter_run:
             estimate = jitter_run.result()
             spice.emit("jitter_ps", estimate["total_ps"])

@@ -563,8 +563,14 @@ def stub_two_runs(monkeypatch, tmp_path, runs_made):
         return {"steps": [(20, -1), (21, -2)], "end": "toggled", "trim": -2}, settle
 
     monkeypatch.setattr(loop, "run_settle", run_settle)
+    def delivered(setup, modelling, icp, vctrl, trim):
+        setup.gain_decks.append((icp, trim))
+        return modelling.result()
+
     monkeypatch.setattr(loop, "model_params", lambda *args: {})
+    monkeypatch.setattr(loop, "delivered", delivered)
     monkeypatch.setattr(loop, "model_step", lambda params, preset, trim: settle_errors * 1e12 * 1.1)
+    setup.gain_decks = []
     return setup
 
 
@@ -573,6 +579,7 @@ def test_two_runs_holds_one_transistor_run_in_ci(monkeypatch, tmp_path, capsys):
     setup = stub_two_runs(monkeypatch, tmp_path, runs_made)
     assert loop.two_runs(setup, {"band": 0, "icp": 3}) == 0
     assert runs_made == [("run_a", -2, 0)]
+    assert setup.gain_decks == [(3, -2)]
     out = capsys.readouterr().out
     assert "inj_err_ps = 8" in out
     assert "transistor_beta" not in out
