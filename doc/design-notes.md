@@ -934,6 +934,73 @@ So the bandwidth rows use a Kvco about a quarter low and a charge about a fifth 
 two nearly cancel: with both mended N = 16 gives beta 0.316 and 15.1 MHz, where the model bench prints 0.277
 and 12.9 MHz (run modelgain/model_tt).
 
+### The pump's delivery, Kvco at the lock point and C from block decks (review cases B2 and B8)
+
+We now take the pump's charge per ps of detector error from a deck of its own, `bench/model_gain_tb.sp`. It
+holds the detector, the pump and the idle filter together, with vctrl held by a source at the lock point and
+the pump at its code and trim code. fb is placed 0, -20, +20, -10 and +10 ps from ref in five 1 ns cycles,
+and the charge into the source over each cycle gives a least-squares line. The slope, divided by the
+detector's gain and by the mean of the up and down DC currents of the code at that vctrl, is the pump's
+delivery, the share of its DC current that each ps of extra pulse width brings in. The model scales the
+extra width's charge by it, and the bandwidths take the same share. The deck also reads the capacitance at
+vctrl of the filter and the idle pump from a 1 GHz AC point.
+
+The deck runs at the 1 ps step in 40 to 55 CPU-seconds. The pump's current is back to its idle level within
+0.3 ns of each pulse, and 2 ns cycles gave the same slope as 1 ns cycles (17.641 and 17.643 uA per ps at tt,
+runs model/scratch/v2_tt_c3 and v4_wave_tt_c3, schematic). The model bench runs it at the N = 16 pick of the
+fitted ring and pump with trim 0, and the loop bench's model runs it at the preset code, the fitted lock
+vctrl and the settling run's trim code.
+
+The trim's fingers are switched with the main current, so the model now adds the trim's current to its own
+side's switched current as well as to the offset. The deck bears this out: at tt the delivery is 0.819 at
+trim 0 and at trim +3, and at ss 0.847 at trim 0 and 0.866 at trim -8, where the down side's charge per ps
+rose by 17 %, as the DC deck's trim step predicts.
+
+The injection's share of a phase error is now a model parameter of its own, with e(k+1) = (2 - s - beta) e(k)
+- (1 - s) e(k - 1) and the bandwidth taken from the larger root. The settling run's oscillator starts every
+cycle at the reference edge, so its share is 1, and the loop bench's model keeps 1. No block deck measures
+the transistor mux's share yet, so the model bench keeps 1 too.
+
+Factors at the loop bench's N = 16 points (schematic, runs hand_tt, hand_ss, hand_ff and hand_w2 for the ring
+plateaus and the model's decks, the gain decks in runs model/scratch/v5_*):
+
+| Factor | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| band, code, trim, lock vctrl | 0, 3, +3, 0.3535 V | 4, 2, -8, 0.3477 V | 0, 3, -10, 0.3131 V | 0, 3, +6, 0.3694 V |
+| Kvco/f, spline through the five shape plateaus (/V) | 3.22 | 4.05 | 3.92 | 2.86 |
+| Kvco/f, spline with the two lock plateaus (/V) | 4.35 | 5.27 | 3.65 | 3.49 |
+| Kvco/f, secant of the two lock plateaus (/V) | 4.18 | | 3.60 | 3.18 |
+| charge per ps of error (uA), early and late side | 18.19 (17.85, 18.31) | 10.27 (9.99, 10.09) | 27.99 (32.24, 23.62) | 18.58 (17.56, 19.38) |
+| mean switched DC current times the detector's gain (uA) | 22.23 | 11.85 | 35.13 | 22.65 |
+| pump delivery | 0.819 | 0.866 | 0.797 | 0.820 |
+| C at vctrl, gain deck against the netlist (pF) | 1.0012, 1.000 | 1.2012, 1.200 | 0.8013, 0.800 | 1.0014, 1.000 |
+| injection share, settling run's oscillator | 1 | 1 | 1 | 1 |
+
+At ss one lock plateau fell within 1 mV of the preset tap and was dropped, so there is no secant. C agrees
+with the netlist within 0.2 %, so the model keeps the netlist's value. Kvco at the lock point is where the
+model bench went wrong: the loop bench's model already fits the lock plateaus, but the model bench read Kvco
+from the spline through its shape plateaus, a quarter low at tt and ss and 8 % high at ff. Its bandwidths now
+take Kvco from two plateaus of the ring's deck 20 mV either side of each N's lock point in the picked band
+(three more ring decks after the cold starts).
+
+The model alone, rebuilt in Python from the loop runs' fitted decks with the deck's delivery and no new loop
+run, against the settling run of the same run folder (schematic):
+
+| Figure | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| second cycle after the step, settling run (ps) | +4.43 | +2.78 | +9.49 | +3.73 |
+| second cycle, model as CI fits it, then with the delivery (ps) | +7.49, +6.13 | +3.88, +3.68 | +13.35, +10.48 | +5.93, +4.85 |
+| beta from cycles 2 to 4, settling run | 0.238 | -0.033 | 0.219 | -0.102 |
+| beta, model as CI fits it, then with the delivery | 0.373, 0.325 | 0.190, 0.164 | 0.578, 0.460 | 0.298, 0.244 |
+| model_agree, as CI fits it, then with the delivery | 69.1, 38.4 % | 39.5, 32.2 % | 40.6, 11.7 % | 59.0, 30.2 % |
+
+The delivery takes out most of the gap at ff and about half of it elsewhere, but row model_agree is still
+missed at tt, ss and with doubled wires. The settling run itself is not first order: at tt its second cycle
+gives 0.22 of the step, while its decay of 0.70 to 0.73 a cycle points to a beta of 0.27 to 0.30, and at ff
+the kick gives 0.47 against 0.32 from the decay. A delayed share of the pump's charge does not explain this,
+because the charge is complete within 0.3 ns of each pulse. What sets the settling run's first kick is not
+found yet.
+
 ## Outputs
 
 ### The outputs followed the ring's slow fall

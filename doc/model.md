@@ -105,9 +105,19 @@ A timing error e moves vctrl by Icp e / C, which shortens the next N ring cycles
 e(k+1) = (1 - beta) e(k) with beta = Kvco Icp Tref² / (N C) and a bandwidth of -ln(1 - beta) fref / 2π. For
 example Kvco/f = 3 /V at 4 GHz (12 GHz/V), 15 µA and 1 pF give beta = 0.18 and 7.9 MHz. A reference phase step
 is taken up by the next injection at once, so the error after a step of s reads s, then -beta s, then decays by
-(1 - beta) a cycle. The model bench takes beta at the lock point of the band and pump code that the logic
-itself picked in each cold start, from the local Kvco of the fitted curve, the mean of Iup and Idn there and the
-PFD gain.
+(1 - beta) a cycle. Here Icp is the mean of Iup and Idn at the lock point times the PFD gain and the pump's
+delivery, the share of its DC current that each ps of extra pulse width brings in. The gain deck
+(`bench/model_gain_tb.sp`: detector, pump and idle filter with vctrl held, fb placed -20 to +20 ps from ref)
+gives the delivery, 0.80 to 0.87 at the sign-off corners. The trim's current is switched with its own side,
+so a trimmed side also delivers more per ps.
+
+An injection that removes only a share s of the ring's phase error leaves the rest for the next cycle, and
+then e(k+1) = (2 - s - beta) e(k) - (1 - s) e(k - 1), whose larger root sets the decay and the bandwidth.
+`injection_share` is 1 (a full reset) until a block deck measures the mux's share.
+
+The model bench takes beta at the lock point of the band and pump code that the logic itself picked in each
+cold start. Kvco there is the secant of two plateaus of the ring's deck 20 mV either side of the lock point,
+because the spline through the shape plateaus can miss the local slope by a quarter.
 
 ## Model bench
 
@@ -127,6 +137,7 @@ prints:
 | `nNN_lock_us`, `nNN_cal_us` | the worst of the three cold starts at each N |
 | `nNN_open_before_ps`, `nNN_close_after_ps` | the divider's window at the ring node, from its own bench |
 | `icp_code2_ua`, `trim_step_ps`, `reset_overlap_ps`, `window_open_delay_ps`, `window_close_delay_ps`, `capacitance_pf` | fitted parameters |
+| `gain_icp`, `gain_vctrl_v`, `charge_gain_ua`, `pump_delivery` | the gain deck's code and vctrl, its charge per ps of error and the fitted delivery |
 | `cold_start_failures` | checks of the nine cold starts that failed |
 
 It also writes `presets.json` in its run folder, with the band and pump code for each N:
