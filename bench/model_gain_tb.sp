@@ -8,6 +8,7 @@ MIST-QUAD model fit, pump charge per cycle against phase error, detector, pump a
 .param rspread=1 cspread=1 wire_ff=0.15
 .include ../ip/pfd.sp
 .include ../ip/cp.sp
+.include ../ip/lf.sp
 * end of corner
 
 .param sigma_vt=0

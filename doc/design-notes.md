@@ -945,15 +945,15 @@ delivery, the share of its DC current that each ps of extra pulse width brings i
 extra width's charge by it, and the bandwidths take the same share. The deck also reads the capacitance at
 vctrl of the filter and the idle pump from a 1 GHz AC point.
 
-The deck runs at the 1 ps step in 40 to 55 CPU-seconds. The pump's current is back to its idle level within
-0.3 ns of each pulse, and 2 ns cycles gave the same slope as 1 ns cycles (17.641 and 17.643 uA per ps at tt,
-runs model/scratch/v2_tt_c3 and v4_wave_tt_c3, schematic). The model bench runs it at the N = 16 pick of the
+The deck runs at the 1 ps step in 40 to 75 CPU-seconds with the machine full. The pump's current is back to its
+idle level within 0.3 ns of each pulse, and a first version of the deck with 2 ns cycles gave the same slope
+(17.641 against 17.643 uA per ps at tt, runs model/scratch/v2_tt_c3 and v4_wave_tt_c3, schematic). The model bench runs it at the N = 16 pick of the
 fitted ring and pump with trim 0, and the loop bench's model runs it at the preset code, the fitted lock
 vctrl and the settling run's trim code.
 
 The trim's fingers are switched with the main current, so the model now adds the trim's current to its own
 side's switched current as well as to the offset. The deck bears this out: at tt the delivery is 0.819 at
-trim 0 and at trim +3, and at ss 0.847 at trim 0 and 0.866 at trim -8, where the down side's charge per ps
+trim 0 and at trim +3, and at ss 0.847 at trim 0 (2 ns cycles) and 0.866 at trim -8, where the down side's charge per ps
 rose by 17 %, as the DC deck's trim step predicts.
 
 The injection's share of a phase error is now a model parameter of its own, with e(k+1) = (2 - s - beta) e(k)
@@ -983,16 +983,43 @@ from the spline through its shape plateaus, a quarter low at tt and ss and 8 % h
 take Kvco from two plateaus of the ring's deck 20 mV either side of each N's lock point in the picked band
 (three more ring decks after the cold starts).
 
-The model alone, rebuilt in Python from the loop runs' fitted decks with the deck's delivery and no new loop
-run, against the settling run of the same run folder (schematic):
+The model bench's figures before and after (schematic, runs model/before_tt, after_tt and after_ss). The
+before run at ss was stopped for lack of cores, so its column takes the after run's own fit with the old
+factors (delivery 1, Kvco from the shape spline), which gives exactly the before run's bandwidths at tt and
+CI's 5.102 MHz at ss. The ss run left out the jitter estimate, which the change does not touch. The ff run did
+not get through the queue for cores in time, so ff has no figures here yet.
+
+| Figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| gain deck code, vctrl | | 2, 0.3547 V | | 2, 0.3358 V |
+| charge per ps (uA), delivery | | 12.63, 0.809 | | 9.28, 0.848 |
+| N = 12 Kvco/f (/V), beta, MHz | 6.17, 0.389, 19.58 | 5.55, 0.283, 13.23 | 5.25, 0.135, 5.78 | 6.68, 0.146, 6.28 |
+| N = 14 Kvco/f (/V), beta, MHz | 5.38, 0.338, 16.39 | 5.06, 0.257, 11.82 | 4.66, 0.120, 5.10 | 6.39, 0.140, 6.00 |
+| N = 16 Kvco/f (/V), beta, MHz | 3.22, 0.277, 12.92 | 4.18, 0.291, 13.69 | 4.00, 0.202, 8.98 | 5.57, 0.238, 10.82 |
+| bw_min_mhz | 12.92 | 11.82 | 5.10 | 6.00 |
+| bw_max_mhz | 19.58 | 13.69 | 8.98 | 10.82 |
+| lock_us | 3.552 | 3.568 | | 3.556 |
+| cal_us | 1.924 | 1.924 | | 1.668 |
+| simulations, CPU-seconds | 10, 562 | 14, 707 | | 14, 708 |
+
+Row bw_low moves from 5.10 to 6.00 MHz at ss (N = 14, band 3, code 1), because Kvco at the lock points there is
+27 to 39 % above the spline's, more than the delivery of 0.85 takes off. At tt the bandwidths close up to 11.8
+to 13.7 MHz. The gain deck and the three lock decks add about 110 CPU-seconds and, with the machine full, a few
+minutes of wall time after the PFD deck and after the cold starts. At ff the loop bench's point gives Kvco/f
+3.60 /V at the N = 16 lock against 3.92 from the spline and a delivery of 0.80, so beta at N = 16 there falls
+to about 0.73 of what the old factors give (CI's bw_high read 40.8 MHz with them).
+
+The model alone, rebuilt in Python from the loop runs' fitted decks with the deck's delivery and the trim's
+side current and no new loop run, against the settling run of the same run folder (schematic, the model as
+fitted before this change as the loop bench printed it):
 
 | Figure | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|
 | second cycle after the step, settling run (ps) | +4.43 | +2.78 | +9.49 | +3.73 |
-| second cycle, model as CI fits it, then with the delivery (ps) | +7.49, +6.13 | +3.88, +3.68 | +13.35, +10.48 | +5.93, +4.85 |
+| second cycle, model before, then with the delivery (ps) | +7.49, +6.13 | +3.88, +3.68 | +13.35, +10.48 | +5.93, +4.85 |
 | beta from cycles 2 to 4, settling run | 0.238 | -0.033 | 0.219 | -0.102 |
-| beta, model as CI fits it, then with the delivery | 0.373, 0.325 | 0.190, 0.164 | 0.578, 0.460 | 0.298, 0.244 |
-| model_agree, as CI fits it, then with the delivery | 69.1, 38.4 % | 39.5, 32.2 % | 40.6, 11.7 % | 59.0, 30.2 % |
+| beta, model before, then with the delivery | 0.373, 0.325 | 0.190, 0.164 | 0.578, 0.460 | 0.298, 0.244 |
+| model_agree, before, then with the delivery | 69.1, 38.4 % | 39.5, 32.2 % | 40.6, 11.7 % | 59.0, 30.2 % |
 
 The delivery takes out most of the gap at ff and about half of it elsewhere, but row model_agree is still
 missed at tt, ss and with doubled wires. The settling run itself is not first order: at tt its second cycle
