@@ -47,7 +47,7 @@ lock_step: venv limiter
 loop: venv limiter
 	$(PYTHON) -m bench.loop --corner $(CORNER) --folder build/run/loop_$(CORNER)
 
-# the same with a second transistor run side by side at the other code where the short deck's rule toggled,
+# the same with a second transistor run side by side at the other code where the settling run's rule toggled,
 # and the 15 ps step after the first run's held cycles
 loop_pair: venv limiter
 	$(PYTHON) -m bench.loop --pair --transistor-step --corner $(CORNER) --folder build/run/loop_pair_$(CORNER)

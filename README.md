@@ -87,7 +87,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make` | Runs the whole loop on transistors at tt (over an hour) and writes `doc/img/lock_tt.png` |
 | `make lock_step` | The same with the 20 ps reference step and 16 cycles after it |
 | `make loop CORNER=ss` | The loop bench's two shorter runs at one corner, as CI runs them |
-| `make loop_pair CORNER=ss` | The same with a second transistor run at the other code where the short calibration deck's rule toggled, and whether bb reads opposite ways in the two |
+| `make loop_pair CORNER=ss` | The same with a second transistor run at the other code where the settling run's rule toggled, and whether bb reads opposite ways in the two |
 | `make crossings` | Each block's shortest bench at the four crossing corners, outside CI |
 | `make test` | The unit tests, then `signoff run -j 64 signoff/mist_quad.toml` whole (what CI runs; every point starts at once and its simulations wait in one queue for the machine's cores, the loop bench's first) |
 | `python -m bench.cpu_table build/signoff/mist_quad/spec` | CPU and wall time of every ngspice run of a sign-off run, by bench and point |

@@ -573,7 +573,7 @@ the detector's error by only 5 to 11 ps in the first cycle and the injection tak
 runs the same trim and misses that response by a fifth. Where the model's pump trim or the injection's clamp
 departs from the transistors at the end of the trim range is not found yet.
 
-### The live mux loads refp only in the window (a copy of stage 1, not on main)
+### The live mux loads refp only in the window (a copy of stage 1)
 
 Only stage 1 has a live mux, so while sel is high refp drives stage 1's delay gates and s4n drives only off
 pass gates, and while sel is low it is the other way round. In the transistor run at tt, ref lagged refp by
@@ -806,6 +806,82 @@ path/refbuf_tt, refbuf_ss and refbuf_ff):
 The loop bench would have to confirm the residual over the held cycles at every corner and with doubled
 wires, the settling run's toggle code and the injected cycle (row inj). The quadrature, mux and jitter benches carry xb4
 too and were not rerun.
+
+### The transistor run at the settling run's code, and the ring node's rise
+
+The short calibration deck decided every cycle from its first compared edge, so its code stood for the
+pump's recovery from the preset's release more than for the loop's balance (section Two transistor runs at
+the short deck's codes). It is gone. The settling run's deck now writes its code, the last step's sign and
+whether its rule toggled to a file as soon as the rule ends, and goes on to its held cycles and step. The
+loop bench reads that file while the run goes on and starts the transistor run at that code, beside the
+settling run's tail. The settling run's decks are urgent in the queue for cores, since the transistor run
+now waits for them. The bench checks at the end that the settling run ended at the code it handed over.
+
+With this alone (runs hand_tt, hand_ss, hand_ff and hand_w2, schematic, seed 21, the four points side by
+side with model bench runs on the machine), the settling run's rule toggled at +3, -8, -10 and +6, and:
+
+| Transistor run at the settling run's code | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| code | +3 | -8 | -10 | +6 |
+| bb early over the 16 held cycles | 25 % | 0 % | 0 % | 100 % |
+| held mean (ps) | -4.57 | +1.19 | +4.98 | -10.19 |
+| injected cycle (ps) | 2.80 | 6.63 | 8.63 | 7.32 |
+| path residual (ps) | 5.63 | 12.53 | -1.09 | 9.70 |
+| power (mW) | 0.320 | 0.231 | 0.479 | 0.347 |
+| settling run's lock, peak to peak (ps) | 0.0004 | 0.079 | 0.009 | 0.162 |
+| CPU-minutes of the point, wall minutes | 61.4, 40.2 | 62.4, 37.5 | 68.7, 46.4 | 63.6, 38.5 |
+
+At tt the transistors' own bb read ring early in 4 of 16 held cycles, so their null lies just above +3, and
+the injected cycle meets row inj there. With doubled wires they read early in every cycle at +6, where the
+short deck's -6 had read late in every cycle, so their null lies between the two. At ss and ff they still read
+late at the settling run's code.
+
+The behavioural ring node rose in 3.5 ps (a tanh of 0.01 cycles), where s4n at the mux rises in 19 to 25 ps
+from 20 to 80 % and falls in 59 to 92 ps (the loop bench's ring deck near the lock point at a 1 ps step,
+runs edge/tt, ss and ff: rise 25, 20 and 30 ps at tt, ss and ff). The bb sampler's input inverter trips
+later on a slow edge, so the settling run's bb read the ring early against the transistors'. The ring node
+of the behavioural oscillator now rises with the ring's own 20 to 80 % time, which the loop bench reads from
+its ring deck around the lock point (s4n is saved there) and prints as ring_node_rise_ps. With it (runs
+rise_tt, rise_ss, rise_ff and rise_w2, the same conditions):
+
+| Transistor run at the settling run's code, ring node with the ring's rise | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| ring node rise, 20 to 80 % (ps) | 23.9 | 19.2 | 26.0 | 22.5 |
+| code | +9 | -4 | -4 | +11 |
+| bb early over the 16 held cycles | 100 % | 0 % | 12 % | 100 % |
+| injected cycle (ps) | 8.01 | 4.07 | 4.11 | 14.12 |
+| settling run's lock, peak to peak (ps) | 0.006 | 0.324 | 0.007 | 0.073 |
+| CPU-minutes of the point | 63.4 | 59.4 | 70.0 | 63.5 |
+
+Every code moved up by 4 to 6. At ff the transistors now read early in 2 of 16 cycles, near their null, and
+at ss late in every cycle, so the null lies above -4 there. At tt and with doubled wires the rule, which
+walked up, now passes the transistors' null by several codes. A decision every cycle lags the loop, whose
+error takes about 1/beta cycles to follow a code, so the first toggle lies past the null in the direction of
+the walk (review case B6): the walks up at tt and with doubled wires end 4 to 6 codes above the null that the
+transistor runs bracket, and the walks down at ss and ff end at or below it. Decisions on settled spans of
+3/beta cycles, as the logic makes, would put the settling run's code at its null, but they cost about 12
+cycles a step, and the settling run steps 4 to 11 times before it toggles, so the transistor run would start
+30 to 60 minutes later. That waits for the CPU of case B3.
+
+With the tapbuf of the section above as well (runs tap_tt, tap_ss, tap_ff and tap_w2, the ring decks still with
+an outbuf on s4, the same conditions), both lags fall by about 15 ps and the rule walks down at every corner:
+
+| Transistor run at the settling run's code, with the tapbuf | tt | ss | ff | tt, doubled wires |
+|---|---|---|---|---|
+| code | -10 | -16 | -10 | -8 |
+| bb early over the 16 held cycles | 0 % | 0 % | 0 % | 0 % |
+| held mean (ps) | +3.91 | +3.94 | +4.66 | +3.70 |
+| ref - refp, fb - s4n (ps) | 30.15, 29.73 | 36.44, 34.94 | 25.85, 25.97 | 37.04, 35.85 |
+| path residual (ps) | 0.40 | 1.59 | -0.14 | 1.19 |
+| injected cycle (ps) | 2.06 | 9.16 | 7.99 | 5.39 |
+| power (mW) | 0.305 | 0.220 | 0.453 | 0.330 |
+| settling run's lock, peak to peak (ps) | 0.002 | 0.064 | 0.001 | 0.010 |
+
+The two lags now agree within 2 ps in the loop at every corner and with doubled wires, as review case B1
+asks. With the residual gone, the detector's balance puts s4n close to refp at the mux, and what moves bb's
+null is the sampler's own offset against the two edges (row mux_residual) and the rule's lag. Every walk
+ended on a code where the transistors read late, so their null lies above it at every corner. The
+injected cycle meets row inj at tt only.
 
 ## Model
 
