@@ -506,16 +506,19 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
        residual, at every corner and with doubled wires. Row inj. The path lag bench finds the divider's tap
        latch waiting for s4p's starved fall, and the tapbuf with fb loaded like ref brings the block deck's
        residual within 0.9 ps at tt, ss and ff (runs path/fix_*, design notes, Why ref and fb lagged
-       differently). The loop bench has not been run with it.
+       differently). In the loop bench the two lags then agree within 0.40, 1.59 and 0.14 ps at tt, ss and
+       ff and 1.19 ps with doubled wires (runs tap_*, design notes, The transistor run at the settling run's
+       code, and the ring node's rise). Row inj stays open on the sampler's offset and the rule's lag.
    * - B2
      - The model's gain per reference cycle is about 1.37 times the settling run's, so model_agree misses
        and the bandwidth rows read high.
      - blocker
      - Take each factor of the loop gain from a block deck at the corner.
-     - Partly found: a deck of the detector and pump together shows 0.81 to 0.85 of the pump's DC current per
-       ps of error at tt, and the model bench's Kvco at the N = 16 lock point reads a quarter low (design
-       notes, The pump delivers about 0.83 of its DC current per ps of error). Not yet in the model; row
-       model_agree stays open.
+     - Built: the model and loop benches run a gain deck (detector, pump and filter at a held vctrl, fb
+       stepped -20 to +20 ps) and the model takes the pump's delivery from it, and the model bench takes
+       Kvco from two plateaus around each lock point. Row model_agree in CI; rerun in Python on the loop
+       runs with the tapbuf it reads 10.8, 10.6 and 15.9 % at tt, ss and ff (design notes, The pump's
+       delivery, Kvco at the lock point and C from block decks).
    * - B3
      - CI took 115 of its 120 minutes with 13 to 18 simulations at once on eight cores.
      - blocker
@@ -549,7 +552,9 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
      - blocker
      - The settling run decides on spans of at least 3/beta cycles and hands over the two codes it tracks
        between.
-     - Not built yet.
+     - Not built: it costs about 12 cycles a step and 4 to 11 steps a walk, which CI can't hold yet. The
+       overshoot shows in the runs of the design notes (The transistor run at the settling run's code, and
+       the ring node's rise), and the review of the tapbuf repeats it (case S1).
    * - B7
      - The transistor run's walk costs 30 to 65 CPU-minutes a point.
      - major
@@ -560,7 +565,12 @@ read the plan as changed, and B6 to B10 are that reviewer's cases.
        bracket the transistors' null (case B1 puts it about 20 codes higher), and the preset's release moves
        the error by 6 to 7 ps after the start, so each run still needs seven cycles of lead. A second run
        costs 26 CPU-minutes a point, so CI runs one, at the toggle code, with the 15 ps step (design notes,
-       Two transistor runs at the short deck's codes). The pump's rows could not be cut.
+       Two transistor runs at the short deck's codes). The pump's rows could not be cut. The short deck is
+       gone: CI's run and `make loop_pair`'s pair now take the settling run's tracking codes, handed over
+       while it runs on. With the ring's rise on the behavioural ring node the run at ff read early in 2 of
+       16 cycles and at tt before it in 4 of 16, near the transistors' null; elsewhere the held code reads
+       one way (runs hand_* and rise_*; design notes, The transistor run at the settling run's code, and the
+       ring node's rise). The pair has not been run with the tapbuf.
    * - B8
      - The settling run shares its ring and divider fits with the model, so model_agree can't show an error
        in them.
@@ -738,3 +748,89 @@ run yet. Note that X1c already takes the ring's `ratio` (R14).
      - Count the copy in power and jitter, and feed its finger gates through a small RC if the kick shows.
      - Row power in CI includes the copy (0.321 mW at tt, run lead/loop_tt); vctrl ripple at the reference
        rate is not measured.
+
+Review of the tapbuf, the handed code, the ring node's rise and the gain deck
+-----------------------------------------------------------------------------
+
+One fresh reviewer read the specification and the plan as changed by four changes: the divider's tap and its
+copy in the reference buffer as a tapbuf, the transistor run held at the code the settling run's rule hands
+over, the behavioural ring node's rise taken from the ring, and the model's pump delivery from a gain deck.
+Its cases are S1 to S10 below, in its order. Its estimate of beta (about 0.2) and of a code's worth (0.5 to
+1 ps) are its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The rule steps the trim every cycle while the error follows a code at about beta a cycle, so the first
+       toggle lies 4 to 6 codes past the null in the direction of the walk, and the held code carries that.
+     - blocker
+     - Decide on settled spans of about 3/beta cycles, or a fast walk to the first toggle and a settled walk
+       back, and start the rule once the first error has decayed.
+     - Open, as case B6. Seen in the runs of the design notes (The transistor run at the settling run's code,
+       and the ring node's rise): the walks up at tt and with doubled wires end 4 to 6 codes past the
+       transistors' bracketed null, and every walk down ends where the transistors read late.
+   * - S2
+     - CI runs one transistor run, so nothing shows that the handed code brackets the transistors' null.
+     - major
+     - Both tracking codes on transistors in CI, with opposite bb required.
+     - Open (items transistor_run and ci_time). `make loop_pair` outside CI.
+   * - S3
+     - The tapbuf's delay still follows s4n's rise, which moves with vctrl, band, supply and temperature,
+       where the copy sees refp's fixed edge.
+     - major
+     - Give the copy the ring's own edge through a replica stage, or size the trim for the residual left.
+     - The loop bench prints both lags at tt, ss, ff and with doubled wires: within 1.6 ps in runs tap_*.
+       Crossings, supply and temperature ends, N = 12 and 14 and other bands are not run (item
+       review_changes_7).
+   * - S4
+     - Without the latch the s4 pair's Miller load differs from the other pairs', and the ring bench and
+       the model's ring deck still load s4 with an outbuf.
+     - major
+     - A matched dummy latch in the tapbuf, and the tapbuf in every ring deck.
+     - Quadrature bench at ss and ff with the tapbuf: 6.98 and 6.03 degrees, duty 1.29 and 1.51 % (runs
+       quad_ss_tap and quad_ff_tap, schematic), against 6.78 and 5.84 degrees and 1.28 and 1.49 % before.
+       The ring decks are open (item review_changes_7).
+   * - S5
+     - A matched 20 to 80 % time does not place the sampler's trip crossing: levels, shape and kickback
+       differ, and the slew is read at the lock point only.
+     - major
+     - A transistor copy of stage 4 driving the settling run's ring node, or a table from the ring deck.
+     - Open. The tanh edge is centred on the integrator's Nth edge, so its 50 % crossing does not move. No
+       sampler-transfer deck compares the two nodes yet.
+   * - S6
+     - The gain deck gives one delivery at one code, vctrl and error sign.
+     - major
+     - Sweep the error, the code and vctrl, and fit delivery and offset against them.
+     - Partly: the deck fits -20 to +20 ps of both signs, and the delivery read 0.819 at trim 0 and +3 at tt
+       (design notes, The pump's delivery, Kvco at the lock point and C from block decks). vctrl and the code
+       range are open.
+   * - S7
+     - ck now follows s4n alone, so its duty and the divider's enable margin move.
+     - minor
+     - Make fb depend on ck's rising edge only and re-time the enable.
+     - Row window_margin and first_fb in CI (divider bench, tt, ss, ff; 9.16 ps at ss with the tapbuf, run
+       path/divider_ss). Cold and hot ends are open.
+   * - S8
+     - The probes aim the first compared edge at 0 ps, not at the handed code's own balance.
+     - minor
+     - Hand the settling run's held mean over with the code, and aim the probes at it.
+     - Open. The held means read +3.7 to +4.7 ps in runs tap_*.
+   * - S9
+     - A rule that ends on the rail still hands over a code.
+     - minor
+     - Hand over a flag and fail the row without a toggle.
+     - Built: the handed file holds the toggle and rail flags, and the bench stops on a rail (unit tests of
+       tracking_codes in tests/test_loop_analysis.py).
+   * - S10
+     - The transistor run and the gain deck now wait for the settling run's code.
+     - minor
+     - Start the probes before the hand-over, and the gain deck independent of it.
+     - The probes already run beside the settling run. Each point's wall time is in the design notes (37 to
+       46 minutes with four points side by side).
