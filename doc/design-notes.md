@@ -1092,17 +1092,25 @@ fitted before this change as the loop bench printed it):
 | Figure | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|
 | second cycle after the step, settling run (ps) | +4.43 | +2.78 | +9.49 | +3.73 |
-| second cycle, model before, then with the delivery (ps) | +7.49, +6.13 | +3.88, +3.68 | +13.35, +10.48 | +5.93, +4.85 |
+| second cycle, model before, then with the delivery (ps) | +7.49, +6.13 | +3.88, +3.68 | +11.67, +10.48 | +5.93, +4.85 |
 | beta from cycles 2 to 4, settling run | 0.238 | -0.033 | 0.219 | -0.102 |
 | beta, model before, then with the delivery | 0.373, 0.325 | 0.190, 0.164 | 0.578, 0.460 | 0.298, 0.244 |
-| model_agree, before, then with the delivery | 69.1, 38.4 % | 39.5, 32.2 % | 40.6, 11.7 % | 59.0, 30.2 % |
+| model_agree, before, then with the delivery | 69.1, 38.4 % | 39.5, 32.2 % | 22.9, 11.7 % | 59.0, 30.2 % |
 
-The delivery takes out most of the gap at ff and about half of it elsewhere, but row model_agree is still
+At ff, held at trim -10, the trim's side current alone raises the model's second cycle to +13.35 ps
+(model_agree 40.6 %), and the delivery brings it back. The delivery takes out most of the gap at ff and about half of it elsewhere, but row model_agree is still
 missed at tt, ss and with doubled wires. The settling run itself is not first order: at tt its second cycle
 gives 0.22 of the step, while its decay of 0.70 to 0.73 a cycle points to a beta of 0.27 to 0.30, and at ff
 the kick gives 0.47 against 0.32 from the decay. A delayed share of the pump's charge does not explain this,
 because the charge is complete within 0.3 ns of each pulse. What sets the settling run's first kick is not
 found yet.
+
+With the tapbuf in the loop (section The transistor run at the settling run's code, and the ring node's rise)
+the settling run's response changes, and the same model with the same deliveries follows it within 10.8 %
+at tt, 10.6 % at ss, 15.9 % at ff and 10.5 % with doubled wires (runs tap_tt, tap_ss, tap_ff and tap_w2, the
+model rebuilt in Python from their decks, schematic for the settling run). The settling runs' second cycle
+after the step reads +6.17, +3.18, +9.65 and +4.84 ps there against the model's +6.83, +3.51, +10.49 and
++5.35 ps.
 
 ## Outputs
 
