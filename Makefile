@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/mist_quad.toml
 CORNER ?= tt
 
-.PHONY: all venv limiter test unit signoff lock lock_step loop loop_pair crossings ring tuning flow latch_sweep presets mux_load clean
+.PHONY: all venv limiter test unit signoff lock lock_step loop loop_pair crossings ring tuning flow latch_sweep presets mux_load path_lag clean
 
 all: doc/img/lock_tt.png
 
@@ -81,6 +81,10 @@ latch_sweep: venv limiter
 # stage 1's load on s4n and refp with the select window toggling against held low, at ss and ff
 mux_load: venv limiter
 	for corner in ss ff; do $(PYTHON) -m bench.ring_mux --corner $$corner --folder build/run/mux_load_$$corner || exit 1; done
+
+# ref behind refp and fb behind s4n, node by node, with the window held low and toggling
+path_lag: venv limiter
+	for corner in tt ss ff; do $(PYTHON) -m bench.path_lag --corner $$corner --folder build/run/path_lag_$$corner || exit 1; done
 
 # the loop bench's preset codes, from the band search on the model fitted at each corner
 presets: venv limiter

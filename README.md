@@ -94,6 +94,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make presets` | The model bench at tt, ss and ff, and the loop's preset codes from its band search (`bench/presets.json`) |
 | `make latch_sweep` | The start-up bench at every corner for latch ratios 1 to 4 |
 | `make mux_load` | The ring with the select window toggling against held low at ss and ff: how the live mux moves the s4n and refp edges |
+| `make path_lag` | ref's lag behind refp and fb's behind s4n at tt, ss and ff, node by node, on the ring with the top level's loads |
 | `make flow` | The control logic through the kit's OpenROAD flow |
 | `make ring` | The ring bench at tt, printing every band's range and Kvco |
 | `make tuning` | Tuning curves of bands 0, 5, 10 and 15 at tt, `doc/img/tuning_tt.png` |
