@@ -85,14 +85,18 @@ def test_bw_range_covers_every_n():
 
 # settling
 
-def test_error_decays_as_one_minus_beta():
-    params = quiet(corner_params("tt"))
+def settled(params, cycles):
+    """A quiet loop at N = 16, pump code 2, run closed for cycles, with its operating point."""
     band = choose_band(params, 16)
-    point = operating_point(params, 16, band, 2)
     mdll = Mdll(params, seed=3)
     _, closed = start(mdll, band)
-    for _ in range(150):
+    for _ in range(cycles):
         mdll.step(closed)
+    return mdll, closed, operating_point(params, 16, band, 2)
+
+
+def test_error_decays_as_one_minus_beta():
+    mdll, closed, point = settled(quiet(corner_params("tt")), 150)
 
     # a 2 ps later reference finds the ring 2 ps early. The injection takes up the phase at once, so what
     # follows is the pump's kick, -beta of the step, which then decays by (1 - beta) a cycle.
@@ -152,13 +156,7 @@ def test_trim_adds_its_current_to_its_own_side():
 @pytest.mark.parametrize("step_ps", [2.0, -2.0])
 def test_injection_share_leaves_part_of_the_error(step_ps):
     share = 0.9
-    params = replace(quiet(corner_params("tt")), injection_share=share)
-    band = choose_band(params, 16)
-    point = operating_point(params, 16, band, 2)
-    mdll = Mdll(params, seed=3)
-    _, closed = start(mdll, band)
-    for _ in range(200):
-        mdll.step(closed)
+    mdll, closed, point = settled(replace(quiet(corner_params("tt")), injection_share=share), 200)
 
     # e1 = (1 - s - beta) e0, then e(k+1) = (2 - s - beta) e(k) - (1 - s) e(k - 1), early and late alike
     mdll.phase_jump(step_ps)
