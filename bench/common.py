@@ -10,7 +10,7 @@ from pathlib import Path
 from . import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf"]
+LEAF_BLOCKS = ["refbuf", "ring_stage", "divider", "pfd", "cp", "lf", "outbuf", "tapbuf"]
 KIT_CDL = spice.PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 

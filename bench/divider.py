@@ -8,7 +8,7 @@ import numpy as np
 from . import common, measure, spice
 
 TEMPLATE = common.ROOT / "bench/divider_tb.sp"
-CELLS = ["ring_stage", "divider", "outbuf"]
+CELLS = ["ring_stage", "divider", "outbuf", "tapbuf"]
 SEED = 1
 
 # N by nsel code (nsel1, nsel0), and the ring frequency it locks to

@@ -9,6 +9,7 @@ MIST-QUAD divider bench, select window against the replaced edge on the transist
 .include ../ip/ring_stage.sp
 .include ../ip/divider.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * end of corner
 
 .include ../ip/ring.sp

@@ -8,6 +8,7 @@ MIST-QUAD ring ISF bench, free-running ring with charge kicks on s2p
 .param rspread=1.2 cspread=1.2 wire_ff=0.15
 .include ../ip/ring_stage.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * bench/jitter.py writes the kit's BUFx2 into the run folder
 .include kit_buffer.sp
 * end of corner

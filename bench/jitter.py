@@ -12,7 +12,7 @@ import numpy as np
 from . import common, measure, spice
 
 SEED = 1
-CELLS = ["refbuf", "ring_stage", "outbuf", "cp"]
+CELLS = ["refbuf", "ring_stage", "outbuf", "cp", "tapbuf"]
 TARGET_HZ = 4.0e9
 FREF_HZ = 250e6
 STAGES = 4

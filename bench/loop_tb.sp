@@ -13,6 +13,7 @@ MIST-QUAD loop bench, the whole MDLL on transistors at N = 16
 .include ../ip/cp.sp
 .include ../ip/lf.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * bench/loop.py writes the kit's BUFx2 into the run folder
 .include kit_buffer.sp
 * the whole loop; the settling run's top is bench/behavioural/mist_quad.sp

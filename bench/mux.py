@@ -8,7 +8,7 @@ import numpy as np
 from . import common, measure, spice
 
 TEMPLATE = common.ROOT / "bench/mux_tb.sp"
-CELLS = ["refbuf", "ring_stage", "pfd", "outbuf"]
+CELLS = ["refbuf", "ring_stage", "pfd", "outbuf", "tapbuf"]
 SEEDS = range(1, 9)
 # decks at once under the sign-off tool (its inner seeds are independent)
 SIGNOFF_WORKERS = 2

@@ -10,6 +10,7 @@ MIST-QUAD mux and sampler bench, the ring with its live mux and the bb sampler a
 .include ../ip/ring_stage.sp
 .include ../ip/pfd.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * end of corner
 
 .include ../ip/ring.sp

@@ -10,7 +10,7 @@ from . import common, ring_mux, spice
 TEMPLATE = common.ROOT / "bench/path_lag_tb.sp"
 DIVIDER = common.ROOT / "ip/divider.sp"
 RING_LOADS = common.ROOT / "bench/ring_loads.sp"
-CELLS = ["refbuf", "ring_stage", "outbuf", "pfd"]
+CELLS = ["refbuf", "ring_stage", "outbuf", "pfd", "tapbuf"]
 
 REF_FLOPS = ("Nrequest_", "Narmed_")
 FB_PATH = ("Nck_bar_", "Nhold_", "Ndone_", "Nfb_")

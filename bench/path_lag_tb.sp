@@ -9,6 +9,7 @@ MIST-QUAD path lag bench, ref behind refp and fb behind s4n segment by segment
 .include ../ip/refbuf.sp
 .include ../ip/ring_stage.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 .include ../ip/pfd.sp
 * bench/path_lag.py writes the kit's BUFx2 into the run folder
 .include kit_buffer.sp

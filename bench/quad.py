@@ -8,7 +8,7 @@ import numpy as np
 from . import common, measure, spice
 
 TEMPLATE = common.ROOT / "bench/quad_tb.sp"
-CELLS = ["ring_stage", "outbuf"]
+CELLS = ["ring_stage", "outbuf", "tapbuf"]
 OUTPUTS = ["v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)"]
 # the ring node pair behind each output, p side first, to tell the ring's share from the buffers'
 PAIRS = [("v(s1p)", "v(s1n)"), ("v(s3p)", "v(s3n)"), ("v(s1n)", "v(s1p)"), ("v(s3n)", "v(s3p)")]

@@ -8,6 +8,7 @@ MIST-QUAD quadrature bench, free-running ring with its output buffers and their 
 .param rspread=1 cspread=1 wire_ff=0.15
 .include ../ip/ring_stage.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * end of corner
 
 .include ../ip/ring.sp

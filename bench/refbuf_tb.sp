@@ -6,6 +6,7 @@
 .param vdd=0.7 rspread=1 cspread=1 wire_ff=0.15
 .include ../ip/refbuf.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * end of corner
 
 .param sigma_vt=0

@@ -8,7 +8,7 @@ from . import common, spice
 
 TEMPLATE = common.ROOT / "bench/ring_mux_tb.sp"
 RING = common.ROOT / "ip/ring.sp"
-CELLS = ["refbuf", "ring_stage", "outbuf"]
+CELLS = ["refbuf", "ring_stage", "outbuf", "tapbuf"]
 N = 12
 LIMIT_PS = 0.5
 

@@ -9,6 +9,7 @@ MIST-QUAD ring mux load bench, s4n and refp edges with the select window togglin
 .include ../ip/refbuf.sp
 .include ../ip/ring_stage.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 * bench/ring_mux.py writes the kit's BUFx2 into the run folder
 .include kit_buffer.sp
 * end of corner

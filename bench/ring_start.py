@@ -12,7 +12,7 @@ from . import common, measure, spice
 TEMPLATE = common.ROOT / "bench/ring_start_tb.sp"
 TOP = common.ROOT / "ip/mist_quad.sp"
 OPEN_LOOP = {"pfd", "cp", "lf"}
-CELLS = ["ring_stage", "outbuf", "refbuf", "divider"]
+CELLS = ["ring_stage", "outbuf", "refbuf", "divider", "tapbuf"]
 SEEDS = (41, 42, 43)
 SIGMA_VT = 0.01
 BANDS = range(16)

@@ -8,6 +8,7 @@ MIST-QUAD ring start-up bench, no initial condition
 .param rspread=1.2 cspread=1.2 wire_ff=0.15
 .include ../ip/ring_stage.sp
 .include ../ip/outbuf.sp
+.include ../ip/tapbuf.sp
 .include ../ip/refbuf.sp
 .include ../ip/divider.sp
 * end of corner

@@ -169,7 +169,7 @@ second stage (4 fins, latch 3) and drivers of 8 n-fins and 9 p-fins follow; the 
 The delay from the pair's crossing to the output is 33 to 37 ps on both edges. The four outputs come from
 two buffers on (s1p, s1n) and (s3p, s3n), and ck_count from one more on (s2p, s2n).
 
-The divider's ck comes from a `tapbuf` on (s4p, s4n), in the same file. It has outbuf's input pair but no
+The divider's ck comes from a `tapbuf` on (s4p, s4n), a cell of its own (ip/tapbuf.sp). It has outbuf's input pair but no
 input latch, and its outn follows s4n through four inverters, so its rise does not wait for s4p's starved fall.
 The reference buffer's copy of the fb path uses the same cell on refp, which makes the two lags equal at every
 corner although refn's fall is fixed and s4p's is not (design notes, Why ref and fb lagged differently).

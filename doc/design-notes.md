@@ -769,7 +769,7 @@ this was not kept. A refn that tracks the starved fall would need vctrl and the 
 buffer.
 
 We removed the dependence instead. The divider's tap xb4 and its copy in the reference buffer are now a
-`tapbuf` (ip/outbuf.sp), which keeps outbuf's input pair, so s4p and s4n carry the same gates as before, but
+`tapbuf` (ip/tapbuf.sp, a cell of its own), which keeps outbuf's input pair, so s4p and s4n carry the same gates as before, but
 has no input latch. Its outn follows inn through four inverters, and inp is only loaded. fb also carries
 copies of ref's other gates (ip/divider.sp), so the two drivers see the same load. In the same deck the two
 lags then read (schematic, nominal devices):
