@@ -8,7 +8,6 @@ MIST-QUAD ring ISF bench, free-running ring with charge kicks on s2p
 .param rspread=1.2 cspread=1.2 wire_ff=0.15
 .include ../ip/ring_stage.sp
 .include ../ip/outbuf.sp
-.include ../ip/tapbuf.sp
 * bench/jitter.py writes the kit's BUFx2 into the run folder
 .include kit_buffer.sp
 * end of corner
@@ -52,7 +51,7 @@ xring vss vdd vss vdd vctrl band3 band2 band1 band0 en s1p s1n s2p s2n s3p s3n s
 xb1 s1p s1n ck0 ck180 vdd vss outbuf
 xb3 s3p s3n ck90 ck270 vdd vss outbuf
 xb2 s2p s2n t2p t2n vdd vss outbuf
-xb4 s4p s4n t4p t4n vdd vss tapbuf
+xb4 s4p s4n t4p t4n vdd vss outbuf
 
 * loads, with a next stage on each divider tap in place of the divider's clock inputs
 xl0 ck0 vdd vss nextstage

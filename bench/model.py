@@ -41,6 +41,8 @@ SHAPE_BANDS = (0, 5, 10, 15)
 RING_STEPS_NS = (4.3, 6.7, 8.5, 9.8)
 RING_STOP_NS = 11.1
 TAPS_STEP_NS, TAPS_STOP_NS = 2.8, 4.0
+# the lock decks' plateaus hold at least four periods at 3 GHz (N = 12)
+LOCK_STEP_NS, LOCK_STOP_NS = 3.6, 5.6
 RING_FIRST_NS = 1.5
 RING_SETTLE_NS = 0.35
 RING_GUARD_NS = 0.05
@@ -77,15 +79,15 @@ def ring_schedule(band, vdd):
     return params, voltages, ring_windows(steps, stop)
 
 
-def two_plateau_schedule(low, high):
+def two_plateau_schedule(low, high, step=TAPS_STEP_NS, stop=TAPS_STOP_NS):
     """Deck parameters, plateau voltages and measuring windows of a deck that holds low and then high."""
     levels = (low, low, low, high, high)
     # only the third step has any height
-    times = (1.0, 2.0, TAPS_STEP_NS, TAPS_STOP_NS + 1.0)
+    times = (1.0, 2.0, step, stop + 1.0)
     params = {f"v{k + 1}": value for k, value in enumerate(levels)}
     params.update({f"t{k + 1}": f"{value}n" for k, value in enumerate(times)})
-    params["tstop"] = f"{TAPS_STOP_NS}n"
-    return params, (low, high), ring_windows((TAPS_STEP_NS,), TAPS_STOP_NS)
+    params["tstop"] = f"{stop}n"
+    return params, (low, high), ring_windows((step,), stop)
 
 
 def plateau_frequencies(time, wave, level, windows, least=RING_MIN_RISES):
@@ -141,7 +143,7 @@ def lock_kvco(setup, params, n, band, first=0):
 
     lock = lock_vctrl(params, n, band)
     sides = (round(lock - LOCK_PLATEAU_V, 4), round(lock + LOCK_PLATEAU_V, 4))
-    schedule, _, windows = two_plateau_schedule(*sides)
+    schedule, _, windows = two_plateau_schedule(*sides, LOCK_STEP_NS, LOCK_STOP_NS)
     (low, high), attempt = ring_deck(setup, setup.folder / f"ring_lock_n{n}", band, schedule, windows, first)
     return (high - low) / (sides[1] - sides[0]), attempt - first + 1
 

@@ -60,15 +60,17 @@ CPU time of the design notes, and the open item ci_time).
 The whole loop takes over an hour a corner, so the loop bench runs the specification's two shorter runs at
 every corner in CI, both from a pre-run of the pump and filter with the loop open. The settling run keeps the
 transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to
-their own decks at the corner; it locks at every corner (`doc/img/settle_tt.png`), and its calibration's rule
-toggles inside the trim range since ref passes a copy of fb's path. The transistor run is the whole deck,
-started where three probes put its first compared edge on the reference and held at the code where a short
-calibration deck's rule toggled: it counts 16 output cycles in every reference cycle and corrects with the
-right sign. Outside CI, `make loop_pair` adds a second run at the other toggle code and a 15 ps step. A copy
-of stage 1 with its mux inputs swapped now loads refp and s4n alike in either mux state, which brought the
-injected cycle from 18 to 24 ps down to 6.9 to 8.6 ps, but bb still reads "ring late" on every held cycle,
-so the held code is not yet at the transistors' own null, and that is open. The loop model follows the
-settling run's 20 ps step within 23 to 69 %, not the 20 % of its row.
+their own decks at the corner, whose ring node rises as the ring's own does; it locks at every corner
+(`doc/img/settle_tt.png`). The transistor run is the whole deck, started where three probes put its first
+compared edge on the reference and held at the code where the settling run's calibration rule toggled, which
+the settling run hands over while it runs on: it counts 16 output cycles in every reference cycle and
+corrects with the right sign. Outside CI, `make loop_pair` adds a second run at the other toggle code and a
+15 ps step. A copy of stage 1 loads refp and s4n alike in either mux state, and the divider's tap and its copy
+in the reference buffer are a latch-free tapbuf, so ref lags refp as fb lags s4n within 1.6 ps at every
+corner. The injected cycle meets its row at tt (2.06 ps) but not at ss and ff (9.16 and 7.99 ps), where the
+transistors' bb reads ring late on every held cycle: the settling run's rule decides every cycle and toggles
+past its own null (review case B6), and that is open. The loop model, with the pump's delivery from a gain
+deck, follows the settling run's 20 ps step within 13 to 16 %.
 `signoff/pending` lists every open row with its reason, and `doc/datasheet.md` holds every row.
 
 ## Tools
