@@ -13,8 +13,8 @@ Nnib1 b inn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)} $ 2 f
 Nnib2 b inn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Npib1 b inn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
 Npib2 b inn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigma_vt,1)}
-Nna_load a_load a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ a's load matches b's
-Npa_load a_load a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nna_load outp a vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ a's load matches b's, and drives outp so that it never floats
+Npa_load outp a vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
 * inn to outn
 Nnc c b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
@@ -26,7 +26,6 @@ Npon outn d vdd vdd pmos_lvt l=20n nfin=9 delvtrand={agauss(0,sigma_vt,1)}
 
 * wire loads
 Cw_a a vss {wire_ff*cspread*1e-15}
-Cw_a_load a_load vss {wire_ff*cspread*1e-15}
 Cw_b b vss {wire_ff*cspread*1e-15}
 Cw_c c vss {wire_ff*cspread*1e-15}
 Cw_d d vss {wire_ff*cspread*1e-15}
