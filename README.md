@@ -34,28 +34,29 @@ of wire load on every local net (0.30 fF for the doubled-load rows) and a 10 mV 
 (named seeds). None is from a layout. The model figures come from the loop model fitted at each corner to
 block decks that the model bench runs there, with the logic's RTL closed around it. Unless a row says
 otherwise, each figure is from the sign-off run `signoff run signoff/mist_quad.toml` of CI on a clean clone of
-commit 7ad36fc. That run ended SIGNOFF OPEN with every failure on the pending list, in 99.5 minutes (section
-CPU time of the design notes, and the open item ci_time).
+commit 209d159, whose rows ran in 87.8 minutes. The model bench's rows failed in that run and were mended, so
+they come from a sign-off run of commit edeb378 limited to them (section CPU time of the design notes, Inside
+CI, and the open item ci_time).
 
 | Row of the specification | Limit | Figure | Source |
 |---|---|---|---|
 | Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.3 % (ss, 105 °C) | schematic, ring bench |
 | Range cover, doubled wire loads | ≥ 0 % | 8.2 % (ss, 105 °C) | schematic, ring bench |
-| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.320 ns (0.397 ns with doubled wires) | schematic, start-up bench |
-| Quadrature error at 4 GHz, eight seeds | ≤ 5° | 7.11° (tt), not met; 6.14° with doubled wires, not met | schematic, quadrature bench |
-| Duty error at 4 GHz, eight seeds | ≤ 2 % | 1.49 % (ff); 1.42 % with doubled wires | schematic, quadrature bench |
-| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.0004 (tt), 0.079 (ss), 0.009 (ff), 0.162 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
-| Model against the settling run, 20 ps step | ≤ 20 % | 69.1 (tt), 39.5 (ss), 22.9 % (ff), not met | loop bench |
-| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 6.86 (tt), 7.96 (ss), 8.63 ps (ff), not met; 8.09 ps (tt, doubled wires), not met | transistor run of the loop bench (whole deck), seed 21 |
-| Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.321 mW (0.347 with doubled wires) | transistor run of the loop bench |
-| Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.55 µs (tt) | model and RTL, model bench |
+| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.305 ns (0.307 ns with doubled wires) | schematic, start-up bench |
+| Quadrature error at 4 GHz, eight seeds | ≤ 5° | 7.34° (tt), not met; 6.33° with doubled wires, not met | schematic, quadrature bench |
+| Duty error at 4 GHz, eight seeds | ≤ 2 % | 1.51 % (ff); 1.44 % with doubled wires | schematic, quadrature bench |
+| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.002 (tt), 0.064 (ss), 0.001 (ff), 0.010 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
+| Model against the settling run, 20 ps step | ≤ 20 % | 12.95 (tt), 13.21 (ss), 15.84 % (ff) | loop bench |
+| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 2.06 (tt), 9.16 (ss), 7.99 ps (ff), not met at ss and ff; 5.39 ps (tt, doubled wires), not met | transistor run of the loop bench (whole deck), seed 21 |
+| Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.305 mW (0.330 with doubled wires) | transistor run of the loop bench |
+| Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.57 µs (tt) | model and RTL, model bench |
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench |
-| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 5.1 (ss) to 40.8 MHz (ff), not met at tt and ff | model, model bench |
+| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 6.0 (ss) to 28.0 MHz (ff), not met at ff | model, model bench |
 | Jitter at ss, 10 kHz to 125 MHz | ≤ 4 ps | 1.50 ps (1.12 ps with doubled wires) | estimate from ISF and .noise, model bench |
 | Pump settling from power-up (the project's row from review case K1) | ≤ 3300 ns | 116 (tt), 192 (ss), 56 ns (ff) | schematic, pump bench |
 | Logic bench failures, cases, reset X | 0, ≥ 6, 0 | 0, 12, 0 | RTL in Icarus, logic bench |
 | Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.358 ns, 0.018 ns, 0 | routed logic, flow bench |
-| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 4.72 (tt), 10.54 (ss), 5.51 ps (ff), not met | schematic, mux and sampler bench |
+| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 4.37 (tt), 9.45 (ss), 7.92 ps (ff), not met at ss and ff | schematic, mux and sampler bench |
 
 The whole loop takes over an hour a corner, so the loop bench runs the specification's two shorter runs at
 every corner in CI, both from a pre-run of the pump and filter with the loop open. The settling run keeps the

@@ -15,38 +15,38 @@ open items in the project (`signoff/pending`) gives each one's reason.
 <!-- rows: written by bench/datasheet.py from the sign-off run's values -->
 | Row | Limit | Figure | Where | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| range_cover | ≥ 0 % | 21.25 % | ss temp=105 | +21.2 | schematic | CI run of commit 7ad36fc |
-| range_overlap | ≥ 10 % | 99.07 % | ff temp=105 | +89.1 | schematic | CI run of commit 7ad36fc |
-| start | ≤ 10 ns | 0.3203 ns | ss | +9.68 | schematic | CI run of commit 7ad36fc |
-| quad | ≤ 5 deg | 7.114 deg, not met | tt | -2.11 | schematic | CI run of commit 7ad36fc |
-| duty | ≤ 2 % | 1.49 % | ff | +0.51 | schematic | CI run of commit 7ad36fc |
-| lock_typ | ≤ 1 ps | 0.000351 ps | tt | +1 | schematic | CI run of commit 7ad36fc |
-| lock | ≤ 1 ps | 0.07914 ps | ss | +0.921 | schematic | CI run of commit 7ad36fc |
-| lock_start | ≥ 20 ps | 40.74 ps | tt | +20.7 | schematic | CI run of commit 7ad36fc |
-| slips | ≤ 0 cycles | 0 cycles | tt | +0 | schematic | CI run of commit 7ad36fc |
-| inj | ≤ 5 ps | 8.627 ps, not met | ff | -3.63 | schematic | CI run of commit 7ad36fc |
-| model_agree | ≤ 20 % | 69.14 %, not met | tt | -49.1 | schematic | CI run of commit 7ad36fc |
-| power | ≤ 6 mW | 0.3205 mW | tt | +5.68 | schematic | CI run of commit 7ad36fc |
-| lock_time | ≤ 5 us | 3.552 us | tt | +1.45 | model | CI run of commit 7ad36fc |
-| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | CI run of commit 7ad36fc |
-| bw_low | ≥ 4 MHz | 5.102 MHz | ss | +1.1 | model | CI run of commit 7ad36fc |
-| bw_high | ≤ 16 MHz | 40.77 MHz, not met | ff | -24.8 | model | CI run of commit 7ad36fc |
-| jitter | ≤ 4 ps | 1.499 ps | ss | +2.5 | model | CI run of commit 7ad36fc |
-| range_cover_w2 | ≥ 0 % | 8.242 % | ss temp=105 wire_ff=0.3 | +8.24 | schematic | CI run of commit 7ad36fc |
-| range_overlap_w2 | ≥ 10 % | 99.06 % | ff temp=105 wire_ff=0.3 | +89.1 | schematic | CI run of commit 7ad36fc |
-| start_w2 | ≤ 10 ns | 0.3965 ns | ss wire_ff=0.3 | +9.6 | schematic | CI run of commit 7ad36fc |
-| quad_w2 | ≤ 5 deg | 6.142 deg, not met | tt wire_ff=0.3 | -1.14 | schematic | CI run of commit 7ad36fc |
-| duty_w2 | ≤ 2 % | 1.424 % | ff wire_ff=0.3 | +0.576 | schematic | CI run of commit 7ad36fc |
-| lock_w2 | ≤ 1 ps | 0.1615 ps | tt wire_ff=0.3 | +0.839 | schematic | CI run of commit 7ad36fc |
-| inj_w2 | ≤ 5 ps | 8.091 ps, not met | tt wire_ff=0.3 | -3.09 | schematic | CI run of commit 7ad36fc |
-| power_w2 | ≤ 6 mW | 0.3465 mW | tt wire_ff=0.3 | +5.65 | schematic | CI run of commit 7ad36fc |
-| jitter_w2 | ≤ 4 ps | 1.12 ps | ss wire_ff=0.3 | +2.88 | model | CI run of commit 7ad36fc |
-| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | CI run of commit 7ad36fc |
-| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | CI run of commit 7ad36fc |
-| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | CI run of commit 7ad36fc |
-| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | CI run of commit 7ad36fc |
-| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | CI run of commit 7ad36fc |
-| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | CI run of commit 7ad36fc |
+| range_cover | ≥ 0 % | 21.25 % | ss temp=105 | +21.2 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| range_overlap | ≥ 10 % | 99.07 % | ff temp=105 | +89.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| start | ≤ 10 ns | 0.3045 ns | ss | +9.7 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| quad | ≤ 5 deg | 7.337 deg, not met | tt | -2.34 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| duty | ≤ 2 % | 1.51 % | ff | +0.49 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| lock_typ | ≤ 1 ps | 0.002198 ps | tt | +0.998 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| lock | ≤ 1 ps | 0.06396 ps | ss | +0.936 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| lock_start | ≥ 20 ps | 48.06 ps | ff | +28.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| slips | ≤ 0 cycles | 0 cycles | tt | +0 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| inj | ≤ 5 ps | 9.16 ps, not met | ss | -4.16 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| model_agree | ≤ 20 % | 15.84 % | ff | +4.16 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| power | ≤ 6 mW | 0.305 mW | tt | +5.7 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| lock_time | ≤ 5 us | 3.568 us | tt | +1.43 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| bw_low | ≥ 4 MHz | 5.996 MHz | ss | +2 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| bw_high | ≤ 16 MHz | 28 MHz, not met | ff | -12 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| jitter | ≤ 4 ps | 1.499 ps | ss | +2.5 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| range_cover_w2 | ≥ 0 % | 8.242 % | ss temp=105 wire_ff=0.3 | +8.24 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| range_overlap_w2 | ≥ 10 % | 99.06 % | ff temp=105 wire_ff=0.3 | +89.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| start_w2 | ≤ 10 ns | 0.3073 ns | ss wire_ff=0.3 | +9.69 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| quad_w2 | ≤ 5 deg | 6.331 deg, not met | tt wire_ff=0.3 | -1.33 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| duty_w2 | ≤ 2 % | 1.442 % | ff wire_ff=0.3 | +0.558 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| lock_w2 | ≤ 1 ps | 0.009727 ps | tt wire_ff=0.3 | +0.99 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| inj_w2 | ≤ 5 ps | 5.394 ps, not met | tt wire_ff=0.3 | -0.394 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| power_w2 | ≤ 6 mW | 0.33 mW | tt wire_ff=0.3 | +5.67 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| jitter_w2 | ≤ 4 ps | 1.12 ps | ss wire_ff=0.3 | +2.88 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 <!-- end of rows -->
 
 Every row was measured in that run, which ended SIGNOFF OPEN with each failure on the list of open items. It
@@ -120,15 +120,15 @@ The table gives each row's worst margin at the corners where both loads ran, and
 <!-- wire loads: written by bench/datasheet.py from the sign-off run's values -->
 | Row | Limit | Margin, 0.15 fF | Margin, 0.30 fF | Change | Run |
 |---|---|---|---|---|---|
-| range_cover | ≥ 0 % | +21.2 | +8.24 | -13 | CI run of commit 7ad36fc |
-| range_overlap | ≥ 10 % | +89.1 | +89.1 | -0.01 | CI run of commit 7ad36fc |
-| start | ≤ 10 ns | +9.68 | +9.6 | -0.0762 | CI run of commit 7ad36fc |
-| quad | ≤ 5 deg | -2.11 | -1.14 | +0.972 | CI run of commit 7ad36fc |
-| duty | ≤ 2 % | +0.51 | +0.576 | +0.066 | CI run of commit 7ad36fc |
-| lock | ≤ 1 ps | +1 | +0.839 | -0.161 | CI run of commit 7ad36fc |
-| inj | ≤ 5 ps | -1.86 | -3.09 | -1.23 | CI run of commit 7ad36fc |
-| power | ≤ 6 mW | +5.68 | +5.65 | -0.026 | CI run of commit 7ad36fc |
-| jitter | ≤ 4 ps | +2.5 | +2.88 | +0.379 | CI run of commit 7ad36fc |
+| range_cover | ≥ 0 % | +21.2 | +8.24 | -13 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| range_overlap | ≥ 10 % | +89.1 | +89.1 | -0.01 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| start | ≤ 10 ns | +9.7 | +9.69 | -0.0028 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| quad | ≤ 5 deg | -2.34 | -1.33 | +1.01 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| duty | ≤ 2 % | +0.49 | +0.558 | +0.068 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| lock | ≤ 1 ps | +0.998 | +0.99 | -0.00753 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| inj | ≤ 5 ps | +2.94 | -0.394 | -3.33 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| power | ≤ 6 mW | +5.7 | +5.67 | -0.025 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| jitter | ≤ 4 ps | +2.5 | +2.88 | +0.379 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 <!-- end of wire loads -->
 
 ## Plots

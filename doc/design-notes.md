@@ -1453,6 +1453,54 @@ the loop against 76 at doubled wires alone), and the start-up bench fell from ab
 with the operating-point change. To reach 75 minutes, CI needs about 600 CPU-minutes, about 150 fewer, and
 the loop bench is 43 % of it.
 
+`.ci/run` on a clean clone of commit bebefd7 stopped being useful after 12 minutes: the sign-off tool builds
+each bench's netlist from the cells that the bench lists, and the tapbuf, then a second subcircuit in
+ip/outbuf.sp, was in none of them, so every deck that held it failed (quadrature, divider, mux, loop, model
+and start-up). The tapbuf is now a cell of its own, ip/tapbuf.sp, listed in the library and in those benches.
+
+`.ci/run` on a clean clone of that commit, 209d159, ran its rows in 87.8 minutes (5268 s, from 14:37) and
+was stopped in the faults. It had 26 of 37 rows met and would have ended SIGNOFF FAIL on the model bench
+alone. At ss, with and without doubled wires, the jitter estimate's ring deck, which then held a tapbuf on
+s4, found no operating point, and at ff the model bench's new lock decks held two rising edges of the N = 12
+lock point in their 0.8 ns plateau. Every other row was met or failed on the pending list: the loop bench
+gave the figures of runs tap_* to the last digit (inj 2.06, 9.16 and 7.99 ps, inj_w2 5.39 ps, lock within
+0.064 ps, no slip, power 0.305 mW at tt), with model_agree 12.95, 13.21 and 15.84 % at tt, ss and ff (14.13 %
+with doubled wires), and mux_residual read 4.37 ps at tt and 9.45 ps at ss. ngspice CPU time in its rows,
+from `python -m bench.cpu_table` (the model bench's ss points stopped early):
+
+| Bench | CPU minutes | CPU a point | Points end after (minutes) |
+|---|---|---|---|
+| Loop | 286.7 | 69.6, 69.0, 80.3, 67.7 | 37 to 56 |
+| Mux | 72.4 | 24.4, 26.1, 21.8 | 59 to 61 |
+| Ring | 70.1 | 3.3 to 5.2 | 24 to 88 |
+| Start-up | 61.8 | 30.7, 31.0 | 68 |
+| Model | 53.5 | 11.8 to 16.0 | 20 to 51 |
+| Divider | 41.4 | 13.7 to 13.9 | 58 to 59 |
+| Quadrature | 23.6 | 3.5 to 4.3 | 12 to 14 |
+| Pump | 16.9 | 5.5 to 5.9 | 11 to 14 |
+| All | 626.4 | | |
+
+The loop bench's points took 68 to 80 CPU-minutes against 74 to 87, since the short calibration deck is gone,
+and ended after 37 to 56 minutes. Three repairs came after it. The jitter estimate's ring deck keeps an
+outbuf on s4, as the ring bench and the model's ring deck do (review case S4), and the lock decks' plateaus
+now last 1.6 ns. The tapbuf's dummy inverter on a now drives outp, which had floated: the jitter estimate's
+reference deck, which holds the reference buffer and its tapbuf, had no operating point at ss for that
+reason (the singular node was tap_p), and now runs (run refk/plain2). No device was added or moved, so every
+mismatch draw stays where it was, and the transient sees the same loads. The model bench's rows were then
+run under the tool alone on a clean clone of commit edeb378 (its tt, ss and ff points, and ss with doubled
+wires for row jitter_w2), and every one of them ran:
+
+| Model bench, commit edeb378 | tt | ss | ff | ss, doubled wires |
+|---|---|---|---|---|
+| pump delivery from the gain deck | 0.809 | 0.848 | 0.789 | |
+| lock time, worst over N (us) | 3.568 | 3.556 | 3.552 | 3.548 |
+| calibration time (us) | 1.924 | 1.668 | 2.692 | 1.156 |
+| least and greatest bandwidth over N (MHz) | 11.82, 13.66 | 6.00, 10.82 | 23.95, 28.00 | 8.03, 9.05 |
+| jitter, 10 kHz to 125 MHz (ps) | | 1.499 | | 1.12 |
+
+Row bw_high is now met at tt and still missed at ff, and bw_low holds at 6.00 MHz at ss. No whole CI of
+commit edeb378 was run in this stop.
+
 ### Where CI's time goes
 
 The sign-off tool hands out eight slots, one a bench point, in the order of the specification's rows: the
