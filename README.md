@@ -47,7 +47,7 @@ CI, and the open item ci_time).
 | Duty error at 4 GHz, eight seeds | ≤ 2 % | 1.51 % (ff); 1.44 % with doubled wires | schematic, quadrature bench |
 | Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.002 (tt), 0.064 (ss), 0.001 (ff), 0.010 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
 | Model against the settling run, 20 ps step | ≤ 20 % | 12.95 (tt), 13.21 (ss), 15.84 % (ff) | loop bench |
-| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 2.06 (tt), 9.16 (ss), 7.99 ps (ff), not met at ss and ff; 5.39 ps (tt, doubled wires), not met | transistor run of the loop bench (whole deck), seed 21 |
+| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 2.06 (tt), 9.16 (ss), 7.99 ps (ff), not met at ss and ff; 4.84 ps (tt, doubled wires, CI run of commit 9286ec9) | transistor run of the loop bench (whole deck), seed 21 |
 | Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.305 mW (0.330 with doubled wires) | transistor run of the loop bench |
 | Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.57 µs (tt) | model and RTL, model bench |
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench |

@@ -1499,7 +1499,11 @@ wires for row jitter_w2), and every one of them ran:
 | jitter, 10 kHz to 125 MHz (ps) | | 1.499 | | 1.12 |
 
 Row bw_high is now met at tt and still missed at ff, and bw_low holds at 6.00 MHz at ss. No whole CI of
-commit edeb378 was run in this stop.
+commit edeb378 was run in this stop. A clean-clone CI of the final commit, 9286ec9, started at 16:23 and had
+not ended when this was written. In it the loop's doubled-wire point, at the same code (-8) and with bb ring
+late on every held cycle, read an injected cycle of 4.84 ps against 5.39 ps, a held mean of +3.68 ps and
+0.330 mW, so driving the tapbuf's outp moved that figure by 0.55 ps and row inj_w2 is met there. It left the
+open items.
 
 ### Where CI's time goes
 
