@@ -459,10 +459,15 @@ def model_params(setup, voltages, frequencies, timing):
     return fitted_params(setup.corner, setup.vdd, points, pump, pfd, {N: timing["window"]}, preset, capacitance)
 
 
+def trim_code(trim):
+    """The logic's sign-and-magnitude trim register for a signed code."""
+    return (32 if trim < 0 else 0) | abs(trim)
+
+
 def delivered(setup, modelling, icp, vctrl, trim):
     """The fitted model with the pump's delivery from the gain deck at the preset code, the fitted lock vctrl
     and the settling run's trim code (signed)."""
-    return model.with_delivery(setup, modelling.result(), icp, vctrl, (32 if trim < 0 else 0) | abs(trim))[0]
+    return model.with_delivery(setup, modelling.result(), icp, vctrl, trim_code(trim))[0]
 
 
 def model_step(params, preset, trim, settle=MODEL_SETTLE_CYCLES):
@@ -474,7 +479,7 @@ def model_step(params, preset, trim, settle=MODEL_SETTLE_CYCLES):
     from model import Mdll
 
     mdll = Mdll(params, seed=SEED)
-    code = (32 if trim < 0 else 0) | abs(trim)
+    code = trim_code(trim)
     errors = []
     for cycle in range(INJ_CYCLE + 1 + settle + HOLD_CYCLES + STEP_CYCLES):
         if cycle == INJ_CYCLE + 1 + settle + HOLD_CYCLES:
