@@ -1,4 +1,4 @@
-"""Quadrature bench: the free-running ring at 4 GHz with its output buffers, over eight mismatch seeds."""
+"""Quadrature bench: the free-running ring at 4 GHz with its output buffers, over fixed mismatch seeds."""
 
 import math
 import sys
@@ -16,7 +16,9 @@ NODES = ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"]
 SUPPLY = "i(vbuffers)"
 
 TARGET_HZ = 4.0e9
-SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+# Seed 32 was the first seed past eight to put an output more than 2 % off 50 % duty at ff (2.20 %), so
+# it stays in the set as a case of its own.
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 32)
 SIGMA_VT = 0.01
 
 # vctrl search on the circuit without mismatch, in band 0 and then band 15 if 4 GHz lies outside band 0
