@@ -42,7 +42,7 @@ CI, and the open item ci_time).
 |---|---|---|---|
 | Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.3 % (ss, 105 °C) | schematic, ring bench |
 | Range cover, doubled wire loads | ≥ 0 % | 8.2 % (ss, 105 °C) | schematic, ring bench |
-| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.305 ns (0.307 ns with doubled wires) | schematic, start-up bench |
+| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.305 ns (0.307 ns with doubled wires), from ring_en or the ramp's end once a rising reference edge has cleared the divider's forced window | schematic, start-up bench |
 | Quadrature error at 4 GHz, eight seeds | ≤ 5° | 7.34° (tt), not met; 6.33° with doubled wires, not met | schematic, quadrature bench |
 | Duty error at 4 GHz, eight seeds | ≤ 2 % | 1.51 % (ff); 1.44 % with doubled wires | schematic, quadrature bench |
 | Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.002 (tt), 0.064 (ss), 0.001 (ff), 0.010 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |

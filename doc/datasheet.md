@@ -95,9 +95,13 @@ counts the gain at the psel tap, sets the pump code, turns injection on with the
 reference edge and releases the pump one cycle later, then calibrates the pump's offset on bb in lock. The
 loop model with the logic gives the lock and calibration times in the rows above (lock_time, cal_time).
 
-The ring starts within 0.31 ns at ss (0.34 ns with doubled wire loads) over every band, three seeds and three
-ways (from ring_en, from a supply ramp with ring_en high, and released by the divider's forced window), from
-the start-up bench run by hand at ss before the pair buffer and the new divider landed in the top level
+The divider's restart flops power up with the window forced, so after a supply ramp sel is high and stage 1
+is held on refp until the first rising reference edge. With the reference stopped the ring therefore does not
+start. Once such an edge has passed, the ring starts within 0.31 ns at ss (0.34 ns with doubled wire loads),
+counted from ring_en or from the end of the supply ramp, over every band, three seeds and three ways (from
+ring_en, from a supply ramp with ring_en high, and released by the divider's forced window). The start-up
+bench places a reference edge before ring_en and during the ramp for that reason. These figures are from the
+start-up bench run by hand at ss before the pair buffer and the new divider landed in the top level
 (`python -m bench.ring_start --corner ss`, cells of commit 7ecdaa1).
 
 ## Latch ratio
