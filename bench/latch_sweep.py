@@ -15,15 +15,21 @@ LEAST, MOST = 1.0, 4.0
 
 
 def latch_ratios(stage=STAGE):
-    """(latch fins, ratio) for every ratio from 1 to 4 that gives the latch a whole number of fins.
+    """(latch fins, ratio) for every ratio from 1 to 4 that gives each latch device a whole number of fins.
 
-    The delay inverters' fin count is read from the stage's latch devices, written nfin={fins/ratio}.
+    Each of the stage's four latch transistors is drawn as one or more equal parts sized nfin={fins/ratio},
+    so the delay inverters' fin count is a part's fins times the parts of one transistor. The latch fins
+    given are those of one transistor.
     """
-    found = set(LATCH_FINS.findall(Path(stage).read_text()))
-    if len(found) != 1:
-        raise measure.MeasureError(f"{stage} must size every latch device as nfin={{fins/ratio}}, found {sorted(found)}")
-    delay_fins = int(found.pop())
-    return [(fins, delay_fins / fins) for fins in range(delay_fins, 0, -1) if LEAST <= delay_fins / fins <= MOST]
+    found = LATCH_FINS.findall(Path(stage).read_text())
+    if len(set(found)) != 1 or len(found) % 4:
+        raise measure.MeasureError(f"{stage} must size every latch device as nfin={{fins/ratio}}, with the four "
+                                   f"latch transistors in equal parts, found {found}")
+    parts = len(found) // 4
+    part_fins = int(found[0])
+    delay_fins = part_fins * parts
+    return [(fins * parts, delay_fins / (fins * parts)) for fins in range(part_fins, 0, -1)
+            if LEAST <= delay_fins / (fins * parts) <= MOST]
 
 
 def cell(result):

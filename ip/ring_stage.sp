@@ -14,16 +14,28 @@ Nmuxrn mn sel refn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 Npmuxrn mn seln refn vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
 * delay inverters
+* The unstarved pull-ups set the pair's crossings, so their threshold draws move the duty cycle most. Each
+* is drawn as four 2-fin instances to average its draws; the starved pull-downs follow the shared rail.
 Npd outp mp vs vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)} $ 40 nm for flicker noise, pull-down is starved
-Nppd outp mp vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+Nppd1 outp mp vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)} $ 8 fins in all
+Nppd2 outp mp vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nppd3 outp mp vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Nppd4 outp mp vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 Nnd outn mn vs vss nmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
-Npnd outn mn vdd vdd pmos_lvt l=40n nfin=8 delvtrand={agauss(0,sigma_vt,1)}
+Npnd1 outn mn vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Npnd2 outn mn vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Npnd3 outn mn vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
+Npnd4 outn mn vdd vdd pmos_lvt l=40n nfin=2 delvtrand={agauss(0,sigma_vt,1)}
 
-* latch, weaker than the delay inverters by ratio
-Npl outp outn vs vss nmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)} $ shares the starved rail so the ratio holds over vctrl
-Nppl outp outn vdd vdd pmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}
-Nnl outn outp vs vss nmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}
-Npnl outn outp vdd vdd pmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}
+* latch, weaker than the delay inverters by ratio, each device in two halves like the pull-ups
+Npl1 outp outn vs vss nmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)} $ shares the starved rail so the ratio holds over vctrl
+Npl2 outp outn vs vss nmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Nppl1 outp outn vdd vdd pmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Nppl2 outp outn vdd vdd pmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Nnl1 outn outp vs vss nmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Nnl2 outn outp vs vss nmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Npnl1 outn outp vdd vdd pmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
+Npnl2 outn outp vdd vdd pmos_lvt l=40n nfin={4/ratio} delvtrand={agauss(0,sigma_vt,1)}
 
 * enable, common to every finger
 Nen vs en vt vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,sigma_vt,1)} $ wide so it drops under 10 mV at full current

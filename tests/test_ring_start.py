@@ -216,15 +216,36 @@ def test_plan_covers_every_band_seed_and_way():
 
 # latch-ratio sweep
 
+LATCH = ("Npl{part} outp outn vs vss nmos_lvt l=40n nfin={{{fins}/ratio}}\n"
+         "Nppl{part} outp outn vdd vdd pmos_lvt l=40n nfin={{{fins}/ratio}}\n"
+         "Nnl{part} outn outp vs vss nmos_lvt l=40n nfin={{{fins}/ratio}}\n"
+         "Npnl{part} outn outp vdd vdd pmos_lvt l=40n nfin={{{fins}/ratio}}\n")
+
+
 def test_latch_ratios_give_whole_fin_counts(tmp_path):
     stage = tmp_path / "ring_stage.sp"
-    stage.write_text("Npl outp outn vs vss nmos_lvt l=40n nfin={8/ratio} delvtrand={agauss(0,sigma_vt,1)}\n")
+    stage.write_text(LATCH.format(part="", fins=8))
     ratios = latch_sweep.latch_ratios(stage)
     assert [fins for fins, _ in ratios] == [8, 7, 6, 5, 4, 3, 2]
     assert [ratio for _, ratio in ratios] == pytest.approx([1, 8 / 7, 4 / 3, 1.6, 2, 8 / 3, 4])
 
     stage.write_text("Npl outp outn vs vss nmos_lvt l=40n nfin=4\n")
     with pytest.raises(MeasureError, match="ratio"):
+        latch_sweep.latch_ratios(stage)
+
+
+def test_latch_ratios_of_a_latch_in_halves(tmp_path):
+    stage = tmp_path / "ring_stage.sp"
+    stage.write_text(LATCH.format(part=1, fins=4) + LATCH.format(part=2, fins=4))
+    ratios = latch_sweep.latch_ratios(stage)
+    assert [fins for fins, _ in ratios] == [8, 6, 4, 2]
+    assert [ratio for _, ratio in ratios] == pytest.approx([1, 4 / 3, 2, 4])
+
+    stage.write_text(LATCH.format(part=1, fins=4) + LATCH.format(part=2, fins=2))
+    with pytest.raises(MeasureError, match="equal parts"):
+        latch_sweep.latch_ratios(stage)
+    stage.write_text(LATCH.format(part=1, fins=4) + "Npl2 outp outn vs vss nmos_lvt l=40n nfin={4/ratio}\n")
+    with pytest.raises(MeasureError, match="equal parts"):
         latch_sweep.latch_ratios(stage)
 
 
