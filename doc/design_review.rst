@@ -214,7 +214,7 @@ review of that loop named the causes below from the circuits and from loop runs 
        (case C2).
      - blocker
      - One output buffer for each p/n pair, with an input latch as strong as its input pair, so both output edges come from the pair's crossings.
-     - Rows duty and duty_w2 (quadrature bench, eight seeds at every corner, top-level loads): 1.87 to 2.01 %, just over the limit at ss. The fault outbuf_latch_missing removes the latch and must fail row duty_w2.
+     - Rows duty and duty_w2 (quadrature bench, seeds 1 to 8 and 32 at every corner, top-level loads): 1.67 to 1.90 %, with the ring's pull-ups and latch drawn in parts (design notes, Outputs). The fault outbuf_latch_missing must fail row duty_w2.
    * - L4
      - The bands barely move the frequency (band 0 spans 1.84 to 5.67 GHz at tt, Kvco about 18 GHz/V at
        4 GHz), so Kvco at the lock point follows N and corner more than one pump code can follow (case C1).

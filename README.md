@@ -43,8 +43,8 @@ CI, and the open item ci_time).
 | Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.3 % (ss, 105 °C) | schematic, ring bench |
 | Range cover, doubled wire loads | ≥ 0 % | 8.2 % (ss, 105 °C) | schematic, ring bench |
 | Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.305 ns (0.307 ns with doubled wires), from ring_en or the ramp's end once a rising reference edge has cleared the divider's forced window | schematic, start-up bench |
-| Quadrature error at 4 GHz, eight seeds | ≤ 5° | 7.34° (tt), not met; 6.33° with doubled wires, not met | schematic, quadrature bench |
-| Duty error at 4 GHz, eight seeds | ≤ 2 % | 1.51 % (ff); 1.44 % with doubled wires | schematic, quadrature bench |
+| Quadrature error at 4 GHz, seeds 1 to 8 and 32 | ≤ 5° | 6.66° (ff), not met; 6.73° with doubled wires (ff), not met; quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) | schematic, quadrature bench |
+| Duty error at 4 GHz, seeds 1 to 8 and 32 | ≤ 2 % | 1.85 % (ss); 1.90 % with doubled wires (ss); the same runs | schematic, quadrature bench |
 | Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.002 (tt), 0.064 (ss), 0.001 (ff), 0.010 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
 | Model against the settling run, 20 ps step | ≤ 20 % | 12.95 (tt), 13.21 (ss), 15.84 % (ff) | loop bench |
 | Injected cycle, worst of 16 held cycles | ≤ 5 ps | 2.06 (tt), 9.16 (ss), 7.99 ps (ff), not met at ss and ff; 4.84 ps (tt, doubled wires, CI run of commit 9286ec9) | transistor run of the loop bench (whole deck), seed 21 |

@@ -8,13 +8,15 @@ by hand, outside CI.
 ## Ring stage and ring
 
 Each stage has two delay inverters (8 fins at 40 nm) whose pull-downs share a starved rail, and two cross-coupled
-latch inverters on the same rail, weaker by the subcircuit parameter `ratio` (2 by default, so 4 fins). The rail
+latch inverters on the same rail, weaker by the subcircuit parameter `ratio` (2 by default, so 4 fins). The
+unstarved pull-ups set the pairs' crossings and so the duty cycle, so each pull-up is drawn as four 2-fin
+instances and each latch transistor as two halves of 4/ratio fins, which averages their threshold draws. The rail
 reaches the ring's own ground through one wide enable switch and a finger array: a base finger of 4 fins at
 40 nm, band fingers of 1, 2, 4 and 8 fins at 80 nm, each with its band switch, and a floor finger (nmos_rvt,
 1 fin at 160 nm, gate at vdd). vctrl drives the base and band fingers directly. Stage 1's mux is live, and
 stages 2 to 4 carry the same mux with its select tied off, so every stage has the same delay. A copy of stage 1
 with its mux inputs swapped sits last in the ring, so refp and s4n each see one stage input on and one off in
-either mux state (140 transistors in all). Figures are in the README (ring bench) and the design notes.
+either mux state (190 transistors in all). Figures are in the README (ring bench) and the design notes.
 
 ## Divider
 
@@ -174,9 +176,15 @@ input latch, and its outn follows s4n through four inverters, so its rise does n
 The reference buffer's copy of the fb path uses the same cell on refp, which makes the two lags equal at every
 corner although refn's fall is fixed and s4p's is not (design notes, Why ref and fb lagged differently).
 
-| Figure (quadrature bench, eight seeds, top-level loads) | tt | ss | ff |
+| Figure (quadrature bench, seeds 1 to 8 and 32, top-level loads) | tt | ss | ff |
 |---|---|---|---|
-| Worst duty error (%) | 1.90 | 2.01 | 1.87 |
-| Worst quadrature error (degrees) | 8.86 | 8.53 | 7.85 |
-| Worst duty error with doubled wire loads (%) | 1.87 | 1.95 | 1.86 |
-| Worst quadrature error with doubled wire loads (degrees) | 7.84 | 6.20 | 7.55 |
+| Worst duty error (%) | 1.72 | 1.85 | 1.67 |
+| Worst duty error of the ring pairs' own crossings (%) | 0.96 | 1.00 | 0.98 |
+| Worst quadrature error (degrees) | 5.84 | 5.77 | 6.66 |
+| Worst duty error with doubled wire loads (%) | 1.76 | 1.90 | 1.69 |
+| Worst quadrature error with doubled wire loads (degrees) | 6.06 | 5.43 | 6.73 |
+
+The table is from runs duty/quad_* (schematic, cells of commit b46997b, outside CI). Every worst duty error
+is on seed 32. Over seeds 1 to 72 at ff one output's duty error spreads by 0.60 to 0.64 % rms, 0.41 % from the
+ring pairs and 0.45 to 0.47 % from the buffer's input stage, whose one-fin input pair and input latch move the
+duty by 0.15 % per 10 mV on each instance.

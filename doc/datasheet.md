@@ -18,8 +18,8 @@ open items in the project (`signoff/pending`) gives each one's reason.
 | range_cover | ≥ 0 % | 21.25 % | ss temp=105 | +21.2 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | range_overlap | ≥ 10 % | 99.07 % | ff temp=105 | +89.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | start | ≤ 10 ns | 0.3045 ns | ss | +9.7 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| quad | ≤ 5 deg | 7.337 deg, not met | tt | -2.34 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| duty | ≤ 2 % | 1.51 % | ff | +0.49 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| quad | ≤ 5 deg | 6.658 deg, not met | ff | -1.66 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
+| duty | ≤ 2 % | 1.847 % | ss | +0.153 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
 | lock_typ | ≤ 1 ps | 0.002198 ps | tt | +0.998 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | lock | ≤ 1 ps | 0.06396 ps | ss | +0.936 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | lock_start | ≥ 20 ps | 48.06 ps | ff | +28.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
@@ -35,8 +35,8 @@ open items in the project (`signoff/pending`) gives each one's reason.
 | range_cover_w2 | ≥ 0 % | 8.242 % | ss temp=105 wire_ff=0.3 | +8.24 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | range_overlap_w2 | ≥ 10 % | 99.06 % | ff temp=105 wire_ff=0.3 | +89.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | start_w2 | ≤ 10 ns | 0.3073 ns | ss wire_ff=0.3 | +9.69 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| quad_w2 | ≤ 5 deg | 6.331 deg, not met | tt wire_ff=0.3 | -1.33 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| duty_w2 | ≤ 2 % | 1.442 % | ff wire_ff=0.3 | +0.558 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| quad_w2 | ≤ 5 deg | 6.733 deg, not met | ff wire_ff=0.3 | -1.73 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
+| duty_w2 | ≤ 2 % | 1.899 % | ss wire_ff=0.3 | +0.101 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
 | lock_w2 | ≤ 1 ps | 0.009727 ps | tt wire_ff=0.3 | +0.99 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | inj_w2 | ≤ 5 ps | 5.394 ps, not met | tt wire_ff=0.3 | -0.394 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | power_w2 | ≤ 6 mW | 0.33 mW | tt wire_ff=0.3 | +5.67 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
@@ -49,8 +49,10 @@ open items in the project (`signoff/pending`) gives each one's reason.
 | flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 <!-- end of rows -->
 
-Every row was measured in that run, which ended SIGNOFF OPEN with each failure on the list of open items. It
-took longer than CI's 120-minute stop, so the commit did not land on it. The loop bench runs the
+Rows quad, duty, quad_w2 and duty_w2 come from the quadrature bench run by hand on the present ring, whose
+pull-ups and latch are drawn in parts. Every other row comes from the run named in its last column. The CI
+run of commit 209d159 ended SIGNOFF OPEN with each failure on the list of open items, and it took longer
+than CI's 120-minute stop, so the commit did not land on it. The loop bench runs the
 specification's two shorter runs at every corner from the pump and filter settled in a pre-run (seed 21,
 schematic): the settling run has the transistor reference buffer, detector, pump and filter around the
 behavioural oscillator, and the transistor run is the whole deck. Its other figures in that run:
@@ -127,8 +129,8 @@ The table gives each row's worst margin at the corners where both loads ran, and
 | range_cover | ≥ 0 % | +21.2 | +8.24 | -13 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | range_overlap | ≥ 10 % | +89.1 | +89.1 | -0.01 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | start | ≤ 10 ns | +9.7 | +9.69 | -0.0028 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| quad | ≤ 5 deg | -2.34 | -1.33 | +1.01 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| duty | ≤ 2 % | +0.49 | +0.558 | +0.068 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| quad | ≤ 5 deg | -1.66 | -1.73 | -0.075 | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
+| duty | ≤ 2 % | +0.153 | +0.101 | -0.052 | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
 | lock | ≤ 1 ps | +0.998 | +0.99 | -0.00753 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | inj | ≤ 5 ps | +2.94 | -0.394 | -3.33 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
 | power | ≤ 6 mW | +5.7 | +5.67 | -0.025 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |

@@ -1152,6 +1152,36 @@ next to the loop bench this time. The change was kept on a branch of its own, wh
 quad and quad_w2 stay open with the first attempt's figures. The start-up bench, the latch sweep and the loop
 were not rerun with it.
 
+### The duty row passed on the draws of eight seeds
+
+Row duty read 1.51 % at worst over the eight named seeds, but seeds 9 to 72 of the quadrature bench at ff put
+three outputs past 2 % (2.20, 2.55 and 2.29 % on seeds 32, 40 and 53). The duty error of one output spread by
+0.75 to 1.01 % rms over those seeds, 0.62 to 0.68 % of it from the ring pairs' own crossings and 0.48 to 0.57 %
+from the buffers. Seed 32, the first past 2 %, now runs with the eight, and rows duty and duty_w2 then failed at
+ff (2.20 and 2.16 %, sign-off run limited to the quadrature bench, commit f3d946e).
+
+To find the devices behind it we moved one device at a time by 20 mV with every other draw at zero (quadrature
+bench at ff, run duty/sensitivity_ff, outside CI). Per 10 mV, each delay inverter's pull-up moves every output's
+duty by 0.19 % and each latch pmos by 0.14 %. In the outbuf each one-fin instance of the input nmos and of the
+input-latch pmos moves it by 0.15 %, and of the input pmos by 0.085 %. The starved pull-downs (0.05 to 0.09 %)
+and the muxes and fingers (0.01 %) matter little, because the pull-down current is set by the rail that both
+sides share. Summed as independent draws these give 0.82 % rms per output, as the seeds did.
+
+Each pull-up is now four 2-fin instances and each latch transistor two halves of 4/ratio fins, with the widths
+unchanged. Over seeds 1 to 72 at ff the spread fell to 0.60 to 0.64 % rms per output (ring pairs 0.41 %, buffers
+0.45 to 0.47 %), with 1.90 % at worst and no seed past 2 % (run duty/seeds_ff). Seeds 1 to 8 and 32 give 1.72,
+1.85 and 1.67 % at tt, ss and ff, and 1.76, 1.90 and 1.69 % with doubled wires, each on seed 32 (runs
+duty/quad_*, outside CI, cells of commit b46997b). The search finds the same vctrl for 4 GHz at every corner, so
+the bands did not move. The stage grows from 28 to 38 devices, and a quadrature deck runs about 20 % longer.
+
+The margin with doubled wires at ss is 0.1 %, and the plan's target of 1.4 % is not reached on seed 32. At that
+point seeds 1 to 72 spread by 0.59 to 0.64 % rms per output, and seed 32 is the worst of them (run
+duty/seeds_ss_w2, outside CI). The output buffer's input stage now sets the larger share. Its instances are
+already one fin each, so averaging more draws there would widen the load on every ring node and slow the ring.
+Splitting the pull-ups further (eight one-fin instances) and the pull-downs in two would take the ring's share
+from 0.41 to about 0.33 % and the outputs' to about 0.57 % (estimate from the per-device figures), for ten more
+devices a stage. The duty-cycle corrector that will follow the outputs is the better place for the rest.
+
 ## Benches
 
 ### Two seed options: ngspice keeps the first
@@ -1248,7 +1278,7 @@ its place.
 | Pump (eight seeds and the settling deck) | 10 | 4.8 minutes at tt, 5.2 at ss (runs cpsettle_after_tt and _ss) |
 | Divider (N = 12, 14, 16, and six restarts) | 10 at tt | 10.6 minutes at tt (run injdiv_after_tt; 11 decks and 12.1 minutes before) |
 | Mux and sampler (eight seeds) | 23 | 28.4 minutes at tt (32.3 before the shorter lead-in), 31.1 at ss (runs muxcut/before_tt, after_tt and after_ss) |
-| Quadrature (eight seeds) | 11 to 13 | 2.4 to 3.2 minutes |
+| Quadrature (seeds 1 to 8 and 32) | 12 to 14 | 4.7 to 5.7 minutes at a load of about 12 runs on eight cores, against 4.1 to 4.8 with the ring's pull-ups and latch in one piece each (runs duty/quad_* and a sign-off run of commit f3d946e limited to the quadrature bench); 2.4 to 3.2 minutes for eight seeds on an unloaded machine before |
 | Start-up (16 bands, three seeds, three ways, ss) | 144 to 165 | about 50 CPU-minutes, 25 minutes wall with two decks at once; with decks that stop once measured, 0.78 of the time points (63 CPU-minutes at a load of 4 to 10, run h_start/after_full); with the limiter every deck at 2.5 ps, 144 decks, and the end bands' 18 decks in 375 CPU-seconds against 604 (runs exp/rs_new and rs_old); without the failing operating-point attempts, 40.9 CPU-minutes at ss against 62.3 (runs startcut/before_ss and after_ss) |
 | Loop (ring and divider decks, pre-run, settling run at 2 ps, pump, filter and PFD decks, probes and transistor run) | 9 | 65 to 66 minutes a corner, 47 minutes wall with two runs side by side (runs me2_loop_tt, _ss, _ff, _w2; the transistor chain of probe and run about 45 of them); with the limiter, two probes, the pull-in and 145 ns of transistor run, 11 decks, 69 and 70 CPU-minutes and 45 and 44 minutes wall at tt and ss (runs exp/loop_tt and loop_ss) |
 | Model (fit from four ring bands, nine cold starts) | 10, and 119 at ss with the jitter estimate | 11.0 minutes at tt (16.5 with 16 bands), 15.1 at ss with the jitter estimate (runs modelfit_before_tt, modelfit_after_tt and _ss); with the shorter PFD refining runs and divider decks, 13.9 to 11.0 minutes at tt and 13.9 at ss with the jitter estimate (runs h_model/before_tt, after2_tt, after_ss, with a load of about 4) |
