@@ -185,6 +185,5 @@ corner although refn's fall is fixed and s4p's is not (design notes, Why ref and
 | Worst quadrature error with doubled wire loads (degrees) | 6.06 | 5.43 | 6.73 |
 
 The table is from runs duty/quad_* (schematic, cells of commit b46997b, outside CI). Every worst duty error
-is on seed 32. Over seeds 1 to 72 at ff one output's duty error spreads by 0.60 to 0.64 % rms, 0.41 % from the
-ring pairs and 0.45 to 0.47 % from the buffer's input stage, whose one-fin input pair and input latch move the
-duty by 0.15 % per 10 mV on each instance.
+is on seed 32. The buffer's input stage and the ring pairs give the duty error about equal shares (design
+notes, The duty row passed on the draws of eight seeds).
