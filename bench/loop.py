@@ -80,9 +80,10 @@ TABLE_STEP_V = 0.005
 # Three probes of the same deck up to its first compared edge, side by side, where the fitted curve puts
 # that edge PROBE_ERRORS_PS from the reference (the first at the fit's lock vctrl), give the whole deck's own
 # error against vctrl, and the runs start where the parabola through them puts -TRANSISTOR_START_PS. The
-# whole deck runs 40 to 100 ps slower than the ring's own deck at the fit's lock vctrl, and its error is far
-# from linear in vctrl over that span: at tt a line through two probes missed the start by 6 ps, where the
-# parabola through three misses by about 1.
+# whole deck runs 40 to 175 ps slower than the ring's own deck at the fit's lock vctrl, as the mismatch draws
+# fall, and its error is far from linear in vctrl over that span: at tt a line through two probes missed the
+# start by 6 ps, where the parabola through three misses by about 1. Where that parabola reaches the aim
+# nowhere near the probes, a fourth probe runs beyond them.
 TRANSISTOR_START_PS = 0.0
 PROBE_ERRORS_PS = (0.0, -60.0, -120.0)
 TRANSISTOR_LEAD = 5
@@ -677,6 +678,10 @@ def run_transistor(setup, preset, settled, vctrl, code, name, step_cycles=0):
     return result
 
 
+class FarTarget(measure.MeasureError):
+    """The probes' parabola reaches the target nowhere near them."""
+
+
 def start_vctrl(voltages, errors, target):
     """vctrl where the parabola through the probes' (vctrl, error) points reaches target, between them.
 
@@ -696,8 +701,32 @@ def start_vctrl(voltages, errors, target):
     found = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 1.5
              and np.polyval(np.polyder(coefficients), root.real) < 0]
     if len(found) != 1:
-        raise measure.MeasureError(f"the probes' parabola reaches {target * 1e12:+.1f} ps {len(found)} times near them")
+        raise FarTarget(f"the probes' parabola reaches {target * 1e12:+.1f} ps {len(found)} times near them")
     return float(v[0] + found[0] * scale)
+
+
+def further_probe(voltages, errors, target):
+    """vctrl where the line through the two probes nearest target reaches it, for a probe beyond them all.
+
+    Every probe's error must lie on the same side of target and fall as vctrl rises.
+    """
+    v = np.asarray(voltages, dtype=float)
+    e = np.asarray(errors, dtype=float)
+    if len(v) < 2 or len(v) != len(e):
+        raise measure.MeasureError(f"a further probe needs two probes at least, got {len(v)} vctrl and {len(e)} errors")
+    if not (np.all(e > target) or np.all(e < target)):
+        raise measure.MeasureError(f"the probes' errors already reach {target * 1e12:+.1f} ps")
+    nearest = np.argsort(np.abs(e - target))[:2]
+    (v1, v2), (e1, e2) = v[nearest], e[nearest]
+    if v1 == v2 or (e2 - e1) / (v2 - v1) >= 0:
+        raise measure.MeasureError("the probes' error does not fall as vctrl rises")
+    return float(v1 + (target - e1) * (v2 - v1) / (e2 - e1))
+
+
+def nearest_probes(voltages, errors, target, count=3):
+    """The count probes whose errors lie nearest target, as (voltages, errors)."""
+    order = np.argsort(np.abs(np.asarray(errors, dtype=float) - target), kind="stable")[:count]
+    return [voltages[index] for index in order], [errors[index] for index in order]
 
 
 def tracking_codes(handed):
@@ -776,7 +805,16 @@ def two_runs(setup, preset, pair=False, step=False):
         probe_runs = [pool.submit(probe, setup, preset, settled, vctrl, name) for vctrl, name in zip(targets, names)]
         modelling = pool.submit(model_params, setup, voltages, frequencies, timing)
         errors = [future.result() for future in probe_runs]
-        run_start = start_vctrl(targets, errors, -TRANSISTOR_START_PS * 1e-12)
+        aim = -TRANSISTOR_START_PS * 1e-12
+        try:
+            run_start = start_vctrl(targets, errors, aim)
+        except FarTarget:
+            # The ring's mismatch draws can leave the whole deck far slower or faster than the ring's deck at
+            # the fit, so one more probe runs on the line through the two nearest the aim, and the three
+            # nearest it set the start.
+            beyond = further_probe(targets, errors, aim)
+            targets, errors = targets + [beyond], errors + [probe(setup, preset, settled, beyond, "probe4")]
+            run_start = start_vctrl(*nearest_probes(targets, errors, aim), aim)
         codes = handed_codes(setup.folder / "settle", settling)
         codes = codes if pair else codes[:1]
         transistor_runs = transistor_pair(setup, preset, settled, run_start, codes, pool, step)

@@ -26,11 +26,13 @@ MIN_RISES = 6
 SETTLED_SPREAD = 0.02
 
 # Band 0 is the slowest band, so it runs the full stop times, and the other bands stop half a period after
-# band 0's rise that the measure needs. The low end runs near 1.4 GHz at the slow corner. A band that comes
-# up short runs again with the full stop time.
+# band 0's rise that the measure needs. The low end runs near 1.1 GHz at the slow corner with doubled wires.
+# A band that comes up short runs again with the full stop time, and one still short then runs for
+# LONG_STOP times the full stop.
 PILOT_BAND = 0
 STOP_LOW_S, STOP_HIGH_S = 5e-9, 2.5e-9
 STOP_MARGIN_PERIODS = 0.5
+LONG_STOP = 2
 
 # A deck runs with a 2.5 ps step and the OSDI Newton limiter, and again with 1 ps where ngspice stops with
 # "timestep too small". Without the limiter every deck at ff and -40 C stopped at 2.5 ps; with it none does.
@@ -122,7 +124,7 @@ def measure_band(setup, band, vctrl, stop=None, runs=None):
     spice.spiceinit(folder)
     params = {"vctrl_set": vctrl, **{f"band{bit}_bit": (band >> bit) & 1 for bit in range(4)}}
     full = full_stop(vctrl)
-    stops = [full] if stop is None or stop >= full else [stop, full]
+    stops = ([full] if stop is None or stop >= full else [stop, full]) + [LONG_STOP * full]
 
     for index, length in enumerate(stops):
         run_deck(setup, folder, {**params, "tstop": f"{round(length * 1e12)}p"}, runs)

@@ -508,6 +508,41 @@ def test_start_vctrl_fails_when_the_error_rises_or_the_target_is_far():
         loop.start_vctrl([0.35, 0.36], [10e-12, -20e-12], -15e-12)
 
 
+def test_start_vctrl_far_beyond_the_probes_needs_a_further_probe():
+    # probe errors of the whole deck at tt (seed 21) with a ring whose draws run it slow: the aim lies 56 ps
+    # beyond the last probe, and the line through the two nearest puts it at 0.36443 V
+    voltages, errors = [0.353526, 0.357007, 0.360606], [173.0e-12, 108.66e-12, 55.95e-12]
+    with pytest.raises(loop.FarTarget, match="times near them"):
+        loop.start_vctrl(voltages, errors, 0.0)
+    beyond = loop.further_probe(voltages, errors, 0.0)
+    assert beyond == pytest.approx(0.360606 + 55.95 * (0.360606 - 0.357007) / (108.66 - 55.95), abs=1e-9)
+    assert beyond == pytest.approx(0.36443, abs=1e-5)
+    assert loop.further_probe(voltages[::-1], errors[::-1], 0.0) == pytest.approx(beyond, abs=1e-12)
+
+    # the same deck read from the other side of the aim goes the other way
+    early = [-55.95e-12, -108.66e-12, -173.0e-12]
+    assert loop.further_probe(voltages, early, 0.0) < voltages[0]
+
+    # with the fourth probe the three nearest the aim set the start between them
+    errors4 = errors + [-4.0e-12]
+    chosen_v, chosen_e = loop.nearest_probes(voltages + [0.3646], errors4, 0.0)
+    assert chosen_v == [0.3646, 0.360606, 0.357007]
+    assert chosen_e == [-4.0e-12, 55.95e-12, 108.66e-12]
+    start = loop.start_vctrl(chosen_v, chosen_e, 0.0)
+    assert 0.360606 < start < 0.3646
+
+
+def test_further_probe_refuses_probes_that_reach_the_aim_or_rise():
+    with pytest.raises(MeasureError, match="already reach"):
+        loop.further_probe([0.35, 0.36, 0.37], [40e-12, 5e-12, -30e-12], 0.0)
+    with pytest.raises(MeasureError, match="does not fall"):
+        loop.further_probe([0.35, 0.36, 0.37], [20e-12, 30e-12, 40e-12], 0.0)
+    with pytest.raises(MeasureError, match="two probes"):
+        loop.further_probe([0.35], [20e-12], 0.0)
+    with pytest.raises(MeasureError, match="two probes"):
+        loop.further_probe([0.35, 0.36], [20e-12], 0.0)
+
+
 def test_trim_bits_reach_the_pump_through_kit_buffers():
     # a code that changes during a run goes through a kit buffer from a smooth source, starting at its level
     lines = [line.split() for line in (ROOT / "bench/loop_tb.sp").read_text().splitlines() if line.strip()]

@@ -174,10 +174,23 @@ def test_short_band_runs_again_at_the_full_stop(bench, monkeypatch):
     assert point.start == pytest.approx(1.45 * NS - ring.ENABLE_S, abs=1 * PS)
 
 
-def test_band_too_slow_for_the_full_stop_fails(bench, monkeypatch):
-    monkeypatch.setattr(spice, "run_ngspice", FakeSpice(periods=(1.5 * NS, 200 * PS)))
+def test_band_short_at_the_full_stop_runs_again_for_twice_as_long(bench, monkeypatch):
+    # a 940 ps ring has five rises in 5 ns, one fewer than the measure needs
+    fake = FakeSpice(periods=(940 * PS, 200 * PS))
+    monkeypatch.setattr(spice, "run_ngspice", fake)
+    runs = ring.Runs()
+    point = ring.measure_band(bench, 0, 0.15, runs=runs)
+    assert fake.decks == [("2.5p", "5000p"), ("2.5p", "10000p")]
+    assert runs.reruns == 1 and runs.total == 2
+    assert point.frequency == pytest.approx(1 / (940 * PS), rel=1e-6)
+
+
+def test_band_too_slow_for_the_long_stop_fails(bench, monkeypatch):
+    fake = FakeSpice(periods=(3 * NS, 200 * PS))
+    monkeypatch.setattr(spice, "run_ngspice", fake)
     with pytest.raises(MeasureError, match="band 2 at 0.15 V"):
         ring.measure_band(bench, 2, 0.15, stop=2 * NS)
+    assert [stop for _, stop in fake.decks] == ["2000p", "5000p", "10000p"]
 
 
 def test_sweep_sets_short_stops_from_the_pilot(bench, monkeypatch):

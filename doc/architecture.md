@@ -17,7 +17,7 @@ lists where the first closed loop departs from that plan and why. Everything not
 | `ring` | Four stages, only stage 1's mux live | The four stages and a copy of stage 1 (X1c, last in the subcircuit) on the same vctrl, band code and enable, with its mux inputs swapped: it takes refp and refn while sel is low and s4n and s4p while sel is high, so refp, refn, s4n and s4p each drive one stage input through an on pass gate and one through an off pass gate in both states. Its outputs carry only their wire load. The settling run's behavioural top loads refp and refn with one stage held on them. | With stage 1 alone, refp drove stage 1's delay gates only in the window and s4n only outside it, so ref lagged refp by 48 to 51 ps where fb lagged s4n by 36 ps, and the 12.6 ps path residual (18.6 at ss) set most of the injected cycle's error (review cases B1 and B10). |
 | `ring_stage` | Base finger and four band fingers, all gated by vctrl | The same, plus a floor finger (nmos_rvt, 160 nm, gate at vdd) that keeps the ring running near vctrl = 0.15 V. The base finger is 4 fins at 40 nm, the band fingers 1, 2, 4 and 8 fins at 80 nm. `en` is one wide series switch between the inverters' sources and the finger array. | Without the floor the ring ran at about 10 MHz at vctrl 0.15 V at the slow corner, which is no usable tuning range and can't be measured in a short bench. With `en` low every node rises to vdd, so the start from `en` begins in the symmetric state that only mismatch breaks. |
 | Loop bench | Start from preset codes | The run starts from a supply ramp of 0.2 ns with every code at its preset, and the reference and sequenced codes are smooth (tanh-shaped) sources through 50 ohm and kit buffers. The calibration's trim bits reach the pump the same way, each through a kit buffer from a tanh edge that the deck's control section places after its stop. | With static clocks the dynamic nodes of the divider and PFD have no robust DC solution, and the corners of PWL sources made ngspice's time step collapse on reference edges while the ring switched. |
-| Loop bench | The whole loop on transistors at every corner: settle, hold 16 cycles, 20 ps step, 16 cycles more | The specification's two shorter runs at every corner, side by side, both started from the pump and filter as a 300 ns pre-run with the loop open left them (ip/mist_quad.sp puts the pump, filter, reference buffer and detector first, because ngspice draws mismatch in netlist order). The settling run has the transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to the ring's and the divider's decks at that corner. It starts from the model's preset codes with vctrl set for a 50 ps first error (late at tt and ff, early at ss), runs the logic's calibration rule on the transistor sampler's bb from cycle 20, a decision every cycle until bb toggles (31 at most), settles 16 cycles, holds 16, takes the 20 ps step and runs 16 more. The transistor run is the whole deck, started where its first compared edge meets the reference, from three probes of the same deck's first compared edge run side by side (where the fitted curve puts that edge 0, 60 and 120 ps early, and the parabola through their errors puts 0 ps), held from its start at the code where the settling run's rule toggled, which the settling run's deck hands over as soon as its rule ends while it runs on, settling seven cycles after its first compared edge, holding 16 and then taking a 15 ps reference step for five cycles, for the whole deck's beta. `make loop_pair` adds a second run at the other toggle code, side by side. The behavioural oscillator's ring node rises with the ring's own 20 to 80 % time near the lock point, read from the loop bench's ring deck, because the bb sampler's decision moves with its input slew. The model takes the pump's delivered charge per ps of error from a gain deck (detector, pump and filter at the lock vctrl and the handed code). The settling run, probes and transistor run go first in the queue for cores, and the model's block decks run beside them (bench/spice.py, core_slot). The whole loop runs in `make lock`. | The whole loop takes over an hour a corner (about 1140 devices at a 1 ps step). |
+| Loop bench | The whole loop on transistors at every corner: settle, hold 16 cycles, 20 ps step, 16 cycles more | The specification's two shorter runs at every corner, side by side, both started from the pump and filter as a 300 ns pre-run with the loop open left them (ip/mist_quad.sp puts the pump, filter, reference buffer and detector first, because ngspice draws mismatch in netlist order). The settling run has the transistor reference buffer, detector, pump and filter around a behavioural oscillator and divider fitted to the ring's and the divider's decks at that corner. It starts from the model's preset codes with vctrl set for a 50 ps first error (late at tt and ff, early at ss), runs the logic's calibration rule on the transistor sampler's bb from cycle 20, a decision every cycle until bb toggles (31 at most), settles 16 cycles, holds 16, takes the 20 ps step and runs 16 more. The transistor run is the whole deck, started where its first compared edge meets the reference, from three probes of the same deck's first compared edge run side by side (where the fitted curve puts that edge 0, 60 and 120 ps early, and the parabola through their errors puts 0 ps, with a fourth probe beyond them where that parabola reaches 0 ps nowhere near them), held from its start at the code where the settling run's rule toggled, which the settling run's deck hands over as soon as its rule ends while it runs on, settling seven cycles after its first compared edge, holding 16 and then taking a 15 ps reference step for five cycles, for the whole deck's beta. `make loop_pair` adds a second run at the other toggle code, side by side. The behavioural oscillator's ring node rises with the ring's own 20 to 80 % time near the lock point, read from the loop bench's ring deck, because the bb sampler's decision moves with its input slew. The model takes the pump's delivered charge per ps of error from a gain deck (detector, pump and filter at the lock vctrl and the handed code). The settling run, probes and transistor run go first in the queue for cores, and the model's block decks run beside them (bench/spice.py, core_slot). The whole loop runs in `make lock`. | The whole loop takes over an hour a corner (about 1140 devices at a 1 ps step). |
 | Ring bench | Ring with the divider's clock load | The ring, the four pair buffers with next stages on the quadrature outputs and the divider's clock taps, and the top level's other ring loads (`bench/ring_loads.sp`: a second buffer input on every pair, standing in for the divider's crossing latch on s1 and the dummies elsewhere, and the sampler inverters). The quadrature bench carries the same loads. | The divider doubled the device count of 32 runs a corner point. |
 
 ## Effects on the plan's numbers

@@ -25,6 +25,13 @@ The floor finger and the unstarved pull-up now dominate both ends of the range, 
 (ring bench, tt: band 0 covers 1.84 to 5.67 GHz, band 15 covers 1.96 to 6.86 GHz). Coverage and overlap are met
 with wide margins, but the bands do little, and this is to be reworked with the corners.
 
+### Band 0 at 0.15 V had not settled in 5 ns at ss with doubled wires
+
+In the CI run of commit e9edf27 the ring bench stopped at ss, 25 C, with doubled wires: band 0 at 0.15 V runs
+at 1.06 GHz there, and its last four periods in the 5 ns deck read 923.4, 940.6, 941.5 and 942.2 ps, 2.0 %
+apart, against the bench's 2 %. The same deck run for 10 ns settles at 942.6 to 943.0 ps (run by hand from the
+CI's deck). A band still short after the full stop now runs once more for twice as long.
+
 ### ASAP7 runs stop with "timestep too small" above a 2.5 ps step
 
 Ring decks with a 4 or 5 ps maximum step stopped with "Timestep too small" at fixed times, whatever the
@@ -882,6 +889,18 @@ asks. With the residual gone, the detector's balance puts s4n close to refp at t
 null is the sampler's own offset against the two edges (row mux_residual) and the rule's lag. Every walk
 ended on a code where the transistors read late, so their null lies above it at every corner. The
 injected cycle meets row inj at tt only.
+
+### The ring's new draws put the whole deck beyond its probes at tt
+
+With the ring's pull-ups and latch drawn in parts every later device takes another mismatch draw, and seed 21
+now leaves the whole deck far slower than the ring's deck at the fit. In the CI run of commit e9edf27 the probes
+read +173.0, +108.7 and +56.0 ps at tt at 0.3535, 0.3570 and 0.3606 V, where the fitted curve put 0, -60 and
+-120 ps. The parabola through them reaches 0 ps only 1.83 spans from the first probe, past the half span
+allowed, so the loop bench stopped at tt. At ss, ff and with doubled wires the probes read +130 to +155 ps at
+the fit's lock vctrl and the start still fell within the allowed span. When the aim lies beyond every probe's
+error, the bench now runs a fourth probe where the line through the two probes nearest the aim reaches it,
+and starts from the parabola through the three probes nearest the aim. At tt the fourth probe read -10.7 ps at
+0.3644 V, and the start falls at 0.3639 V between the last two (the CI run's decks, the fourth run by hand).
 
 ## Model
 
