@@ -16,8 +16,8 @@ NODES = ["v(s1p)", "v(s1n)", "v(s3p)", "v(s3n)"]
 SUPPLY = "i(vbuffers)"
 
 TARGET_HZ = 4.0e9
-# Seed 32 was the first seed past eight to put an output more than 2 % off 50 % duty at ff (2.20 %), so
-# it stays in the set as a case of its own.
+# Seed 32 stays beside the first eight as a case of its own: it draws the worst duty error of seeds 1 to 72
+# at ss with doubled wires.
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8, 32)
 SIGMA_VT = 0.01
 
