@@ -34,29 +34,29 @@ of wire load on every local net (0.30 fF for the doubled-load rows) and a 10 mV 
 (named seeds). None is from a layout. The model figures come from the loop model fitted at each corner to
 block decks that the model bench runs there, with the logic's RTL closed around it. Unless a row says
 otherwise, each figure is from the sign-off run `signoff run signoff/mist_quad.toml` of CI on a clean clone of
-commit 209d159, whose rows ran in 87.8 minutes. The model bench's rows failed in that run and were mended, so
-they come from a sign-off run of commit edeb378 limited to them (section CPU time of the design notes, Inside
-CI, and the open item ci_time).
+commit faec1f8. On the session's machine that run took 130.4 minutes, and its ring, quadrature and pump points
+waited for cores past their 110-minute time-out, so the ring and quadrature rows come from a sign-off run of
+commit 66a3535 limited to those benches, with the same cells (open item ci_time).
 
 | Row of the specification | Limit | Figure | Source |
 |---|---|---|---|
-| Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 21.3 % (ss, 105 °C) | schematic, ring bench |
-| Range cover, doubled wire loads | ≥ 0 % | 8.2 % (ss, 105 °C) | schematic, ring bench |
-| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.305 ns (0.307 ns with doubled wires), from ring_en or the ramp's end once a rising reference edge has cleared the divider's forced window | schematic, start-up bench |
-| Quadrature error at 4 GHz, seeds 1 to 8 and 32 | ≤ 5° | 6.66° (ff), not met; 6.73° with doubled wires (ff), not met; quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) | schematic, quadrature bench |
-| Duty error at 4 GHz, seeds 1 to 8 and 32 | ≤ 2 % | 1.85 % (ss); 1.90 % with doubled wires (ss); the same runs | schematic, quadrature bench |
-| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.002 (tt), 0.064 (ss), 0.001 (ff), 0.010 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
-| Model against the settling run, 20 ps step | ≤ 20 % | 12.95 (tt), 13.21 (ss), 15.84 % (ff) | loop bench |
-| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 2.06 (tt), 9.16 (ss), 7.99 ps (ff), not met at ss and ff; 4.84 ps (tt, doubled wires, CI run of commit 9286ec9) | transistor run of the loop bench (whole deck), seed 21 |
-| Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.305 mW (0.330 with doubled wires) | transistor run of the loop bench |
+| Range cover, worst of tt, ss, ff at -40, 25, 105 °C | ≥ 0 % | 22.2 % (ss, 105 °C) | schematic, ring bench |
+| Range cover, doubled wire loads | ≥ 0 % | 9.1 % (ss, 105 °C) | schematic, ring bench |
+| Start-up at ss, every band, three seeds, three ways | ≤ 10 ns | 0.313 ns (0.385 ns with doubled wires), from ring_en or the ramp's end once a rising reference edge has cleared the divider's forced window | schematic, start-up bench |
+| Quadrature error at 4 GHz, seeds 1 to 8 and 32 | ≤ 5° | 6.66° (ff), not met; 6.73° with doubled wires (ff), not met | schematic, quadrature bench |
+| Duty error at 4 GHz, seeds 1 to 8 and 32 | ≤ 2 % | 1.85 % (ss); 1.90 % with doubled wires (ss) | schematic, quadrature bench |
+| Lock, N = 16, peak to peak over 16 held cycles | ≤ 1 ps | 0.002 (tt), 0.064 (ss), 0.001 (ff), 0.008 ps (tt, doubled wires) | settling run of the loop bench (transistor reference buffer, detector, pump and filter, behavioural oscillator fitted at the corner), seed 21 |
+| Model against the settling run, 20 ps step | ≤ 20 % | 12.94 (tt), 13.32 (ss), 15.83 % (ff) | loop bench |
+| Injected cycle, worst of 16 held cycles | ≤ 5 ps | 4.68 (tt), 8.66 (ss), 10.62 ps (ff), not met at ss and ff; 2.95 ps (tt, doubled wires) | transistor run of the loop bench (whole deck), seed 21 |
+| Slips over the transistor run, power at tt | 0, ≤ 6 mW | 0 at every corner; 0.306 mW (0.331 with doubled wires) | transistor run of the loop bench |
 | Lock time, worst of N = 12, 14, 16 | ≤ 5 µs | 3.57 µs (tt) | model and RTL, model bench |
 | Calibration time | ≤ 10 µs | 2.69 µs (ff) | model and RTL, model bench |
-| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 6.0 (ss) to 28.0 MHz (ff), not met at ff | model, model bench |
+| Tracking bandwidth, least and greatest over N | 4 to 16 MHz | 6.0 (ss) to 27.95 MHz (ff), not met at ff | model, model bench |
 | Jitter at ss, 10 kHz to 125 MHz | ≤ 4 ps | 1.50 ps (1.12 ps with doubled wires) | estimate from ISF and .noise, model bench |
-| Pump settling from power-up (the project's row from review case K1) | ≤ 3300 ns | 116 (tt), 192 (ss), 56 ns (ff) | schematic, pump bench |
+| Pump settling from power-up (the project's row from review case K1) | ≤ 3300 ns | 116 (tt), 192 (ss), 56 ns (ff), clean-clone CI of commit e9edf27 (the pump is unchanged since) | schematic, pump bench |
 | Logic bench failures, cases, reset X | 0, ≥ 6, 0 | 0, 12, 0 | RTL in Icarus, logic bench |
 | Setup and hold slack of the routed logic, router violations | ≥ 0, ≥ 0, 0 | 0.358 ns, 0.018 ns, 0 | routed logic, flow bench |
-| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 4.37 (tt), 9.45 (ss), 7.92 ps (ff), not met at ss and ff | schematic, mux and sampler bench |
+| Injected edge left after a trim that nulls bb (the project's row from review case L6) | ≤ 4.5 ps | 2.97 (tt), 9.21 (ss), 5.34 ps (ff), not met at ss and ff | schematic, mux and sampler bench |
 
 The whole loop takes over an hour a corner, so the loop bench runs the specification's two shorter runs at
 every corner in CI, both from a pre-run of the pump and filter with the loop open. The settling run keeps the
@@ -67,11 +67,11 @@ compared edge on the reference and held at the code where the settling run's cal
 the settling run hands over while it runs on: it counts 16 output cycles in every reference cycle and
 corrects with the right sign. Outside CI, `make loop_pair` adds a second run at the other toggle code and a
 15 ps step. A copy of stage 1 loads refp and s4n alike in either mux state, and the divider's tap and its copy
-in the reference buffer are a latch-free tapbuf, so ref lags refp as fb lags s4n within 1.6 ps at every
-corner. The injected cycle meets its row at tt (2.06 ps) but not at ss and ff (9.16 and 7.99 ps), where the
-transistors' bb reads ring late on every held cycle: the settling run's rule decides every cycle and toggles
-past its own null (review case B6), and that is open. The loop model, with the pump's delivery from a gain
-deck, follows the settling run's 20 ps step within 13 to 16 %.
+in the reference buffer are a latch-free tapbuf, so ref lags refp as fb lags s4n within 1.1 ps at every
+corner. The injected cycle meets its row at tt (4.68 ps) but not at ss and ff (8.66 and 10.62 ps), where the
+transistors' bb reads ring late on nearly every held cycle: the settling run's rule decides every cycle and
+toggles past its own null (review case B6), and that is open. The loop model, with the pump's delivery from a
+gain deck, follows the settling run's 20 ps step within 13 to 16 %.
 `signoff/pending` lists every open row with its reason, and `doc/datasheet.md` holds every row.
 
 ## Tools

@@ -15,62 +15,62 @@ open items in the project (`signoff/pending`) gives each one's reason.
 <!-- rows: written by bench/datasheet.py from the sign-off run's values -->
 | Row | Limit | Figure | Where | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| range_cover | ≥ 0 % | 21.25 % | ss temp=105 | +21.2 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| range_overlap | ≥ 10 % | 99.07 % | ff temp=105 | +89.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| start | ≤ 10 ns | 0.3045 ns | ss | +9.7 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| quad | ≤ 5 deg | 6.658 deg, not met | ff | -1.66 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
-| duty | ≤ 2 % | 1.847 % | ss | +0.153 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
-| lock_typ | ≤ 1 ps | 0.002198 ps | tt | +0.998 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| lock | ≤ 1 ps | 0.06396 ps | ss | +0.936 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| lock_start | ≥ 20 ps | 48.06 ps | ff | +28.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| slips | ≤ 0 cycles | 0 cycles | tt | +0 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| inj | ≤ 5 ps | 9.16 ps, not met | ss | -4.16 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| model_agree | ≤ 20 % | 15.84 % | ff | +4.16 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| power | ≤ 6 mW | 0.305 mW | tt | +5.7 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| lock_time | ≤ 5 us | 3.568 us | tt | +1.43 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| bw_low | ≥ 4 MHz | 5.996 MHz | ss | +2 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| bw_high | ≤ 16 MHz | 28 MHz, not met | ff | -12 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| jitter | ≤ 4 ps | 1.499 ps | ss | +2.5 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| range_cover_w2 | ≥ 0 % | 8.242 % | ss temp=105 wire_ff=0.3 | +8.24 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| range_overlap_w2 | ≥ 10 % | 99.06 % | ff temp=105 wire_ff=0.3 | +89.1 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| start_w2 | ≤ 10 ns | 0.3073 ns | ss wire_ff=0.3 | +9.69 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| quad_w2 | ≤ 5 deg | 6.733 deg, not met | ff wire_ff=0.3 | -1.73 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
-| duty_w2 | ≤ 2 % | 1.899 % | ss wire_ff=0.3 | +0.101 | schematic | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
-| lock_w2 | ≤ 1 ps | 0.009727 ps | tt wire_ff=0.3 | +0.99 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| inj_w2 | ≤ 5 ps | 5.394 ps, not met | tt wire_ff=0.3 | -0.394 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| power_w2 | ≤ 6 mW | 0.33 mW | tt wire_ff=0.3 | +5.67 | schematic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| jitter_w2 | ≤ 4 ps | 1.12 ps | ss wire_ff=0.3 | +2.88 | model | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| range_cover | ≥ 0 % | 22.15 % | ss temp=105 | +22.1 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| range_overlap | ≥ 10 % | 99.08 % | ff temp=105 | +89.1 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| start | ≤ 10 ns | 0.3128 ns | ss | +9.69 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| quad | ≤ 5 deg | 6.658 deg, not met | ff | -1.66 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| duty | ≤ 2 % | 1.847 % | ss | +0.153 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| lock_typ | ≤ 1 ps | 0.001733 ps | tt | +0.998 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| lock | ≤ 1 ps | 0.06367 ps | ss | +0.936 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| lock_start | ≥ 20 ps | 48.07 ps | ff | +28.1 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| slips | ≤ 0 cycles | 0 cycles | tt | +0 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| inj | ≤ 5 ps | 10.62 ps, not met | ff | -5.62 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| model_agree | ≤ 20 % | 15.83 % | ff | +4.17 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| power | ≤ 6 mW | 0.3063 mW | tt | +5.69 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| lock_time | ≤ 5 us | 3.568 us | tt | +1.43 | model | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| cal_time | ≤ 10 us | 2.692 us | ff | +7.31 | model | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| bw_low | ≥ 4 MHz | 5.996 MHz | ss | +2 | model | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| bw_high | ≤ 16 MHz | 27.95 MHz, not met | ff | -11.9 | model | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| jitter | ≤ 4 ps | 1.499 ps | ss | +2.5 | model | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| range_cover_w2 | ≥ 0 % | 9.051 % | ss temp=105 wire_ff=0.3 | +9.05 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| range_overlap_w2 | ≥ 10 % | 98.99 % | tt temp=105 wire_ff=0.3 | +89 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| start_w2 | ≤ 10 ns | 0.3845 ns | ss wire_ff=0.3 | +9.62 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| quad_w2 | ≤ 5 deg | 6.733 deg, not met | ff wire_ff=0.3 | -1.73 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| duty_w2 | ≤ 2 % | 1.899 % | ss wire_ff=0.3 | +0.101 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| lock_w2 | ≤ 1 ps | 0.007986 ps | tt wire_ff=0.3 | +0.992 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| inj_w2 | ≤ 5 ps | 2.953 ps | tt wire_ff=0.3 | +2.05 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| power_w2 | ≤ 6 mW | 0.3312 mW | tt wire_ff=0.3 | +5.67 | schematic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| jitter_w2 | ≤ 4 ps | 1.12 ps | ss wire_ff=0.3 | +2.88 | model | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| logic_bench | ≤ 0 checks | 0 checks | tt | +0 | RTL | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| logic_cases | ≥ 6 cases | 12 cases | tt | +6 | RTL | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| logic_reset | ≤ 0 outputs | 0 outputs | tt | +0 | RTL | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| flow_setup | ≥ 0 ns | 0.3584 ns | tt | +0.358 | routed logic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| flow_hold | ≥ 0 ns | 0.0182 ns | tt | +0.0182 | routed logic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| flow_drc | ≤ 0 markers | 0 markers | tt | +0 | routed logic | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
 <!-- end of rows -->
 
-Rows quad, duty, quad_w2 and duty_w2 come from the quadrature bench run by hand on the present ring, whose
-pull-ups and latch are drawn in parts. Every other row comes from the run named in its last column. The CI
-run of commit 209d159 ended SIGNOFF OPEN with each failure on the list of open items, and it took longer
-than CI's 120-minute stop, so the commit did not land on it. The loop bench runs the
+The CI run of commit faec1f8 (130.4 minutes on the session's machine) ended SIGNOFF FAIL only because the
+ring, quadrature and pump points waited in its queue for cores past their 110-minute time-out. The ring and
+quadrature rows therefore come from a sign-off run of commit 66a3535 limited to those benches, with the same
+cells. Every row not met in these runs is on the list of open items. The loop bench runs the
 specification's two shorter runs at every corner from the pump and filter settled in a pre-run (seed 21,
 schematic): the settling run has the transistor reference buffer, detector, pump and filter around the
-behavioural oscillator, and the transistor run is the whole deck. Its other figures in that run:
+behavioural oscillator, and the transistor run is the whole deck, held at the code where the settling run's
+rule toggled. Its other figures in the CI run of commit faec1f8:
 
 | Figure | tt | ss | ff | tt, doubled wires |
 |---|---|---|---|---|
-| start_err_ps (settling run) | 42.9 | 63.8 | 47.6 | 40.9 |
-| trim reached (settling run, until bb toggles) | -4 | -8 | -11 | +5 |
-| first error of the transistor run (ps) | -9.0 | -13.3 | -15.1 | -12.5 |
-| trim held (transistor run, two decisions up, no toggle) | -2 | -6 | -9 | +7 |
-| held cycles, peak to peak (ps) | 1.29 | 2.25 | 1.14 | 1.20 |
-| path residual over the held cycles (ps) | 12.6 | 18.7 | 7.4 | 17.3 |
-| inj_err_ps (transistor run) | 18.0, not met | 17.1, not met | 23.6, not met | 5.5, not met |
-| power_mw (transistor run) | 0.318 | 0.230 | 0.478 | 0.345 |
+| start_err_ps (settling run) | 49.0 | 52.1 | 48.1 | 49.9 |
+| code where the settling run's rule toggled, held by the transistor run | -10 | -16 | -10 | -8 |
+| first error of the transistor run (ps) | -1.2 | -3.8 | -6.0 | -1.0 |
+| held cycles, mean and peak to peak (ps) | +3.75, 2.24 | +3.59, 4.31 | +4.51, 1.95 | +3.65, 2.92 |
+| bb early over the 16 held cycles | 0 % | 6 % | 0 % | 0 % |
+| path residual over the held cycles (ps) | -0.03 | +1.02 | -0.60 | +0.80 |
+| inj_err_ps (transistor run) | 4.68 | 8.66, not met | 10.62, not met | 2.95 |
+| power_mw (transistor run) | 0.306 | 0.221 | 0.456 | 0.331 |
 
-The transistor run's two decisions read "ring late" at every corner and step the code up by two from the
-settling run's, so its held code is not yet where its own bb toggles. With doubled wires the injected cycle
-reads 5.5 ps at a positive code (+7), against 17 to 24 ps at the negative codes of tt, ss and ff.
+bb reads "ring late" on nearly every held cycle at every corner, so the held code is not yet where the
+transistors' own bb toggles, and the injected cycle misses its row at ss and ff.
 
 ## Pins
 
@@ -99,12 +99,11 @@ loop model with the logic gives the lock and calibration times in the rows above
 
 The divider's restart flops power up with the window forced, so after a supply ramp sel is high and stage 1
 is held on refp until the first rising reference edge. With the reference stopped the ring therefore does not
-start. Once such an edge has passed, the ring starts within 0.31 ns at ss (0.34 ns with doubled wire loads),
+start. Once such an edge has passed, the ring starts within 0.31 ns at ss (0.38 ns with doubled wire loads),
 counted from ring_en or from the end of the supply ramp, over every band, three seeds and three ways (from
 ring_en, from a supply ramp with ring_en high, and released by the divider's forced window). The start-up
 bench places a reference edge before ring_en and during the ramp for that reason. These figures are from the
-start-up bench run by hand at ss before the pair buffer and the new divider landed in the top level
-(`python -m bench.ring_start --corner ss`, cells of commit 7ecdaa1).
+start-up bench in the CI run of commit faec1f8.
 
 ## Latch ratio
 
@@ -126,15 +125,15 @@ The table gives each row's worst margin at the corners where both loads ran, and
 <!-- wire loads: written by bench/datasheet.py from the sign-off run's values -->
 | Row | Limit | Margin, 0.15 fF | Margin, 0.30 fF | Change | Run |
 |---|---|---|---|---|---|
-| range_cover | ≥ 0 % | +21.2 | +8.24 | -13 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| range_overlap | ≥ 10 % | +89.1 | +89.1 | -0.01 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| start | ≤ 10 ns | +9.7 | +9.69 | -0.0028 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| quad | ≤ 5 deg | -1.66 | -1.73 | -0.075 | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
-| duty | ≤ 2 % | +0.153 | +0.101 | -0.052 | quadrature bench run by hand on the cells of commit b46997b (runs duty/quad_*) |
-| lock | ≤ 1 ps | +0.998 | +0.99 | -0.00753 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| inj | ≤ 5 ps | +2.94 | -0.394 | -3.33 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| power | ≤ 6 mW | +5.7 | +5.67 | -0.025 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
-| jitter | ≤ 4 ps | +2.5 | +2.88 | +0.379 | CI run of commit 209d159 (model bench rows: sign-off run of commit edeb378 limited to them) |
+| range_cover | ≥ 0 % | +22.1 | +9.05 | -13.1 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| range_overlap | ≥ 10 % | +89.1 | +89 | -0.09 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| start | ≤ 10 ns | +9.69 | +9.62 | -0.0717 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| quad | ≤ 5 deg | -1.66 | -1.73 | -0.075 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| duty | ≤ 2 % | +0.153 | +0.101 | -0.052 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| lock | ≤ 1 ps | +0.998 | +0.992 | -0.00625 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| inj | ≤ 5 ps | +0.319 | +2.05 | +1.73 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| power | ≤ 6 mW | +5.69 | +5.67 | -0.0249 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
+| jitter | ≤ 4 ps | +2.5 | +2.88 | +0.379 | CI run of commit faec1f8 (ring and quadrature rows: sign-off run of commit 66a3535 limited to them) |
 <!-- end of wire loads -->
 
 ## Plots
